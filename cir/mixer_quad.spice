@@ -1,0 +1,62 @@
+* Viedra mixer quad: CE pair T1/T2, CB pair T3/T4, double mixing
+
+.subckt mixer_quad rfp rfn bp bn loe lob vbias vb3 vss
+
+* CE PAIR T1/T2
+* eight separate units a side so each unit draws its own area factor; Nx=1 at 0.9 mA a unit sits near peak fT
+xt1_0 midp bp vss vss npn13G2 Nx=1
+xt1_1 midp bp vss vss npn13G2 Nx=1
+xt1_2 midp bp vss vss npn13G2 Nx=1
+xt1_3 midp bp vss vss npn13G2 Nx=1
+xt1_4 midp bp vss vss npn13G2 Nx=1
+xt1_5 midp bp vss vss npn13G2 Nx=1
+xt1_6 midp bp vss vss npn13G2 Nx=1
+xt1_7 midp bp vss vss npn13G2 Nx=1
+xt2_0 midn bn vss vss npn13G2 Nx=1
+xt2_1 midn bn vss vss npn13G2 Nx=1
+xt2_2 midn bn vss vss npn13G2 Nx=1
+xt2_3 midn bn vss vss npn13G2 Nx=1
+xt2_4 midn bn vss vss npn13G2 Nx=1
+xt2_5 midn bn vss vss npn13G2 Nx=1
+xt2_6 midn bn vss vss npn13G2 Nx=1
+xt2_7 midn bn vss vss npn13G2 Nx=1
+
+* CB PAIR T3/T4
+* four units a side at Nx=2 carry the CE current at the same density; the tied base is a virtual ground for the IF
+xt3_0 rfp cb midp vss npn13G2 Nx=2
+xt3_1 rfp cb midp vss npn13G2 Nx=2
+xt3_2 rfp cb midp vss npn13G2 Nx=2
+xt3_3 rfp cb midp vss npn13G2 Nx=2
+xt4_0 rfn cb midn vss npn13G2 Nx=2
+xt4_1 rfn cb midn vss npn13G2 Nx=2
+xt4_2 rfn cb midn vss npn13G2 Nx=2
+xt4_3 rfn cb midn vss npn13G2 Nx=2
+
+* CE BASE CURRENT BIAS
+* 8 x 4.5k rppd a side: I_B R_B near 0.4 V at tt, so the base-current loop gain is near 8
+xrbp0 vbias rbp0 vss rppd w=0.5e-6 l=8.5e-6
+xrbp1 rbp0 rbp1 vss rppd w=0.5e-6 l=8.5e-6
+xrbp2 rbp1 rbp2 vss rppd w=0.5e-6 l=8.5e-6
+xrbp3 rbp2 rbp3 vss rppd w=0.5e-6 l=8.5e-6
+xrbp4 rbp3 rbp4 vss rppd w=0.5e-6 l=8.5e-6
+xrbp5 rbp4 rbp5 vss rppd w=0.5e-6 l=8.5e-6
+xrbp6 rbp5 rbp6 vss rppd w=0.5e-6 l=8.5e-6
+xrbp7 rbp6 bp vss rppd w=0.5e-6 l=8.5e-6
+xrbn0 vbias rbn0 vss rppd w=0.5e-6 l=8.5e-6
+xrbn1 rbn0 rbn1 vss rppd w=0.5e-6 l=8.5e-6
+xrbn2 rbn1 rbn2 vss rppd w=0.5e-6 l=8.5e-6
+xrbn3 rbn2 rbn3 vss rppd w=0.5e-6 l=8.5e-6
+xrbn4 rbn3 rbn4 vss rppd w=0.5e-6 l=8.5e-6
+xrbn5 rbn4 rbn5 vss rppd w=0.5e-6 l=8.5e-6
+xrbn6 rbn5 rbn6 vss rppd w=0.5e-6 l=8.5e-6
+xrbn7 rbn6 bn vss rppd w=0.5e-6 l=8.5e-6
+
+* CB BASE BIAS
+xrb3 vb3 cb vss rppd w=0.5e-6 l=3.8e-6 ; 2k, high against the base impedance at 138 GHz, 50 mV drop
+
+* LO COUPLING
+xcep loe bp cap_cmim w=9.8e-6 l=9.8e-6 ; 146 fF, 8 ohm at 138 GHz against the 16-unit base input
+xcen loe bn cap_cmim w=9.8e-6 l=9.8e-6
+xcb lob cb cap_cmim w=9.8e-6 l=9.8e-6
+
+.ends mixer_quad
