@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup conv test unit signoff iso200 clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# MAIN JOB
+conv: setup
+	signoff sim signoff/viedra.toml conv --corner tt
+
+# TESTS
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+test: unit signoff
+
+# LONG RUNS, OUTSIDE CI
+iso200: setup
+	signoff sim signoff/viedra.toml iso --corner tt --samples 200 | tee runs/iso200.txt
+
+clean:
+	rm -rf build

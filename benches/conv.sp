@@ -1,0 +1,79 @@
+Viedra conversion gain, supply power, quad current and peak collector-emitter voltage
+
+.include cir/viedra.spice
+
+* SOURCES
+* LO 4 dBm available from 50 ohm (1.002 V open circuit) and IF -30 dBm available from 100 ohm
+* differential (28.3 mV open circuit), both on from zero time. RANGE toggles at 46 ns, after the
+* measurement, so the peak V_CE also covers a range switch with the LO on.
+.param range_start=1
+vcc vcc 0 {vdd}
+vlo lo_open 0 sin(0 1.002 138e9)
+rlo lo_open lo 50
+vifp ifp_open 0 sin(0 14.142m 2e9)
+vifn ifn_open 0 sin(0 -14.142m 2e9)
+rifp ifp_open ifp_ac 50
+rifn ifn_open ifn_ac 50
+cifp ifp_ac ifp 20p
+cifn ifn_ac ifn 20p
+vrange range_open 0 pulse({range_start*vlogic} {(1-range_start)*vlogic} 46n 100p 100p 1u 2u)
+rrange range_open range 1k
+rload rf 0 50
+
+xdut vcc 0 lo ifp ifn rf range viedra
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+foreach start 1 0
+  alterparam range_start=$start
+  reset
+  if $start = 1
+    set mode = high
+  else
+    set mode = low
+  end
+  save v(rf) v(vcc) i(vcc) v(xdut.rfp) v(xdut.rfn) v(xdut.xcore.xquad.midp) v(xdut.xcore.xquad.midn)
+  + @q.xdut.xcore.xquad.xt3_0.qnpn13g2[ic] @q.xdut.xcore.xquad.xt3_1.qnpn13g2[ic]
+  + @q.xdut.xcore.xquad.xt3_2.qnpn13g2[ic] @q.xdut.xcore.xquad.xt3_3.qnpn13g2[ic]
+  + @q.xdut.xcore.xquad.xt4_0.qnpn13g2[ic] @q.xdut.xcore.xquad.xt4_1.qnpn13g2[ic]
+  + @q.xdut.xcore.xquad.xt4_2.qnpn13g2[ic] @q.xdut.xcore.xquad.xt4_3.qnpn13g2[ic]
+
+  * A failed operating point leaves no vector, and the error voids the run.
+  op
+  let op_rfp = v(xdut.rfp)
+  tran 1p 56n 0 0.2p
+
+  * POWER AND QUAD CURRENT
+  meas tran supply_v avg v(vcc) from=34n to=36n
+  meas tran supply_a avg i(vcc) from=34n to=36n
+  let power = -1000 * supply_v * supply_a
+  echo "power_{$mode}_mw = $&power"
+  let quad = @q.xdut.xcore.xquad.xt3_0.qnpn13g2[ic] + @q.xdut.xcore.xquad.xt3_1.qnpn13g2[ic]
+  + + @q.xdut.xcore.xquad.xt3_2.qnpn13g2[ic] + @q.xdut.xcore.xquad.xt3_3.qnpn13g2[ic]
+  + + @q.xdut.xcore.xquad.xt4_0.qnpn13g2[ic] + @q.xdut.xcore.xquad.xt4_1.qnpn13g2[ic]
+  + + @q.xdut.xcore.xquad.xt4_2.qnpn13g2[ic] + @q.xdut.xcore.xquad.xt4_3.qnpn13g2[ic]
+  meas tran quad_a avg quad from=34n to=36n
+  let quad_ma = 1000 * quad_a
+  echo "quad_{$mode}_ma = $&quad_ma"
+
+  * PEAK V_CE OVER THE WHOLE RUN
+  let t1 = vecmax(v(xdut.xcore.xquad.midp))
+  let t2 = vecmax(v(xdut.xcore.xquad.midn))
+  let t3 = vecmax(v(xdut.rfp) - v(xdut.xcore.xquad.midp))
+  let t4 = vecmax(v(xdut.rfn) - v(xdut.xcore.xquad.midn))
+  let ce = t1 * (t1 ge t2) + t2 * (t2 gt t1)
+  let cb = t3 * (t3 ge t4) + t4 * (t4 gt t3)
+  let worst = ce * (ce ge cb) + cb * (cb gt ce)
+  echo "vce_max_v = $&worst"
+  echo "vce_ce_{$mode}_v = $&ce"
+  echo "vce_cb_{$mode}_v = $&cb"
+
+  let cm = (v(xdut.rfp) + v(xdut.rfn)) / 2
+  wrdata conv_{$mode}.txt v(rf) cm
+end
+.endc
+
+.end

@@ -1,0 +1,60 @@
+Viedra ring-down after a kick at the LO port and at the RF port, LO and IF off
+
+.include cir/viedra.spice
+
+* SOURCES
+* A 10 mA, 2 ps current kick at 1 ns, into the LO port in one run and into the RF port in the other.
+.param kick_lo=1 range_on=1
+vcc vcc 0 {vdd}
+vlo lo_open 0 0
+rlo lo_open lo 50
+ikicklo 0 lo pulse(0 {kick_lo*10m} 1n 1p 1p 2p 1)
+vifp ifp_open 0 0
+vifn ifn_open 0 0
+rifp ifp_open ifp_ac 50
+rifn ifn_open ifn_ac 50
+cifp ifp_ac ifp 20p
+cifn ifn_ac ifn 20p
+vrange range_open 0 {range_on*vlogic}
+rrange range_open range 1k
+rload rf 0 50
+ikickrf 0 rf pulse(0 {(1-kick_lo)*10m} 1n 1p 1p 2p 1)
+
+xdut vcc 0 lo ifp ifn rf range viedra
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* Each range and each kick from its own operating point. The mean of RFP and RFN shows a
+* common-mode ring that the balanced output would hide.
+foreach on 1 0
+  foreach kick 1 0
+    alterparam range_on=$on
+    alterparam kick_lo=$kick
+    reset
+    if $kick = 1
+      set port = lo
+    else
+      set port = rf
+    end
+    if $on = 1
+      set mode = high
+    else
+      set mode = low
+    end
+    save v(rf) v(xdut.loe) v(xdut.lob) v(xdut.rfp) v(xdut.rfn)
+    op
+    let op_rfp = v(xdut.rfp)
+    tran 1p 5n 0 0.2p
+    let cm = (v(xdut.rfp) + v(xdut.rfn)) / 2
+    let loe = v(xdut.loe)
+    let lob = v(xdut.lob)
+    let rf = v(rf)
+    wrdata stab_{$mode}_{$port}.txt rf loe lob cm
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed twice before the circuits existed, by reviewers who had only the
+requirements and the plan. Both reviews worked by hand calculation and by reading the kit's
+models. The table keeps each failing case that held, how the design answers it and which run
+shows it. Cases marked open are on the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The range switch as an NMOS in the reference branch has its source a V_BE above ground,
+       so at slow_cold with RANGE at 1.08 V it never turns on and the high range is the low one.
+     - blocks cg_high, settle
+     - The switch is an sg13_hv PMOS on VCC that adds the second reference resistor. A
+       grounded-source sg13_hv NMOS on RANGE pulls its gate down.
+     - loop bench prints iref_ua in both ranges at every corner; power rows at tt; settle in
+       both directions at every corner.
+   * - R2
+     - Isolation was budgeted at 3 sigma of the leak, but the row takes mean minus 3 sigma of
+       the dB figure, whose spread is 9.65 dB whatever the mismatch.
+     - blocks isolation rows
+     - CE bias is a base current through R_B (eight rppd segments a side), which suppresses
+       the area draw by about 20 dB. Eight npn13G2 units per CE side. Gain kept at target.
+     - iso at 16 samples at tt; ``make iso200`` for 200 samples outside CI.
+   * - R3
+     - A centre-tapped primary with uncoupled halves puts a 138 GHz tank of several hundred ohm
+       on each collector, and the common-mode LO current drives T3/T4 past 1.4 V.
+     - blocks vce_max
+     - Primary halves coupled (k_hh 0.6) and a centre-tap common-mode trap. Balun values fixed
+       from the physics of the winding before any isolation run.
+     - balun bench: zcm_ohm at every corner (row zcm, at most 10 ohm) and the common-mode
+       rejection; conv prints the 138 GHz common-mode amplitude at RFP/RFN.
+   * - R4
+     - The device setting the CB base a fixed drop below VCC has its collector near 1.9 V,
+       which no npn13G2 may see.
+     - blocks vce_max
+     - Every bias device with its collector or drain above about 1.2 V is an npn13G2v or an
+       sg13_hv MOS. vce_max covers every npn13G2.
+     - conv prints vce_max_v over the whole run in both ranges at every corner.
+   * - R5
+     - A stiff CE base voltage lets the LO-on quad current follow the LO amplitude (34 mA at
+       fast_cold, 9 mA at slow_hot).
+     - risks cg_low, power_low, vce_max
+     - A beta-tracking replica loop sets V_bias, and each CE side takes its bias as base
+       current through R_B. The CB base bias does not move with RANGE.
+     - conv prints quad_high_ma and quad_low_ma at every corner; bias_loop at every corner.
+   * - R6
+     - RF benches measured before the bias poles had settled, and adjacent windows hid the drift.
+     - risks model_agreement, cg rows
+     - Slowest bias pole at most 6 ns at slow_cold. Measurement at 34 to 36 ns, with a window
+       10 ns earlier that must agree within 0.05 dB. Each range starts from its own operating
+       point.
+     - row conv_settled at every corner; settle catches the planted decoupling fault.
+   * - R7
+     - The CPU time of all the runs exceeded the CI aim.
+     - cost
+     - Budget rebuilt on a measured cost per time step; each bench sets minutes.
+     - CI timing in the README.
+   * - R8
+     - A half-peak duty cycle overstates g1 by about 1 dB.
+     - risks model_agreement
+     - The rectangle's alpha and g_max are fitted to the waveform's g0 and g1.
+     - not built yet: the model comes later, with a unit test on a raised-cosine gm.
