@@ -1,0 +1,22 @@
+.subckt if_buffer vcc vss ifp ifn bp bn vifcm vtail
+
+* TERMINATION
+xrtp ifp vifcm vss rppd w=4e-6 l=0.5e-6 ; 50 ohm with heads
+xrtn ifn vifcm vss rppd w=4e-6 l=0.5e-6
+
+* FOLLOWERS
+* npn13G2v because the collector sits at VCC, about 1.5 V above the emitter
+xqfp vcc ifp emitp vss npn13G2v Nx=2 ; 1.5 mA, well below ikf
+xqfn vcc ifn emitn vss npn13G2v Nx=2
+
+* TAILS
+xntp emitp vtail vss vss sg13_hv_nmos w=155u l=1u ng=20 as=31.77p ad=29.45p ps=178.7u pd=162.6u ; 18x the reference diode, 1.5 mA high and 0.95 mA low
+xntn emitn vtail vss vss sg13_hv_nmos w=155u l=1u ng=20 as=31.77p ad=29.45p ps=178.7u pd=162.6u
+
+* COUPLING
+* 1.2 pF against about 0.3 pF at the CE base loses 1.7 dB at 2 GHz and keeps the base
+* node time constant to a few nanoseconds.
+xccp emitp bp cap_cmim w=28e-6 l=28e-6
+xccn emitn bn cap_cmim w=28e-6 l=28e-6
+
+.ends if_buffer
