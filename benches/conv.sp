@@ -36,6 +36,7 @@ foreach start 1 0
     set mode = low
   end
   save v(rf) v(vcc) i(vcc) v(xdut.rfp) v(xdut.rfn) v(xdut.xcore.xquad.midp) v(xdut.xcore.xquad.midn)
+  + v(xdut.xcore.xbias.col) v(xdut.xcore.xbias.ncm) v(xdut.xcore.xbuffer.emitp) v(xdut.xcore.xbuffer.emitn)
   + @q.xdut.xcore.xquad.xt3_0.qnpn13g2[ic] @q.xdut.xcore.xquad.xt3_1.qnpn13g2[ic]
   + @q.xdut.xcore.xquad.xt3_2.qnpn13g2[ic] @q.xdut.xcore.xquad.xt3_3.qnpn13g2[ic]
   + @q.xdut.xcore.xquad.xt4_0.qnpn13g2[ic] @q.xdut.xcore.xquad.xt4_1.qnpn13g2[ic]
@@ -60,16 +61,16 @@ foreach start 1 0
   echo "quad_{$mode}_ma = $&quad_ma"
 
   * PEAK V_CE OVER THE WHOLE RUN
-  let t1 = vecmax(v(xdut.xcore.xquad.midp))
-  let t2 = vecmax(v(xdut.xcore.xquad.midn))
-  let t3 = vecmax(v(xdut.rfp) - v(xdut.xcore.xquad.midp))
-  let t4 = vecmax(v(xdut.rfn) - v(xdut.xcore.xquad.midn))
-  let ce = t1 * (t1 ge t2) + t2 * (t2 gt t1)
-  let cb = t3 * (t3 ge t4) + t4 * (t4 gt t3)
-  let worst = ce * (ce ge cb) + cb * (cb gt ce)
-  echo "vce_max_v = $&worst"
-  echo "vce_ce_{$mode}_v = $&ce"
-  echo "vce_cb_{$mode}_v = $&cb"
+  * vce_ names an npn13G2 and vcev_ an npn13G2v. The post step takes the worst of each group.
+  let vce_t1 = vecmax(v(xdut.xcore.xquad.midp))
+  let vce_t2 = vecmax(v(xdut.xcore.xquad.midn))
+  let vce_t3 = vecmax(v(xdut.rfp) - v(xdut.xcore.xquad.midp))
+  let vce_t4 = vecmax(v(xdut.rfn) - v(xdut.xcore.xquad.midn))
+  let vce_replica = vecmax(v(xdut.xcore.xbias.col))
+  let vce_cm_diode = vecmax(v(xdut.xcore.xbias.ncm))
+  let vcev_follower_p = vecmax(v(vcc) - v(xdut.xcore.xbuffer.emitp))
+  let vcev_follower_n = vecmax(v(vcc) - v(xdut.xcore.xbuffer.emitn))
+  print vce_t1 vce_t2 vce_t3 vce_t4 vce_replica vce_cm_diode vcev_follower_p vcev_follower_n > peaks_{$mode}.txt
 
   let cm = (v(xdut.rfp) + v(xdut.rfn)) / 2
   wrdata conv_{$mode}.txt v(rf) cm

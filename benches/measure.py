@@ -150,6 +150,33 @@ def ringdown_db(time, value, kick, early, late, span=PERIOD):
     return 10.0 * math.log10(powers[1] / powers[0])
 
 
+# PEAK VOLTAGES
+
+def read_peaks(path):
+    """Read 'name = value' lines that ngspice printed, one a device."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    peaks = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            parts = line.split("=")
+            try:
+                peaks[parts[0].strip()] = float(parts[1])
+            except (IndexError, ValueError):
+                raise MeasureError(f"{path}:{number}: not a 'name = value' line")
+    return peaks
+
+
+def worst_peak(peaks, prefix):
+    group = {name: value for name, value in peaks.items() if name.startswith(prefix)}
+    if not group:
+        raise MeasureError(f"no peak named {prefix}*")
+    name = max(group, key=group.get)
+    return name, group[name]
+
+
 # BENCH REPORTS
 
 def report(name, value):
@@ -167,6 +194,11 @@ def conv(folder, first, last):
         report(f"lo_leak_{mode}_dbm", tone_dbm(time, rf, F_LO, last - 2 * PERIOD, last))
         common = tone_amplitude(time, column(waves, "cm"), F_LO, last - 2 * PERIOD, last)
         report(f"cm_{mode}_mv", 1000 * common)
+        peaks = read_peaks(os.path.join(folder, f"peaks_{mode}.txt"))
+        name, value = worst_peak(peaks, "vce_")
+        report("vce_max_v", value)
+        print(f"{mode} range: highest npn13G2 V_CE at {name}", file=sys.stderr)
+        report(f"vce_hv_{mode}_v", worst_peak(peaks, "vcev_")[1])
 
 
 def iso(folder, first, last):

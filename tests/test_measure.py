@@ -115,6 +115,7 @@ def test_conv_report_reads_both_ranges(tmp_path, capsys):
         wave = amplitude_for(dbm) * np.cos(2 * math.pi * 140e9 * time) + amplitude_for(-40.0) * np.cos(2 * math.pi * 138e9 * time)
         common = 0.05 * np.cos(2 * math.pi * 138e9 * time)
         write_waveform(tmp_path / f"conv_{mode}.txt", time, {"v(rf)": wave, "cm": common})
+        (tmp_path / f"peaks_{mode}.txt").write_text("vce_t1 = 1.1\nvce_t3 = 1.3\nvcev_follower_p = 1.9\n")
     assert measure.main(["conv", "--folder", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["cg_high_db"]) == pytest.approx(2.0, abs=0.05)
@@ -151,3 +152,23 @@ def test_stab_report_reads_every_node(tmp_path, capsys):
     assert len(values) == 16
     assert max(values) == pytest.approx(0.0, abs=0.2)
     assert sorted(values)[-2] < -40
+
+
+@pytest.mark.parametrize("first,second", [(1.31, 1.12), (1.12, 1.31)])
+def test_worst_peak_in_either_order(tmp_path, first, second):
+    (tmp_path / "peaks.txt").write_text(f"vce_t1 = {first}\nvce_t3 = {second}\nvcev_follower_p = 1.9\n")
+    peaks = measure.read_peaks(str(tmp_path / "peaks.txt"))
+    assert measure.worst_peak(peaks, "vce_")[1] == pytest.approx(1.31)
+    assert measure.worst_peak(peaks, "vcev_")[1] == pytest.approx(1.9)
+
+
+def test_garbled_peaks_fail(tmp_path):
+    (tmp_path / "peaks.txt").write_text("vce_t1 = 1.1\nvce_t3 1.3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_peaks(str(tmp_path / "peaks.txt"))
+
+
+def test_missing_peak_group_fails(tmp_path):
+    (tmp_path / "peaks.txt").write_text("vcev_follower_p = 1.9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.worst_peak(measure.read_peaks(str(tmp_path / "peaks.txt")), "vce_")
