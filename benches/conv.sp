@@ -4,7 +4,7 @@ Viedra conversion gain, supply power, quad current and peak collector-emitter vo
 
 * SOURCES
 * LO 4 dBm available from 50 ohm (1.002 V open circuit) and IF -30 dBm available from 100 ohm
-* differential (28.3 mV open circuit), both on from zero time. RANGE toggles at 46 ns, after the
+* differential (28.3 mV open circuit), both on from zero time. RANGE toggles at 36.5 ns, after the
 * measurement, so the peak V_CE also covers a range switch with the LO on.
 .param range_start=1
 vcc vcc 0 {vdd}
@@ -16,7 +16,7 @@ rifp ifp_open ifp_ac 50
 rifn ifn_open ifn_ac 50
 cifp ifp_ac ifp 20p
 cifn ifn_ac ifn 20p
-vrange range_open 0 pulse({range_start*vlogic} {(1-range_start)*vlogic} 46n 100p 100p 1u 2u)
+vrange range_open 0 pulse({range_start*vlogic} {(1-range_start)*vlogic} 36.5n 100p 100p 1u 2u)
 rrange range_open range 1k
 rload rf 0 50
 
@@ -45,7 +45,7 @@ foreach start 1 0
   * A failed operating point leaves no vector, and the error voids the run.
   op
   let op_rfp = v(xdut.rfp)
-  tran 1p 56n 0 0.2p
+  tran 1p 48n 0 0.3p
 
   * POWER AND QUAD CURRENT
   meas tran supply_v avg v(vcc) from=34n to=36n

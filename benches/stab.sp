@@ -47,7 +47,7 @@ foreach on 1 0
     save v(rf) v(xdut.loe) v(xdut.lob) v(xdut.rfp) v(xdut.rfn)
     op
     let op_rfp = v(xdut.rfp)
-    tran 1p 5n 0 0.2p
+    tran 1p 5n 0 0.3p
     let cm = (v(xdut.rfp) + v(xdut.rfn)) / 2
     let loe = v(xdut.loe)
     let lob = v(xdut.lob)
