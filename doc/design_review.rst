@@ -72,3 +72,53 @@ First review
      - risks model_agreement
      - The rectangle's alpha and g_max are fitted to the waveform's g0 and g1.
      - not built yet: the model comes later, with a unit test on a raised-cosine gm.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The stability row watched only the RF port, where a common-mode oscillation of the core
+       cancels like the LO does, so a core oscillating at 10 mA per collector could still pass.
+     - hides an oscillation
+     - stab kicks the LO port and the RF port in separate runs, in both ranges, and prints the
+       ring-down at RF, LOE, LOB and the mean of RFP and RFN. Every value is judged.
+     - stability row, 16 values per corner.
+   * - S2
+     - An NPN follower from the replica collector to V_bias needs the collector above VCC. The
+       suggested sg13_hv PMOS source follower fails too: its 0.9 to 1.0 V of V_GS puts the
+       replica collector near 0.1 V at fast_cold, where V_bias is about 1.05 V.
+     - blocks the bias loop
+     - The replica collector drives an sg13_hv PMOS diode. One finger of it is compared with
+       a mirrored share of the reference, and a PMOS common-source stage drives V_bias. The
+       replica keeps V_CE of 0.7 to 1.1 V over the corners.
+     - bias_loop at every corner; conv prints quad_high_ma and quad_low_ma.
+   * - S3
+     - vce_max was read only after settling, so the LO turn-on surge and a range switch with
+       the LO on were never seen.
+     - hides a breakdown
+     - conv takes the peak V_CE of every npn13G2 over the whole run from LO turn-on, and each
+       run switches RANGE to the other range at 36.5 ns with the LO on.
+     - vce_max row at every corner.
+   * - S4
+     - With 16 samples the mean minus 3 sigma of the isolation scatters by 7 to 8 dB from seed
+       to seed, so a core 5 dB short can pass on one fixed seed.
+     - release risk
+     - The 16-sample CI row stays. ``make iso200`` runs 200 samples; its mean minus 3 sigma
+       must reach 30 dB before a release.
+     - open: the 200-sample run has not been made (pending row iso200).
+   * - S5
+     - With the inter-winding capacitance of the balun only at the winding ends, the model hid
+       the common-mode swing of the centre tap and overstated the isolation by about 10 dB.
+     - hides an isolation loss
+     - xfmr_q15 puts a quarter of the capacitance at each end and half between the centre tap
+       and the secondary midpoint. The fixed leak of the balun has its own figure.
+     - balun bench prints cm_leak_iso_db at every corner (row balun_leak, at least 30 dB).
