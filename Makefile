@@ -27,6 +27,7 @@ test: unit signoff
 
 # LONG RUNS, OUTSIDE CI
 iso200: setup
+	mkdir -p runs
 	signoff sim signoff/viedra.toml iso --corner tt --samples 200 | tee runs/iso200.txt
 
 clean:

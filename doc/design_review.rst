@@ -24,8 +24,9 @@ First review
      - blocks cg_high, settle
      - The switch is an sg13_hv PMOS on VCC that adds the second reference resistor. A
        grounded-source sg13_hv NMOS on RANGE pulls its gate down.
-     - loop bench prints iref_ua in both ranges at every corner; power rows at tt; settle in
-       both directions at every corner.
+     - loop bench prints iref_ua in both ranges at every corner (67.8 and 42.6 uA at
+       slow_cold, 102.0 and 64.9 uA at fast_hot); power rows at tt; settle in both directions
+       at every corner.
    * - R2
      - Isolation was budgeted at 3 sigma of the leak, but the row takes mean minus 3 sigma of
        the dB figure, whose spread is 9.65 dB whatever the mismatch.
@@ -39,8 +40,9 @@ First review
      - blocks vce_max
      - Primary halves coupled (k_hh 0.6) and a centre-tap common-mode trap. Balun values fixed
        from the physics of the winding before any isolation run.
-     - balun bench: zcm_ohm at every corner (row zcm, at most 10 ohm) and the common-mode
-       rejection; conv prints the 138 GHz common-mode amplitude at RFP/RFN.
+     - balun bench: zcm_ohm at every corner (row zcm, at most 10 ohm, 4.0 to 4.4 ohm) and the
+       common-mode rejection; conv prints the 138 GHz common-mode amplitude at RFP/RFN (30 to
+       46 mV).
    * - R4
      - The device setting the CB base a fixed drop below VCC has its collector near 1.9 V,
        which no npn13G2 may see.
@@ -54,19 +56,25 @@ First review
      - risks cg_low, power_low, vce_max
      - A beta-tracking replica loop sets V_bias, and each CE side takes its bias as base
        current through R_B. The CB base bias does not move with RANGE.
-     - conv prints quad_high_ma and quad_low_ma at every corner; bias_loop at every corner.
+     - conv prints quad_high_ma and quad_low_ma at every corner (10.0 to 18.8 mA high, 6.7 to
+       13.6 mA low); bias_loop at every corner. The spread follows the reference current,
+       which is still open (pending row reference_spread).
    * - R6
      - RF benches measured before the bias poles had settled, and adjacent windows hid the drift.
      - risks model_agreement, cg rows
      - Slowest bias pole at most 6 ns at slow_cold. Measurement at 34 to 36 ns, with a window
        10 ns earlier that must agree within 0.05 dB. Each range starts from its own operating
        point.
-     - row conv_settled at every corner; settle catches the planted decoupling fault.
+     - row conv_settled at every corner (at most 0.048 dB); conv at slow_cold run by hand to
+       72 ns gave 1.1752 dB against 1.1733 dB at 36 ns; settle catches the planted decoupling
+       fault. The slowest bias pole is about 20 ns at slow_cold, not 6 ns, and range switching
+       still settles within 108 ns.
    * - R7
      - The CPU time of all the runs exceeded the CI aim.
      - cost
      - Budget rebuilt on a measured cost per time step; each bench sets minutes.
-     - CI timing in the README.
+     - CI timing in the README: 49 minutes on 8 cores, so the aim is missed (pending row
+       ci_time).
    * - R8
      - A half-peak duty cycle overstates g1 by about 1 dB.
      - risks model_agreement

@@ -23,7 +23,48 @@ RANGE->[bias_mirror]------+---+ CB base bias          |
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads (the core is not drawn
+yet), made by one whole sign-off run, `signoff run signoff/viedra.toml` under `make test` on a
+clean clone on an 8-core machine. The table is the one that run writes
+(build/signoff/viedra/spec/table.md); "met" and "missed" are its words. The last three rows are
+the project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, high range, typical corner | at least -6 | 2.3275 | dB | tt | 2.3275 | 2.3275 | met on the schematic |
+| Conversion gain, high range | at least -6 | -2.3413 | dB | slow_hot | -2.3413 | 6.6131 | met on the schematic |
+| Conversion gain, low range | at least -12 | -2.6589 | dB | slow_hot | -2.6589 | 6.3334 | met on the schematic |
+| Highest collector-emitter voltage of any npn13G2 under full LO drive, both ranges | at most 1.4 | 1.4919 | V | fast_hot | 1.2565 | 1.4919 | missed on the schematic |
+| LO-to-RF isolation, high range, IF off, mean minus 3 sigma over mismatch | at least 30 | 13.39 | dB | tt, 3sigma of 16 samples | 13.39 | 59.931 | missed on the schematic |
+| LO-to-RF isolation, low range, IF off, mean minus 3 sigma over mismatch | at least 30 | 16.42 | dB | tt, 3sigma of 16 samples | 16.42 | 57.696 | missed on the schematic |
+| Supply power, high range, LO and IF on | at most 42 | 35.135 | mW | tt | 35.135 | 35.135 | met on the schematic |
+| Supply power, low range, LO and IF on | at most 29 | 23.817 | mW | tt | 23.817 | 23.817 | met on the schematic |
+| Range switch to core bias current within 2% of final, LO and IF off, both directions | at most 200 | 107.83 | ns | slow_hot | 35.626 | 107.83 | met on the schematic |
+| Phase margin of the bias replica loop, both ranges | at least 45 | 75.882 | deg | fast_cold | 75.882 | 106.3 | met |
+| RF port ring-down after a kick, late window over early window, LO and IF off, both ranges | at most -40 | -120.73 | dB | slow_hot | -223.71 | -120.73 | met on the schematic |
+| Model against transistors on conversion gain, both ranges | at most 1 |  | dB |  |  |  | not measured |
+| Output 1 dB compression point, high range (model) | at least -12 |  | dBm |  |  |  | not measured (stretch) |
+| Conversion gain settled: windows 10 ns apart agree, both ranges | at most 0.05 | 0.0477 | dB | slow_cold | 0.00011361 | 0.0477 | met on the schematic |
+| Common-mode impedance of the balun at each collector, 138 GHz | at most 10 | 4.3711 | ohm | slow_cold | 4.0268 | 4.3711 | met |
+| Isolation ceiling set by the balun's own common-mode leak, 12 mA a collector, perfect matching | at least 30 | 33.323 | dB | fast_cold | 33.323 | 40.209 | met |
+
+Supply power and quad current with the LO and IF on, from the same run (conv, 34 to 36 ns):
+
+| Corner | Power high / low (mW) | Quad current high / low (mA) | Reference high / low (uA) |
+|---|---|---|---|
+| tt | 35.1 / 23.8 | 13.2 / 9.0 | 83.8 / 52.9 |
+| slow_cold | 28.7 / 19.8 | 11.6 / 8.1 | 67.8 / 42.6 |
+| slow_hot | 25.5 / 17.3 | 10.0 / 6.7 | 66.1 / 42.7 |
+| fast_cold | 51.0 / 35.9 | 18.8 / 13.6 | 106.4 / 65.8 |
+| fast_hot | 44.2 / 30.1 | 15.7 / 10.8 | 102.0 / 64.9 |
+
+The reference current comes from the loop bench's operating point. Power is judged at tt only.
+The isolation samples (iso, 16 fixed-seed mismatch samples at tt) spread from 28.5 to 60.7 dB
+in the high range (median 34.6 dB) and from 27.9 to 55.6 dB in the low range (median 35.8 dB).
+The few samples where the random leak cancels the balun's fixed leak raise the standard deviation
+to 7.8 and 6.9 dB, so the mean minus 3 sigma falls far below every single sample.
+
+Missed rows and parts not built yet stand in `signoff/pending` with their reasons.
 
 ## Getting started
 
@@ -60,4 +101,29 @@ is signed off. SIGNOFF OPEN means that everything that failed stands on the pend
 
 ## Benches
 
-BENCH_TABLE
+| Bench | Deck | Drive | Prints | CPU, tt / slow_cold |
+|---|---|---|---|---|
+| conv | benches/conv.sp | LO 4 dBm, IF -30 dBm, each range from its own operating point, 48 ns, RANGE switched at 36.5 ns | cg_high_db, cg_low_db, power_high_mw, power_low_mw, vce_max_v (once a range), cg_drift_db, quad current, LO leak, 138 GHz common mode at RFP/RFN, npn13G2v peak | 19 / 21 min |
+| iso | benches/iso.sp | LO only, IF sources off, each range from its own operating point, 36 ns | isolation_high_db, isolation_low_db | 14 to 15 min a sample |
+| settle | benches/settle.sp | LO and IF off, RANGE toggled both ways through 1 kohm with 100 ps edges, 1.1 us after each | settle_ns (once a direction) | 3 / 4 s |
+| stab | benches/stab.sp | LO and IF off, a 10 mA, 2 ps kick at the LO port and at the RF port in separate runs, both ranges | ringdown_db at RF, LOE, LOB and the mean of RFP/RFN (16 values) | 78 / 84 s |
+| loop | benches/loop.sp | AC loop gain of the replica loop, broken at vsense by double injection, both ranges | pm_deg, iref_ua (once a range) | 3 / 3 s |
+| balun | benches/balun.sp | AC at 138 and 140 GHz on the balun with a stand-in CB stage | zcm_ohm, cm_rejection_db, cm_leak_iso_db, gain and load | 1 / 1 s |
+
+The CPU times are the wall times of single-thread ngspice runs in that sign-off run, with eight
+runs sharing the machine. The RF figures come from measure.py, which takes a single-bin DFT of
+the RF port over whole 0.5 ns periods (34 to 36 ns, and 24 to 26 ns for the drift check).
+
+## CI time
+
+The whole CI (`bash .ci/run` on a clean clone with an empty HOME) took 49 minutes of wall time
+and 320 CPU minutes on 8 cores. This misses the aim of 30 minutes. conv takes about 20 CPU
+minutes a corner against its budget of 5, and an iso sample about 14 against 4, because the
+truncation error holds the step near 0.21 ps and a step of the whole IP costs about 2.2 ms. On a
+2-core machine the same CI would take about 160 minutes, over the 120-minute limit. This stands
+in `signoff/pending` (ci_time).
+
+## Longer runs
+
+`make iso200` runs the isolation bench over 200 mismatch samples. It has not been run: at the
+measured cost it takes about 40 CPU hours.
