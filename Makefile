@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup conv test unit signoff iso200 clean
+.PHONY: setup conv test unit signoff iso200 plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -32,3 +32,8 @@ iso200: setup
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOTS, from a finished sign-off run
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py

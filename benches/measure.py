@@ -1,5 +1,3 @@
-"""Tone power, settling time and ring-down from ngspice waveforms of the Viedra benches."""
-
 import argparse
 import math
 import os
@@ -183,14 +181,20 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def settled_tone(time, wave, frequency, first, last):
+    """Tone power in the two periods before last, and its change from the two before first."""
+    late = tone_dbm(time, wave, frequency, last - 2 * PERIOD, last)
+    early = tone_dbm(time, wave, frequency, first - 2 * PERIOD, first)
+    return late, abs(late - early)
+
+
 def conv(folder, first, last):
     for mode in ("high", "low"):
         time, waves = read_waveform(os.path.join(folder, f"conv_{mode}.txt"))
         rf = column(waves, "v(rf)")
-        late = tone_dbm(time, rf, F_RF, last - 2 * PERIOD, last)
-        early = tone_dbm(time, rf, F_RF, first - 2 * PERIOD, first)
+        late, drift = settled_tone(time, rf, F_RF, first, last)
         report(f"cg_{mode}_db", late - IF_DBM)
-        report("cg_drift_db", abs(late - early))
+        report("cg_drift_db", drift)
         report(f"lo_leak_{mode}_dbm", tone_dbm(time, rf, F_LO, last - 2 * PERIOD, last))
         common = tone_amplitude(time, column(waves, "cm"), F_LO, last - 2 * PERIOD, last)
         report(f"cm_{mode}_mv", 1000 * common)
@@ -204,11 +208,9 @@ def conv(folder, first, last):
 def iso(folder, first, last):
     for mode in ("high", "low"):
         time, waves = read_waveform(os.path.join(folder, f"iso_{mode}.txt"))
-        rf = column(waves, "v(rf)")
-        late = tone_dbm(time, rf, F_LO, last - 2 * PERIOD, last)
-        early = tone_dbm(time, rf, F_LO, first - 2 * PERIOD, first)
+        late, drift = settled_tone(time, column(waves, "v(rf)"), F_LO, first, last)
         report(f"isolation_{mode}_db", LO_DBM - late)
-        report(f"iso_drift_{mode}_db", abs(late - early))
+        report(f"iso_drift_{mode}_db", drift)
 
 
 def settle(folder, toggles, stops):
@@ -229,7 +231,7 @@ def stab(folder, kick, early, late):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Figures of the Viedra benches from their waveforms")
     parser.add_argument("bench", choices=["conv", "iso", "settle", "stab"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--first", type=float, default=26e-9, help="end of the early window")

@@ -1,5 +1,3 @@
-* Estimated wire loads of the undrawn core, removed once the core is drawn
-
 * Each load is the kit's parasitic capacitor, so it follows the cap corner. The values assume
 * Metal3 to TopMetal1 routes of 40 to 120 um at about 0.08 fF/um, plus via stacks.
 .subckt core_wires rfp rfn bp bn loe lob ifp ifn vbias vb3 vifcm vtail vss

@@ -1,5 +1,3 @@
-* Lumped on-chip inductors for the LO and RF networks, Q = 15 at 140 GHz
-
 * SERIES INDUCTOR
 * The series resistance is fixed at omega L / Q for 140 GHz. It is frequency independent, so the
 * inductor is lossier than a real spiral at the IF and at DC, which does not matter for these networks.

@@ -1,5 +1,3 @@
-* Viedra LO match and split to the quad
-
 .subckt lo_match lo loe lob vss
 
 * SHUNT CAPACITOR

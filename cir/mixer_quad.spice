@@ -1,9 +1,7 @@
-* Viedra mixer quad: CE pair T1/T2, CB pair T3/T4, double mixing
-
 .subckt mixer_quad rfp rfn bp bn loe lob vbias vb3 vss
 
 * CE PAIR T1/T2
-* eight separate units a side so each unit draws its own area factor; Nx=1 at 0.9 mA a unit sits near peak fT
+* Eight separate units a side, so each unit draws its own area factor. Nx=1 at 0.8 mA a unit, well below ikf.
 xt1_0 midp bp vss vss npn13G2 Nx=1
 xt1_1 midp bp vss vss npn13G2 Nx=1
 xt1_2 midp bp vss vss npn13G2 Nx=1
@@ -22,7 +20,8 @@ xt2_6 midn bn vss vss npn13G2 Nx=1
 xt2_7 midn bn vss vss npn13G2 Nx=1
 
 * CB PAIR T3/T4
-* four units a side at Nx=2 carry the CE current at the same density; the tied base is a virtual ground for the IF
+* Four units a side at Nx=2 carry the CE current at the same density. The tied base is a virtual ground
+* for the IF but not for the LO, which drives it.
 xt3_0 rfp cb midp vss npn13G2 Nx=2
 xt3_1 rfp cb midp vss npn13G2 Nx=2
 xt3_2 rfp cb midp vss npn13G2 Nx=2
@@ -33,7 +32,7 @@ xt4_2 rfn cb midn vss npn13G2 Nx=2
 xt4_3 rfn cb midn vss npn13G2 Nx=2
 
 * CE BASE CURRENT BIAS
-* 8 x 4.5k rppd a side: I_B R_B near 0.4 V at tt, so the base-current loop gain is near 8
+* 8 x 4.46k rppd a side. I_B R_B is near 0.4 V at tt, so the base-current loop gain is near 7.
 xrbp0 vbias rbp0 vss rppd w=0.5e-6 l=8.5e-6
 xrbp1 rbp0 rbp1 vss rppd w=0.5e-6 l=8.5e-6
 xrbp2 rbp1 rbp2 vss rppd w=0.5e-6 l=8.5e-6

@@ -1,5 +1,3 @@
-* Viedra top level: core with the lumped LO match and RF balun
-
 .include inductor.spice
 .include lo_match.spice
 .include rf_balun.spice

@@ -1,5 +1,3 @@
-* Viedra core: mixer quad, IF buffer and bias mirror, the part that is drawn
-
 .include mixer_quad.spice
 .include if_buffer.spice
 .include bias_mirror.spice

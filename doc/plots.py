@@ -1,6 +1,3 @@
-"""Draw the datasheet plots from a finished sign-off run (build/signoff/viedra)."""
-
-import math
 import os
 import sys
 

@@ -1,9 +1,3 @@
-"""The phase-margin measurement of benches/loop.sp on ideal loops with known margins.
-
-The bench's own control block runs unchanged; only the circuit between the loop break and
-.control is replaced.
-"""
-
 import cmath
 import math
 import os
@@ -49,6 +43,7 @@ def expected_margin(gain, pole1, pole2):
 
 
 def run_bench(tmp_path, circuit, vlogic):
+    """Run the bench's own control block on an ideal loop in place of the core."""
     if shutil.which("ngspice") is None or not os.path.isfile(SPICEINIT):
         pytest.fail("ngspice or the kit's .spiceinit is missing")
     text = open(BENCH).read()
