@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before the circuits existed, by reviewers who had only the
 requirements and the plan. Both reviews worked by hand calculation and by reading the kit's
 models. The table keeps each failing case that held, how the design answers it and which run
-shows it. Cases marked open are on the pending list.
+shows it. Cases marked open are on the pending list. Figures in the table come from the
+schematic with estimated wire loads, from the whole sign-off run that the README names, except
+the slow_cold conv run to 72 ns, which was run by hand from the same deck.
 
 First review
 ------------

@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix that went in.
+Each entry is a failure met while designing, with its cause and the fix that went in. Every
+figure comes from the schematic with estimated wire loads. Unless an entry names a scratch or
+block run, it comes from the whole sign-off run that the README names.
 
 Transient stops at the first time point
 ---------------------------------------
@@ -14,7 +16,7 @@ converge. The fix is a 1 ps print step with the maximum step set separately (``t
 Conversion gain moved with the step control
 -------------------------------------------
 
-A first quad run with a crude, unmatched LO drive gave a 140 GHz output that moved by up to
+A first scratch run of the quad alone, with a crude, unmatched LO drive, gave a 140 GHz output that moved by up to
 1.5 dB between maximum steps of 0.05 and 0.3 ps, with a clean spectrum (no oscillation). The
 140 GHz term was the small difference of large harmonics there. On the whole circuit with the
 real LO match (conv, high range, tt, 36 ns) the gain was 2.355, 2.343 and 2.336 dB at maximum
@@ -53,7 +55,8 @@ the random part must drop by about 15 dB, so that the fixed term dominates.
 Replica follower out of headroom
 --------------------------------
 
-The planned sg13_hv PMOS source follower from the replica collector to V_bias needs 0.9 to
+In the bias mirror's own block runs, the planned sg13_hv PMOS source follower from the replica
+collector to V_bias needed 0.9 to
 1.0 V of V_GS. At fast_cold, where V_bias is about 1.05 V, the replica collector would sit near
 0.1 V and saturate. The replica now feeds a PMOS diode, one finger of which is compared with a
 mirrored share of the reference, and a PMOS common-source stage drives V_bias.
@@ -61,6 +64,7 @@ mirrored share of the reference, and a PMOS common-source stage drives V_bias.
 Loop margin at fast_cold
 ------------------------
 
-Without a lead capacitor the 285 kohm replica base line acted as a 3 ns delay in the bias loop,
+In the block's own first-cut runs (bias mirror with the quad as load, AC loop break), without a
+lead capacitor the 285 kohm replica base line acted as a 3 ns delay in the bias loop,
 and the phase margin at fast_cold was 37 to 43 degrees. A 37 fF MIM across the line restores
 it to 76 degrees or more at every corner.
