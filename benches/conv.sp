@@ -7,20 +7,9 @@ Viedra conversion gain, supply power, quad current and peak collector-emitter vo
 * differential (28.3 mV open circuit), both on from zero time. RANGE toggles at 36.5 ns, after the
 * measurement, so the peak V_CE also covers a range switch with the LO on.
 .param range_start=1
-vcc vcc 0 {vdd}
-vlo lo_open 0 sin(0 1.002 138e9)
-rlo lo_open lo 50
-vifp ifp_open 0 sin(0 14.142m 2e9)
-vifn ifn_open 0 sin(0 -14.142m 2e9)
-rifp ifp_open ifp_ac 50
-rifn ifn_open ifn_ac 50
-cifp ifp_ac ifp 20p
-cifn ifn_ac ifn 20p
+.param lo_open=1.002 if_open=28.284m
+.include benches/ports.inc
 vrange range_open 0 pulse({range_start*vlogic} {(1-range_start)*vlogic} 36.5n 100p 100p 1u 2u)
-rrange range_open range 1k
-rload rf 0 50
-
-xdut vcc 0 lo ifp ifn rf range viedra
 
 .control
 set wr_singlescale

@@ -6,20 +6,9 @@ Viedra LO-to-RF isolation with the IF off
 * LO 4 dBm available from 50 ohm. The IF sources stay in place, switched off, so the IF ports see
 * their 50 ohm terminations. RANGE is held for the whole run.
 .param range_start=1
-vcc vcc 0 {vdd}
-vlo lo_open 0 sin(0 1.002 138e9)
-rlo lo_open lo 50
-vifp ifp_open 0 0
-vifn ifn_open 0 0
-rifp ifp_open ifp_ac 50
-rifn ifn_open ifn_ac 50
-cifp ifp_ac ifp 20p
-cifn ifn_ac ifn 20p
+.param lo_open=1.002 if_open=0
+.include benches/ports.inc
 vrange range_open 0 {range_start*vlogic}
-rrange range_open range 1k
-rload rf 0 50
-
-xdut vcc 0 lo ifp ifn rf range viedra
 
 .control
 set wr_singlescale

@@ -5,22 +5,11 @@ Viedra ring-down after a kick at the LO port and at the RF port, LO and IF off
 * SOURCES
 * A 10 mA, 2 ps current kick at 1 ns, into the LO port in one run and into the RF port in the other.
 .param kick_lo=1 range_on=1
-vcc vcc 0 {vdd}
-vlo lo_open 0 0
-rlo lo_open lo 50
+.param lo_open=0 if_open=0
+.include benches/ports.inc
 ikicklo 0 lo pulse(0 {kick_lo*10m} 1n 1p 1p 2p 1)
-vifp ifp_open 0 0
-vifn ifn_open 0 0
-rifp ifp_open ifp_ac 50
-rifn ifn_open ifn_ac 50
-cifp ifp_ac ifp 20p
-cifn ifn_ac ifn 20p
 vrange range_open 0 {range_on*vlogic}
-rrange range_open range 1k
-rload rf 0 50
 ikickrf 0 rf pulse(0 {(1-kick_lo)*10m} 1n 1p 1p 2p 1)
-
-xdut vcc 0 lo ifp ifn rf range viedra
 
 .control
 set wr_singlescale

@@ -11,30 +11,13 @@ xnref vtail vtail vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36
 xctail vtail vss cap_cmim w=20e-6 l=20e-6 ; 0.6 pF
 
 * REPLICA
-* One quad unit at the quad unit current. Its base line is 16 segments of the quad's R_B width,
-* each as long as four quad segments less one pair of heads, 285k in all (8 x 35.7k), so the ratio
-* holds at every corner.
+* One quad unit at the quad unit current, its base line eight times R_B so the ratio holds at every corner
 xqrep col brep vss vss npn13G2 Nx=1
 xprep col col vcc vcc sg13_hv_pmos w=240u l=1u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u ; 40 fingers, V_CE of the replica 0.7 to 1.1 V
-xrr0 vsense rb1 vss rppd w=0.5e-6 l=34.8e-6 ; 17.8k, 4 x the quad segment with one pair of heads
-xrr1 rb1 rb2 vss rppd w=0.5e-6 l=34.8e-6
-xrr2 rb2 rb3 vss rppd w=0.5e-6 l=34.8e-6
-xrr3 rb3 rb4 vss rppd w=0.5e-6 l=34.8e-6
-xrr4 rb4 rb5 vss rppd w=0.5e-6 l=34.8e-6
-xrr5 rb5 rb6 vss rppd w=0.5e-6 l=34.8e-6
-xrr6 rb6 rb7 vss rppd w=0.5e-6 l=34.8e-6
-xrr7 rb7 rb8 vss rppd w=0.5e-6 l=34.8e-6
-xrr8 rb8 rb9 vss rppd w=0.5e-6 l=34.8e-6
-xrr9 rb9 rb10 vss rppd w=0.5e-6 l=34.8e-6
-xrr10 rb10 rb11 vss rppd w=0.5e-6 l=34.8e-6
-xrr11 rb11 rb12 vss rppd w=0.5e-6 l=34.8e-6
-xrr12 rb12 rb13 vss rppd w=0.5e-6 l=34.8e-6
-xrr13 rb13 rb14 vss rppd w=0.5e-6 l=34.8e-6
-xrr14 rb14 rb15 vss rppd w=0.5e-6 l=34.8e-6
-xrr15 rb15 brep vss rppd w=0.5e-6 l=34.8e-6
+xrrep vsense brep vss rppd w=0.5e-6 l=561.4e-6 ; 285k
 
 * LEAD
-* The 288k line acts as a 3 ns delay in the loop. This MIM bypasses it above about 10 MHz
+* The 285k line acts as a 3 ns delay in the loop. This MIM bypasses it above about 10 MHz
 * and buys the phase margin at fast_cold, where beta and so the loop gain are highest.
 xclead vsense brep cap_cmim w=5e-6 l=5e-6 ; 37 fF
 

@@ -32,23 +32,10 @@ xt4_2 rfn cb midn vss npn13G2 Nx=2
 xt4_3 rfn cb midn vss npn13G2 Nx=2
 
 * CE BASE CURRENT BIAS
-* 8 x 4.46k rppd a side. I_B R_B is near 0.4 V at tt, so the base-current loop gain is near 7.
-xrbp0 vbias rbp0 vss rppd w=0.5e-6 l=8.5e-6
-xrbp1 rbp0 rbp1 vss rppd w=0.5e-6 l=8.5e-6
-xrbp2 rbp1 rbp2 vss rppd w=0.5e-6 l=8.5e-6
-xrbp3 rbp2 rbp3 vss rppd w=0.5e-6 l=8.5e-6
-xrbp4 rbp3 rbp4 vss rppd w=0.5e-6 l=8.5e-6
-xrbp5 rbp4 rbp5 vss rppd w=0.5e-6 l=8.5e-6
-xrbp6 rbp5 rbp6 vss rppd w=0.5e-6 l=8.5e-6
-xrbp7 rbp6 bp vss rppd w=0.5e-6 l=8.5e-6
-xrbn0 vbias rbn0 vss rppd w=0.5e-6 l=8.5e-6
-xrbn1 rbn0 rbn1 vss rppd w=0.5e-6 l=8.5e-6
-xrbn2 rbn1 rbn2 vss rppd w=0.5e-6 l=8.5e-6
-xrbn3 rbn2 rbn3 vss rppd w=0.5e-6 l=8.5e-6
-xrbn4 rbn3 rbn4 vss rppd w=0.5e-6 l=8.5e-6
-xrbn5 rbn4 rbn5 vss rppd w=0.5e-6 l=8.5e-6
-xrbn6 rbn5 rbn6 vss rppd w=0.5e-6 l=8.5e-6
-xrbn7 rbn6 bn vss rppd w=0.5e-6 l=8.5e-6
+* I_B R_B is near 0.4 V at tt, so the base-current loop gain is near 7. One resistor a side, because
+* the kit's rppd mismatch follows area and a chain of short ones matches no better.
+xrbp vbias bp vss rppd w=0.5e-6 l=69.9e-6 ; 35.7k
+xrbn vbias bn vss rppd w=0.5e-6 l=69.9e-6
 
 * CB BASE BIAS
 xrb3 vb3 cb vss rppd w=0.5e-6 l=3.8e-6 ; 2k, high against the base impedance at 138 GHz, 50 mV drop
