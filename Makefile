@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup conv test unit signoff iso200 plots clean
+.PHONY: setup conv test unit signoff iso200 crossed plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -28,7 +28,18 @@ test: unit signoff
 # LONG RUNS, OUTSIDE CI
 iso200: setup
 	mkdir -p runs
-	signoff sim signoff/viedra.toml iso --corner tt --samples 200 | tee runs/iso200.txt
+	signoff sim signoff/viedra.toml iso --corner tt --samples 200 > runs/iso200.txt 2>&1; status=$$?; cat runs/iso200.txt; exit $$status
+
+# Each block's shortest bench at the crossed conditions of benches/crossed.toml
+CROSSED_CORNERS := slow_cold_high_supply,slow_hot_high_supply,fast_cold_low_supply,fast_hot_low_supply
+CROSSED_CORNERS := $(CROSSED_CORNERS),slow_devices_fast_passives_cold,slow_devices_fast_passives_hot
+CROSSED_CORNERS := $(CROSSED_CORNERS),fast_devices_slow_passives_cold,fast_devices_slow_passives_hot
+JOBS ?= 2
+
+crossed: setup
+	mkdir -p runs
+	signoff sim benches/crossed.toml loop settle balun fixed_leak conv --corner $(CROSSED_CORNERS) \
+	  -j $(JOBS) --out build/signoff/crossed > runs/crossed.txt 2>&1; status=$$?; cat runs/crossed.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ foreach start 1 0
   save v(rf) v(xdut.rfp)
   op
   let op_rfp = v(xdut.rfp)
-  tran 1p 36n 24n 0.3p
+  tran 1p 12n 9n 0.3p
   wrdata iso_{$mode}.txt v(rf)
 end
 .endc

@@ -14,9 +14,10 @@ xntp emitp vtail vss vss sg13_hv_nmos w=155u l=1u ng=20 as=31.77p ad=29.45p ps=1
 xntn emitn vtail vss vss sg13_hv_nmos w=155u l=1u ng=20 as=31.77p ad=29.45p ps=178.7u pd=162.6u
 
 * COUPLING
-* 1.2 pF against about 0.3 pF at the CE base loses 1.7 dB at 2 GHz and keeps the base
-* node time constant to a few nanoseconds.
-xccp emitp bp cap_cmim w=28e-6 l=28e-6
-xccn emitn bn cap_cmim w=28e-6 l=28e-6
+* 0.8 pF against about 0.3 pF at the CE base loses 2.3 dB at 2 GHz. It sets the slowest pole that
+* the LO turn-on excites (about 4 ns at tt and 5 ns at slow_cold with R_B and the base input), so
+* it is kept small rather than R_B, whose drop suppresses the area mismatch.
+xccp emitp bp cap_cmim w=23e-6 l=23e-6
+xccn emitn bn cap_cmim w=23e-6 l=23e-6
 
 .ends if_buffer
