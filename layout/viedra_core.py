@@ -1,0 +1,489 @@
+import os
+import sys
+
+import klayout.db as db
+
+# DEVICE SIZES
+# Keyed by the schematic's instance names. A key with a count is an array of units
+# named key_0, key_1 and so on. Resistor segments are drawn in series and merged by LVS.
+SIZES = {
+    "xt1": ("npn13G2", {"Nx": 1}, 8),
+    "xt2": ("npn13G2", {"Nx": 1}, 8),
+    "xt3": ("npn13G2", {"Nx": 2}, 4),
+    "xt4": ("npn13G2", {"Nx": 2}, 4),
+    "xrbp": ("rppd", {"w": 0.5, "l": 69.9, "segments": 2}, 1),
+    "xrbn": ("rppd", {"w": 0.5, "l": 69.9, "segments": 2}, 1),
+    "xrb3": ("rppd", {"w": 0.5, "l": 3.8}, 1),
+    "xcep": ("cmim", {"w": 9.8, "l": 4.9}, 2),
+    "xcen": ("cmim", {"w": 9.8, "l": 4.9}, 2),
+    "xcb": ("cmim", {"w": 9.8, "l": 9.8}, 1),
+    "xrtp": ("rppd", {"w": 4.0, "l": 0.5}, 1),
+    "xrtn": ("rppd", {"w": 4.0, "l": 0.5}, 1),
+    "xqfp": ("npn13G2V", {"Nx": 2, "le": "2.5u"}, 1),
+    "xqfn": ("npn13G2V", {"Nx": 2, "le": "2.5u"}, 1),
+    "xntp": ("nmosHV", {"w": 155, "l": 1, "ng": 20}, 1),
+    "xntn": ("nmosHV", {"w": 155, "l": 1, "ng": 20}, 1),
+    "xccp": ("cmim", {"w": 28, "l": 28}, 1),
+    "xccn": ("cmim", {"w": 28, "l": 28}, 1),
+    "xrlow": ("rppd", {"w": 0.5, "l": 38}, 1),
+    "xrhigh": ("rppd", {"w": 0.5, "l": 47}, 1),
+    "xpsw": ("pmosHV", {"w": 4, "l": 0.5, "ng": 1}, 1),
+    "xrpull": ("rhigh", {"w": 0.5, "l": 36.8}, 1),
+    "xnsw": ("nmosHV", {"w": 1, "l": 0.5, "ng": 1}, 1),
+    "xnref": ("nmosHV", {"w": 8, "l": 1, "ng": 2}, 1),
+    "xctail": ("cmim", {"w": 20, "l": 20}, 1),
+    "xqrep": ("npn13G2", {"Nx": 1}, 1),
+    "xprep": ("pmosHV", {"w": 240, "l": 1, "ng": 40}, 1),
+    "xrrep": ("rppd", {"w": 0.5, "l": 561.4, "segments": 8}, 1),
+    "xclead": ("cmim", {"w": 5, "l": 5}, 1),
+    "xpmir": ("pmosHV", {"w": 6, "l": 1, "ng": 1}, 1),
+    "xnsink": ("nmosHV", {"w": 1.91, "l": 1, "ng": 1}, 1),
+    "xccomp": ("cmim", {"w": 36, "l": 36}, 1),
+    "xpout": ("pmosHV", {"w": 120, "l": 1, "ng": 20}, 1),
+    "xrx": ("rppd", {"w": 1, "l": 1.5}, 1),
+    "xry": ("rppd", {"w": 1, "l": 7}, 1),
+    "xrz": ("rppd", {"w": 1, "l": 6}, 1),
+    "xqcm": ("npn13G2", {"Nx": 1}, 1),
+    "xcvb3": ("cmim", {"w": 20, "l": 20}, 1),
+    "xcifcm": ("cmim", {"w": 30, "l": 30}, 1),
+}
+
+# NETS, in the schematic's terminal order
+NETS = {
+    "xt1": ("midp", "bp", "vss"), "xt2": ("midn", "bn", "vss"),
+    "xt3": ("rfp", "cb", "midp"), "xt4": ("rfn", "cb", "midn"),
+    "xcep": ("loe", "bp"), "xcen": ("loe", "bn"), "xcb": ("lob", "cb"),
+    "xrb3": ("vb3", "cb"),
+    "xrtp": ("ifp", "vifcm"), "xrtn": ("ifn", "vifcm"),
+    "xqfp": ("vcc", "ifp", "emitp"), "xqfn": ("vcc", "ifn", "emitn"),
+    "xntp": ("emitp", "vtail", "vss"), "xntn": ("emitn", "vtail", "vss"),
+    "xccp": ("emitp", "bp"), "xccn": ("emitn", "bn"),
+    "xrlow": ("vcc", "vtail"), "xrhigh": ("nsw", "vtail"),
+    "xpsw": ("nsw", "nswg", "vcc"), "xrpull": ("vcc", "nswg"),
+    "xnsw": ("nswg", "range", "vss"), "xnref": ("vtail", "vtail", "vss"),
+    "xctail": ("vtail", "vss"),
+    "xqrep": ("col", "brep", "vss"), "xprep": ("col", "col", "vcc"),
+    "xrrep": ("vbias", "brep"), "xclead": ("vbias", "brep"),
+    "xpmir": ("cmp", "col", "vcc"), "xnsink": ("cmp", "vtail", "vss"),
+    "xccomp": ("cmp", "vcc"), "xpout": ("vbias", "cmp", "vcc"),
+    "xrx": ("vcc", "vb3"), "xry": ("vb3", "vifcm"), "xrz": ("vifcm", "ncm"),
+    "xqcm": ("ncm", "ncm", "vss"),
+    "xcvb3": ("vb3", "vss"), "xcifcm": ("vifcm", "vss"),
+    "dummy": ("vss", "vss", "vss"),
+}
+
+# FLOOR PLAN
+# Two rows face one channel of horizontal Metal4 tracks, one track a net. The upper row
+# (quad and every MIM) drops to the channel on Metal3, the lower row rises on Metal5,
+# so the two rows never meet on one layer. No MIM may sit in the lower row.
+CE_ROW = ["dummy"] + ["xt1", "xt2", "xt2", "xt1"] * 4 + ["dummy"]
+CB_ROW = ["dummy2"] + ["xt3", "xt4", "xt4", "xt3"] * 2 + ["dummy2"]
+LO_MIMS = ["xcep", "xcen", "xcb", "xcen", "xcep"]
+UPPER_MIMS = ["xccp", "xccn", "xctail", "xcvb3", "xcifcm", "xccomp", "xclead"]
+LOWER = ["ptap", "rb", "xrb3", "xrtp", "xrtn", "xqfp", "xqfn", "ptap", "xntp", "ptap", "xntn", "ptap",
+         "xrlow", "xrhigh", "xrpull", "xrrep", "xrx", "xry", "xrz",
+         "xqrep", "xqcm", "ptap", "xnsw", "xnref", "xnsink", "pmos"]
+PMOS_GROUP = ["xpsw", "xpmir", "xpout", "xprep"]
+BIAS_ROOM = 40.0  # free width kept beside the bias mirror for the CB base bias
+
+# Track order from the lower row up. The quad's pairs are mirrored about rfp/rfn.
+# Each pair of the quad sits between ground shields, so both twins see the same neighbours.
+# A lower-row ground climbs to the lowest "vss" track, an upper-row ground drops to the highest.
+TRACKS = ["vcc", "range", "nsw", "nswg", "col", "cmp", "brep", "ncm", "vifcm", "ifp", "ifn",
+          "emitp", "emitn", "vtail", "vb3", "vbias", "lob", "loe", "vss", "bp", "bn", "shield",
+          "midp", "midn", "shield", "cb", "vss"]
+WIDE = {"vcc": 2.0, "vss": 2.0}
+PORTS = {"vcc": "left", "vss": "left", "ifp": "left", "ifn": "left", "loe": "left",
+         "lob": "left", "range": "right"}
+BUSES = ["rfp", "rfn"]
+STRAP_X = -2.5
+
+PITCH = 1.0
+STUB = 0.4
+PAD = 0.4
+
+L = {name: (layer, 0) for name, layer in [
+    ("activ", 1), ("gatpoly", 5), ("cont", 6), ("m1", 8), ("m2", 10), ("via1", 19),
+    ("via2", 29), ("m3", 30), ("via3", 49), ("m4", 50), ("via4", 66), ("m5", 67),
+    ("topvia1", 125), ("tm1", 126), ("nwell", 31), ("psd", 14), ("tgo", 44)]}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIAS = ["via1", "via2", "via3", "via4"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("viedra_core")
+layers = {name: layout.layer(*spec) for name, spec in L.items()}
+taps = []  # (net, x, y, row)
+
+
+def fail(message):
+    # klayout -r exits with status 0 on sys.exit("text"), so print and exit with 1
+    print("viedra_core.py: " + message, file=sys.stderr)
+    raise SystemExit(1)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
+    top.shapes(layers[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(layer, x, y, size):
+    x, y = snap(x), snap(y)
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(x, y, low, high, flat=False):
+    """Vias and landing pads from metal `low` up to metal `high` at one point."""
+    x, y = snap(x), snap(y)
+    for level in range(METALS.index(low), METALS.index(high)):
+        square(VIAS[level], x, y, 0.19)
+        if METALS[level + 1] == "m2" and flat:
+            box("m2", x - 0.375, y - 0.1, x + 0.375, y + 0.1)  # clears an npn emitter plate
+        elif METALS[level + 1] == "m2":
+            box("m2", x - 0.1, y - 0.375, x + 0.1, y + 0.375)
+        else:
+            square(METALS[level + 1], x, y, PAD)
+    if low == "m1":
+        box("m1", x - 0.195, y - 0.12, x + 0.195, y + 0.12)
+
+
+def place(device, params, x, y, rotation=0):
+    """Place a kit PCell with its bounding box's lower left corner at (x, y)."""
+    pcell = dict(params)
+    for key in ("w", "l"):
+        if not isinstance(pcell.get(key, ""), str):
+            pcell[key] = "%gu" % pcell[key]
+    if "ng" in pcell:
+        pcell["ng"] = str(pcell["ng"])
+    cell = layout.create_cell(device, "SG13_dev", pcell)
+    if cell is None:
+        fail("PCell %s did not build" % device)
+    frame = cell.dbbox().transformed(db.DCplxTrans(1, rotation, False, 0, 0))
+    trans = db.DCplxTrans(1, rotation, False, snap(x - frame.left), snap(y - frame.bottom))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell, trans
+
+
+def pins(cell, trans, layer):
+    found = []
+    shapes = cell.begin_shapes_rec(layout.layer(layer, 2))
+    while not shapes.at_end():
+        found.append(shapes.shape().dbbox().transformed(trans * shapes.dtrans()))
+        shapes.next()
+    return sorted(found, key=lambda b: (b.bottom, b.left))
+
+
+def tap(net, x, y, row):
+    taps.append((net, snap(x), snap(y), row))
+
+
+# DEVICES
+
+def npn(name, params, x, y, row, nets):
+    device = SIZES[name][0] if name in SIZES else "npn13G2"
+    cell, trans = place(device, params, x, y)
+    base, collector = pins(cell, trans, 8)
+    emitter = pins(cell, trans, 10)[0]
+    middle = emitter.center().x
+    top_metal = "m3" if row == "upper" else "m5"
+    flat = device == "npn13G2"
+    stack(middle - 0.7, collector.center().y, "m1", top_metal, flat)
+    stack(middle, emitter.center().y, "m2", top_metal)
+    stack(middle + 0.7, base.center().y, "m1", top_metal, flat)
+    tap(nets[0], middle - 0.7, collector.center().y, "bus" if nets[0] in BUSES else row)
+    tap(nets[2], middle, emitter.center().y, row)
+    tap(nets[1], middle + 0.7, base.center().y, row)
+    return cell.dbbox().width()
+
+
+def resistor(name, params, x, y, nets, segments=1):
+    device = SIZES[name][0]
+    length = params["l"] / segments
+    cell, trans = place(device, {"w": params["w"], "l": length}, x, y)
+    low, high = pins(cell, trans, 8)
+    if low.width() > 1.5:
+        stack(low.left + 0.5, low.center().y, "m1", "m5")
+        stack(low.right - 0.5, high.center().y, "m1", "m5")
+        tap(nets[1], low.left + 0.5, low.center().y, "lower")
+        tap(nets[0], low.right - 0.5, high.center().y, "lower")
+    else:
+        jog = low.left - 0.8
+        box("m1", jog - 0.2, low.bottom, low.right, low.top)
+        stack(jog, low.center().y, "m1", "m5")
+        stack(high.center().x, high.center().y, "m1", "m5")
+        tap(nets[0], jog, low.center().y, "lower")
+        tap(nets[1], high.center().x, high.center().y, "lower")
+    return cell.dbbox().width(), low, high
+
+
+def chain(name, x, y, nets, segments):
+    """A long resistor as a serpentine of equal segments, joined on Metal1 at alternate ends."""
+    params = SIZES[name][1]
+    pitch = 2.5
+    ends = []
+    for index in range(segments):
+        cell, trans = place("rppd", {"w": params["w"], "l": params["l"] / segments}, x + index * pitch, y)
+        ends.append(pins(cell, trans, 8))
+    for index in range(segments - 1):
+        side = 1 if index % 2 == 0 else 0
+        a, b = ends[index][side], ends[index + 1][side]
+        box("m1", a.left, a.bottom, b.right, a.top)
+    first, last = ends[0][0], ends[-1][0 if segments % 2 == 0 else 1]
+    jog = first.left - 0.8
+    box("m1", jog - 0.2, first.bottom, first.right, first.top)
+    stack(jog, first.center().y, "m1", "m5")
+    tap(nets[0], jog, first.center().y, "lower")
+    stack(last.center().x + 0.9, last.center().y, "m1", "m5")
+    box("m1", last.left, last.bottom, last.center().x + 1.1, last.top)
+    tap(nets[1], last.center().x + 0.9, last.center().y, "lower")
+    return segments * pitch + 1.5
+
+
+def base_resistors(x, y):
+    """R_B of both sides as four segments in the order p n n p, one common centroid."""
+    params = SIZES["xrbp"][1]
+    length = params["l"] / 2
+    pitch = 3.0
+    ends = []
+    for index in range(4):
+        cell, trans = place("rppd", {"w": params["w"], "l": length}, x + index * pitch, y)
+        ends.append(pins(cell, trans, 8))
+    box("m1", ends[1][1].left, ends[1][1].bottom, ends[2][1].right, ends[1][1].top)
+    for index in (0, 3):
+        high = ends[index][1]
+        square("via1", high.center().x, high.center().y, 0.19)
+    box("m2", ends[0][1].center().x - 0.2, ends[0][1].center().y - 0.15,
+        ends[3][1].center().x + 0.2, ends[0][1].center().y + 0.15)
+    for index, net in enumerate(["vbias", "vbias", "bn", "bp"]):
+        low = ends[index][0]
+        jog = low.left - 0.8
+        box("m1", jog - 0.2, low.bottom, low.right, low.top)
+        stack(jog, low.center().y, "m1", "m5")
+        tap(net, jog, low.center().y, "lower")
+    return 4 * pitch + 1.5
+
+
+def mos(name, x, y, nets):
+    """Drains joined below on Metal1, gates across the top in poly, sources above on Metal2."""
+    device, params, _ = SIZES[name]
+    cell, trans = place(device, params, x, y)
+    finger = params["w"] / params["ng"]
+    strips = []
+    shapes = cell.begin_shapes_rec(layers["m1"])
+    while not shapes.at_end():
+        strips.append(shapes.shape().dbbox().transformed(trans * shapes.dtrans()))
+        shapes.next()
+    strips = sorted({(s.left, s.bottom, s.right, s.top) for s in strips})
+    strips = [db.DBox(*s) for s in strips]
+    bottom, top_edge = strips[0].bottom, strips[0].top
+    left, right = strips[0].center().x, strips[-1].center().x
+    drain_y = bottom - 0.75
+    gate_y = top_edge + 0.4
+    source_y = top_edge + 1.2
+    for index, strip in enumerate(strips):
+        middle = strip.center().x
+        if index % 2:
+            box("m1", middle - 0.15, drain_y - 0.15, middle + 0.15, top_edge)
+        else:
+            box("m1", middle - 0.15, bottom, middle + 0.15, top_edge)
+            square("via1", middle, top_edge - 0.25, 0.19)
+            box("m2", middle - 0.15, top_edge - 0.4, middle + 0.15, source_y)
+    box("m1", strips[1].center().x - 0.15, drain_y - 0.15, strips[-2 if len(strips) % 2 else -1].center().x + 0.15, drain_y + 0.15)
+    gates = [(strips[i].center().x + strips[i + 1].center().x) / 2 for i in range(len(strips) - 1)]
+    gate = left - 0.7
+    box("gatpoly", gate - 0.2, top_edge + 0.18, right - 0.19, top_edge + 0.62)
+    for middle in gates:
+        square("cont", middle, gate_y, 0.16)
+    box("m1", gate - 0.2, gate_y - 0.13, gates[-1] + 0.13, gate_y + 0.13)
+    box("m2", left - 0.15, source_y - 0.2, right + 0.15, source_y + 0.2)
+    box("tgo", gate - 0.5, bottom - 1.2, right + 0.42, source_y + 0.5)
+    stack(strips[1].center().x, drain_y, "m1", "m5")
+    stack(gate, gate_y, "m1", "m5")
+    stack(left, source_y, "m2", "m5")
+    tap(nets[0], strips[1].center().x, drain_y, "lower")
+    tap(nets[1], gate, gate_y, "lower")
+    tap(nets[2], left, source_y, "lower")
+    return db.DBox(gate - 0.6, drain_y - 0.5, right + 0.6, source_y + 0.5)
+
+
+def mim(name, params, x, y, nets):
+    """Bottom plate out on a Metal5 tab, top plate out on a TopMetal1 tab, both down to Metal3."""
+    cell, trans = place("cmim", params, x, y + 5.0)
+    plate = cell.dbbox().transformed(trans)
+    bottom_x = plate.left + 1.0
+    box("m5", bottom_x - 0.5, plate.bottom - 3.0, bottom_x + 0.5, plate.bottom + 0.1)
+    stack(bottom_x, plate.bottom - 2.7, "m3", "m5")
+    top_x = plate.right - 2.0
+    box("tm1", top_x - 0.9, plate.bottom - 4.6, top_x + 0.9, plate.bottom + 1.5)
+    square("topvia1", top_x, plate.bottom - 3.7, 0.42)
+    square("m5", top_x, plate.bottom - 3.7, 1.0)
+    stack(top_x, plate.bottom - 3.7, "m3", "m5")
+    tap(nets[0], top_x, plate.bottom - 3.7, "upper")
+    tap(nets[1], bottom_x, plate.bottom - 2.7, "upper")
+    return plate.width()
+
+
+def ptap(x, y):
+    cell, trans = place("ptap1", {"w": "1u", "l": "1u"}, x, y)
+    pin = pins(cell, trans, 8)[0]
+    stack(pin.center().x, pin.center().y, "m1", "m5")
+    tap("vss", pin.center().x, pin.center().y, "lower")
+    return 2.0
+
+
+def ntap(x, y, length):
+    cell, trans = place("ntap1", {"w": "%gu" % snap(length), "l": "1u"}, x, y)
+    pin = pins(cell, trans, 8)[0]
+    stack(pin.left + 0.5, pin.center().y, "m1", "m5")
+    tap("vcc", pin.left + 0.5, pin.center().y, "lower")
+
+
+# LOWER ROW
+# Placed with its top edge at y = 0.
+x = 0.0
+for item in LOWER:
+    if item == "ptap":
+        x += ptap(x, -2.0) + 1.0
+    elif item == "rb":
+        x += base_resistors(x + 1.0, -36.2) + 2.0
+    elif item == "xrrep":
+        x += chain("xrrep", x + 1.0, -72.0, NETS["xrrep"], 8) + 2.0
+    elif item == "pmos":
+        x += BIAS_ROOM
+        group_left = x
+        lowest = 0.0
+        for name in PMOS_GROUP:
+            area = mos(name, x + 2.0, -SIZES[name][1]["w"] / SIZES[name][1]["ng"] - 4.0, NETS[name])
+            x = area.right
+            lowest = min(lowest, area.bottom)
+        # One tie strip under the whole group keeps every P+ finger within the latch-up distance.
+        ntap(group_left, lowest - 2.5, x - group_left)
+        box("nwell", group_left - 1.0, lowest - 4.0, x + 1.0, -0.5)
+        x += 3.0
+    elif SIZES[item][0] in ("rppd", "rhigh"):
+        params = SIZES[item][1]
+        height = params["l"] + 1.3 if params["w"] < 1.5 else params["l"] + 1.3
+        width, _, _ = resistor(item, params, x + 1.0, -height, NETS[item])
+        x += width + 3.0
+    elif SIZES[item][0].startswith("npn"):
+        device, params, _ = SIZES[item]
+        cell = layout.create_cell(device, "SG13_dev", dict(params))
+        x += npn(item, params, x, -cell.dbbox().height(), "lower", NETS[item]) + 0.5
+    elif SIZES[item][0] == "nmosHV":
+        params = SIZES[item][1]
+        area = mos(item, x, -params["w"] / params["ng"] - 4.0, NETS[item])
+        x = area.right + 2.0
+lower_right = x
+
+# UPPER ROW
+channel_bottom = 2.0
+channel_top = channel_bottom + sum(WIDE.get(net, STUB) + (PITCH - STUB) for net in TRACKS) + 1.0
+row = channel_top + 3.0
+x = 0.0
+for index, name in enumerate(LO_MIMS):
+    suffix = {0: "_0", 1: "_0", 3: "_1", 4: "_1"}.get(index, "")
+    x += mim(name + suffix, SIZES[name][1], x, row, NETS[name]) + 3.0
+x += 2.0
+for units, pitch in ((CE_ROW, 7.1), (CB_ROW, 9.0)):
+    for name in units:
+        nets = NETS["dummy"] if name.startswith("dummy") else NETS[name]
+        params = {"Nx": 2} if name in ("xt3", "xt4", "dummy2") else {"Nx": 1}
+        npn(name, params, x, row + 4.0, "upper", nets)
+        x += pitch
+        cb_top = row + 4.0 + 7.2
+    x += 3.0
+for name in UPPER_MIMS:
+    x += mim(name, SIZES[name][1], x, row, NETS[name]) + 4.0
+upper_right = x
+
+# CHANNEL
+right_edge = max(upper_right, lower_right)
+slots = []
+y = channel_bottom
+for name in TRACKS:
+    net = "vss" if name == "shield" else name
+    width = WIDE.get(name, STUB)
+    slots.append({"name": name, "net": net, "y": y + width / 2, "width": width, "xs": []})
+    y += width + (PITCH - STUB)
+
+
+def track_for(net, row_name):
+    choices = [slot for slot in slots if slot["name"] == net]
+    if not choices:
+        fail("net %s has no track" % net)
+    return max(choices, key=lambda s: s["y"]) if row_name == "upper" else min(choices, key=lambda s: s["y"])
+
+
+columns = {}
+for net, tx, ty, row_name in taps:
+    for other_net, other_x in columns.get(row_name, []):
+        if other_net != net and abs(other_x - tx) < STUB + 0.25:
+            fail("%s and %s climb too close at x = %.2f" % (net, other_net, tx))
+    columns.setdefault(row_name, []).append((net, tx))
+
+for net, tx, ty, row_name in taps:
+    if row_name == "bus":
+        continue
+    slot = track_for(net, row_name)
+    slot["xs"].append(tx)
+    if row_name == "upper":
+        box("m3", tx - STUB / 2, slot["y"] - STUB / 2, tx + STUB / 2, ty + STUB / 2)
+        square("via3", tx, slot["y"], 0.19)
+    else:
+        box("m5", tx - STUB / 2, ty - STUB / 2, tx + STUB / 2, slot["y"] + STUB / 2)
+        square("via4", tx, slot["y"], 0.19)
+
+# Shields take the span of their neighbours, and every ground track reaches the strap at the left edge.
+for index, slot in enumerate(slots):
+    if slot["name"] == "shield":
+        neighbours = slots[max(index - 1, 0)]["xs"] + slots[min(index + 1, len(slots) - 1)]["xs"]
+        slot["xs"] = neighbours or [0.0]
+    if slot["net"] == "vss":
+        slot["xs"].append(STRAP_X)
+        square("via3", STRAP_X, slot["y"], 0.19)
+grounds = [slot["y"] for slot in slots if slot["net"] == "vss"]
+box("m3", STRAP_X - STUB / 2, min(grounds) - STUB / 2, STRAP_X + STUB / 2, max(grounds) + STUB / 2)
+
+
+def label(net, layer, pin):
+    top.shapes(layout.layer(layer, 2)).insert(pin)
+    top.shapes(layout.layer(layer, 25)).insert(db.DText(net, db.DTrans(pin.center().x, pin.center().y)))
+
+
+for slot in slots:
+    if not slot["xs"]:
+        continue
+    net = slot["name"]
+    low, high = min(slot["xs"]) - 0.4, max(slot["xs"]) + 0.4
+    if PORTS.get(net) == "left":
+        low = -4.0
+    elif PORTS.get(net) == "right":
+        high = right_edge + 4.0
+    half = slot["width"] / 2
+    box("m4", low, slot["y"] - half, high, slot["y"] + half)
+    if net in PORTS:
+        end = low + 0.5 if PORTS[net] == "left" else high - 0.5
+        label(net, 50, db.DBox(end - 0.4, slot["y"] - half, end + 0.4, slot["y"] + half))
+
+# COLLECTOR BUSES
+# Both collectors leave upwards on their own Metal4 bus above the CB row, clear of the channel.
+for index, net in enumerate(BUSES):
+    bus_y = cb_top + 1.5 + index * PITCH
+    xs = [tx for n, tx, ty, row_name in taps if row_name == "bus" and n == net]
+    for n, tx, ty, row_name in taps:
+        if row_name == "bus" and n == net:
+            box("m3", tx - STUB / 2, ty - STUB / 2, tx + STUB / 2, bus_y + STUB / 2)
+            square("via3", tx, bus_y, 0.19)
+    high = max(xs) + 3.0
+    box("m4", min(xs) - 0.4, bus_y - STUB / 2, high, bus_y + STUB / 2)
+    label(net, 50, db.DBox(high - 0.9, bus_y - STUB / 2, high - 0.1, bus_y + STUB / 2))
+
+# OUTPUT
+target = os.environ.get("GDS", "build/gds/viedra_core.gds")
+os.makedirs(os.path.dirname(target), exist_ok=True)
+layout.write(target)
+print("wrote %s, %.1f x %.1f um" % (target, top.dbbox().width(), top.dbbox().height()))
