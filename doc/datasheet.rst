@@ -117,6 +117,7 @@ has no image filter, so the lower sideband leaves at the same level as the upper
 Limitations
 -----------
 
-Every figure comes from the schematic with estimated wire loads, because the core is not drawn
-yet. The Python model is not built yet, so the output compression point is not known. Open
+Every figure comes from the schematic with estimated wire loads. The core is now drawn, but the
+RF figures have not been rerun on the extracted core, whose wire loads are far larger (see the
+README). The Python model is not built yet, so the output compression point is not known. Open
 items are listed in ``signoff/pending``.

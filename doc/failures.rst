@@ -68,3 +68,59 @@ In the block's own first-cut runs (bias mirror with the quad as load, AC loop br
 lead capacitor the 285 kohm replica base line acted as a 3 ns delay in the bias loop,
 and the phase margin at fast_cold was 37 to 43 degrees. A 37 fF MIM across the line restores
 it to 76 degrees or more at every corner.
+
+klayout exits with status 0 on a script's sys.exit
+---------------------------------------------------
+
+The first run of ``klayout -zz -n sg13g2 -r layout/viedra_core.py`` printed nothing, wrote no
+GDS and still exited with status 0. The script had stopped at one of its own checks with
+``sys.exit("message")``, which klayout 0.30.8 swallows in ``-r`` mode (a plain
+``raise SystemExit(3)`` does give status 3). The script now prints its message to stderr and
+raises ``SystemExit(1)``, and tests/test_layout_script.py checks that a wrong unit count and a
+net without a track both end with a non-zero status.
+
+Follower emitter length differed from the schematic
+---------------------------------------------------
+
+The first ``signoff extract signoff/viedra_core.toml`` said "xbuffer/xqfp is npn13g2v
+emitters=2 length=2.5 in the schematic and emitters=2 length=1 in the layout", and the same for
+xqfn. The schematic gives no emitter length, so the model's 2.5 um applies, while the kit's
+npn13G2V PCell draws 1.0 um by default. The script now draws both followers with le = 2.5 um,
+exactly as simulated.
+
+First DRC of the drawn core
+---------------------------
+
+The first ``signoff run signoff/viedra_core.toml --only drc`` failed on eleven rules. Each was a
+drawing slip of the script, none a fault of the kit's PCells:
+
+- pSD.b (17): CE units at a 7.0 um pitch leave 0.30 um between the PCells' pSD frames, under the
+  0.31 um rule. The units now stand 0.4 um apart.
+- V3.c1 (24): the Metal3 stubs ended at the centre of the Via3 under a MIM tab. Every stub now
+  runs half its width past both vias.
+- M2.b (50): square Metal2 landing pads on an npn13G2 collector or base bar came within 0.16 um
+  of the emitter's Metal2 plate. They are now 0.2 um tall and lie along the bar.
+- M2.d (112) after that fix: those pads were below the 0.144 um^2 minimum area. They are now
+  0.75 x 0.2 um.
+- LU.a (4): one ntap1 beside a 55 um wide PMOS group. One ntap1 strip now runs under the whole
+  group.
+- LU.b (1): the 28 um wide IF tails had a ptap1 on one side only. Each tail now has one on both
+  sides.
+- Off-grid Via2, Via3, Via4, Metal3, Metal4 and Metal5 (212): every coordinate is now snapped to
+  the 5 nm grid.
+
+Wire loads of the drawn core far above the estimates
+----------------------------------------------------
+
+The extraction of the drawn core (``signoff extract signoff/viedra_core.toml``, capacitance
+only) gives 93 and 96 fF on the CE bases bp and bn, 81 fF on each middle node of the cascode
+and 94 fF on the CB bases, where the estimated wire loads had 4 fF on each base and nothing on
+the other two. At 138 GHz, 93 fF is 12 ohm, against the 8 ohm of the LO coupling MIM, so the LO
+at the CE bases and the gain will fall once the RF benches run on the extracted core. The cause
+is the floor plan: every pin drops to one channel, and the eight units a side of the CE row
+spread each pair of nets over about 130 um of track, crossed by the stubs of every other net.
+Equal track lengths for each pair, with the IF coupling MIMs moved next to the LO coupling
+MIMs, brought bp and bn within 2.5 fF of each other (they differed by 7.4 fF at first), and
+turning R_B so that its base ends face the channel took 2 fF off each. Not fixed
+yet: it needs a compact quad with the CB units over the CE units and the middle nodes joined
+locally, which the floor plan with the CB row beside the CE row does not allow.

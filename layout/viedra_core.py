@@ -4,8 +4,8 @@ import sys
 import klayout.db as db
 
 # DEVICE SIZES
-# Keyed by the schematic's instance names. A key with a count is an array of units
-# named key_0, key_1 and so on. Resistor segments are drawn in series and merged by LVS.
+# Keyed by the schematic's instance names, with the number of instances of that size (xt1_0 to
+# xt1_7 are eight xt1). Resistor segments are drawn in series and merged by LVS.
 SIZES = {
     "xt1": ("npn13G2", {"Nx": 1}, 8),
     "xt2": ("npn13G2", {"Nx": 1}, 8),
@@ -69,30 +69,32 @@ NETS = {
     "xrx": ("vcc", "vb3"), "xry": ("vb3", "vifcm"), "xrz": ("vifcm", "ncm"),
     "xqcm": ("ncm", "ncm", "vss"),
     "xcvb3": ("vb3", "vss"), "xcifcm": ("vifcm", "vss"),
-    "dummy": ("vss", "vss", "vss"),
 }
+DUMMIES = {"dummy_ce": "xt1", "dummy_cb": "xt3"}  # each takes its row's unit size, all pins on vss
 
 # FLOOR PLAN
 # Two rows face one channel of horizontal Metal4 tracks, one track a net. The upper row
 # (quad and every MIM) drops to the channel on Metal3, the lower row rises on Metal5,
 # so the two rows never meet on one layer. No MIM may sit in the lower row.
-CE_ROW = ["dummy"] + ["xt1", "xt2", "xt2", "xt1"] * 4 + ["dummy"]
-CB_ROW = ["dummy2"] + ["xt3", "xt4", "xt4", "xt3"] * 2 + ["dummy2"]
+CE_ROW = ["dummy_ce"] + ["xt1", "xt2", "xt2", "xt1"] * 4 + ["dummy_ce"]
+CB_ROW = ["dummy_cb"] + ["xt3", "xt4", "xt4", "xt3"] * 2 + ["dummy_cb"]
 LO_MIMS = ["xcep", "xcen", "xcb", "xcen", "xcep"]
-UPPER_MIMS = ["xccp", "xccn", "xctail", "xcvb3", "xcifcm", "xccomp", "xclead"]
+IF_MIMS = ["xccp", "xccn"]
+UPPER_MIMS = ["xctail", "xcvb3", "xcifcm", "xccomp", "xclead"]
 LOWER = ["ptap", "rb", "xrb3", "xrtp", "xrtn", "xqfp", "xqfn", "ptap", "xntp", "ptap", "xntn", "ptap",
          "xrlow", "xrhigh", "xrpull", "xrrep", "xrx", "xry", "xrz",
          "xqrep", "xqcm", "ptap", "xnsw", "xnref", "xnsink", "pmos"]
 PMOS_GROUP = ["xpsw", "xpmir", "xpout", "xprep"]
 BIAS_ROOM = 40.0  # free width kept beside the bias mirror for the CB base bias
 
-# Track order from the lower row up. The quad's pairs are mirrored about rfp/rfn.
-# Each pair of the quad sits between ground shields, so both twins see the same neighbours.
+# Track order from the lower row up. Each pair of the quad sits between ground shields, so both
+# twins see the same neighbours.
 # A lower-row ground climbs to the lowest "vss" track, an upper-row ground drops to the highest.
 TRACKS = ["vcc", "range", "nsw", "nswg", "col", "cmp", "brep", "ncm", "vifcm", "ifp", "ifn",
           "emitp", "emitn", "vtail", "vb3", "vbias", "lob", "loe", "vss", "bp", "bn", "shield",
           "midp", "midn", "shield", "cb", "vss"]
 WIDE = {"vcc": 2.0, "vss": 2.0}
+TWINS = [("bp", "bn"), ("midp", "midn"), ("ifp", "ifn"), ("emitp", "emitn")]
 PORTS = {"vcc": "left", "vss": "left", "ifp": "left", "ifn": "left", "loe": "left",
          "lob": "left", "range": "right"}
 BUSES = ["rfp", "rfn"]
@@ -102,7 +104,7 @@ PITCH = 1.0
 STUB = 0.4
 PAD = 0.4
 
-L = {name: (layer, 0) for name, layer in [
+GDS_LAYERS = {name: (number, 0) for name, number in [
     ("activ", 1), ("gatpoly", 5), ("cont", 6), ("m1", 8), ("m2", 10), ("via1", 19),
     ("via2", 29), ("m3", 30), ("via3", 49), ("m4", 50), ("via4", 66), ("m5", 67),
     ("topvia1", 125), ("tm1", 126), ("nwell", 31), ("psd", 14), ("tgo", 44)]}
@@ -112,7 +114,7 @@ VIAS = ["via1", "via2", "via3", "via4"]
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("viedra_core")
-layers = {name: layout.layer(*spec) for name, spec in L.items()}
+layers = {name: layout.layer(*spec) for name, spec in GDS_LAYERS.items()}
 taps = []  # (net, x, y, row)
 
 
@@ -151,8 +153,8 @@ def stack(x, y, low, high, flat=False):
         box("m1", x - 0.195, y - 0.12, x + 0.195, y + 0.12)
 
 
-def place(device, params, x, y, rotation=0):
-    """Place a kit PCell with its bounding box's lower left corner at (x, y)."""
+def place(device, params, x, y, anchor="bottom"):
+    """Place a kit PCell with its bounding box's left edge at x and its bottom (or top) edge at y."""
     pcell = dict(params)
     for key in ("w", "l"):
         if not isinstance(pcell.get(key, ""), str):
@@ -162,8 +164,9 @@ def place(device, params, x, y, rotation=0):
     cell = layout.create_cell(device, "SG13_dev", pcell)
     if cell is None:
         fail("PCell %s did not build" % device)
-    frame = cell.dbbox().transformed(db.DCplxTrans(1, rotation, False, 0, 0))
-    trans = db.DCplxTrans(1, rotation, False, snap(x - frame.left), snap(y - frame.bottom))
+    frame = cell.dbbox()
+    edge = frame.top if anchor == "top" else frame.bottom
+    trans = db.DCplxTrans(1, 0, False, snap(x - frame.left), snap(y - edge))
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
     return cell, trans
 
@@ -183,9 +186,10 @@ def tap(net, x, y, row):
 
 # DEVICES
 
-def npn(name, params, x, y, row, nets):
-    device = SIZES[name][0] if name in SIZES else "npn13G2"
-    cell, trans = place(device, params, x, y)
+def npn(name, x, y, row, anchor="bottom"):
+    device, params, _ = SIZES[DUMMIES.get(name, name)]
+    nets = ("vss", "vss", "vss") if name in DUMMIES else NETS[name]
+    cell, trans = place(device, params, x, y, anchor)
     base, collector = pins(cell, trans, 8)
     emitter = pins(cell, trans, 10)[0]
     middle = emitter.center().x
@@ -200,10 +204,10 @@ def npn(name, params, x, y, row, nets):
     return cell.dbbox().width()
 
 
-def resistor(name, params, x, y, nets, segments=1):
-    device = SIZES[name][0]
-    length = params["l"] / segments
-    cell, trans = place(device, {"w": params["w"], "l": length}, x, y)
+def resistor(name, x):
+    device, params, _ = SIZES[name]
+    nets = NETS[name]
+    cell, trans = place(device, params, x, -0.1, "top")
     low, high = pins(cell, trans, 8)
     if low.width() > 1.5:
         stack(low.left + 0.5, low.center().y, "m1", "m5")
@@ -217,16 +221,18 @@ def resistor(name, params, x, y, nets, segments=1):
         stack(high.center().x, high.center().y, "m1", "m5")
         tap(nets[0], jog, low.center().y, "lower")
         tap(nets[1], high.center().x, high.center().y, "lower")
-    return cell.dbbox().width(), low, high
+    return cell.dbbox().width()
 
 
-def chain(name, x, y, nets, segments):
+def chain(name, x):
     """A long resistor as a serpentine of equal segments, joined on Metal1 at alternate ends."""
-    params = SIZES[name][1]
+    device, params, _ = SIZES[name]
+    nets = NETS[name]
+    segments = params["segments"]
     pitch = 2.5
     ends = []
     for index in range(segments):
-        cell, trans = place("rppd", {"w": params["w"], "l": params["l"] / segments}, x + index * pitch, y)
+        cell, trans = place(device, {"w": params["w"], "l": params["l"] / segments}, x + index * pitch, -0.1, "top")
         ends.append(pins(cell, trans, 8))
     for index in range(segments - 1):
         side = 1 if index % 2 == 0 else 0
@@ -243,35 +249,37 @@ def chain(name, x, y, nets, segments):
     return segments * pitch + 1.5
 
 
-def base_resistors(x, y):
-    """R_B of both sides as four segments in the order p n n p, one common centroid."""
-    params = SIZES["xrbp"][1]
+def base_resistors(x):
+    """R_B of both sides as four segments in the order p n n p, one common centroid.
+
+    The segments are joined at the far end, so both bases leave from the end nearest the channel."""
+    device, params, _ = SIZES["xrbp"]
+    if SIZES["xrbn"] != SIZES["xrbp"] or params["segments"] != 2:
+        fail("the p n n p order needs xrbp and xrbn alike, in two segments each")
     length = params["l"] / 2
     pitch = 3.0
     ends = []
     for index in range(4):
-        cell, trans = place("rppd", {"w": params["w"], "l": length}, x + index * pitch, y)
+        cell, trans = place(device, {"w": params["w"], "l": length}, x + index * pitch, -0.1, "top")
         ends.append(pins(cell, trans, 8))
-    box("m1", ends[1][1].left, ends[1][1].bottom, ends[2][1].right, ends[1][1].top)
+    box("m1", ends[1][0].left, ends[1][0].bottom, ends[2][0].right, ends[1][0].top)
     for index in (0, 3):
-        high = ends[index][1]
-        square("via1", high.center().x, high.center().y, 0.19)
-    box("m2", ends[0][1].center().x - 0.2, ends[0][1].center().y - 0.15,
-        ends[3][1].center().x + 0.2, ends[0][1].center().y + 0.15)
-    for index, net in enumerate(["vbias", "vbias", "bn", "bp"]):
         low = ends[index][0]
-        jog = low.left - 0.8
-        box("m1", jog - 0.2, low.bottom, low.right, low.top)
-        stack(jog, low.center().y, "m1", "m5")
-        tap(net, jog, low.center().y, "lower")
+        square("via1", low.center().x, low.center().y, 0.19)
+    box("m2", ends[0][0].center().x - 0.2, ends[0][0].center().y - 0.15,
+        ends[3][0].center().x + 0.2, ends[0][0].center().y + 0.15)
+    for index, net in enumerate(["vbias", "vbias", "bn", "bp"]):
+        high = ends[index][1]
+        stack(high.center().x, high.center().y, "m1", "m5")
+        tap(net, high.center().x, high.center().y, "lower")
     return 4 * pitch + 1.5
 
 
-def mos(name, x, y, nets):
+def mos(name, x):
     """Drains joined below on Metal1, gates across the top in poly, sources above on Metal2."""
     device, params, _ = SIZES[name]
-    cell, trans = place(device, params, x, y)
-    finger = params["w"] / params["ng"]
+    nets = NETS[name]
+    cell, trans = place(device, params, x, -3.0, "top")
     strips = []
     shapes = cell.begin_shapes_rec(layers["m1"])
     while not shapes.at_end():
@@ -310,9 +318,11 @@ def mos(name, x, y, nets):
     return db.DBox(gate - 0.6, drain_y - 0.5, right + 0.6, source_y + 0.5)
 
 
-def mim(name, params, x, y, nets):
+def mim(name, x, y):
     """Bottom plate out on a Metal5 tab, top plate out on a TopMetal1 tab, both down to Metal3."""
-    cell, trans = place("cmim", params, x, y + 5.0)
+    device, params, _ = SIZES[name]
+    nets = NETS[name]
+    cell, trans = place(device, params, x, y + 5.0)
     plate = cell.dbbox().transformed(trans)
     bottom_x = plate.left + 1.0
     box("m5", bottom_x - 0.5, plate.bottom - 3.0, bottom_x + 0.5, plate.bottom + 0.1)
@@ -342,41 +352,42 @@ def ntap(x, y, length):
     tap("vcc", pin.left + 0.5, pin.center().y, "lower")
 
 
+# UNIT COUNTS
+drawn = {}
+for name in CE_ROW + CB_ROW + LO_MIMS:
+    drawn[name] = drawn.get(name, 0) + 1
+for name, count in drawn.items():
+    if name in SIZES and SIZES[name][2] != count:
+        fail("%s has %d units in the schematic and %d in the floor plan" % (name, SIZES[name][2], count))
+
 # LOWER ROW
-# Placed with its top edge at y = 0.
+# Hangs below y = 0.
 x = 0.0
 for item in LOWER:
     if item == "ptap":
         x += ptap(x, -2.0) + 1.0
     elif item == "rb":
-        x += base_resistors(x + 1.0, -36.2) + 2.0
-    elif item == "xrrep":
-        x += chain("xrrep", x + 1.0, -72.0, NETS["xrrep"], 8) + 2.0
+        x += base_resistors(x + 1.0) + 2.0
     elif item == "pmos":
         x += BIAS_ROOM
         group_left = x
         lowest = 0.0
         for name in PMOS_GROUP:
-            area = mos(name, x + 2.0, -SIZES[name][1]["w"] / SIZES[name][1]["ng"] - 4.0, NETS[name])
+            area = mos(name, x + 2.0)
             x = area.right
             lowest = min(lowest, area.bottom)
         # One tie strip under the whole group keeps every P+ finger within the latch-up distance.
         ntap(group_left, lowest - 2.5, x - group_left)
         box("nwell", group_left - 1.0, lowest - 4.0, x + 1.0, -0.5)
         x += 3.0
+    elif "segments" in SIZES[item][1]:
+        x += chain(item, x + 1.0) + 2.0
     elif SIZES[item][0] in ("rppd", "rhigh"):
-        params = SIZES[item][1]
-        height = params["l"] + 1.3 if params["w"] < 1.5 else params["l"] + 1.3
-        width, _, _ = resistor(item, params, x + 1.0, -height, NETS[item])
-        x += width + 3.0
+        x += resistor(item, x + 1.0) + 3.0
     elif SIZES[item][0].startswith("npn"):
-        device, params, _ = SIZES[item]
-        cell = layout.create_cell(device, "SG13_dev", dict(params))
-        x += npn(item, params, x, -cell.dbbox().height(), "lower", NETS[item]) + 0.5
-    elif SIZES[item][0] == "nmosHV":
-        params = SIZES[item][1]
-        area = mos(item, x, -params["w"] / params["ng"] - 4.0, NETS[item])
-        x = area.right + 2.0
+        x += npn(item, x, 0.0, "lower", "top") + 0.5
+    else:
+        x = mos(item, x).right + 2.0
 lower_right = x
 
 # UPPER ROW
@@ -384,20 +395,20 @@ channel_bottom = 2.0
 channel_top = channel_bottom + sum(WIDE.get(net, STUB) + (PITCH - STUB) for net in TRACKS) + 1.0
 row = channel_top + 3.0
 x = 0.0
-for index, name in enumerate(LO_MIMS):
-    suffix = {0: "_0", 1: "_0", 3: "_1", 4: "_1"}.get(index, "")
-    x += mim(name + suffix, SIZES[name][1], x, row, NETS[name]) + 3.0
-x += 2.0
-for units, pitch in ((CE_ROW, 7.1), (CB_ROW, 9.0)):
+for name in LO_MIMS:
+    x += mim(name, x, row) + 3.0
+x += 1.0
+for name in IF_MIMS:
+    x += mim(name, x, row) + 3.0
+x += 1.0
+for units in (CE_ROW, CB_ROW):
     for name in units:
-        nets = NETS["dummy"] if name.startswith("dummy") else NETS[name]
-        params = {"Nx": 2} if name in ("xt3", "xt4", "dummy2") else {"Nx": 1}
-        npn(name, params, x, row + 4.0, "upper", nets)
-        x += pitch
-        cb_top = row + 4.0 + 7.2
+        width = npn(name, x, row + 4.0, "upper")
+        x += width + 0.4  # pSD.b
+    cb_top = row + 4.0 + 7.2
     x += 3.0
 for name in UPPER_MIMS:
-    x += mim(name, SIZES[name][1], x, row, NETS[name]) + 4.0
+    x += mim(name, x, row) + 4.0
 upper_right = x
 
 # CHANNEL
@@ -436,6 +447,12 @@ for net, tx, ty, row_name in taps:
     else:
         box("m5", tx - STUB / 2, ty - STUB / 2, tx + STUB / 2, slot["y"] + STUB / 2)
         square("via4", tx, slot["y"], 0.19)
+
+# Twins get the same length
+by_name = {slot["name"]: slot for slot in slots}
+for first, second in TWINS:
+    both = by_name[first]["xs"] + by_name[second]["xs"]
+    by_name[first]["xs"], by_name[second]["xs"] = list(both), list(both)
 
 # Shields take the span of their neighbours, and every ground track reaches the strap at the left edge.
 for index, slot in enumerate(slots):

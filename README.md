@@ -23,8 +23,8 @@ RANGE->[bias_mirror]------+---+ CB base bias          |
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (the core is not drawn
-yet), made by one whole sign-off run, `signoff run signoff/viedra.toml` under `make test` on a
+Every figure below comes from the schematic with estimated wire loads, made before the core was
+drawn by one whole sign-off run, `signoff run signoff/viedra.toml` under `make test` on a
 clean clone on an 8-core machine. The table is the one that run writes
 (build/signoff/viedra/spec/table.md); "met" and "missed" are its words. The last three rows are
 the project's own.
@@ -66,6 +66,65 @@ to 7.8 and 6.9 dB, so the mean minus 3 sigma falls far below every single sample
 
 Missed rows and parts not built yet stand in `signoff/pending` with their reasons.
 
+## Drawn core
+
+![viedra_core layout](doc/plots/viedra_core_layout.png)
+
+`layout/viedra_core.py` draws viedra_core from the kit's PCells and writes
+build/gds/viedra_core.gds (`make gds`, about 6 s). Every device size stands in one table at the
+top of the script, keyed by the schematic's instance names, and the script stops with an error
+when a unit count there differs from its floor plan. The picture is drawn from that GDS by
+`make layout-plot`.
+
+The core is 505 x 152 um. Two rows face one channel of Metal4 tracks, one track a net. The upper
+row holds the LO coupling MIMs (xcep, xcen, xcb, xcen, xcep, so both sides share one centroid),
+the IF coupling MIMs, the CE row (T1 and T2 units in the order 1 2 2 1, a dummy unit at each
+end), the CB row (T3 and T4 likewise) and the bias MIMs. It drops to the channel on Metal3. The
+lower row holds R_B (four segments in the order p n n p), the IF buffer, the bias mirror and
+free room beside the PMOS group for the CB base bias, and rises on Metal5. Each pair of the quad
+(bp/bn, midp/midn) runs on adjacent tracks between ground shields, and both tracks of a pair
+have the same length. The collectors leave on their own Metal4 buses above the CB row.
+
+| Port | Layer | Place |
+|---|---|---|
+| vcc, vss, ifp, ifn, loe, lob | Metal4 | left edge, channel |
+| range | Metal4 | right edge, channel |
+| rfp, rfn | Metal4 | right end of the collector buses above the CB row |
+
+The LO coupling MIMs are split into halves in the schematic too (xcep_0, xcep_1, xcen_0,
+xcen_1), because LVS adds the perimeters of parallel MIMs and so cannot match two halves against
+one square. `signoff/viedra_core.toml` (kind analog) holds DRC, LVS, extraction (capacitance
+only) and one row on the core alone, the quad's DC current in each range from
+`benches/core_dc.sp`. Its whole run ends in SIGNOFF PASS. The figures of that run, on the
+extracted core:
+
+| Corner | Quad DC current high / low (mA) |
+|---|---|
+| tt | 14.10 / 9.13 |
+| slow_cold | 12.18 / 7.83 |
+| slow_hot | 10.66 / 7.03 |
+| fast_cold | 19.31 / 12.29 |
+| fast_hot | 16.74 / 10.88 |
+
+The extraction puts far more wiring on the RF nets than the estimated wire loads did (from
+build/extracted/viedra_core.spice, total capacitance of each net to every other net):
+
+| Net | Extracted (fF) | Estimated before drawing (fF) |
+|---|---|---|
+| rfp / rfn | 11.1 / 10.4 | 6 / 6 |
+| bp / bn | 93.1 / 95.5 | 4 / 4 |
+| midp / midn (CE collector, CB emitter) | 81.6 / 80.5 | none |
+| cb (CB bases) | 93.6 | none |
+| loe / lob | 26.4 / 11.6 | 8 / 5 |
+| ifp / ifn | 19.4 / 18.3 | 10 / 10 |
+
+The RF rows of signoff/viedra.toml have not been rerun on the extracted core, so the results
+table above still comes from the schematic with the old estimates. With the layout key set in
+signoff/viedra.toml, settle at tt gives 57.7 ns (high to low) and 43.9 ns (low to high) on the
+extracted core against 76.2 and 60.6 ns on the schematic without wire loads. The loop bench
+instantiates the three blocks apart to break the loop at vsense, which the drawn core joins to
+vbias, so it still simulates the schematic (98.8 deg at tt either way).
+
 ## Getting started
 
 The project needs the `signoff` command (the sign-off tool installed on the design machines),
@@ -86,14 +145,15 @@ is signed off. SIGNOFF OPEN means that everything that failed stands on the pend
 | Path | Contents |
 |---|---|
 | cir/viedra.spice | top level: core, LO match and RF balun |
-| cir/viedra_core.spice | the drawn core: quad, IF buffer, bias mirror and estimated wire loads |
+| cir/viedra_core.spice | the drawn core: quad, IF buffer and bias mirror |
 | cir/mixer_quad.spice | T1/T2 common emitter, T3/T4 common base, LO coupling, CE base resistors |
 | cir/if_buffer.spice | 50 ohm terminations, npn13G2v followers, tails, IF coupling |
 | cir/bias_mirror.spice | reference and range switch, replica loop, CB base bias, IF common mode |
 | cir/lo_match.spice | LO match and split to LOE and LOB |
 | cir/rf_balun.spice | transformer balun, tuning, common-mode trap, VCC feed |
 | cir/inductor.spice | lumped inductor and transformer, Q = 15 at 140 GHz |
-| cir/core_wires.spice | estimated wire loads of the undrawn core |
+| layout/viedra_core.py | klayout script that draws the core (`make gds`) |
+| layout/plot.py | picture of the drawn core (`make layout-plot`) |
 | benches/ | ngspice decks and the measurement module (measure.py) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurements, planted faults (tests/faults) |
