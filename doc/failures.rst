@@ -113,14 +113,20 @@ Wire loads of the drawn core far above the estimates
 ----------------------------------------------------
 
 The extraction of the drawn core (``signoff extract signoff/viedra_core.toml``, capacitance
-only) gives 93 and 96 fF on the CE bases bp and bn, 81 fF on each middle node of the cascode
-and 94 fF on the CB bases, where the estimated wire loads had 4 fF on each base and nothing on
-the other two. At 138 GHz, 93 fF is 12 ohm, against the 8 ohm of the LO coupling MIM, so the LO
-at the CE bases and the gain will fall once the RF benches run on the extracted core. The cause
-is the floor plan: every pin drops to one channel, and the eight units a side of the CE row
-spread each pair of nets over about 130 um of track, crossed by the stubs of every other net.
-Equal track lengths for each pair, with the IF coupling MIMs moved next to the LO coupling
-MIMs, brought bp and bn within 2.5 fF of each other (they differed by 7.4 fF at first), and
-turning R_B so that its base ends face the channel took 2 fF off each. Not fixed
-yet: it needs a compact quad with the CB units over the CE units and the middle nodes joined
-locally, which the floor plan with the CB row beside the CE row does not allow.
+only) first gave 93 and 96 fF on the CE bases bp and bn, 81 fF on each middle node of the
+cascode and 94 fF on the CB bases, where the estimated wire loads had 4 fF on each base and
+nothing on the other two. At 138 GHz, 93 fF is 12 ohm, against the 8 ohm of the LO coupling MIM,
+so the LO at the CE bases and the gain will fall once the RF benches run on the extracted core.
+The cause is the floor plan: every pin drops to one channel, the eight units a side of the CE
+row spread over about 130 um, and the base tracks run about 270 um from the LO coupling MIMs to
+the end of the CE row, crossed by the stubs of every other net. Equal track lengths for each
+pair, with the IF coupling MIMs moved next to the LO coupling MIMs, brought bp and bn within
+2.5 fF of each other (they differed by 7.4 fF at first), and turning R_B so that its base ends
+face the channel took 2 fF off each. Tracks 0.6 um apart coupled 24 fF between bp and bn alone,
+so the quad's tracks now stand 2 um apart, which leaves 76 and 75 fF on the bases, 67 and 64 fF
+on the middle nodes and 62 fF on the CB bases. By Magic's own per-um and per-um^2 figures, most
+of what is left is the fringe of the base track (about 17 fF) and the Metal5 bottom plates of
+the IF and LO coupling MIMs, which carry bp and bn (about 12 fF). Not fixed yet: the bases
+would gain about 12 fF back on the MIMs' top plates (the schematic names the top plate first),
+and the rest needs a compact quad with the CB units over the CE units and the middle nodes
+joined locally, which a CB row beside the CE row does not allow.

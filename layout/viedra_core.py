@@ -101,6 +101,7 @@ BUSES = ["rfp", "rfn"]
 STRAP_X = -2.5
 
 PITCH = 1.0
+QUAD_GAP = 2.0  # between the quad's tracks, from the lower ground to cb, against coupling
 STUB = 0.4
 PAD = 0.4
 
@@ -392,7 +393,14 @@ lower_right = x
 
 # UPPER ROW
 channel_bottom = 2.0
-channel_top = channel_bottom + sum(WIDE.get(net, STUB) + (PITCH - STUB) for net in TRACKS) + 1.0
+
+
+def gap_after(index):
+    quad = TRACKS.index("vss") <= index < len(TRACKS) - 1
+    return QUAD_GAP if quad else PITCH - STUB
+
+
+channel_top = channel_bottom + sum(WIDE.get(name, STUB) + gap_after(index) for index, name in enumerate(TRACKS)) + 1.0
 row = channel_top + 3.0
 x = 0.0
 for name in LO_MIMS:
@@ -415,11 +423,11 @@ upper_right = x
 right_edge = max(upper_right, lower_right)
 slots = []
 y = channel_bottom
-for name in TRACKS:
+for index, name in enumerate(TRACKS):
     net = "vss" if name == "shield" else name
     width = WIDE.get(name, STUB)
     slots.append({"name": name, "net": net, "y": y + width / 2, "width": width, "xs": []})
-    y += width + (PITCH - STUB)
+    y += width + gap_after(index)
 
 
 def track_for(net, row_name):

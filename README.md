@@ -76,14 +76,14 @@ top of the script, keyed by the schematic's instance names, and the script stops
 when a unit count there differs from its floor plan. The picture is drawn from that GDS by
 `make layout-plot`.
 
-The core is 505 x 152 um. Two rows face one channel of Metal4 tracks, one track a net. The upper
+The core is 505 x 163 um. Two rows face one channel of Metal4 tracks, one track a net. The upper
 row holds the LO coupling MIMs (xcep, xcen, xcb, xcen, xcep, so both sides share one centroid),
 the IF coupling MIMs, the CE row (T1 and T2 units in the order 1 2 2 1, a dummy unit at each
 end), the CB row (T3 and T4 likewise) and the bias MIMs. It drops to the channel on Metal3. The
 lower row holds R_B (four segments in the order p n n p), the IF buffer, the bias mirror and
 free room beside the PMOS group for the CB base bias, and rises on Metal5. Each pair of the quad
-(bp/bn, midp/midn) runs on adjacent tracks between ground shields, and both tracks of a pair
-have the same length. The collectors leave on their own Metal4 buses above the CB row.
+(bp/bn, midp/midn) runs on adjacent tracks between ground shields, 2 um apart, and both tracks
+of a pair have the same length. The collectors leave on their own Metal4 buses above the CB row.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -112,10 +112,10 @@ build/extracted/viedra_core.spice, total capacitance of each net to every other 
 | Net | Extracted (fF) | Estimated before drawing (fF) |
 |---|---|---|
 | rfp / rfn | 11.1 / 10.4 | 6 / 6 |
-| bp / bn | 93.1 / 95.5 | 4 / 4 |
-| midp / midn (CE collector, CB emitter) | 81.6 / 80.5 | none |
-| cb (CB bases) | 93.6 | none |
-| loe / lob | 26.4 / 11.6 | 8 / 5 |
+| bp / bn | 76.5 / 75.1 | 4 / 4 |
+| midp / midn (CE collector, CB emitter) | 66.6 / 64.3 | none |
+| cb (CB bases) | 62.1 | none |
+| loe / lob | 29.3 / 12.3 | 8 / 5 |
 | ifp / ifn | 19.4 / 18.3 | 10 / 10 |
 
 The RF rows of signoff/viedra.toml have not been rerun on the extracted core, so the results
