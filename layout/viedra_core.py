@@ -75,7 +75,8 @@ DUMMIES = {"dummy_ce": "xt1", "dummy_cb": "xt3"}  # each takes its row's unit si
 # FLOOR PLAN
 # Two rows face one channel of horizontal Metal4 tracks, one track a net. The upper row
 # (quad and every MIM) drops to the channel on Metal3, the lower row rises on Metal5,
-# so the two rows never meet on one layer. No MIM may sit in the lower row.
+# so the two rows never meet on one layer. MIMs go in the upper row, where their tabs face
+# the channel.
 CE_ROW = ["dummy_ce"] + ["xt1", "xt2", "xt2", "xt1"] * 4 + ["dummy_ce"]
 CB_ROW = ["dummy_cb"] + ["xt3", "xt4", "xt4", "xt3"] * 2 + ["dummy_cb"]
 LO_MIMS = ["xcep", "xcen", "xcb", "xcen", "xcep"]
@@ -106,9 +107,9 @@ STUB = 0.4
 PAD = 0.4
 
 GDS_LAYERS = {name: (number, 0) for name, number in [
-    ("activ", 1), ("gatpoly", 5), ("cont", 6), ("m1", 8), ("m2", 10), ("via1", 19),
-    ("via2", 29), ("m3", 30), ("via3", 49), ("m4", 50), ("via4", 66), ("m5", 67),
-    ("topvia1", 125), ("tm1", 126), ("nwell", 31), ("psd", 14), ("tgo", 44)]}
+    ("gatpoly", 5), ("cont", 6), ("m1", 8), ("m2", 10), ("via1", 19), ("via2", 29), ("m3", 30),
+    ("via3", 49), ("m4", 50), ("via4", 66), ("m5", 67), ("topvia1", 125), ("tm1", 126),
+    ("nwell", 31), ("tgo", 44)]}
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 VIAS = ["via1", "via2", "via3", "via4"]
 
@@ -179,6 +180,11 @@ def pins(cell, trans, layer):
         found.append(shapes.shape().dbbox().transformed(trans * shapes.dtrans()))
         shapes.next()
     return sorted(found, key=lambda b: (b.bottom, b.left))
+
+
+def gap_after(index):
+    quad = TRACKS.index("vss") <= index < len(TRACKS) - 1
+    return QUAD_GAP if quad else PITCH - STUB
 
 
 def tap(net, x, y, row):
@@ -392,14 +398,8 @@ for item in LOWER:
 lower_right = x
 
 # UPPER ROW
+# Sits above the channel, whose height follows from the track list.
 channel_bottom = 2.0
-
-
-def gap_after(index):
-    quad = TRACKS.index("vss") <= index < len(TRACKS) - 1
-    return QUAD_GAP if quad else PITCH - STUB
-
-
 channel_top = channel_bottom + sum(WIDE.get(name, STUB) + gap_after(index) for index, name in enumerate(TRACKS)) + 1.0
 row = channel_top + 3.0
 x = 0.0
