@@ -130,3 +130,15 @@ the IF and LO coupling MIMs, which carry bp and bn (about 12 fF). Not fixed yet:
 would gain about 12 fF back on the MIMs' top plates (the schematic names the top plate first),
 and the rest needs a compact quad with the CB units over the CE units and the middle nodes
 joined locally, which a CB row beside the CE row does not allow.
+
+Extracted core four times slower to simulate
+--------------------------------------------
+
+With the layout key set in signoff/viedra.toml, ``signoff sim signoff/viedra.toml stab --corner
+tt`` took 286 s of wall time on the extracted core against 63 s with ``--schematic``. The
+extraction lists each MOS finger as a device of its own, 106 PSP instances where the schematic
+has 9. Two scratch runs of the same deck outside the project confirmed the cause: with the
+parallel fingers merged back into one device each it took 80 s, and with the 296 wiring
+capacitors removed but the fingers kept it took 249 s. At this rate conv would need about 70 CPU
+minutes a corner. Not fixed yet: a netlist with the fingers merged could be handed to signoff
+through the cell's ``extracted`` key, which needs its own script and tests.

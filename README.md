@@ -125,6 +125,12 @@ extracted core against 76.2 and 60.6 ns on the schematic without wire loads. The
 instantiates the three blocks apart to break the loop at vsense, which the drawn core joins to
 vbias, so it still simulates the schematic (98.8 deg at tt either way).
 
+The extracted core is much slower to simulate. stab at tt took 286 s on the extracted core
+against 63 s on the schematic, with the same verdict (worst ring-down -125.7 dB against
+-128.5 dB). The extraction lists every MOS finger as its own device (106 instead of 9). A scratch
+run of the same deck with the parallel fingers merged back took 80 s, and one with the wiring
+capacitors removed took 249 s, so the fingers cost most of the time.
+
 ## Getting started
 
 The project needs the `signoff` command (the sign-off tool installed on the design machines),
