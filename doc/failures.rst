@@ -139,6 +139,7 @@ tt`` took 286 s of wall time on the extracted core against 63 s with ``--schemat
 extraction lists each MOS finger as a device of its own, 106 PSP instances where the schematic
 has 9. Two scratch runs of the same deck outside the project confirmed the cause: with the
 parallel fingers merged back into one device each it took 80 s, and with the 296 wiring
-capacitors removed but the fingers kept it took 249 s. If conv slowed by the same factor, it would need about 90 CPU
-minutes a corner (it was not run). Not fixed yet: a netlist with the fingers merged could be handed to signoff
-through the cell's ``extracted`` key, which needs its own script and tests.
+capacitors removed but the fingers kept it took 249 s. If conv slowed by the same factor, it
+would need about 90 CPU minutes a corner (conv was not run). Not fixed yet: a netlist with the
+fingers merged could be handed to signoff through the cell's ``extracted`` key, which needs its
+own script and tests.
