@@ -1,5 +1,4 @@
 .subckt bias_mirror vcc vss range vbias vsense vb3 vifcm vtail
-.param vx_length = 1.5e-6 ; sets the vb3 drop below VCC, 0.15 V at 175 uA
 
 * REFERENCE
 xrlow vcc vtail vss rppd w=0.5e-6 l=38e-6 ; 53 uA low range, (VCC - Vgs)/R
@@ -13,7 +12,7 @@ xctail vtail vss cap_cmim w=20e-6 l=20e-6 ; 0.6 pF
 * REPLICA
 * One quad unit at the quad unit current, its base line eight times R_B so the ratio holds at every corner
 xqrep col brep vss vss npn13G2 Nx=1
-xprep col col vcc vcc sg13_hv_pmos w=240u l=1u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u ; 40 fingers, V_CE of the replica 0.7 to 1.1 V
+xprep col col vcc vcc sg13_hv_pmos w=240u l=1u ng=4 as=63.6p ad=45.6p ps=362.12u pd=241.52u ; V_CE of the replica 0.7 to 1.1 V
 xrrep vsense brep vss rppd w=0.5e-6 l=561.4e-6 ; 285k
 
 * LEAD
@@ -22,23 +21,32 @@ xrrep vsense brep vss rppd w=0.5e-6 l=561.4e-6 ; 285k
 xclead vsense brep cap_cmim w=5e-6 l=5e-6 ; 37 fF
 
 * COMPARISON
-xpmir cmp col vcc vcc sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; one finger of xprep, N = 40
+xpmir cmp col vcc vcc sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 1/40 of xprep by width, not one of its fingers
 xnsink cmp vtail vss vss sg13_hv_nmos w=1.91u l=1u ng=1 as=0.6494p ad=0.6494p ps=4.5u pd=4.5u ; 0.26 x Iref, 1/40 of the replica target
 xccomp cmp vcc cap_cmim w=36e-6 l=36e-6 ; 1.9 pF, dominant pole and slowest bias pole
 
 * OUTPUT
 * No pull-down on vbias. xpout then carries only the base currents, so its gm falls as
 * beta rises and offsets most of the beta spread of the loop gain.
-xpout vbias cmp vcc vcc sg13_hv_pmos w=120u l=1u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u ; weak inversion, 0.3 V headroom at slow_hot
+xpout vbias cmp vcc vcc sg13_hv_pmos w=120u l=1u ng=2 as=40.8p ad=22.8p ps=241.36u pd=120.76u ; weak inversion, 0.3 V headroom at slow_hot
 
-* CB BASE AND IF COMMON MODE
-* Both come from one fixed-current divider so neither steps with RANGE. A step on vifcm
-* would reach the CE bases through the IF coupling MIMs.
-xrx vcc vb3 vss rppd w=1e-6 l={vx_length}
-xry vb3 vifcm vss rppd w=1e-6 l=7e-6 ; vifcm near 1.3 V
+* CB BASE
+* The drop across xrx is the divider voltage less the V_BE of xqdrop, scaled by xrx over xremitter,
+* so it grows as V_BE falls with temperature and holds the T1 collector near VCC - 1.1 V. Neither
+* branch sees RANGE.
+xrx vcc vb3 vss rppd w=2e-6 l=2.92e-6 ; 412 ohm, low so the CB base current moves vb3 by 3 mV between ranges
+xqdrop vb3 divider emitter vss npn13G2v Nx=1 ; collector near 1.8 V, about 0.4 mA at tt
+xremitter emitter vss vss rppd w=2e-6 l=3e-6 ; 423 ohm, the ratio to xrx sets the temperature slope
+xrupper vcc divider vss rppd w=0.5e-6 l=39e-6 ; 19.9k, divider at 0.486 VCC centres the stack at 2.1 V
+xrlower divider vss vss rppd w=0.5e-6 l=37e-6 ; 18.9k
+xcvb3 vb3 vss cap_cmim w=20e-6 l=20e-6 ; 0.6 pF
+
+* IF COMMON MODE
+* A branch of its own at a fixed current, so vifcm does not step with RANGE. A step would reach
+* the CE bases through the IF coupling MIMs.
+xry vcc vifcm vss rppd w=1e-6 l=8.9e-6 ; vifcm near 1.3 V
 xrz vifcm ncm vss rppd w=1e-6 l=6e-6
 xqcm ncm ncm vss vss npn13G2 Nx=1 ; V_BE term tracks the follower V_BE
-xcvb3 vb3 vss cap_cmim w=20e-6 l=20e-6 ; 0.6 pF
 xcifcm vifcm vss cap_cmim w=30e-6 l=30e-6 ; 1.35 pF
 
 .ends bias_mirror
