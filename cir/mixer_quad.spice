@@ -43,10 +43,10 @@ xrb3 vb3 cb vss rppd w=0.5e-6 l=3.8e-6 ; 2k, high against the base impedance at 
 * LO COUPLING
 * Each side is two halves, drawn in common centroid with xcb between them. 146 fF a side,
 * 8 ohm at 138 GHz against the 16-unit base input.
-xcep_0 loe bp cap_cmim w=9.8e-6 l=4.9e-6
-xcep_1 loe bp cap_cmim w=9.8e-6 l=4.9e-6
-xcen_0 loe bn cap_cmim w=9.8e-6 l=4.9e-6
-xcen_1 loe bn cap_cmim w=9.8e-6 l=4.9e-6
-xcb lob cb cap_cmim w=9.8e-6 l=9.8e-6
+xcep_0 bp loe cap_cmim w=9.8e-6 l=4.9e-6
+xcep_1 bp loe cap_cmim w=9.8e-6 l=4.9e-6
+xcen_0 bn loe cap_cmim w=9.8e-6 l=4.9e-6
+xcen_1 bn loe cap_cmim w=9.8e-6 l=4.9e-6
+xcb cb lob cap_cmim w=9.8e-6 l=9.8e-6
 
 .ends mixer_quad
