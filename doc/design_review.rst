@@ -107,9 +107,9 @@ Second review
        suggested sg13_hv PMOS source follower fails too: its 0.9 to 1.0 V of V_GS puts the
        replica collector near 0.1 V at fast_cold, where V_bias is about 1.05 V.
      - blocks the bias loop
-     - The replica collector drives an sg13_hv PMOS diode. One finger of it is compared with
-       a mirrored share of the reference, and a PMOS common-source stage drives V_bias. The
-       replica keeps V_CE of 0.7 to 1.1 V over the corners.
+     - The replica collector drives an sg13_hv PMOS diode. A device of 1/40 of its width is
+       compared with a mirrored share of the reference, and a PMOS common-source stage drives
+       V_bias. The replica keeps V_CE of 0.7 to 1.1 V over the corners.
      - bias_loop at every corner; conv prints quad_high_ma and quad_low_ma.
    * - S3
      - vce_max was read only after settling, so the LO turn-on surge and a range switch with

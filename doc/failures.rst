@@ -143,3 +143,41 @@ capacitors removed but the fingers kept it took 249 s. If conv slowed by the sam
 would need about 90 CPU minutes a corner (conv was not run). Not fixed yet: a netlist with the
 fingers merged could be handed to signoff through the cell's ``extracted`` key, which needs its
 own script and tests.
+
+Latch-up distance of the long PMOS fingers
+------------------------------------------
+
+With xprep drawn as four fingers of 60 um and xpout as two, ``signoff run
+signoff/viedra_core.toml`` failed DRC on LU.a (4 places): the far ends of the fingers stood more
+than 20 um from the tie strip under the PMOS group. A tie column now runs beside every PMOS
+taller than 30 um, and the run passes DRC.
+
+Wire loads of the stacked quad
+------------------------------
+
+The CB row now stands over the CE row, with midp, cb and midn on Metal4 lines between the rows.
+The first extraction of it (``signoff extract signoff/viedra_core.toml``) gave 27.8 and 27.9 fF
+on the middle nodes, 47.8 fF on cb and 56.7 and 57.1 fF on the bases. Of this, 12 fF lay between
+cb and each middle node, and it stayed at 12 fF when the lines were moved from 1.5 um to 3 um
+apart. The cause was the stubs, not the lines: the CB base and emitter stubs ran 0.3 um apart on
+Metal3 all the way from the unit to the lowest line, and the CE base stub ran beside the CE
+emitter stub down to the channel in the same way. The base stubs of both rows now run on Metal5,
+which gives 24.1 and 24.3 fF on the middle nodes, 36.9 fF on cb and 43.9 and 43.1 fF on the bases
+(rfp and rfn 12.0 and 12.1 fF). Spacing the base tracks 4 um from their neighbours instead of 2 um,
+in the same run as the wider lines, changed the bases by less than 1 fF.
+
+Not reached: bases below about 40 fF and cb below about 25 fF. The base tracks still span about
+230 um, from the IF coupling MIMs past the LO coupling MIMs to the end of the CE row, and cb
+still runs from xcb and xrb3 along the channel and up a riser beside the quad. We have not split
+the remainder between the tracks and the metal inside the kit's npn cells.
+
+Settle fault on the drawn core
+------------------------------
+
+With the layout key set in signoff/viedra.toml, the settle fault patched only the schematic, so
+the simulated netlist (the extraction of the unchanged GDS) never saw it. The patch now changes
+the xccomp line of the bias mirror and its entry in the layout's size table, and its entry
+rebuilds the GDS. On a patched copy, ``signoff sim signoff/viedra.toml settle --corner
+slow_hot`` on the extracted core gave 478 and 565 ns (97 and 82 ns without the patch). Note that
+the 114 um MIM also breaks MIM.g (at most 5625 um^2 a MIM) in the kit's DRC, which the faults
+check of the models configuration does not run.

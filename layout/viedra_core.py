@@ -21,10 +21,10 @@ SIZES = {
     "xrtn": ("rppd", {"w": 4.0, "l": 0.5}, 1),
     "xqfp": ("npn13G2V", {"Nx": 2, "le": "2.5u"}, 1),
     "xqfn": ("npn13G2V", {"Nx": 2, "le": "2.5u"}, 1),
-    "xntp": ("nmosHV", {"w": 155, "l": 1, "ng": 20}, 1),
-    "xntn": ("nmosHV", {"w": 155, "l": 1, "ng": 20}, 1),
-    "xccp": ("cmim", {"w": 28, "l": 28}, 1),
-    "xccn": ("cmim", {"w": 28, "l": 28}, 1),
+    "xntp": ("nmosHV", {"w": 155, "l": 1, "ng": 2}, 1),
+    "xntn": ("nmosHV", {"w": 155, "l": 1, "ng": 2}, 1),
+    "xccp": ("cmim", {"w": 23, "l": 23}, 1),
+    "xccn": ("cmim", {"w": 23, "l": 23}, 1),
     "xrlow": ("rppd", {"w": 0.5, "l": 38}, 1),
     "xrhigh": ("rppd", {"w": 0.5, "l": 47}, 1),
     "xpsw": ("pmosHV", {"w": 4, "l": 0.5, "ng": 1}, 1),
@@ -33,15 +33,19 @@ SIZES = {
     "xnref": ("nmosHV", {"w": 8, "l": 1, "ng": 2}, 1),
     "xctail": ("cmim", {"w": 20, "l": 20}, 1),
     "xqrep": ("npn13G2", {"Nx": 1}, 1),
-    "xprep": ("pmosHV", {"w": 240, "l": 1, "ng": 40}, 1),
+    "xprep": ("pmosHV", {"w": 240, "l": 1, "ng": 4}, 1),
     "xrrep": ("rppd", {"w": 0.5, "l": 561.4, "segments": 8}, 1),
     "xclead": ("cmim", {"w": 5, "l": 5}, 1),
     "xpmir": ("pmosHV", {"w": 6, "l": 1, "ng": 1}, 1),
     "xnsink": ("nmosHV", {"w": 1.91, "l": 1, "ng": 1}, 1),
     "xccomp": ("cmim", {"w": 36, "l": 36}, 1),
-    "xpout": ("pmosHV", {"w": 120, "l": 1, "ng": 20}, 1),
-    "xrx": ("rppd", {"w": 1, "l": 1.5}, 1),
-    "xry": ("rppd", {"w": 1, "l": 7}, 1),
+    "xpout": ("pmosHV", {"w": 120, "l": 1, "ng": 2}, 1),
+    "xrx": ("rppd", {"w": 2, "l": 2.92}, 1),
+    "xqdrop": ("npn13G2V", {"Nx": 1, "le": "2.5u"}, 1),
+    "xremitter": ("rppd", {"w": 2, "l": 3}, 1),
+    "xrupper": ("rppd", {"w": 0.5, "l": 39}, 1),
+    "xrlower": ("rppd", {"w": 0.5, "l": 37}, 1),
+    "xry": ("rppd", {"w": 1, "l": 8.9}, 1),
     "xrz": ("rppd", {"w": 1, "l": 6}, 1),
     "xqcm": ("npn13G2", {"Nx": 1}, 1),
     "xcvb3": ("cmim", {"w": 20, "l": 20}, 1),
@@ -52,12 +56,12 @@ SIZES = {
 NETS = {
     "xt1": ("midp", "bp", "vss"), "xt2": ("midn", "bn", "vss"),
     "xt3": ("rfp", "cb", "midp"), "xt4": ("rfn", "cb", "midn"),
-    "xcep": ("loe", "bp"), "xcen": ("loe", "bn"), "xcb": ("lob", "cb"),
+    "xcep": ("bp", "loe"), "xcen": ("bn", "loe"), "xcb": ("cb", "lob"),
     "xrb3": ("vb3", "cb"),
     "xrtp": ("ifp", "vifcm"), "xrtn": ("ifn", "vifcm"),
     "xqfp": ("vcc", "ifp", "emitp"), "xqfn": ("vcc", "ifn", "emitn"),
     "xntp": ("emitp", "vtail", "vss"), "xntn": ("emitn", "vtail", "vss"),
-    "xccp": ("emitp", "bp"), "xccn": ("emitn", "bn"),
+    "xccp": ("bp", "emitp"), "xccn": ("bn", "emitn"),
     "xrlow": ("vcc", "vtail"), "xrhigh": ("nsw", "vtail"),
     "xpsw": ("nsw", "nswg", "vcc"), "xrpull": ("vcc", "nswg"),
     "xnsw": ("nswg", "range", "vss"), "xnref": ("vtail", "vtail", "vss"),
@@ -66,7 +70,9 @@ NETS = {
     "xrrep": ("vbias", "brep"), "xclead": ("vbias", "brep"),
     "xpmir": ("cmp", "col", "vcc"), "xnsink": ("cmp", "vtail", "vss"),
     "xccomp": ("cmp", "vcc"), "xpout": ("vbias", "cmp", "vcc"),
-    "xrx": ("vcc", "vb3"), "xry": ("vb3", "vifcm"), "xrz": ("vifcm", "ncm"),
+    "xrx": ("vcc", "vb3"), "xqdrop": ("vb3", "divider", "emitter"), "xremitter": ("emitter", "vss"),
+    "xrupper": ("vcc", "divider"), "xrlower": ("divider", "vss"),
+    "xry": ("vcc", "vifcm"), "xrz": ("vifcm", "ncm"),
     "xqcm": ("ncm", "ncm", "vss"),
     "xcvb3": ("vb3", "vss"), "xcifcm": ("vifcm", "vss"),
 }
@@ -77,32 +83,40 @@ DUMMIES = {"dummy_ce": "xt1", "dummy_cb": "xt3"}  # each takes its row's unit si
 # (quad and every MIM) drops to the channel on Metal3, the lower row rises on Metal5,
 # so the two rows never meet on one layer. MIMs go in the upper row, where their tabs face
 # the channel.
-CE_ROW = ["dummy_ce"] + ["xt1", "xt2", "xt2", "xt1"] * 4 + ["dummy_ce"]
+# The CB row stands over the CE row, each CB unit centred over the two CE units of its own half,
+# so the middle nodes and the CB base stay on short lines between the two rows.
+CE_ROW = ["dummy_ce"] + [name for name in ["xt1", "xt2", "xt2", "xt1"] * 2 for _ in range(2)] + ["dummy_ce"]
 CB_ROW = ["dummy_cb"] + ["xt3", "xt4", "xt4", "xt3"] * 2 + ["dummy_cb"]
-LO_MIMS = ["xcep", "xcen", "xcb", "xcen", "xcep"]
+HALF = {"xt1": "xt3", "xt2": "xt4"}
 IF_MIMS = ["xccp", "xccn"]
+LO_MIMS = ["xcep", "xcen", "xcb", "xcen", "xcep"]
 UPPER_MIMS = ["xctail", "xcvb3", "xcifcm", "xccomp", "xclead"]
-LOWER = ["ptap", "rb", "xrb3", "xrtp", "xrtn", "xqfp", "xqfn", "ptap", "xntp", "ptap", "xntn", "ptap",
-         "xrlow", "xrhigh", "xrpull", "xrrep", "xrx", "xry", "xrz",
-         "xqrep", "xqcm", "ptap", "xnsw", "xnref", "xnsink", "pmos"]
+# "lo" moves the lower row on to the LO coupling MIMs, so R_B and xrb3 sit under them.
+LOWER = ["ptap", "xrtp", "xrtn", "xqfp", "xqfn", "ptap", "xntp", "ptap", "xntn", "ptap", "lo", "rb", "xrb3",
+         "xrlow", "xrhigh", "xrpull", "xrrep", "xry", "xrz", "xqrep", "xqcm", "ptap", "xnsw", "xnref",
+         "xnsink", "xrx", "xremitter", "xrupper", "xrlower", "xqdrop", "ptap", "pmos"]
 PMOS_GROUP = ["xpsw", "xpmir", "xpout", "xprep"]
-BIAS_ROOM = 40.0  # free width kept beside the bias mirror for the CB base bias
 
-# Track order from the lower row up. Each pair of the quad sits between ground shields, so both
-# twins see the same neighbours.
+# Track order from the lower row up. The base pair sits between ground tracks, so both twins see
+# the same neighbours.
 # A lower-row ground climbs to the lowest "vss" track, an upper-row ground drops to the highest.
-TRACKS = ["vcc", "range", "nsw", "nswg", "col", "cmp", "brep", "ncm", "vifcm", "ifp", "ifn",
-          "emitp", "emitn", "vtail", "vb3", "vbias", "lob", "loe", "vss", "bp", "bn", "shield",
-          "midp", "midn", "shield", "cb", "vss"]
+TRACKS = ["divider", "emitter", "vcc", "range", "nsw", "nswg", "col", "cmp", "brep", "ncm", "vifcm",
+          "ifp", "ifn", "emitp", "emitn", "vtail", "vb3", "vbias", "cb", "lob", "loe", "vss", "bp", "bn", "vss"]
 WIDE = {"vcc": 2.0, "vss": 2.0}
-TWINS = [("bp", "bn"), ("midp", "midn"), ("ifp", "ifn"), ("emitp", "emitn")]
+TWINS = [("bp", "bn"), ("midp", "midn"), ("ifp", "ifn"), ("emitp", "emitn"), ("rfp", "rfn")]
 PORTS = {"vcc": "left", "vss": "left", "ifp": "left", "ifn": "left", "loe": "left",
          "lob": "left", "range": "right"}
 BUSES = ["rfp", "rfn"]
 STRAP_X = -2.5
 
+# Lines between the CE and the CB row, from the CE row up. cb in the middle gives both middle
+# nodes the same neighbours.
+GAP_LINES = ["midp", "cb", "midn"]
+GAP_PITCH = 2.0
+BUS_PITCH = 2.0
+
 PITCH = 1.0
-QUAD_GAP = 2.0  # between the quad's tracks, from the lower ground to cb, against coupling
+SPACING = {"vbias": 2.0, "cb": 2.0, "vss": 4.0, "bp": 4.0, "bn": 4.0}  # after these tracks, against coupling
 STUB = 0.4
 PAD = 0.4
 
@@ -117,7 +131,7 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("viedra_core")
 layers = {name: layout.layer(*spec) for name, spec in GDS_LAYERS.items()}
-taps = []  # (net, x, y, row)
+taps = []  # (net, x, y, row, metal of the stub)
 
 
 def fail(message):
@@ -155,8 +169,8 @@ def stack(x, y, low, high, flat=False):
         box("m1", x - 0.195, y - 0.12, x + 0.195, y + 0.12)
 
 
-def place(device, params, x, y, anchor="bottom"):
-    """Place a kit PCell with its bounding box's left edge at x and its bottom (or top) edge at y."""
+def place(device, params, x, y, anchor="bottom", centre=False):
+    """Place a kit PCell with its bounding box's left edge (or centre) at x and its bottom (or top) edge at y."""
     pcell = dict(params)
     for key in ("w", "l"):
         if not isinstance(pcell.get(key, ""), str):
@@ -168,7 +182,7 @@ def place(device, params, x, y, anchor="bottom"):
         fail("PCell %s did not build" % device)
     frame = cell.dbbox()
     edge = frame.top if anchor == "top" else frame.bottom
-    trans = db.DCplxTrans(1, 0, False, snap(x - frame.left), snap(y - edge))
+    trans = db.DCplxTrans(1, 0, False, snap(x - (frame.center().x if centre else frame.left)), snap(y - edge))
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
     return cell, trans
 
@@ -183,32 +197,38 @@ def pins(cell, trans, layer):
 
 
 def gap_after(index):
-    quad = TRACKS.index("vss") <= index < len(TRACKS) - 1
-    return QUAD_GAP if quad else PITCH - STUB
+    if index == len(TRACKS) - 1:
+        return PITCH - STUB
+    return SPACING.get(TRACKS[index], PITCH - STUB)
 
 
-def tap(net, x, y, row):
-    taps.append((net, snap(x), snap(y), row))
+def tap(net, x, y, row, metal=None):
+    taps.append((net, snap(x), snap(y), row, metal or ("m5" if row == "lower" else "m3")))
 
 
 # DEVICES
 
-def npn(name, x, y, row, anchor="bottom"):
+def npn(name, x, y, row, anchor="bottom", rows=None, centre=False, metals=None):
+    """An npn unit with its collector, emitter and base stacked to the row's top metal.
+
+    rows may send a terminal ("c", "b" or "e") to another row than the unit's own, and metals
+    may lift its stub to another metal."""
     device, params, _ = SIZES[DUMMIES.get(name, name)]
     nets = ("vss", "vss", "vss") if name in DUMMIES else NETS[name]
-    cell, trans = place(device, params, x, y, anchor)
+    cell, trans = place(device, params, x, y, anchor, centre)
     base, collector = pins(cell, trans, 8)
     emitter = pins(cell, trans, 10)[0]
     middle = emitter.center().x
     top_metal = "m3" if row == "upper" else "m5"
     flat = device == "npn13G2"
-    stack(middle - 0.7, collector.center().y, "m1", top_metal, flat)
-    stack(middle, emitter.center().y, "m2", top_metal)
-    stack(middle + 0.7, base.center().y, "m1", top_metal, flat)
-    tap(nets[0], middle - 0.7, collector.center().y, "bus" if nets[0] in BUSES else row)
-    tap(nets[2], middle, emitter.center().y, row)
-    tap(nets[1], middle + 0.7, base.center().y, row)
-    return cell.dbbox().width()
+    points = {"c": (middle - 0.7, collector.center().y, "m1"), "e": (middle, emitter.center().y, "m2"),
+              "b": (middle + 0.7, base.center().y, "m1")}
+    for terminal, net in zip("cbe", nets):
+        px, py, low = points[terminal]
+        metal = (metals or {}).get(terminal, top_metal)
+        stack(px, py, low, metal, flat and low == "m1")
+        tap(net, px, py, (rows or {}).get(terminal, row), metal)
+    return cell.dbbox().transformed(trans)
 
 
 def resistor(name, x):
@@ -352,6 +372,14 @@ def ptap(x, y):
     return 2.0
 
 
+def ntap_column(x, top_y, length):
+    cell, trans = place("ntap1", {"w": "1u", "l": "%gu" % snap(length)}, x, top_y, "top")
+    pin = pins(cell, trans, 8)[0]
+    stack(pin.center().x, pin.top - 0.5, "m1", "m5")
+    tap("vcc", pin.center().x, pin.top - 0.5, "lower")
+    return cell.dbbox().transformed(trans)
+
+
 def ntap(x, y, length):
     cell, trans = place("ntap1", {"w": "%gu" % snap(length), "l": "1u"}, x, y)
     pin = pins(cell, trans, 8)[0]
@@ -366,6 +394,10 @@ for name in CE_ROW + CB_ROW + LO_MIMS:
 for name, count in drawn.items():
     if name in SIZES and SIZES[name][2] != count:
         fail("%s has %d units in the schematic and %d in the floor plan" % (name, SIZES[name][2], count))
+pairs = CE_ROW[1:-1]
+if len(pairs) != 2 * len(CB_ROW[1:-1]) or any(
+        pairs[2 * k] != pairs[2 * k + 1] or HALF[pairs[2 * k]] != name for k, name in enumerate(CB_ROW[1:-1])):
+    fail("every CB unit must stand over two CE units of its own half")
 
 # LOWER ROW
 # Hangs below y = 0.
@@ -373,16 +405,21 @@ x = 0.0
 for item in LOWER:
     if item == "ptap":
         x += ptap(x, -2.0) + 1.0
+    elif item == "lo":
+        x = max(x, sum(SIZES[name][1]["w"] + 1.2 + 3.0 for name in IF_MIMS) + 1.0)
     elif item == "rb":
         x += base_resistors(x + 1.0) + 2.0
     elif item == "pmos":
-        x += BIAS_ROOM
         group_left = x
         lowest = 0.0
         for name in PMOS_GROUP:
             area = mos(name, x + 2.0)
             x = area.right
             lowest = min(lowest, area.bottom)
+            # Long fingers reach past the latch-up distance of the strip below, so a tie column
+            # runs beside them.
+            if area.height() > 30.0:
+                x = ntap_column(x + 1.0, area.top - 1.0, area.height() - 2.0).right
         # One tie strip under the whole group keeps every P+ finger within the latch-up distance.
         ntap(group_left, lowest - 2.5, x - group_left)
         box("nwell", group_left - 1.0, lowest - 4.0, x + 1.0, -0.5)
@@ -392,7 +429,7 @@ for item in LOWER:
     elif SIZES[item][0] in ("rppd", "rhigh"):
         x += resistor(item, x + 1.0) + 3.0
     elif SIZES[item][0].startswith("npn"):
-        x += npn(item, x, 0.0, "lower", "top") + 0.5
+        x += npn(item, x, 0.0, "lower", "top").width() + 0.5
     else:
         x = mos(item, x).right + 2.0
 lower_right = x
@@ -403,18 +440,43 @@ channel_bottom = 2.0
 channel_top = channel_bottom + sum(WIDE.get(name, STUB) + gap_after(index) for index, name in enumerate(TRACKS)) + 1.0
 row = channel_top + 3.0
 x = 0.0
-for name in LO_MIMS:
-    x += mim(name, x, row) + 3.0
-x += 1.0
 for name in IF_MIMS:
     x += mim(name, x, row) + 3.0
 x += 1.0
-for units in (CE_ROW, CB_ROW):
-    for name in units:
-        width = npn(name, x, row + 4.0, "upper")
-        x += width + 0.4  # pSD.b
-    cb_top = row + 4.0 + 7.2
-    x += 3.0
+for name in LO_MIMS:
+    x += mim(name, x, row) + 3.0
+riser_x = x - 1.0
+x += 1.0
+
+# QUAD
+# CE bases and emitters drop to the channel, CE collectors climb to the lines between the rows.
+# Base stubs run on Metal5, because on Metal3 they would run 0.3 um from the emitter stub all
+# the way down.
+ce_boxes = []
+for name in CE_ROW:
+    active = name not in DUMMIES
+    area = npn(name, x, row + 4.0, "upper", rows={"c": "gap"} if active else None,
+               metals={"b": "m5"} if active else None)
+    ce_boxes.append(area)
+    x = area.right + 0.4  # pSD.b
+ce_top = max(area.top for area in ce_boxes)
+gap_ys = {net: ce_top + 1.0 + index * GAP_PITCH for index, net in enumerate(GAP_LINES)}
+cb_bottom = ce_top + 1.0 + len(GAP_LINES) * GAP_PITCH
+
+# A CB dummy is centred on the CE dummy under it, so their ground stubs coincide on the way down.
+groups = [ce_boxes[:1]] + [ce_boxes[2 * k + 1:2 * k + 3] for k in range(len(CB_ROW) - 2)] + [ce_boxes[-1:]]
+cb_boxes = []
+for name, group in zip(CB_ROW, groups):
+    middle = (group[0].left + group[-1].right) / 2
+    rows = None
+    if name not in DUMMIES:
+        rows = {"c": "bus" if NETS[name][0] in BUSES else "upper", "b": "gap", "e": "gap"}
+    cb_boxes.append(npn(name, middle, cb_bottom, "upper", rows=rows, centre=True,
+                        metals={"b": "m5"} if rows else None))
+cb_top = max(area.top for area in cb_boxes)
+tap("cb", riser_x, gap_ys["cb"], "upper")
+x = max(area.right for area in ce_boxes + cb_boxes) + 3.0
+
 for name in UPPER_MIMS:
     x += mim(name, x, row) + 4.0
 upper_right = x
@@ -438,29 +500,38 @@ def track_for(net, row_name):
 
 
 columns = {}
-for net, tx, ty, row_name in taps:
+for net, tx, ty, row_name, metal in taps:
     for other_net, other_x in columns.get(row_name, []):
         if other_net != net and abs(other_x - tx) < STUB + 0.25:
             fail("%s and %s climb too close at x = %.2f" % (net, other_net, tx))
     columns.setdefault(row_name, []).append((net, tx))
 
-for net, tx, ty, row_name in taps:
-    if row_name == "bus":
+# A stub to one of a pair of tracks runs on to the far one, so each twin is crossed as often as
+# the other.
+twin_of = dict(TWINS + [(second, first) for first, second in TWINS])
+channel_nets = {slot["name"] for slot in slots}
+VIA_UNDER = {"m3": "via3", "m5": "via4"}  # from a stub to the Metal4 below or above it
+for net, tx, ty, row_name, metal in taps:
+    if row_name not in ("upper", "lower"):
         continue
     slot = track_for(net, row_name)
     slot["xs"].append(tx)
+    end = slot["y"]
+    if twin_of.get(net) in channel_nets:
+        twin_y = track_for(twin_of[net], row_name)["y"]
+        end = min(end, twin_y) if row_name == "upper" else max(end, twin_y)
     if row_name == "upper":
-        box("m3", tx - STUB / 2, slot["y"] - STUB / 2, tx + STUB / 2, ty + STUB / 2)
-        square("via3", tx, slot["y"], 0.19)
+        box(metal, tx - STUB / 2, end - STUB / 2, tx + STUB / 2, ty + STUB / 2)
     else:
-        box("m5", tx - STUB / 2, ty - STUB / 2, tx + STUB / 2, slot["y"] + STUB / 2)
-        square("via4", tx, slot["y"], 0.19)
+        box(metal, tx - STUB / 2, ty - STUB / 2, tx + STUB / 2, end + STUB / 2)
+    square(VIA_UNDER[metal], tx, slot["y"], 0.19)
 
 # Twins get the same length
 by_name = {slot["name"]: slot for slot in slots}
 for first, second in TWINS:
-    both = by_name[first]["xs"] + by_name[second]["xs"]
-    by_name[first]["xs"], by_name[second]["xs"] = list(both), list(both)
+    if first in by_name and second in by_name:
+        both = by_name[first]["xs"] + by_name[second]["xs"]
+        by_name[first]["xs"], by_name[second]["xs"] = list(both), list(both)
 
 # Shields take the span of their neighbours, and every ground track reaches the strap at the left edge.
 for index, slot in enumerate(slots):
@@ -494,18 +565,43 @@ for slot in slots:
         end = low + 0.5 if PORTS[net] == "left" else high - 0.5
         label(net, 50, db.DBox(end - 0.4, slot["y"] - half, end + 0.4, slot["y"] + half))
 
+
+def local_lines(kind, ys, extra):
+    """Metal4 lines over the quad. Every stub crosses every line, for the same reason as above."""
+    xs = {net: list(extra.get(net, [])) for net in ys}
+    low, high = min(ys.values()), max(ys.values())
+    for net, tx, ty, row_name, metal in taps:
+        if row_name != kind:
+            continue
+        if net not in ys:
+            fail("net %s has no line over the quad" % net)
+        xs[net].append(tx)
+        if ty < low:
+            box(metal, tx - STUB / 2, ty - STUB / 2, tx + STUB / 2, high + STUB / 2)
+        else:
+            box(metal, tx - STUB / 2, low - STUB / 2, tx + STUB / 2, ty + STUB / 2)
+        square(VIA_UNDER[metal], tx, ys[net], 0.19)
+    for first, second in TWINS:
+        if first in xs and second in xs:
+            xs[first] = xs[second] = xs[first] + xs[second]
+    for net, line_y in ys.items():
+        if not xs[net]:
+            fail("line %s has no stub" % net)
+        box("m4", min(xs[net]) - 0.4, line_y - STUB / 2, max(xs[net]) + 0.4, line_y + STUB / 2)
+    return xs
+
+
+# BETWEEN THE ROWS
+square("via3", riser_x, gap_ys["cb"], 0.19)
+local_lines("gap", gap_ys, {"cb": [riser_x]})
+
 # COLLECTOR BUSES
-# Both collectors leave upwards on their own Metal4 bus above the CB row, clear of the channel.
-for index, net in enumerate(BUSES):
-    bus_y = cb_top + 1.5 + index * PITCH
-    xs = [tx for n, tx, ty, row_name in taps if row_name == "bus" and n == net]
-    for n, tx, ty, row_name in taps:
-        if row_name == "bus" and n == net:
-            box("m3", tx - STUB / 2, ty - STUB / 2, tx + STUB / 2, bus_y + STUB / 2)
-            square("via3", tx, bus_y, 0.19)
-    high = max(xs) + 3.0
-    box("m4", min(xs) - 0.4, bus_y - STUB / 2, high, bus_y + STUB / 2)
-    label(net, 50, db.DBox(high - 0.9, bus_y - STUB / 2, high - 0.1, bus_y + STUB / 2))
+# The collectors leave upwards on their own Metal4 buses above the CB row, clear of the channel.
+bus_ys = {net: cb_top + 1.5 + index * BUS_PITCH for index, net in enumerate(BUSES)}
+bus_xs = local_lines("bus", bus_ys, {})
+for net, bus_y in bus_ys.items():
+    high = max(bus_xs[net]) + 0.4
+    label(net, 50, db.DBox(high - 0.8, bus_y - STUB / 2, high, bus_y + STUB / 2))
 
 # OUTPUT
 target = os.environ.get("GDS", "build/gds/viedra_core.gds")

@@ -55,10 +55,25 @@ def test_unit_count_differing_from_the_floor_plan_fails(tmp_path):
 
 
 def test_net_without_a_track_fails(tmp_path):
-    script = edited(tmp_path, '"shield", "cb", "vss"]', '"shield", "vss"]')
+    script = edited(tmp_path, '"vbias", "cb", "lob"', '"vbias", "lob"')
     result = draw(script, tmp_path / "out.gds")
     assert result.returncode != 0
     assert "net cb has no track" in result.stderr
+
+
+def test_cb_unit_over_both_halves_fails(tmp_path):
+    script = edited(tmp_path, '[name for name in ["xt1", "xt2", "xt2", "xt1"] * 2 for _ in range(2)]',
+                    '["xt1", "xt2"] * 8')
+    result = draw(script, tmp_path / "out.gds")
+    assert result.returncode != 0
+    assert "every CB unit must stand over two CE units of its own half" in result.stderr
+
+
+def test_net_without_a_line_over_the_quad_fails(tmp_path):
+    script = edited(tmp_path, 'GAP_LINES = ["midp", "cb", "midn"]', 'GAP_LINES = ["midp", "cb"]')
+    result = draw(script, tmp_path / "out.gds")
+    assert result.returncode != 0
+    assert "net midn has no line over the quad" in result.stderr
 
 
 def test_klayout_is_there():

@@ -76,14 +76,21 @@ top of the script, keyed by the schematic's instance names, and the script stops
 when a unit count there differs from its floor plan. The picture is drawn from that GDS by
 `make layout-plot`.
 
-The core is 505 x 163 um. Two rows face one channel of Metal4 tracks, one track a net. The upper
-row holds the LO coupling MIMs (xcep, xcen, xcb, xcen, xcep, so both sides share one centroid),
-the IF coupling MIMs, the CE row (T1 and T2 units in the order 1 2 2 1, a dummy unit at each
-end), the CB row (T3 and T4 likewise) and the bias MIMs. It drops to the channel on Metal3. The
-lower row holds R_B (four segments in the order p n n p), the IF buffer, the bias mirror and
-free room beside the PMOS group for the CB base bias, and rises on Metal5. Each pair of the quad
-(bp/bn, midp/midn) runs on adjacent tracks between ground shields, 2 um apart, and both tracks
-of a pair have the same length. The collectors leave on their own Metal4 buses above the CB row.
+The core is 403 x 173 um. Two rows face one channel of Metal4 tracks, one track a net. The
+upper row holds the IF coupling MIMs, the LO coupling MIMs (xcep, xcen, xcb, xcen, xcep, so both
+sides share one centroid), the quad and the bias MIMs, and drops to the channel on Metal3. The
+lower row holds the IF buffer, R_B (four segments in the order p n n p, under the LO coupling
+MIMs), the bias mirror with the CB base bias beside its PMOS group, and rises on Metal5.
+
+The quad is two rows, one over the other. The CE row holds T1 and T2 units in pairs in the order
+11 22 22 11 11 22 22 11 with a dummy unit at each end. Each CB unit (T3 or T4) stands centred
+over the two CE units of its own half, so the CB row reads 3 4 4 3 3 4 4 3, again with a dummy
+at each end. Three Metal4 lines run between the rows (midp, cb, midn from the CE row up), and
+every collector, emitter and base stub between the rows crosses all three, so both middle nodes
+have the same length, crossings and neighbours. The CE bases drop to the bp and bn tracks,
+which lie between ground tracks 4 um away, on Metal5, so they do not run beside the emitter
+stubs. The collectors leave on Metal4 buses above the CB row. The base-side plate of every
+coupling MIM is its top plate, which keeps the Metal5 bottom plates off the bases.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -93,43 +100,51 @@ of a pair have the same length. The collectors leave on their own Metal4 buses a
 
 The LO coupling MIMs are split into halves in the schematic too (xcep_0, xcep_1, xcen_0,
 xcen_1), because LVS adds the perimeters of parallel MIMs and so cannot match two halves against
-one square. `signoff/viedra_core.toml` (kind analog) holds DRC, LVS, extraction (capacitance
-only) and one row on the core alone, the quad's DC current in each range from
-`benches/core_dc.sp`. Its whole run ends in SIGNOFF PASS. The figures of that run, on the
-extracted core:
+one square. The wide bias devices have long fingers (the IF tails xntp and xntn two fingers of
+77.5 um, xprep four of 60 um, xpout two of 60 um), because at DC and a few MHz narrow fingers buy
+nothing and each finger is a device of its own in the extracted netlist. Tie columns run beside
+the long PMOS fingers, because the strip under the group is more than 20 um from their far ends.
+
+`signoff/viedra_core.toml` (kind analog) holds DRC, LVS, extraction (capacitance only) and one
+row on the core alone, the quad's DC current in each range from `benches/core_dc.sp`. Its whole
+run ends in SIGNOFF PASS. The figures of that run, on the extracted core:
 
 | Corner | Quad DC current high / low (mA) |
 |---|---|
-| tt | 14.10 / 9.13 |
-| slow_cold | 12.18 / 7.83 |
-| slow_hot | 10.66 / 7.03 |
-| fast_cold | 19.31 / 12.29 |
-| fast_hot | 16.74 / 10.88 |
+| tt | 13.85 / 8.96 |
+| slow_cold | 11.92 / 7.68 |
+| slow_hot | 10.51 / 6.94 |
+| fast_cold | 18.86 / 12.00 |
+| fast_hot | 16.47 / 10.67 |
 
-The extraction puts far more wiring on the RF nets than the estimated wire loads did (from
-build/extracted/viedra_core.spice, total capacitance of each net to every other net):
+Wiring on the RF nets, from `signoff extract signoff/viedra_core.toml` (total capacitance of
+each net to every other net in build/extracted/viedra_core.spice). The first drawing had the CB
+row beside the CE row, 28 um IF coupling MIMs and the base on the bottom plates.
 
-| Net | Extracted (fF) | Estimated before drawing (fF) |
-|---|---|---|
-| rfp / rfn | 11.1 / 10.4 | 6 / 6 |
-| bp / bn | 76.5 / 75.1 | 4 / 4 |
-| midp / midn (CE collector, CB emitter) | 66.6 / 64.3 | none |
-| cb (CB bases) | 62.1 | none |
-| loe / lob | 29.3 / 12.3 | 8 / 5 |
-| ifp / ifn | 19.4 / 18.3 | 10 / 10 |
+| Net | Stacked quad (fF) | First drawing (fF) | Estimated before drawing (fF) |
+|---|---|---|---|
+| rfp / rfn | 12.0 / 12.1 | 11.1 / 10.4 | 6 / 6 |
+| bp / bn | 43.9 / 43.1 | 76.5 / 75.1 | 4 / 4 |
+| midp / midn (CE collector, CB emitter) | 24.1 / 24.3 | 66.6 / 64.3 | none |
+| cb (CB bases) | 36.9 | 62.1 | none |
+| loe / lob | 36.1 / 15.9 | 29.3 / 12.3 | 8 / 5 |
+| ifp / ifn | 17.6 / 17.7 | 19.4 / 18.3 | 10 / 10 |
 
 The RF rows of signoff/viedra.toml have not been rerun on the extracted core, so the results
 table above still comes from the schematic with the old estimates. With the layout key set in
-signoff/viedra.toml, settle at tt gives 57.7 ns (high to low) and 43.9 ns (low to high) on the
-extracted core against 76.2 and 60.6 ns on the schematic without wire loads. The loop bench
-instantiates the three blocks apart to break the loop at vsense, which the drawn core joins to
-vbias, so it still simulates the schematic (98.8 deg at tt either way).
+signoff/viedra.toml, `signoff sim signoff/viedra.toml settle` gives 55.0 ns (high to low) and
+42.3 ns (low to high) at tt and 97.4 and 82.1 ns at slow_hot on the extracted core. The loop
+bench instantiates the three blocks apart to break the loop at vsense, which the drawn core
+joins to vbias, so it simulates the schematic (98.3 deg at tt, 72.5 deg at fast_cold).
 
-The extracted core is much slower to simulate. stab at tt took 286 s on the extracted core
-against 63 s on the schematic, with the same verdict (worst ring-down -125.7 dB against
--128.5 dB). The extraction lists every MOS finger as its own device (106 instead of 9). A scratch
-run of the same deck with the parallel fingers merged back took 80 s, and one with the wiring
-capacitors removed took 249 s, so the fingers cost most of the time.
+The fixed-leak bench on the extracted core at tt gives a core leak of 49.8 dB in the high range
+and 51.7 dB in the low range (43.5 and 45.0 dB with the balun's own leak added). With the
+planted slip of tests/faults/layout_rfp_beside_loe.patch it falls to 23.8 and 23.9 dB.
+
+The extracted core lists 16 MOS devices where the schematic has 9 instances (the first drawing
+had 106 fingers). `/usr/bin/time signoff sim signoff/viedra.toml stab --corner tt` took 98 s of
+CPU time on the extracted core and 61 s with `--schematic`, with the same verdict (worst
+ring-down -120.0 dB against -121.5 dB). The first drawing took 286 s against 63 s of wall time.
 
 ## Getting started
 
