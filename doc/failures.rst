@@ -163,13 +163,18 @@ apart. The cause was the stubs, not the lines: the CB base and emitter stubs ran
 Metal3 all the way from the unit to the lowest line, and the CE base stub ran beside the CE
 emitter stub down to the channel in the same way. The base stubs of both rows now run on Metal5,
 which gives 24.1 and 24.3 fF on the middle nodes, 36.9 fF on cb and 43.9 and 43.1 fF on the bases
-(rfp and rfn 12.0 and 12.1 fF). Spacing the base tracks 4 um from their neighbours instead of 2 um,
+(rfp and rfn 12.0 and 12.1 fF). cb still ran from xcb and xrb3 along a channel track and up a
+40 um riser beside the quad. xcb now stands last among the LO coupling MIMs with its top plate
+hooked up to the cb line on TopMetal1, and xrb3 stands upright between xcb and the quad, so cb
+never enters the channel. That brought cb to 26.2 fF (bases 43.9 and 42.7 fF). Spacing the base tracks 4 um from their neighbours instead of 2 um,
 in the same run as the wider lines, changed the bases by less than 1 fF.
 
-Not reached: bases below about 40 fF and cb below about 25 fF. The base tracks still span about
-230 um, from the IF coupling MIMs past the LO coupling MIMs to the end of the CE row, and cb
-still runs from xcb and xrb3 along the channel and up a riser beside the quad. We have not split
-the remainder between the tracks and the metal inside the kit's npn cells.
+Not reached: bases below about 40 fF (cb is 1.2 fF above its aim of about 25 fF). The base
+tracks still span about 220 um, from the IF coupling MIMs past the LO coupling MIMs to the end of
+the CE row. We have not split the remainder between the tracks and the metal inside the kit's
+npn cells. The bases also differ by 1.2 fF (bp above bn). Swapping the order of the LO or of the
+IF coupling MIMs in scratch drawings left that difference at 1.0 fF, so its cause is elsewhere
+and not found yet.
 
 Settle fault on the drawn core
 ------------------------------
@@ -178,6 +183,6 @@ With the layout key set in signoff/viedra.toml, the settle fault patched only th
 the simulated netlist (the extraction of the unchanged GDS) never saw it. The patch now changes
 the xccomp line of the bias mirror and its entry in the layout's size table, and its entry
 rebuilds the GDS. On a patched copy, ``signoff sim signoff/viedra.toml settle --corner
-slow_hot`` on the extracted core gave 478 and 565 ns (97 and 82 ns without the patch). Note that
+slow_hot`` on the extracted core gave 477 and 564 ns (97 and 82 ns without the patch). Note that
 the 114 um MIM also breaks MIM.g (at most 5625 um^2 a MIM) in the kit's DRC, which the faults
 check of the models configuration does not run.

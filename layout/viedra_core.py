@@ -89,10 +89,10 @@ CE_ROW = ["dummy_ce"] + [name for name in ["xt1", "xt2", "xt2", "xt1"] * 2 for _
 CB_ROW = ["dummy_cb"] + ["xt3", "xt4", "xt4", "xt3"] * 2 + ["dummy_cb"]
 HALF = {"xt1": "xt3", "xt2": "xt4"}
 IF_MIMS = ["xccp", "xccn"]
-LO_MIMS = ["xcep", "xcen", "xcb", "xcen", "xcep"]
+LO_MIMS = ["xcep", "xcen", "xcen", "xcep", "xcb"]
 UPPER_MIMS = ["xctail", "xcvb3", "xcifcm", "xccomp", "xclead"]
-# "lo" moves the lower row on to the LO coupling MIMs, so R_B and xrb3 sit under them.
-LOWER = ["ptap", "xrtp", "xrtn", "xqfp", "xqfn", "ptap", "xntp", "ptap", "xntn", "ptap", "lo", "rb", "xrb3",
+# "lo" moves the lower row on to the LO coupling MIMs, so R_B sits under them.
+LOWER = ["ptap", "xrtp", "xrtn", "xqfp", "xqfn", "ptap", "xntp", "ptap", "xntn", "ptap", "lo", "rb",
          "xrlow", "xrhigh", "xrpull", "xrrep", "xry", "xrz", "xqrep", "xqcm", "ptap", "xnsw", "xnref",
          "xnsink", "xrx", "xremitter", "xrupper", "xrlower", "xqdrop", "ptap", "pmos"]
 PMOS_GROUP = ["xpsw", "xpmir", "xpout", "xprep"]
@@ -101,7 +101,7 @@ PMOS_GROUP = ["xpsw", "xpmir", "xpout", "xprep"]
 # the same neighbours.
 # A lower-row ground climbs to the lowest "vss" track, an upper-row ground drops to the highest.
 TRACKS = ["divider", "emitter", "vcc", "range", "nsw", "nswg", "col", "cmp", "brep", "ncm", "vifcm",
-          "ifp", "ifn", "emitp", "emitn", "vtail", "vb3", "vbias", "cb", "lob", "loe", "vss", "bp", "bn", "vss"]
+          "ifp", "ifn", "emitp", "emitn", "vtail", "vb3", "vbias", "lob", "loe", "vss", "bp", "bn", "vss"]
 WIDE = {"vcc": 2.0, "vss": 2.0}
 TWINS = [("bp", "bn"), ("midp", "midn"), ("ifp", "ifn"), ("emitp", "emitn"), ("rfp", "rfn")]
 PORTS = {"vcc": "left", "vss": "left", "ifp": "left", "ifn": "left", "loe": "left",
@@ -110,13 +110,14 @@ BUSES = ["rfp", "rfn"]
 STRAP_X = -2.5
 
 # Lines between the CE and the CB row, from the CE row up. cb in the middle gives both middle
-# nodes the same neighbours.
+# nodes the same neighbours. cb never enters the channel: xcb sits last among the LO MIMs with its
+# top plate lifted to the cb line, and xrb3 stands upright between xcb and the quad.
 GAP_LINES = ["midp", "cb", "midn"]
 GAP_PITCH = 2.0
 BUS_PITCH = 2.0
 
 PITCH = 1.0
-SPACING = {"vbias": 2.0, "cb": 2.0, "vss": 4.0, "bp": 4.0, "bn": 4.0}  # after these tracks, against coupling
+SPACING = {"vss": 4.0, "bp": 4.0, "bn": 4.0}  # after these tracks, against coupling
 STUB = 0.4
 PAD = 0.4
 
@@ -345,8 +346,10 @@ def mos(name, x):
     return db.DBox(gate - 0.6, drain_y - 0.5, right + 0.6, source_y + 0.5)
 
 
-def mim(name, x, y):
-    """Bottom plate out on a Metal5 tab, top plate out on a TopMetal1 tab, both down to Metal3."""
+def mim(name, x, y, lift=False):
+    """Bottom plate out on a Metal5 tab, top plate out on a TopMetal1 tab, both down to Metal3.
+
+    With lift the top plate is left for lift_plate, and the plate's frame is returned."""
     device, params, _ = SIZES[name]
     nets = NETS[name]
     cell, trans = place(device, params, x, y + 5.0)
@@ -354,14 +357,45 @@ def mim(name, x, y):
     bottom_x = plate.left + 1.0
     box("m5", bottom_x - 0.5, plate.bottom - 3.0, bottom_x + 0.5, plate.bottom + 0.1)
     stack(bottom_x, plate.bottom - 2.7, "m3", "m5")
+    tap(nets[1], bottom_x, plate.bottom - 2.7, "upper")
+    if lift:
+        return plate
     top_x = plate.right - 2.0
     box("tm1", top_x - 0.9, plate.bottom - 4.6, top_x + 0.9, plate.bottom + 1.5)
     square("topvia1", top_x, plate.bottom - 3.7, 0.42)
     square("m5", top_x, plate.bottom - 3.7, 1.0)
     stack(top_x, plate.bottom - 3.7, "m3", "m5")
     tap(nets[0], top_x, plate.bottom - 3.7, "upper")
-    tap(nets[1], bottom_x, plate.bottom - 2.7, "upper")
     return plate.width()
+
+
+def lift_plate(plate, line_y):
+    """A TopMetal1 hook from the top edge of a MIM over its right edge and down to a Metal4 line
+    beside it, so the via clears the Metal5 bottom plate."""
+    top_x = plate.right - 2.0
+    via_x = plate.right + 1.5
+    box("tm1", top_x - 0.9, plate.top - 1.5, via_x + 0.9, plate.top + 1.0)
+    box("tm1", via_x - 0.9, line_y - 0.9, via_x + 0.9, plate.top + 1.0)
+    square("topvia1", via_x, line_y, 0.42)
+    square("m5", via_x, line_y, 1.0)
+    square("via4", via_x, line_y, 0.19)
+    return via_x
+
+
+def upright_resistor(name, x, y):
+    """A short resistor standing on y in the upper row: first net down to Metal3, second net to
+    the lines between the quad's rows."""
+    device, params, _ = SIZES[name]
+    nets = NETS[name]
+    cell, trans = place(device, params, x, y)
+    low, high = pins(cell, trans, 8)
+    jog = low.left - 0.8
+    box("m1", jog - 0.2, low.bottom, low.right, low.top)
+    stack(jog, low.center().y, "m1", "m3")
+    stack(high.center().x, high.center().y, "m1", "m3")
+    tap(nets[0], jog, low.center().y, "upper")
+    tap(nets[1], high.center().x, high.center().y, "gap")
+    return cell.dbbox().transformed(trans)
 
 
 def ptap(x, y):
@@ -444,9 +478,12 @@ for name in IF_MIMS:
     x += mim(name, x, row) + 3.0
 x += 1.0
 for name in LO_MIMS:
-    x += mim(name, x, row) + 3.0
-riser_x = x - 1.0
-x += 1.0
+    if name == "xcb":
+        lifted = mim(name, x, row, lift=True)
+        x = lifted.right + 3.0
+    else:
+        x += mim(name, x, row) + 3.0
+x = upright_resistor("xrb3", x + 1.0, row + 4.0).right + 2.0
 
 # QUAD
 # CE bases and emitters drop to the channel, CE collectors climb to the lines between the rows.
@@ -474,7 +511,6 @@ for name, group in zip(CB_ROW, groups):
     cb_boxes.append(npn(name, middle, cb_bottom, "upper", rows=rows, centre=True,
                         metals={"b": "m5"} if rows else None))
 cb_top = max(area.top for area in cb_boxes)
-tap("cb", riser_x, gap_ys["cb"], "upper")
 x = max(area.right for area in ce_boxes + cb_boxes) + 3.0
 
 for name in UPPER_MIMS:
@@ -592,8 +628,7 @@ def local_lines(kind, ys, extra):
 
 
 # BETWEEN THE ROWS
-square("via3", riser_x, gap_ys["cb"], 0.19)
-local_lines("gap", gap_ys, {"cb": [riser_x]})
+local_lines("gap", gap_ys, {"cb": [lift_plate(lifted, gap_ys["cb"])]})
 
 # COLLECTOR BUSES
 # The collectors leave upwards on their own Metal4 buses above the CB row, clear of the channel.

@@ -55,10 +55,10 @@ def test_unit_count_differing_from_the_floor_plan_fails(tmp_path):
 
 
 def test_net_without_a_track_fails(tmp_path):
-    script = edited(tmp_path, '"vbias", "cb", "lob"', '"vbias", "lob"')
+    script = edited(tmp_path, '"lob", "loe", "vss"', '"lob", "vss"')
     result = draw(script, tmp_path / "out.gds")
     assert result.returncode != 0
-    assert "net cb has no track" in result.stderr
+    assert "net loe has no track" in result.stderr
 
 
 def test_cb_unit_over_both_halves_fails(tmp_path):

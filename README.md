@@ -76,18 +76,20 @@ top of the script, keyed by the schematic's instance names, and the script stops
 when a unit count there differs from its floor plan. The picture is drawn from that GDS by
 `make layout-plot`.
 
-The core is 403 x 173 um. Two rows face one channel of Metal4 tracks, one track a net. The
-upper row holds the IF coupling MIMs, the LO coupling MIMs (xcep, xcen, xcb, xcen, xcep, so both
-sides share one centroid), the quad and the bias MIMs, and drops to the channel on Metal3. The
-lower row holds the IF buffer, R_B (four segments in the order p n n p, under the LO coupling
-MIMs), the bias mirror with the CB base bias beside its PMOS group, and rises on Metal5.
+The core is 406 x 169 um. Two rows face one channel of Metal4 tracks, one track a net. The
+upper row holds the IF coupling MIMs, the LO coupling MIMs (xcep, xcen, xcen, xcep, so both sides
+share one centroid, then xcb), xrb3, the quad and the bias MIMs, and drops to the channel on
+Metal3. The lower row holds the IF buffer, R_B (four segments in the order p n n p, under the LO
+coupling MIMs), the bias mirror with the CB base bias beside its PMOS group, and rises on Metal5.
 
 The quad is two rows, one over the other. The CE row holds T1 and T2 units in pairs in the order
 11 22 22 11 11 22 22 11 with a dummy unit at each end. Each CB unit (T3 or T4) stands centred
 over the two CE units of its own half, so the CB row reads 3 4 4 3 3 4 4 3, again with a dummy
 at each end. Three Metal4 lines run between the rows (midp, cb, midn from the CE row up), and
 every collector, emitter and base stub between the rows crosses all three, so both middle nodes
-have the same length, crossings and neighbours. The CE bases drop to the bp and bn tracks,
+have the same length, crossings and neighbours. cb never enters the channel: the top plate of
+xcb reaches the cb line by a TopMetal1 hook over its right edge, and xrb3 stands upright between
+xcb and the quad with its vb3 end down to the channel. The CE bases drop to the bp and bn tracks,
 which lie between ground tracks 4 um away, on Metal5, so they do not run beside the emitter
 stubs. The collectors leave on Metal4 buses above the CB row. The base-side plate of every
 coupling MIM is its top plate, which keeps the Metal5 bottom plates off the bases.
@@ -124,27 +126,28 @@ row beside the CE row, 28 um IF coupling MIMs and the base on the bottom plates.
 | Net | Stacked quad (fF) | First drawing (fF) | Estimated before drawing (fF) |
 |---|---|---|---|
 | rfp / rfn | 12.0 / 12.1 | 11.1 / 10.4 | 6 / 6 |
-| bp / bn | 43.9 / 43.1 | 76.5 / 75.1 | 4 / 4 |
+| bp / bn | 43.9 / 42.7 | 76.5 / 75.1 | 4 / 4 |
 | midp / midn (CE collector, CB emitter) | 24.1 / 24.3 | 66.6 / 64.3 | none |
-| cb (CB bases) | 36.9 | 62.1 | none |
-| loe / lob | 36.1 / 15.9 | 29.3 / 12.3 | 8 / 5 |
+| cb (CB bases) | 26.2 | 62.1 | none |
+| loe / lob | 34.9 / 21.8 | 29.3 / 12.3 | 8 / 5 |
 | ifp / ifn | 17.6 / 17.7 | 19.4 / 18.3 | 10 / 10 |
 
 The RF rows of signoff/viedra.toml have not been rerun on the extracted core, so the results
 table above still comes from the schematic with the old estimates. With the layout key set in
-signoff/viedra.toml, `signoff sim signoff/viedra.toml settle` gives 55.0 ns (high to low) and
-42.3 ns (low to high) at tt and 97.4 and 82.1 ns at slow_hot on the extracted core. The loop
+signoff/viedra.toml, `signoff sim signoff/viedra.toml settle` gives 54.8 ns (high to low) and
+42.0 ns (low to high) at tt and 97.4 and 82.0 ns at slow_hot on the extracted core. The loop
 bench instantiates the three blocks apart to break the loop at vsense, which the drawn core
 joins to vbias, so it simulates the schematic (98.3 deg at tt, 72.5 deg at fast_cold).
 
-The fixed-leak bench on the extracted core at tt gives a core leak of 49.8 dB in the high range
-and 51.7 dB in the low range (43.5 and 45.0 dB with the balun's own leak added). With the
-planted slip of tests/faults/layout_rfp_beside_loe.patch it falls to 23.8 and 23.9 dB.
+The fixed-leak bench on the extracted core at tt gives a core leak of 49.3 dB in the high range
+and 51.3 dB in the low range (43.1 and 44.7 dB with the balun's own leak added). The planted slip
+of tests/faults/layout_rfp_beside_loe.patch puts 8.7 fF between rfp and loe and drops it to 23.6
+and 23.8 dB.
 
 The extracted core lists 16 MOS devices where the schematic has 9 instances (the first drawing
-had 106 fingers). `/usr/bin/time signoff sim signoff/viedra.toml stab --corner tt` took 98 s of
-CPU time on the extracted core and 61 s with `--schematic`, with the same verdict (worst
-ring-down -120.0 dB against -121.5 dB). The first drawing took 286 s against 63 s of wall time.
+had 106 fingers). `/usr/bin/time signoff sim signoff/viedra.toml stab --corner tt` took 103 s of
+CPU time on the extracted core and 63 s with `--schematic`, with the same verdict (worst
+ring-down -120.7 dB against -121.5 dB). The first drawing took 286 s against 63 s of wall time.
 
 ## Getting started
 
