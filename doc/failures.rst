@@ -68,3 +68,121 @@ In the block's own first-cut runs (bias mirror with the quad as load, AC loop br
 lead capacitor the 285 kohm replica base line acted as a 3 ns delay in the bias loop,
 and the phase margin at fast_cold was 37 to 43 degrees. A 37 fF MIM across the line restores
 it to 76 degrees or more at every corner.
+
+klayout exits with status 0 on a script's sys.exit
+---------------------------------------------------
+
+The first run of ``klayout -zz -n sg13g2 -r layout/viedra_core.py`` printed nothing, wrote no
+GDS and still exited with status 0. The script had stopped at one of its own checks with
+``sys.exit("message")``, which klayout 0.30.8 swallows in ``-r`` mode (a plain
+``raise SystemExit(3)`` does give status 3). The script now prints its message to stderr and
+raises ``SystemExit(1)``, and tests/test_layout_script.py checks that a wrong unit count and a
+net without a track both end with a non-zero status.
+
+Follower emitter length differed from the schematic
+---------------------------------------------------
+
+The first ``signoff extract signoff/viedra_core.toml`` said "xbuffer/xqfp is npn13g2v
+emitters=2 length=2.5 in the schematic and emitters=2 length=1 in the layout", and the same for
+xqfn. The schematic gives no emitter length, so the model's 2.5 um applies, while the kit's
+npn13G2V PCell draws 1.0 um by default. The script now draws both followers with le = 2.5 um,
+exactly as simulated.
+
+First DRC of the drawn core
+---------------------------
+
+The first ``signoff run signoff/viedra_core.toml --only drc`` failed on eleven rules. Each was a
+drawing slip of the script, none a fault of the kit's PCells:
+
+- pSD.b (17): CE units at a 7.0 um pitch leave 0.30 um between the PCells' pSD frames, under the
+  0.31 um rule. The units now stand 0.4 um apart.
+- V3.c1 (24): the Metal3 stubs ended at the centre of the Via3 under a MIM tab. Every stub now
+  runs half its width past both vias.
+- M2.b (50): square Metal2 landing pads on an npn13G2 collector or base bar came within 0.16 um
+  of the emitter's Metal2 plate. They are now 0.2 um tall and lie along the bar.
+- M2.d (112) after that fix: those pads were below the 0.144 um^2 minimum area. They are now
+  0.75 x 0.2 um.
+- LU.a (4): one ntap1 beside a 55 um wide PMOS group. One ntap1 strip now runs under the whole
+  group.
+- LU.b (1): the 28 um wide IF tails had a ptap1 on one side only. Each tail now has one on both
+  sides.
+- Off-grid Via2, Via3, Via4, Metal3, Metal4 and Metal5 (212): every coordinate is now snapped to
+  the 5 nm grid.
+
+Wire loads of the drawn core far above the estimates
+----------------------------------------------------
+
+The extraction of the drawn core (``signoff extract signoff/viedra_core.toml``, capacitance
+only) first gave 93 and 96 fF on the CE bases bp and bn, 81 fF on each middle node of the
+cascode and 94 fF on the CB bases, where the estimated wire loads had 4 fF on each base and
+nothing on the other two. At 138 GHz, 93 fF is 12 ohm, against the 8 ohm of the LO coupling MIM,
+so the LO at the CE bases and the gain will fall once the RF benches run on the extracted core.
+The cause is the floor plan: every pin drops to one channel, the eight units a side of the CE
+row spread over about 130 um, and the base tracks run about 270 um from the LO coupling MIMs to
+the end of the CE row, crossed by the stubs of every other net. Equal track lengths for each
+pair, with the IF coupling MIMs moved next to the LO coupling MIMs, brought bp and bn within
+2.5 fF of each other (they differed by 7.4 fF at first), and turning R_B so that its base ends
+face the channel took 2 fF off each. Tracks 0.6 um apart coupled 24 fF between bp and bn alone,
+so the quad's tracks now stand 2 um apart, which leaves 76 and 75 fF on the bases, 67 and 64 fF
+on the middle nodes and 62 fF on the CB bases. By Magic's own per-um and per-um^2 figures, most
+of what is left is the fringe of the base track (about 17 fF) and the Metal5 bottom plates of
+the IF and LO coupling MIMs, which carry bp and bn (about 12 fF). Not fixed yet: the bases
+would gain about 12 fF back on the MIMs' top plates (the schematic names the top plate first),
+and the rest needs a compact quad with the CB units over the CE units and the middle nodes
+joined locally, which a CB row beside the CE row does not allow.
+
+Extracted core four times slower to simulate
+--------------------------------------------
+
+With the layout key set in signoff/viedra.toml, ``signoff sim signoff/viedra.toml stab --corner
+tt`` took 286 s of wall time on the extracted core against 63 s with ``--schematic``. The
+extraction lists each MOS finger as a device of its own, 106 PSP instances where the schematic
+has 9. Two scratch runs of the same deck outside the project confirmed the cause: with the
+parallel fingers merged back into one device each it took 80 s, and with the 296 wiring
+capacitors removed but the fingers kept it took 249 s. If conv slowed by the same factor, it
+would need about 90 CPU minutes a corner (conv was not run). Not fixed yet: a netlist with the
+fingers merged could be handed to signoff through the cell's ``extracted`` key, which needs its
+own script and tests.
+
+Latch-up distance of the long PMOS fingers
+------------------------------------------
+
+With xprep drawn as four fingers of 60 um and xpout as two, ``signoff run
+signoff/viedra_core.toml`` failed DRC on LU.a (4 places): the far ends of the fingers stood more
+than 20 um from the tie strip under the PMOS group. A tie column now runs beside every PMOS
+taller than 30 um, and the run passes DRC.
+
+Wire loads of the stacked quad
+------------------------------
+
+The CB row now stands over the CE row, with midp, cb and midn on Metal4 lines between the rows.
+The first extraction of it (``signoff extract signoff/viedra_core.toml``) gave 27.8 and 27.9 fF
+on the middle nodes, 47.8 fF on cb and 56.7 and 57.1 fF on the bases. Of this, 12 fF lay between
+cb and each middle node, and it stayed at 12 fF when the lines were moved from 1.5 um to 3 um
+apart. The cause was the stubs, not the lines: the CB base and emitter stubs ran 0.3 um apart on
+Metal3 all the way from the unit to the lowest line, and the CE base stub ran beside the CE
+emitter stub down to the channel in the same way. The base stubs of both rows now run on Metal5,
+which gives 24.1 and 24.3 fF on the middle nodes, 36.9 fF on cb and 43.9 and 43.1 fF on the bases
+(rfp and rfn 12.0 and 12.1 fF). cb still ran from xcb and xrb3 along a channel track and up a
+40 um riser beside the quad. xcb now stands last among the LO coupling MIMs with its top plate
+hooked up to the cb line on TopMetal1, and xrb3 stands upright between xcb and the quad, so cb
+never enters the channel. That brought cb to 26.2 fF (bases 43.9 and 42.7 fF). Spacing the base tracks 4 um from their neighbours instead of 2 um,
+in the same run as the wider lines, changed the bases by less than 1 fF.
+
+Not reached: bases below about 40 fF (cb is 1.2 fF above its aim of about 25 fF). The base
+tracks still span about 220 um, from the IF coupling MIMs past the LO coupling MIMs to the end of
+the CE row. We have not split the remainder between the tracks and the metal inside the kit's
+npn cells. The bases also differ by 1.2 fF (bp above bn). Swapping the order of the LO or of the
+IF coupling MIMs in scratch drawings left that difference at 1.0 fF, so its cause is elsewhere
+and not found yet.
+
+Settle fault on the drawn core
+------------------------------
+
+With the layout key set in signoff/viedra.toml, the settle fault patched only the schematic, so
+the simulated netlist (the extraction of the unchanged GDS) never saw it. The patch now changes
+the xccomp line of the bias mirror and its entry in the layout's size table, and its entry
+rebuilds the GDS. On a patched copy, ``signoff sim signoff/viedra.toml settle --corner
+slow_hot`` on the extracted core gave 477 and 564 ns (97 and 82 ns without the patch). Note that
+the 114 um MIM also breaks MIM.g (at most 5625 um^2 a MIM) in the kit's DRC, which the faults
+check of the models configuration does not run.

@@ -23,8 +23,8 @@ RANGE->[bias_mirror]------+---+ CB base bias          |
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (the core is not drawn
-yet), made by one whole sign-off run, `signoff run signoff/viedra.toml` under `make test` on a
+Every figure below comes from the schematic with estimated wire loads, made before the core was
+drawn by one whole sign-off run, `signoff run signoff/viedra.toml` under `make test` on a
 clean clone on an 8-core machine. The table is the one that run writes
 (build/signoff/viedra/spec/table.md); "met" and "missed" are its words. The last three rows are
 the project's own.
@@ -66,6 +66,89 @@ to 7.8 and 6.9 dB, so the mean minus 3 sigma falls far below every single sample
 
 Missed rows and parts not built yet stand in `signoff/pending` with their reasons.
 
+## Drawn core
+
+![viedra_core layout](doc/plots/viedra_core_layout.png)
+
+`layout/viedra_core.py` draws viedra_core from the kit's PCells and writes
+build/gds/viedra_core.gds (`make gds`, about 6 s). Every device size stands in one table at the
+top of the script, keyed by the schematic's instance names, and the script stops with an error
+when a unit count there differs from its floor plan. The picture is drawn from that GDS by
+`make layout-plot`.
+
+The core is 406 x 169 um. Two rows face one channel of Metal4 tracks, one track a net. The
+upper row holds the IF coupling MIMs, the LO coupling MIMs (xcep, xcen, xcen, xcep, so both sides
+share one centroid, then xcb), xrb3, the quad and the bias MIMs, and drops to the channel on
+Metal3. The lower row holds the IF buffer, R_B (four segments in the order p n n p, under the LO
+coupling MIMs), the bias mirror with the CB base bias beside its PMOS group, and rises on Metal5.
+
+The quad is two rows, one over the other. The CE row holds T1 and T2 units in pairs in the order
+11 22 22 11 11 22 22 11 with a dummy unit at each end. Each CB unit (T3 or T4) stands centred
+over the two CE units of its own half, so the CB row reads 3 4 4 3 3 4 4 3, again with a dummy
+at each end. Three Metal4 lines run between the rows (midp, cb, midn from the CE row up), and
+every collector, emitter and base stub between the rows crosses all three, so both middle nodes
+have the same length, crossings and neighbours. cb never enters the channel: the top plate of
+xcb reaches the cb line by a TopMetal1 hook over its right edge, and xrb3 stands upright between
+xcb and the quad with its vb3 end down to the channel. The CE bases drop to the bp and bn tracks,
+which lie between ground tracks 4 um away, on Metal5, so they do not run beside the emitter
+stubs. The collectors leave on Metal4 buses above the CB row. The base-side plate of every
+coupling MIM is its top plate, which keeps the Metal5 bottom plates off the bases.
+
+| Port | Layer | Place |
+|---|---|---|
+| vcc, vss, ifp, ifn, loe, lob | Metal4 | left edge, channel |
+| range | Metal4 | right edge, channel |
+| rfp, rfn | Metal4 | right end of the collector buses above the CB row |
+
+The LO coupling MIMs are split into halves in the schematic too (xcep_0, xcep_1, xcen_0,
+xcen_1), because LVS adds the perimeters of parallel MIMs and so cannot match two halves against
+one square. The wide bias devices have long fingers (the IF tails xntp and xntn two fingers of
+77.5 um, xprep four of 60 um, xpout two of 60 um), because at DC and a few MHz narrow fingers buy
+nothing and each finger is a device of its own in the extracted netlist. Tie columns run beside
+the long PMOS fingers, because the strip under the group is more than 20 um from their far ends.
+
+`signoff/viedra_core.toml` (kind analog) holds DRC, LVS, extraction (capacitance only) and one
+row on the core alone, the quad's DC current in each range from `benches/core_dc.sp`. Its whole
+run ends in SIGNOFF PASS. The figures of that run, on the extracted core:
+
+| Corner | Quad DC current high / low (mA) |
+|---|---|
+| tt | 13.85 / 8.96 |
+| slow_cold | 11.92 / 7.68 |
+| slow_hot | 10.51 / 6.94 |
+| fast_cold | 18.86 / 12.00 |
+| fast_hot | 16.47 / 10.67 |
+
+Wiring on the RF nets, from `signoff extract signoff/viedra_core.toml` (total capacitance of
+each net to every other net in build/extracted/viedra_core.spice). The first drawing had the CB
+row beside the CE row, 28 um IF coupling MIMs and the base on the bottom plates.
+
+| Net | Stacked quad (fF) | First drawing (fF) | Estimated before drawing (fF) |
+|---|---|---|---|
+| rfp / rfn | 12.0 / 12.1 | 11.1 / 10.4 | 6 / 6 |
+| bp / bn | 43.9 / 42.7 | 76.5 / 75.1 | 4 / 4 |
+| midp / midn (CE collector, CB emitter) | 24.1 / 24.3 | 66.6 / 64.3 | none |
+| cb (CB bases) | 26.2 | 62.1 | none |
+| loe / lob | 34.9 / 21.8 | 29.3 / 12.3 | 8 / 5 |
+| ifp / ifn | 17.6 / 17.7 | 19.4 / 18.3 | 10 / 10 |
+
+The RF rows of signoff/viedra.toml have not been rerun on the extracted core, so the results
+table above still comes from the schematic with the old estimates. With the layout key set in
+signoff/viedra.toml, `signoff sim signoff/viedra.toml settle` gives 54.8 ns (high to low) and
+42.0 ns (low to high) at tt and 97.4 and 82.0 ns at slow_hot on the extracted core. The loop
+bench instantiates the three blocks apart to break the loop at vsense, which the drawn core
+joins to vbias, so it simulates the schematic (98.3 deg at tt, 72.5 deg at fast_cold).
+
+The fixed-leak bench on the extracted core at tt gives a core leak of 49.3 dB in the high range
+and 51.3 dB in the low range (43.1 and 44.7 dB with the balun's own leak added). The planted slip
+of tests/faults/layout_rfp_beside_loe.patch puts 8.7 fF between rfp and loe and drops it to 23.6
+and 23.8 dB.
+
+The extracted core lists 16 MOS devices where the schematic has 9 instances (the first drawing
+had 106 fingers). `/usr/bin/time signoff sim signoff/viedra.toml stab --corner tt` took 103 s of
+CPU time on the extracted core and 63 s with `--schematic`, with the same verdict (worst
+ring-down -120.7 dB against -121.5 dB). The first drawing took 286 s against 63 s of wall time.
+
 ## Getting started
 
 The project needs the `signoff` command (the sign-off tool installed on the design machines),
@@ -86,14 +169,15 @@ is signed off. SIGNOFF OPEN means that everything that failed stands on the pend
 | Path | Contents |
 |---|---|
 | cir/viedra.spice | top level: core, LO match and RF balun |
-| cir/viedra_core.spice | the drawn core: quad, IF buffer, bias mirror and estimated wire loads |
+| cir/viedra_core.spice | the drawn core: quad, IF buffer and bias mirror |
 | cir/mixer_quad.spice | T1/T2 common emitter, T3/T4 common base, LO coupling, CE base resistors |
 | cir/if_buffer.spice | 50 ohm terminations, npn13G2v followers, tails, IF coupling |
 | cir/bias_mirror.spice | reference and range switch, replica loop, CB base bias, IF common mode |
 | cir/lo_match.spice | LO match and split to LOE and LOB |
 | cir/rf_balun.spice | transformer balun, tuning, common-mode trap, VCC feed |
 | cir/inductor.spice | lumped inductor and transformer, Q = 15 at 140 GHz |
-| cir/core_wires.spice | estimated wire loads of the undrawn core |
+| layout/viedra_core.py | klayout script that draws the core (`make gds`) |
+| layout/plot.py | picture of the drawn core (`make layout-plot`) |
 | benches/ | ngspice decks and the measurement module (measure.py) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurements, planted faults (tests/faults) |
