@@ -23,12 +23,11 @@ foreach start 1 0
   else
     set mode = low
   end
-  save v(rf) v(vcc) i(vcc) v(xdut.rfp) v(xdut.rfn) v(xdut.xcore.xquad.midp) v(xdut.xcore.xquad.midn)
-  + v(xdut.xcore.xbias.col) v(xdut.xcore.xbias.ncm) v(xdut.xcore.xbuffer.emitp) v(xdut.xcore.xbuffer.emitn)
-  + @q.xdut.xcore.xquad.xt3_0.qnpn13g2[ic] @q.xdut.xcore.xquad.xt3_1.qnpn13g2[ic]
-  + @q.xdut.xcore.xquad.xt3_2.qnpn13g2[ic] @q.xdut.xcore.xquad.xt3_3.qnpn13g2[ic]
-  + @q.xdut.xcore.xquad.xt4_0.qnpn13g2[ic] @q.xdut.xcore.xquad.xt4_1.qnpn13g2[ic]
-  + @q.xdut.xcore.xquad.xt4_2.qnpn13g2[ic] @q.xdut.xcore.xquad.xt4_3.qnpn13g2[ic]
+  * Inner nets carry the extracted core's flat names (xquad_midp for xquad.midp). The quad
+  * current is read in the balun's VCC feed, which carries every T3/T4 collector current.
+  save v(rf) v(vcc) i(vcc) v(xdut.rfp) v(xdut.rfn) v(xdut.xcore.xquad_midp) v(xdut.xcore.xquad_midn)
+  + v(xdut.xcore.xbias_col) v(xdut.xcore.xbias_ncm) v(xdut.xcore.xbuffer_emitp) v(xdut.xcore.xbuffer_emitn)
+  + l.xdut.xbalun.xfeed.lcore#branch
 
   * A failed operating point leaves no vector, and the error voids the run.
   op
@@ -40,24 +39,21 @@ foreach start 1 0
   meas tran supply_a avg i(vcc) from=32n to=34n
   let power = -1000 * supply_v * supply_a
   echo "power_{$mode}_mw = $&power"
-  let quad = @q.xdut.xcore.xquad.xt3_0.qnpn13g2[ic] + @q.xdut.xcore.xquad.xt3_1.qnpn13g2[ic]
-  + + @q.xdut.xcore.xquad.xt3_2.qnpn13g2[ic] + @q.xdut.xcore.xquad.xt3_3.qnpn13g2[ic]
-  + + @q.xdut.xcore.xquad.xt4_0.qnpn13g2[ic] + @q.xdut.xcore.xquad.xt4_1.qnpn13g2[ic]
-  + + @q.xdut.xcore.xquad.xt4_2.qnpn13g2[ic] + @q.xdut.xcore.xquad.xt4_3.qnpn13g2[ic]
+  let quad = l.xdut.xbalun.xfeed.lcore#branch
   meas tran quad_a avg quad from=32n to=34n
   let quad_ma = 1000 * quad_a
   echo "quad_{$mode}_ma = $&quad_ma"
 
   * PEAK V_CE OVER THE WHOLE RUN
   * vce_ names an npn13G2 and vcev_ an npn13G2v. The post step takes the worst of each group.
-  let vce_t1 = vecmax(v(xdut.xcore.xquad.midp))
-  let vce_t2 = vecmax(v(xdut.xcore.xquad.midn))
-  let vce_t3 = vecmax(v(xdut.rfp) - v(xdut.xcore.xquad.midp))
-  let vce_t4 = vecmax(v(xdut.rfn) - v(xdut.xcore.xquad.midn))
-  let vce_replica = vecmax(v(xdut.xcore.xbias.col))
-  let vce_cm_diode = vecmax(v(xdut.xcore.xbias.ncm))
-  let vcev_follower_p = vecmax(v(vcc) - v(xdut.xcore.xbuffer.emitp))
-  let vcev_follower_n = vecmax(v(vcc) - v(xdut.xcore.xbuffer.emitn))
+  let vce_t1 = vecmax(v(xdut.xcore.xquad_midp))
+  let vce_t2 = vecmax(v(xdut.xcore.xquad_midn))
+  let vce_t3 = vecmax(v(xdut.rfp) - v(xdut.xcore.xquad_midp))
+  let vce_t4 = vecmax(v(xdut.rfn) - v(xdut.xcore.xquad_midn))
+  let vce_replica = vecmax(v(xdut.xcore.xbias_col))
+  let vce_cm_diode = vecmax(v(xdut.xcore.xbias_ncm))
+  let vcev_follower_p = vecmax(v(vcc) - v(xdut.xcore.xbuffer_emitp))
+  let vcev_follower_n = vecmax(v(vcc) - v(xdut.xcore.xbuffer_emitn))
   print vce_t1 vce_t2 vce_t3 vce_t4 vce_replica vce_cm_diode vcev_follower_p vcev_follower_n > peaks_{$mode}.txt
 
   let cm = (v(xdut.rfp) + v(xdut.rfn)) / 2
