@@ -1,5 +1,4 @@
 .subckt bias_mirror vcc vss range vbias vsense vb3 vifcm vtail
-.param vx_length = 1.5e-6 ; sets the vb3 drop below VCC, 0.15 V at 175 uA
 
 * REFERENCE
 xrlow vcc vtail vss rppd w=0.5e-6 l=38e-6 ; 53 uA low range, (VCC - Vgs)/R
@@ -31,14 +30,23 @@ xccomp cmp vcc cap_cmim w=36e-6 l=36e-6 ; 1.9 pF, dominant pole and slowest bias
 * beta rises and offsets most of the beta spread of the loop gain.
 xpout vbias cmp vcc vcc sg13_hv_pmos w=120u l=1u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u ; weak inversion, 0.3 V headroom at slow_hot
 
-* CB BASE AND IF COMMON MODE
-* Both come from one fixed-current divider so neither steps with RANGE. A step on vifcm
-* would reach the CE bases through the IF coupling MIMs.
-xrx vcc vb3 vss rppd w=1e-6 l={vx_length}
-xry vb3 vifcm vss rppd w=1e-6 l=7e-6 ; vifcm near 1.3 V
+* CB BASE
+* The drop across xrx is the divider voltage less the V_BE of xqdrop, scaled by xrx over xremitter,
+* so it grows as V_BE falls with temperature and holds the T1 collector near VCC - 1.1 V. Neither
+* branch sees RANGE.
+xrx vcc vb3 vss rppd w=2e-6 l=2.92e-6 ; 412 ohm, low so the CB base current moves vb3 by 3 mV between ranges
+xqdrop vb3 divider emitter vss npn13G2v Nx=1 ; collector near 1.8 V, about 0.4 mA at tt
+xremitter emitter vss vss rppd w=2e-6 l=3e-6 ; 423 ohm, the ratio to xrx sets the temperature slope
+xrupper vcc divider vss rppd w=0.5e-6 l=39e-6 ; 19.9k, divider at 0.486 VCC centres the stack at 2.1 V
+xrlower divider vss vss rppd w=0.5e-6 l=37e-6 ; 18.9k, same width as xrupper so the ratio holds at every corner
+xcvb3 vb3 vss cap_cmim w=20e-6 l=20e-6 ; 0.6 pF
+
+* IF COMMON MODE
+* A branch of its own at a fixed current, so vifcm does not step with RANGE. A step would reach
+* the CE bases through the IF coupling MIMs.
+xry vcc vifcm vss rppd w=1e-6 l=8.9e-6 ; vifcm near 1.3 V
 xrz vifcm ncm vss rppd w=1e-6 l=6e-6
 xqcm ncm ncm vss vss npn13G2 Nx=1 ; V_BE term tracks the follower V_BE
-xcvb3 vb3 vss cap_cmim w=20e-6 l=20e-6 ; 0.6 pF
 xcifcm vifcm vss cap_cmim w=30e-6 l=30e-6 ; 1.35 pF
 
 .ends bias_mirror

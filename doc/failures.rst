@@ -68,3 +68,49 @@ In the block's own first-cut runs (bias mirror with the quad as load, AC loop br
 lead capacitor the 285 kohm replica base line acted as a 3 ns delay in the bias loop,
 and the phase margin at fast_cold was 37 to 43 degrees. A 37 fF MIM across the line restores
 it to 76 degrees or more at every corner.
+
+Peak V_CE still at 1.40 to 1.41 V with a tracking CB base
+----------------------------------------------------------
+
+The CB base now sits a drop below VCC that grows with temperature. A divider at 0.486 VCC
+drives an npn13G2v V-to-I converter, and its collector current flows in a 412 ohm resistor
+from VCC. In the operating point with the LO off, the T1 collector, taken midway between the
+two ranges, is 1.008 V at fast_cold and 1.004 V at fast_hot, where the fixed drop gave 1.027
+and 1.100 V. conv still reads 1.404 V (T3, high range) and 1.413 V (T2, low range) at
+fast_hot, and 1.401 and 1.402 V at fast_cold (conv by ``signoff sim`` at each corner,
+schematic).
+
+Two effects hold the peak there. The whole-run peak comes from the first two LO cycles after
+the LO starts: T1 peaks at 12 ps and T3 at 16 ps, while the tied CB base overshoots to 2.35 V
+(2.24 V once settled) and the collectors ring up to 2.22 V (fast_cold, high range). The settled
+peaks are 0.07 to 0.11 V lower (scratch transients of the whole IP, 12 ns, fast_cold and
+fast_hot). At turn-on the T1 and T3 peaks add up to about 2.76 V in either range, which leaves
+40 mV for both devices together. The second effect is the range. The T1 collector sits 28 to
+41 mV lower in the high range, because T3's V_BE and its base current through the 2 kohm CB base
+resistor grow with the quad current, and the CB bias must not move with RANGE. The best balance
+puts the high-range T3 and the low-range T1 at the same peak, 1.40 to 1.41 V.
+
+Not fixed in the bias mirror. At the fast corners a_LO is 0.37 to 0.39 V and a_cm 31 to 46 mV,
+so 2 a_LO + a_cm is about 0.8 V against the 0.7 V that the stack allows, and the LO amplitude at
+the CB base must fall by about 15%. In a scratch run with 8 ohm in series with the LOB branch
+(a stand-in, not a design), a_LO fell to 0.32 to 0.33 V and the peaks at fast_hot to 1.39 V
+before any re-centring. A smaller CB coupling MIM (8.8 um square instead of 9.8 um) raised
+the peak to 1.42 V, because it detunes the branch.
+
+Reference spread not narrowed
+-----------------------------
+
+The reference still moves from -21% to +27% of typical. The spread comes from process and
+supply, not from temperature: in the high range the loop bench's operating point gives 106 and
+102 uA at fast_cold and fast_hot, and 67.8 and 66.1 uA at slow_cold and slow_hot, because the
+rppd sees VCC less a V_GS of about 1.06 V. By hand analysis a V_BE/R or a PTAT current alone
+does not narrow the extremes, since fast_cold pairs a low rppd with a high V_BE and slow_hot the
+reverse. Only their sum (a bandgap-type current) leaves the rppd's own 10%.
+
+A scratch prototype of a self-biased delta-V_BE cell (eight npn13G2v units against one, a PMOS
+mirror, a V_BE/R resistor on the base node and a start-up kick) gave 91 and 58 uA at tt, but
+114 uA at slow_hot and 139 uA at fast_hot, and at both cold corners it settled in a
+low-current state of 10 to 26 uA. With the two branch currents forced equal by the mirror, the
+current can only rise with temperature, and at -40 C the cell had no operating point. A flat
+current needs the two branch voltages forced equal by an amplifier, which at 1.9 V with
+sg13_hv devices (V_GS of 0.8 to 1.0 V) was not built. The reference is unchanged.
