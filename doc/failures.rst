@@ -91,11 +91,12 @@ resistor grow with the quad current, and the CB bias must not move with RANGE. T
 puts the high-range T3 and the low-range T1 at the same peak, 1.40 to 1.41 V.
 
 Not fixed in the bias mirror. At the fast corners a_LO is 0.37 to 0.39 V and a_cm 31 to 46 mV,
-so 2 a_LO + a_cm is about 0.8 V against the 0.7 V that the stack allows, and the LO amplitude at
-the CB base must fall by about 15%. In a scratch run with 8 ohm in series with the LOB branch
-(a stand-in, not a design), a_LO fell to 0.32 to 0.33 V and the peaks at fast_hot to 1.39 V
-before any re-centring. A smaller CB coupling MIM (8.8 um square instead of 9.8 um) raised
-the peak to 1.42 V, because it detunes the branch.
+so 2 a_LO + a_cm is about 0.8 V against the 0.7 V that the stack allows, and the LO amplitude
+at the CB base must fall by about 15%. In scratch runs with 8 ohm in series with the LOB branch
+(a stand-in, not a design), a_LO fell to 0.31 to 0.33 V and the whole-run peak to 1.383 V at
+fast_cold and 1.386 V at fast_hot (1 ns runs, which hold the turn-on peak), but the gain at tt
+in the high range fell by 2.4 dB (12 ns run). A smaller CB coupling MIM (8.8 um square instead
+of 9.8 um) raised the peak to 1.42 V, because it detunes the branch.
 
 Reference spread not narrowed
 -----------------------------
