@@ -27,6 +27,7 @@ foreach start 1 0
   * current is read in the balun's VCC feed, which carries every T3/T4 collector current.
   save v(rf) v(vcc) i(vcc) v(xdut.rfp) v(xdut.rfn) v(xdut.xcore.xquad_midp) v(xdut.xcore.xquad_midn)
   + v(xdut.xcore.xbias_col) v(xdut.xcore.xbias_ncm) v(xdut.xcore.xbuffer_emitp) v(xdut.xcore.xbuffer_emitn)
++ v(xdut.xcore.vb3) v(xdut.xcore.xbias_emitter)
   + l.xdut.xbalun.xfeed.lcore#branch
 
   * A failed operating point leaves no vector, and the error voids the run.
@@ -54,7 +55,8 @@ foreach start 1 0
   let vce_cm_diode = vecmax(v(xdut.xcore.xbias_ncm))
   let vcev_follower_p = vecmax(v(vcc) - v(xdut.xcore.xbuffer_emitp))
   let vcev_follower_n = vecmax(v(vcc) - v(xdut.xcore.xbuffer_emitn))
-  print vce_t1 vce_t2 vce_t3 vce_t4 vce_replica vce_cm_diode vcev_follower_p vcev_follower_n > peaks_{$mode}.txt
+  let vcev_cb_drop = vecmax(v(xdut.xcore.vb3) - v(xdut.xcore.xbias_emitter))
+  print vce_t1 vce_t2 vce_t3 vce_t4 vce_replica vce_cm_diode vcev_follower_p vcev_follower_n vcev_cb_drop > peaks_{$mode}.txt
 
   let cm = (v(xdut.rfp) + v(xdut.rfn)) / 2
   wrdata conv_{$mode}.txt v(rf) cm

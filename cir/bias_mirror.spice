@@ -38,7 +38,7 @@ xrx vcc vb3 vss rppd w=2e-6 l=2.92e-6 ; 412 ohm, low so the CB base current move
 xqdrop vb3 divider emitter vss npn13G2v Nx=1 ; collector near 1.8 V, about 0.4 mA at tt
 xremitter emitter vss vss rppd w=2e-6 l=3e-6 ; 423 ohm, the ratio to xrx sets the temperature slope
 xrupper vcc divider vss rppd w=0.5e-6 l=39e-6 ; 19.9k, divider at 0.486 VCC centres the stack at 2.1 V
-xrlower divider vss vss rppd w=0.5e-6 l=37e-6 ; 18.9k
+xrlower divider vss vss rppd w=0.5e-6 l=37e-6 ; 18.9k, same width as xrupper so the ratio holds at every corner
 xcvb3 vb3 vss cap_cmim w=20e-6 l=20e-6 ; 0.6 pF
 
 * IF COMMON MODE
