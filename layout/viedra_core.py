@@ -87,7 +87,7 @@ DUMMIES = {"dummy_ce": "xt1", "dummy_cb": "xt3"}  # each takes its row's unit si
 # so the middle nodes and the CB base stay on short lines between the two rows.
 CE_ROW = ["dummy_ce"] + [name for name in ["xt1", "xt2", "xt2", "xt1"] * 2 for _ in range(2)] + ["dummy_ce"]
 CB_ROW = ["dummy_cb"] + ["xt3", "xt4", "xt4", "xt3"] * 2 + ["dummy_cb"]
-HALF = {"xt1": "xt3", "xt2": "xt4"}
+HALF_OF = {"xt3": "xt1", "xt4": "xt2"}
 IF_MIMS = ["xccp", "xccn"]
 LO_MIMS = ["xcep", "xcen", "xcen", "xcep", "xcb"]
 UPPER_MIMS = ["xctail", "xcvb3", "xcifcm", "xccomp", "xclead"]
@@ -428,10 +428,11 @@ for name in CE_ROW + CB_ROW + LO_MIMS:
 for name, count in drawn.items():
     if name in SIZES and SIZES[name][2] != count:
         fail("%s has %d units in the schematic and %d in the floor plan" % (name, SIZES[name][2], count))
-pairs = CE_ROW[1:-1]
-if len(pairs) != 2 * len(CB_ROW[1:-1]) or any(
-        pairs[2 * k] != pairs[2 * k + 1] or HALF[pairs[2 * k]] != name for k, name in enumerate(CB_ROW[1:-1])):
-    fail("every CB unit must stand over two CE units of its own half")
+ce_units, cb_units = CE_ROW[1:-1], CB_ROW[1:-1]
+SHARE = len(ce_units) // len(cb_units)  # CE units under each CB unit
+if len(ce_units) != SHARE * len(cb_units) or any(
+        set(ce_units[SHARE * k:SHARE * (k + 1)]) != {HALF_OF[name]} for k, name in enumerate(cb_units)):
+    fail("every CB unit must stand over CE units of its own half")
 
 # LOWER ROW
 # Hangs below y = 0.
@@ -501,7 +502,7 @@ gap_ys = {net: ce_top + 1.0 + index * GAP_PITCH for index, net in enumerate(GAP_
 cb_bottom = ce_top + 1.0 + len(GAP_LINES) * GAP_PITCH
 
 # A CB dummy is centred on the CE dummy under it, so their ground stubs coincide on the way down.
-groups = [ce_boxes[:1]] + [ce_boxes[2 * k + 1:2 * k + 3] for k in range(len(CB_ROW) - 2)] + [ce_boxes[-1:]]
+groups = [ce_boxes[:1]] + [ce_boxes[1 + SHARE * k:1 + SHARE * (k + 1)] for k in range(len(cb_units))] + [ce_boxes[-1:]]
 cb_boxes = []
 for name, group in zip(CB_ROW, groups):
     middle = (group[0].left + group[-1].right) / 2

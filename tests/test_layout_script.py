@@ -66,7 +66,7 @@ def test_cb_unit_over_both_halves_fails(tmp_path):
                     '["xt1", "xt2"] * 8')
     result = draw(script, tmp_path / "out.gds")
     assert result.returncode != 0
-    assert "every CB unit must stand over two CE units of its own half" in result.stderr
+    assert "every CB unit must stand over CE units of its own half" in result.stderr
 
 
 def test_net_without_a_line_over_the_quad_fails(tmp_path):
