@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup conv test unit signoff iso200 plots clean
+.PHONY: setup conv test unit signoff iso200 leak-budget plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -29,6 +29,14 @@ test: unit signoff
 iso200: setup
 	mkdir -p runs
 	signoff sim signoff/viedra.toml iso --corner tt --samples 200 | tee runs/iso200.txt
+
+# Kinds that are run again at twice the kit sigma, to show that the leak is linear in each
+CHECK ?= t1,t3
+
+leak-budget: setup
+	mkdir -p build/leak
+	@$(PYTHON) benches/leak_budget.py --check $(CHECK) > build/leak/budget.txt; \
+	status=$$?; cat build/leak/budget.txt; exit $$status
 
 clean:
 	rm -rf build
