@@ -20,16 +20,25 @@ xt2_6 midn bn vss vss npn13G2 Nx=1
 xt2_7 midn bn vss vss npn13G2 Nx=1
 
 * CB PAIR T3/T4
-* Four units a side at Nx=2 carry the CE current at the same density. The tied base is a virtual ground
-* for the IF but not for the LO, which drives it.
-xt3_0 rfp cb midp vss npn13G2 Nx=2
-xt3_1 rfp cb midp vss npn13G2 Nx=2
-xt3_2 rfp cb midp vss npn13G2 Nx=2
-xt3_3 rfp cb midp vss npn13G2 Nx=2
-xt4_0 rfn cb midn vss npn13G2 Nx=2
-xt4_1 rfn cb midn vss npn13G2 Nx=2
-xt4_2 rfn cb midn vss npn13G2 Nx=2
-xt4_3 rfn cb midn vss npn13G2 Nx=2
+* Eight units a side at Nx=1 carry the CE current at the same density. Eight units rather than four
+* at Nx=2 cut the sigma of each side's area by 1.4. The LO swing at the tied base turns that area
+* mismatch into leak through each unit's collector-base capacitance.
+xt3_0 rfp cb midp vss npn13G2 Nx=1
+xt3_1 rfp cb midp vss npn13G2 Nx=1
+xt3_2 rfp cb midp vss npn13G2 Nx=1
+xt3_3 rfp cb midp vss npn13G2 Nx=1
+xt3_4 rfp cb midp vss npn13G2 Nx=1
+xt3_5 rfp cb midp vss npn13G2 Nx=1
+xt3_6 rfp cb midp vss npn13G2 Nx=1
+xt3_7 rfp cb midp vss npn13G2 Nx=1
+xt4_0 rfn cb midn vss npn13G2 Nx=1
+xt4_1 rfn cb midn vss npn13G2 Nx=1
+xt4_2 rfn cb midn vss npn13G2 Nx=1
+xt4_3 rfn cb midn vss npn13G2 Nx=1
+xt4_4 rfn cb midn vss npn13G2 Nx=1
+xt4_5 rfn cb midn vss npn13G2 Nx=1
+xt4_6 rfn cb midn vss npn13G2 Nx=1
+xt4_7 rfn cb midn vss npn13G2 Nx=1
 
 * CE BASE CURRENT BIAS
 * I_B R_B is near 0.4 V at tt, so the base-current loop gain is near 7. One resistor a side, because
