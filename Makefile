@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup conv test unit signoff iso200 crossed plots gds layout-plot clean
+.PHONY: setup conv test unit signoff iso200 crossed leak-budget plots gds layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -43,10 +43,18 @@ CROSSED_CORNERS := $(CROSSED_CORNERS),slow_devices_fast_passives_cold,slow_devic
 CROSSED_CORNERS := $(CROSSED_CORNERS),fast_devices_slow_passives_cold,fast_devices_slow_passives_hot
 JOBS ?= 2
 
-crossed: setup
+crossed: setup gds
 	mkdir -p runs
 	signoff sim benches/crossed.toml loop settle balun fixed_leak conv --corner $(CROSSED_CORNERS) \
 	  -j $(JOBS) --out build/signoff/crossed > runs/crossed.txt 2>&1; status=$$?; cat runs/crossed.txt; exit $$status
+
+# Kinds that are run again at twice the kit sigma, to show that the leak is linear in each
+CHECK ?= t1,t3
+
+leak-budget: setup gds
+	mkdir -p build/leak
+	@$(PYTHON) benches/leak_budget.py --check $(CHECK) > build/leak/budget.txt; \
+	status=$$?; cat build/leak/budget.txt; exit $$status
 
 clean:
 	rm -rf build
