@@ -51,7 +51,7 @@ crossed: setup gds
 # Kinds that are run again at twice the kit sigma, to show that the leak is linear in each
 CHECK ?= t1,t3
 
-leak-budget: setup gds
+leak-budget: setup
 	mkdir -p build/leak
 	@$(PYTHON) benches/leak_budget.py --check $(CHECK) > build/leak/budget.txt; \
 	status=$$?; cat build/leak/budget.txt; exit $$status

@@ -9,8 +9,8 @@ import klayout.db as db
 SIZES = {
     "xt1": ("npn13G2", {"Nx": 1}, 8),
     "xt2": ("npn13G2", {"Nx": 1}, 8),
-    "xt3": ("npn13G2", {"Nx": 2}, 4),
-    "xt4": ("npn13G2", {"Nx": 2}, 4),
+    "xt3": ("npn13G2", {"Nx": 1}, 8),
+    "xt4": ("npn13G2", {"Nx": 1}, 8),
     "xrbp": ("rppd", {"w": 0.5, "l": 69.9, "segments": 2}, 1),
     "xrbn": ("rppd", {"w": 0.5, "l": 69.9, "segments": 2}, 1),
     "xrb3": ("rppd", {"w": 0.5, "l": 3.8}, 1),
@@ -83,11 +83,11 @@ DUMMIES = {"dummy_ce": "xt1", "dummy_cb": "xt3"}  # each takes its row's unit si
 # (quad and every MIM) drops to the channel on Metal3, the lower row rises on Metal5,
 # so the two rows never meet on one layer. MIMs go in the upper row, where their tabs face
 # the channel.
-# The CB row stands over the CE row, each CB unit centred over the two CE units of its own half,
+# The CB row stands over the CE row, each CB unit centred over the CE unit of its own half below it,
 # so the middle nodes and the CB base stay on short lines between the two rows.
 CE_ROW = ["dummy_ce"] + [name for name in ["xt1", "xt2", "xt2", "xt1"] * 2 for _ in range(2)] + ["dummy_ce"]
-CB_ROW = ["dummy_cb"] + ["xt3", "xt4", "xt4", "xt3"] * 2 + ["dummy_cb"]
-HALF_OF = {"xt3": "xt1", "xt4": "xt2"}
+HALF = {"xt1": "xt3", "xt2": "xt4"}
+CB_ROW = ["dummy_cb"] + [HALF[name] for name in CE_ROW[1:-1]] + ["dummy_cb"]
 IF_MIMS = ["xccp", "xccn"]
 LO_MIMS = ["xcep", "xcen", "xcen", "xcep", "xcb"]
 UPPER_MIMS = ["xctail", "xcvb3", "xcifcm", "xccomp", "xclead"]
@@ -431,7 +431,7 @@ for name, count in drawn.items():
 ce_units, cb_units = CE_ROW[1:-1], CB_ROW[1:-1]
 SHARE = len(ce_units) // len(cb_units)  # CE units under each CB unit
 if len(ce_units) != SHARE * len(cb_units) or any(
-        set(ce_units[SHARE * k:SHARE * (k + 1)]) != {HALF_OF[name]} for k, name in enumerate(cb_units)):
+        {HALF[unit] for unit in ce_units[SHARE * k:SHARE * (k + 1)]} != {name} for k, name in enumerate(cb_units)):
     fail("every CB unit must stand over CE units of its own half")
 
 # LOWER ROW

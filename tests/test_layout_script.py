@@ -62,8 +62,7 @@ def test_net_without_a_track_fails(tmp_path):
 
 
 def test_cb_unit_over_both_halves_fails(tmp_path):
-    script = edited(tmp_path, '[name for name in ["xt1", "xt2", "xt2", "xt1"] * 2 for _ in range(2)]',
-                    '["xt1", "xt2"] * 8')
+    script = edited(tmp_path, '[HALF[name] for name in CE_ROW[1:-1]]', '["xt3", "xt4"] * 8')
     result = draw(script, tmp_path / "out.gds")
     assert result.returncode != 0
     assert "every CB unit must stand over CE units of its own half" in result.stderr
