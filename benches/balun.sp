@@ -5,12 +5,16 @@ Viedra RF balun, 140 GHz gain and 138 GHz common-mode trap
 .include cir/rf_balun.spice
 
 * CB STAGE SIDE
-* T3 or T4 as four Nx=2 units with the base held, fed by the 7 mA high-range current
+* T3 or T4 as eight Nx=1 units with the base held, fed by the 7 mA high-range current
 .subckt cb_side c b vss
-xq0 c b e vss npn13G2 Nx=2
-xq1 c b e vss npn13G2 Nx=2
-xq2 c b e vss npn13G2 Nx=2
-xq3 c b e vss npn13G2 Nx=2
+xq0 c b e vss npn13G2 Nx=1
+xq1 c b e vss npn13G2 Nx=1
+xq2 c b e vss npn13G2 Nx=1
+xq3 c b e vss npn13G2 Nx=1
+xq4 c b e vss npn13G2 Nx=1
+xq5 c b e vss npn13G2 Nx=1
+xq6 c b e vss npn13G2 Nx=1
+xq7 c b e vss npn13G2 Nx=1
 isink e vss dc 7m
 .ends cb_side
 

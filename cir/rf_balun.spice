@@ -1,22 +1,24 @@
 .subckt rf_balun rfp rfn rf vcc vss
 
 * TRANSFORMER
-* Two-turn 34 um octagons, TopMetal2 over TopMetal1, 4 um lines at 2 um spacing. The RF end of the
+* Two-turn 28 um octagons, TopMetal2 over TopMetal1, 4 um lines at 2 um spacing. The RF end of the
 * secondary lies under RFP, and its other end goes to VSS.
 xtr rfp ct rfn rf vss xfmr_q15
-+ lp=110p   ; modified Wheeler, 34 um outer and 14 um inner diameter
-+ ls=110p   ; same outline one layer down
++ lp=70p    ; modified Wheeler, 28 um outer and 8 um inner diameter
++ ls=70p    ; same outline one layer down
 + k=0.7     ; 4 um lines stacked 2.8 um apart lose the flux between them
 + khh=0.6   ; interleaved halves of a two-turn winding share most of their flux
-+ cw=16f    ; 640 um2 overlap at 13 aF/um2, doubled for fringing
++ cw=12f    ; 470 um2 overlap at 13 aF/um2, doubled for fringing
 
 * PRIMARY TUNING
-xcp rfp rfn cap_cmim w=1.6e-6 l=1.6e-6   ; 4.1 fF, with the primary tunes out the collectors (21 fF a side) at 140 GHz
+* Sized on the extracted core, whose eight CB units and 12 fF of wiring a collector pulled the
+* first cut's 110 pH primary down to a 106 GHz peak.
+xcp rfp rfn cap_cmim w=1.2e-6 l=1.2e-6   ; about 2 fF
 
 * COMMON-MODE TRAP
 * The trap MIM is sized on the collector common-mode impedance at 138 GHz, centred between the cap
 * corners, and not on the leak figure.
-xct ct vss cap_cmim w=12.5e-6 l=12.5e-6   ; 236 fF, series resonant with the half-winding leakage
+xct ct vss cap_cmim w=16e-6 l=16e-6       ; 385 fF, series resonant with the half-winding leakage
 
 * VCC FEED
 xfeed vcc ct ind_q15 l=40p                ; 35 ohm at 138 GHz, part of the trap, 33 mV at 14 mA

@@ -116,7 +116,7 @@ Second review
        the LO on were never seen.
      - hides a breakdown
      - conv takes the peak V_CE of every npn13G2 over the whole run from LO turn-on, and each
-       run switches RANGE to the other range at 36.5 ns with the LO on.
+       run switches RANGE to the other range at 34.5 ns with the LO on.
      - vce_max row at every corner.
    * - S4
      - With 16 samples the mean minus 3 sigma of the isolation scatters by 7 to 8 dB from seed
@@ -132,3 +132,100 @@ Second review
      - xfmr_q15 puts a quarter of the capacitance at each end and half between the centre tap
        and the secondary midpoint. The fixed leak of the balun has its own figure.
      - balun bench prints cm_leak_iso_db at every corner (row balun_leak, at least 30 dB).
+
+Third review
+------------
+
+The first cut and the second version of the plan were reviewed together. The first six cases
+come from reading the first cut and its whole sign-off run, the last five from hand work on the
+second version of the plan. Figures marked extracted come from the drawn core, the others from
+the schematic, each from the run named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The CB base sat a fixed drop below VCC, so the middle node rose as T3's V_BE fell at
+       hot, and T2 reached 1.49 V at fast_hot in the low range.
+     - blocks vce_max
+     - The CB base sits below VCC by the drop of an npn13G2v V-to-I converter, which grows as
+       V_BE falls. Most of the LO power moved from the CB base to the CE bases, which lowers
+       the LO swing at the tied CB base.
+     - vce_max at every corner over the whole run, with a range switch with the LO on.
+       VCE_RESULT
+   * - F2
+     - The random LO leak was near 32 dB rms against the 50 dB rms that the isolation rows
+       need, so they read 13.4 and 16.4 dB.
+     - blocks both isolation rows
+     - ``make leak-budget`` finds each device kind's share of the leak by perturbation. It put
+       T3/T4 first (34.3 dB rms) and T1/T2 second (38.4 dB). Three recorded attempts followed
+       (Design failures): the LO split toward the CE bases, eight CB units a side, and a CB
+       base shunt, which was not kept.
+     - iso at 16 samples at tt. ISO_RESULT
+   * - F3
+     - The whole CI took about 330 CPU minutes, about 160 minutes on a 2-core machine.
+     - blocks landing on small machines
+     - 0.8 pF IF coupling MIMs in place of 1.2 pF (the LO-on bias pole falls from about 7.5 to
+       5 ns at slow_cold), conv measured at 32 to 34 ns, iso at 11 to 12 ns, bias devices
+       drawn with long fingers so the extracted core has 16 MOS devices, not 106.
+     - CPU time of the whole CI in the README. CPU_RESULT
+   * - F4
+     - R_B and the replica base line were chains of 8 and 16 rppd, which match no better than
+       one resistor of the same area and cost 22% of a step.
+     - cost
+     - One rppd a side for R_B and one for the replica line. The layout draws them as series
+       segments.
+     - the R_B term of the leak budget (60.5 dB rms, first cut); LVS of the drawn core.
+   * - F5
+     - The pending list said the CB drive adds no conversion current.
+     - wrong record
+     - Corrected. The CB drive adds about 4.6 dB at tt in the first cut (2.25 against
+       -2.37 dB with the CB base AC grounded).
+     - CB_SHARE
+   * - F6
+     - The reference moves -21% to +27% over the corners, so the quad draws 10 to 19 mA.
+     - risks vce_max
+     - Not fixed. The spread comes from process and supply rather than temperature, so a
+       V_BE or PTAT term alone does not narrow it. A self-biased delta-V_BE prototype had no
+       operating point at -40 C (Design failures).
+     - open (pending row reference_spread); conv prints the quad current at every corner.
+   * - V1
+     - A CB base of the form k VCC + V_BE hits the rail at slow_cold.
+     - blocks vce_max or gain at the slow corners
+     - The drop below VCC tracks V_BE and the middle node falls with VCC (0.85 to 0.89 V at
+       slow_cold, 1.0 to 1.05 V at the fast corners, schematic, LO off).
+     - vce_max at every corner; cg_high and cg_low at slow_cold and slow_hot; the crossed
+       corners (``make crossed``).
+   * - V2
+     - The leak target ignored the balun's fixed leak and the scatter of a 16-sample sigma.
+     - blocks both isolation rows
+     - The budget is 50 dB rms of random leak. The leak budget's numpy draw adds the fixed
+       phasor and reports the median and 5th percentile over sets of 16.
+     - ``make leak-budget``; iso at 16 samples; 200 samples before a release (pending row
+       iso200).
+   * - V3
+     - Longer settling would put conv and iso near 311 CPU minutes.
+     - blocks the CPU target
+     - Settling by a smaller coupling MIM, not a smaller R_B. The tolerance of iso stays at
+       reltol 1e-4: a looser one was compared on two samples (Design failures) and not
+       taken. Each run starts from its own operating point.
+     - CPU time of the whole CI in the README.
+   * - V4
+     - The LO-phase fault is not caught by the gain rows or by model agreement.
+     - planted-fault coverage
+     - A project row on the model's CE-to-CB drive phase, with the model.
+     - open: the model and the fault come later (pending rows model and fault_lo_phase).
+   * - V5
+     - The fixed-leak figure adds the balun's leak as a phasor, and a longer strap is invisible
+       to a capacitance-only extraction.
+     - planted-fault coverage
+     - The fixed_leak bench prints half the difference of two AC runs with RFP and RFN swapped
+       at the balun. The planted layout fault routes rfp beside the LOE line.
+     - row fixed_leak (at least 40 dB, extracted) and fault layout_rfp_beside_loe.
+       FIXED_RESULT
