@@ -68,3 +68,126 @@ In the block's own first-cut runs (bias mirror with the quad as load, AC loop br
 lead capacitor the 285 kohm replica base line acted as a 3 ns delay in the bias loop,
 and the phase margin at fast_cold was 37 to 43 degrees. A 37 fF MIM across the line restores
 it to 76 degrees or more at every corner.
+
+LO leak budget of the first cut
+-------------------------------
+
+The leak budget (``make leak-budget``, schematic with estimated wire loads, tt, LO only, 14 ns)
+put the random LO leak of the first cut at 32.9 dB rms in the high range and 33.3 dB rms in the
+low range, against about 50 dB rms that the isolation rows need. T3/T4 (34.3 dB) and T1/T2
+(38.4 dB) carry nearly all of it. The T3/T4 term does not fall with the quad current, so its
+cause is the 365 mV LO swing at the tied CB base across each unit's collector-base capacitance.
+The CE bases swung only 91 mV, because the LOB branch took most of the LO power. The table is in
+the leak budget note. Three attempts followed.
+
+Isolation attempt 1: LO power moved to the CE bases
+---------------------------------------------------
+
+The LOB branch of the LO match went from 60 to 150 pH and the LOE branch from 64 to 33 pH (shunt
+MIM 46 to 52 fF), so the CE bases get most of the LO power. In the budget runs (tt, high range,
+T1/T2 and T3/T4 only, scratch copies of the design) the LO swing fell to 134 mV at the CB base
+and rose to 136 mV at the CE bases. An intermediate split (100 and 39 pH) is listed for the
+trend.
+
+.. list-table:: Budget, high range, tt (schematic)
+   :header-rows: 1
+
+   * - Split (LOB / LOE)
+     - T1/T2 (dB)
+     - T3/T4 (dB)
+     - Random leak (dB rms)
+     - Fixed leak (dB)
+     - Predicted median / 5th percentile of sets of 16 (dB)
+   * - 60 / 64 pH, first cut
+     - 38.4
+     - 34.3
+     - 32.9
+     - 43.1
+     - 18.8 / 12.0
+   * - 100 / 39 pH
+     - 43.4
+     - 42.8
+     - 40.1
+     - 43.8
+     - 27.0 / 21.0
+   * - 150 / 33 pH, attempt 1
+     - 47.9
+     - 44.8
+     - 43.1
+     - 44.5
+     - 31.9 / 27.8
+
+Conversion gain at tt in the high range stayed at 2.35 dB (scratch conv, high range only, 36 ns,
+phasor at 34 to 36 ns), against 2.33 dB in the first cut. The 16 transistor samples of the
+shortened scratch iso (14 ns a range, phasor at 12 to 14 ns, seeds as in sign-off) gave a mean
+minus 3 sigma of 32.2 dB in the high range (36.2 to 47.9 dB, sigma 3.06 dB) and 35.2 dB in the
+low range (38.1 to 46.1 dB, sigma 2.52 dB). These figures come from the shortened scratch bench,
+not from the iso bench of the sign-off run, which runs 36 ns.
+
+Isolation attempt 2: eight T3/T4 units a side
+---------------------------------------------
+
+With the LO split of attempt 1, T3/T4 was still the larger term. Each side's CB stage became
+eight npn13G2 units at Nx=1 in place of four at Nx=2, the same area at the same density, so the
+sigma of each side's area falls by 1.4. New instances xt3_4 to xt3_7 and xt4_4 to xt4_7 were
+added. In the budget runs (tt, high range, T1/T2 and T3/T4 only) the T3/T4 term fell from 44.8
+to 48.3 dB and the random leak from 43.1 to 45.3 dB rms, with T1/T2 at 48.4 dB. The prediction
+for sets of 16 was a median of 34.4 dB and a 5th percentile of 31.0 dB. Conversion gain at
+slow_hot in the high range was -2.79 dB (scratch conv, high range only, 36 ns), against -2.34 dB
+in the first cut and a target of -4 dB. Pushing the split further (LOB 250 pH, LOE 30 pH) made
+the T3/T4 term worse (46.7 dB), because the T1 LO current then sets the CB base swing through
+T3/T4 and its phase slips.
+
+The 16 transistor samples of the shortened scratch iso (14 ns a range, phasor at 12 to 14 ns)
+gave a mean minus 3 sigma of 33.1 dB in the high range (36.7 to 46.7 dB, sigma 2.94 dB) and
+35.3 dB in the low range (38.4 to 48.1 dB, sigma 2.75 dB). The iso bench of the sign-off run
+(36 ns) has not been run on this circuit.
+
+Attempt 2 costs the double mixing. With the CB base AC grounded the gain at tt in the high range
+is 2.44 dB, against 1.94 dB in the normal circuit (scratch conv, high range only), so the CB
+stage now takes 0.5 dB away where the first cut gained 4.6 dB from it. The CE bases carry the
+gain alone, and the CB base swing (134 mV) sits about 64 deg ahead of them. The gain rows still
+hold, but the specification's double mixing, where both stages add RF current, no longer adds
+anything. Not fixed: keeping a CB share brings back the CB drive and with it the T3/T4 leak.
+
+Isolation attempt 3: CB base held by a shunt MIM
+------------------------------------------------
+
+To remove the T3/T4 term, a 146 fF MIM from the CB base to VSS was added to attempt 2, with
+the LOB branch at 150 pH, at 250 pH, and at 60 pH to drive the lower CB base impedance in step
+with the CE bases. The budget runs (tt, high range, T1/T2 and
+T3/T4 only) show the T3/T4 term gone, but the T1/T2 term rose by 6 dB, so the random leak was
+worse than attempt 2.
+
+.. list-table:: Budget, high range, tt (schematic)
+   :header-rows: 1
+
+   * - Circuit
+     - T1/T2 (dB)
+     - T3/T4 (dB)
+     - Random leak (dB rms)
+     - Predicted median / 5th percentile of sets of 16 (dB)
+   * - attempt 2
+     - 48.4
+     - 48.3
+     - 45.3
+     - 34.4 / 31.0
+   * - shunt MIM, LOB 150 pH
+     - 42.2
+     - 77.8
+     - 42.2
+     - 30.8 / 27.3
+   * - shunt MIM, LOB 250 pH
+     - 42.2
+     - 68.7
+     - 42.2
+     - 30.4 / 26.9
+   * - shunt MIM, LOB 60 pH
+     - 42.3
+     - 55.1
+     - 42.1
+     - 30.7 / 27.0
+
+The 60 pH version converts at 1.95 dB at tt in the high range (scratch conv), the same as
+attempt 2. Attempt 3 was not kept, and no 16-sample run was made of it, because the budget
+already predicted a lower figure than attempt 2. Attempt 2 stays as the design.
