@@ -191,3 +191,15 @@ worse than attempt 2.
 The 60 pH version converts at 1.95 dB at tt in the high range (scratch conv), the same as
 attempt 2. Attempt 3 was not kept, and no 16-sample run was made of it, because the budget
 already predicted a lower figure than attempt 2. Attempt 2 stays as the design.
+
+Isolation after three attempts
+------------------------------
+
+Attempt 2 is the best of the three. Its whole budget (``make leak-budget``, every kind, both
+ranges) puts the random leak at 44.7 dB rms in the high range and 46.5 dB rms in the low range,
+against the 50 dB rms that the leak budget asks for. Its 16 samples on the shortened scratch iso
+give 33.1 and 35.3 dB, above the 30 dB limit, but the model puts 20% of seed sets below 30 dB in
+the high range. The iso bench of the sign-off run (36 ns) has not been run on attempt 2, so the
+isolation rows stay open until it has. What limits the figure is the pair of transistor terms:
+T1/T2 falls only as the CE pair switches harder, and harder CE switching lets the T1 LO current
+set the CB base swing and raise T3/T4. The double mixing was given up on the way (see attempt 2).

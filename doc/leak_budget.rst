@@ -203,16 +203,16 @@ the root sum of squares of every device of the kind.
 
 The budget confirms the earlier probe (T3/T4 34.5 dB, T1/T2 38.8 dB, R_B 61 dB, 33.1 dB
 together, with Nx raised 10% as a stand-in): T3/T4 34.3 dB, T1/T2 38.4 dB, R_B 60.5 dB, 32.9 dB
-together. The model is linear in both transistor kinds to 1%. The whole sign-off run's 16
-transistor samples (36 ns, phasor at 34 to 36 ns) gave 13.4 and 16.4 dB, inside the predicted
+together. The model is linear in both transistor kinds to 1%. The 16 transistor samples of the
+whole sign-off run that the README names (36 ns, phasor at 34 to 36 ns) gave 13.4 and 16.4 dB, inside the predicted
 spread of the 16-sample figure.
 
 Two facts from the first cut steer the design:
 
 - The T3/T4 term is the same in both ranges although the quad current differs by a third, so it
   does not come from the LO current. It follows the LO swing at the tied CB base (365 mV at tt,
-  high range), which drives each unit's collector-base capacitance. With a 146 fF MIM from the
-  CB base to VSS as a trial, the term fell by 11.5 dB.
+  high range): with a 146 fF MIM from the CB base to VSS as a trial, the term fell by 11.5 dB.
+  We take the path to be each unit's collector-base capacitance, which scales with its area.
 - The T1/T2 term falls with the quad current (3 dB from the high to the low range). Doubling the
   LO coupling MIMs did not move it (38.0 dB), so the base drive's stiffness is not the cause.
   The CE base swing is only 91 mV, weak switching, because the LOB branch takes most of the LO
@@ -254,6 +254,105 @@ The design failures note records each attempt. In short:
 
 The predictions of attempts 1 to 3 come from budgets of T1/T2 and T3/T4 alone in the high range,
 because every other kind was 57 dB or more in the first cut.
+
+Budget of attempt 2
+-------------------
+
+Run: ``make leak-budget`` on attempt 2 (commit e282a0e), schematic with estimated wire loads, tt.
+
+.. list-table:: Attempt 2, isolation of each kind (dB)
+   :header-rows: 1
+
+   * - Kind
+     - Devices
+     - One, high
+     - All, high
+     - One, low
+     - All, low
+   * - T1/T2 unit
+     - 16
+     - 60.4
+     - 48.4
+     - 64.3
+     - 52.3
+   * - T3/T4 unit
+     - 16
+     - 60.3
+     - 48.3
+     - 60.9
+     - 48.9
+   * - R_B
+     - 2
+     - 63.3
+     - 60.3
+     - 66.5
+     - 63.5
+   * - LO coupling MIM
+     - 2
+     - 75.1
+     - 72.1
+     - 76.1
+     - 73.1
+   * - IF coupling MIM
+     - 2
+     - 94.3
+     - 91.3
+     - 90.1
+     - 87.1
+   * - IF termination
+     - 2
+     - 85.0
+     - 81.9
+     - 85.3
+     - 82.3
+   * - IF follower
+     - 2
+     - 57.8
+     - 54.8
+     - 58.0
+     - 55.0
+   * - Follower tail
+     - 2
+     - 84.4
+     - 81.4
+     - 84.1
+     - 81.1
+
+The 2-sigma runs give 0.99 and 0.98 of the one-sigma contribution with no phase change, so the
+model is still linear.
+
+.. list-table:: Attempt 2, random leak and prediction against the transistor samples
+   :header-rows: 1
+
+   * - Range
+     - Fixed leak (dB)
+     - Random leak (dB rms)
+     - Population mean - 3 sigma (dB)
+     - Median / 5th percentile of sets of 16 (dB)
+     - 16 samples, scratch iso (dB)
+   * - high
+     - 45.0
+     - 44.7
+     - 31.4
+     - 32.3 / 27.0
+     - 33.1
+   * - low
+     - 46.2
+     - 46.5
+     - 34.2
+     - 34.7 / 30.5
+     - 35.3
+
+The transistor samples land near the predicted median in both ranges. The random leak is still
+5 dB short of the 50 dB rms budget in the high range. The model puts 20% of seed sets below
+30 dB in the high range and 4% in the low range. T1/T2 and T3/T4 are now equal, and the IF follower (54.8 dB) is third. Both
+transistor terms fall only slowly with any further lever that we tried:
+
+- More LO power to the CE bases lowers T1/T2 but lets the T1 LO current set the CB base swing,
+  whose phase slips, and T3/T4 rises.
+- A shunt MIM on the CB base removes T3/T4, but T1/T2 rises by 6 dB with it.
+- More T1/T2 units at the same area would need a lower current density, which costs gain and
+  loads the LO match and the IF. It was not tried.
 
 CB stage's share of the gain
 ----------------------------
