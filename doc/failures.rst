@@ -75,8 +75,9 @@ LO leak budget of the first cut
 The leak budget (``make leak-budget``, schematic with estimated wire loads, tt, LO only, 14 ns)
 put the random LO leak of the first cut at 32.9 dB rms in the high range and 33.3 dB rms in the
 low range, against about 50 dB rms that the isolation rows need. T3/T4 (34.3 dB) and T1/T2
-(38.4 dB) carry nearly all of it. The T3/T4 term does not fall with the quad current, so its
-cause is the 365 mV LO swing at the tied CB base across each unit's collector-base capacitance.
+(38.4 dB) carry nearly all of it. The T3/T4 term does not fall with the quad current. It follows
+the 365 mV LO swing at the tied CB base, most likely through each unit's collector-base
+capacitance.
 The CE bases swung only 91 mV, because the LOB branch took most of the LO power. The table is in
 the leak budget note. Three attempts followed.
 
@@ -85,8 +86,9 @@ Isolation attempt 1: LO power moved to the CE bases
 
 The LOB branch of the LO match went from 60 to 150 pH and the LOE branch from 64 to 33 pH (shunt
 MIM 46 to 52 fF), so the CE bases get most of the LO power. In the budget runs (tt, high range,
-T1/T2 and T3/T4 only, scratch copies of the design) the LO swing fell to 134 mV at the CB base
-and rose to 136 mV at the CE bases. An intermediate split (100 and 39 pH) is listed for the
+T1/T2 and T3/T4 only, scratch copies of the design) both terms fell. The LO swing at the CB
+base fell from 365 to 134 mV and the swing at the CE bases rose from 91 to 136 mV (both taken on
+attempt 2, which has the same LO match). An intermediate split (100 and 39 pH) is listed for the
 trend.
 
 .. list-table:: Budget, high range, tt (schematic)
@@ -130,8 +132,8 @@ Isolation attempt 2: eight T3/T4 units a side
 With the LO split of attempt 1, T3/T4 was still the larger term. Each side's CB stage became
 eight npn13G2 units at Nx=1 in place of four at Nx=2, the same area at the same density, so the
 sigma of each side's area falls by 1.4. New instances xt3_4 to xt3_7 and xt4_4 to xt4_7 were
-added. In the budget runs (tt, high range, T1/T2 and T3/T4 only) the T3/T4 term fell from 44.8
-to 48.3 dB and the random leak from 43.1 to 45.3 dB rms, with T1/T2 at 48.4 dB. The prediction
+added. In the budget runs (tt, high range, T1/T2 and T3/T4 only) the T3/T4 term improved from
+44.8 to 48.3 dB and the random leak from 43.1 to 45.3 dB rms, with T1/T2 at 48.4 dB. The prediction
 for sets of 16 was a median of 34.4 dB and a 5th percentile of 31.0 dB. Conversion gain at
 slow_hot in the high range was -2.79 dB (scratch conv, high range only, 36 ns), against -2.34 dB
 in the first cut and a target of -4 dB. Pushing the split further (LOB 250 pH, LOE 30 pH) made
@@ -155,9 +157,8 @@ Isolation attempt 3: CB base held by a shunt MIM
 
 To remove the T3/T4 term, a 146 fF MIM from the CB base to VSS was added to attempt 2, with
 the LOB branch at 150 pH, at 250 pH, and at 60 pH to drive the lower CB base impedance in step
-with the CE bases. The budget runs (tt, high range, T1/T2 and
-T3/T4 only) show the T3/T4 term gone, but the T1/T2 term rose by 6 dB, so the random leak was
-worse than attempt 2.
+with the CE bases. The budget runs (tt, high range, T1/T2 and T3/T4 only) show the T3/T4 term
+gone, but the T1/T2 leak rose by 6 dB, so the random leak was worse than in attempt 2.
 
 .. list-table:: Budget, high range, tt (schematic)
    :header-rows: 1
