@@ -200,7 +200,8 @@ Attempt 2 is the best of the three. Its whole budget (``make leak-budget``, ever
 ranges) puts the random leak at 44.7 dB rms in the high range and 46.5 dB rms in the low range,
 against the 50 dB rms that the leak budget asks for. Its 16 samples on the shortened scratch iso
 give 33.1 and 35.3 dB, above the 30 dB limit, but the model puts 20% of seed sets below 30 dB in
-the high range. The iso bench of the sign-off run (36 ns) has not been run on attempt 2, so the
-isolation rows stay open until it has. What limits the figure is the pair of transistor terms:
+the high range. The iso bench of the sign-off run (36 ns) was run on the first three samples only, which
+agree with the scratch bench within 1.2 dB, so the isolation rows stay open until its 16
+samples have run. What limits the figure is the pair of transistor terms:
 T1/T2 falls only as the CE pair switches harder, and harder CE switching lets the T1 LO current
 set the CB base swing and raise T3/T4. The double mixing was given up on the way (see attempt 2).

@@ -354,6 +354,38 @@ transistor terms fall only slowly with any further lever that we tried:
 - More T1/T2 units at the same area would need a lower current density, which costs gain and
   loads the LO match and the IF. It was not tried.
 
+The scratch iso runs 14 ns a range and reads the phasor at 12 to 14 ns. To check it against
+the sign-off bench, the iso bench itself (36 ns, phasor at 34 to 36 ns) was run on the first
+three samples of attempt 2 (``signoff sim signoff/viedra.toml iso --corner tt --samples 3``).
+Its mean minus 3 sigma over three samples means nothing, so only the samples are compared.
+
+.. list-table:: Attempt 2, isolation of the same seeds on both benches (dB, schematic)
+   :header-rows: 1
+
+   * - Sample
+     - High, scratch 14 ns
+     - High, iso 36 ns
+     - Low, scratch 14 ns
+     - Low, iso 36 ns
+   * - 1
+     - 40.8
+     - 41.1
+     - 41.7
+     - 42.9
+   * - 2
+     - 36.7
+     - 36.5
+     - 38.4
+     - 38.4
+   * - 3
+     - 45.6
+     - 46.1
+     - 45.7
+     - 45.8
+
+The two benches agree within 0.5 dB except for one low-range sample (1.2 dB). The 16-sample
+figure of the iso bench has not been run on attempt 2.
+
 CB stage's share of the gain
 ----------------------------
 
