@@ -3,8 +3,9 @@ Viedra LO-to-RF isolation with the IF off
 .include cir/viedra.spice
 
 * SOURCES
-* LO 4 dBm available from 50 ohm. The IF sources stay in place, switched off, so the IF ports see
-* their 50 ohm terminations. RANGE is held for the whole run.
+* LO only, on from zero time, and RANGE held. The 138 GHz power is read over 9 to 10 ns. Each
+* sample's isolation still rises by about 0.1 dB a nanosecond there, which reads low by a few
+* tenths of a dB against a spread of about 3.3 dB over the samples.
 .param range_start=1
 .param lo_open=1.002 if_open=0
 .include benches/ports.inc
@@ -26,7 +27,7 @@ foreach start 1 0
   save v(rf) v(xdut.rfp)
   op
   let op_rfp = v(xdut.rfp)
-  tran 1p 12n 9n 0.3p
+  tran 1p 10n 7.5n 0.3p
   wrdata iso_{$mode}.txt v(rf)
 end
 .endc

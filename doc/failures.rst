@@ -370,3 +370,57 @@ agree with the scratch bench within 1.2 dB, so the isolation rows stay open unti
 samples have run. What limits the figure is the pair of transistor terms:
 T1/T2 falls only as the CE pair switches harder, and harder CE switching lets the T1 LO current
 set the CB base swing and raise T3/T4. The double mixing was given up on the way (see attempt 2).
+
+Conversion gain lost on the extracted core
+------------------------------------------
+
+conv on the drawn core with the LO split and eight CB units a side (``signoff sim`` at slow_hot
+and tt, extracted) gave -8.45 dB at slow_hot in the high range, under the -6 dB limit, and
+-3.1 dB at tt. An AC run of the extracted core with the balun, a differential test current at
+the collectors and the LO off showed why: the output peaked at 106 GHz and lay 4.2 dB lower at
+140 GHz. Each collector carries 12 fF of wiring and the capacitance of eight CB units, against
+the 6 fF estimate that the first cut's 110 pH primary was tuned with. The balun now has 70 pH
+windings (28 um octagons), a 1.2 um tuning MIM and a 16 um trap MIM. In the same AC run the
+140 GHz output rose by 3.9 dB, and the balun bench gives 2.4 to 2.9 ohm of common-mode impedance
+and a fixed leak of 41.7 dB or more at every corner.
+
+Gain windows at slow_cold in the low range
+------------------------------------------
+
+With the 0.8 pF IF coupling MIMs, conv read at 26 to 28 ns against 16 to 18 ns gave a drift of
+0.062 dB at slow_cold in the low range (``signoff sim``, schematic), over the 0.05 dB of the
+conv_settled row. The low range settles more slowly, because its lower base current raises the
+resistance that discharges the coupling MIM. conv now reads at 32 to 34 ns against 22 to 24 ns.
+
+Probes that the extraction renames
+----------------------------------
+
+The first conv run on the extracted core voided both ranges: the quad current summed the
+collector currents of the T3/T4 instances, and the extraction names its devices X0, X1 and so
+on. conv now reads the quad current in the balun's VCC feed, which carries every T3/T4
+collector current, and probes inner nets by their flat names (xquad_midp).
+
+Early isolation window outside the waveform
+-------------------------------------------
+
+A 16-sample iso run on the extracted core voided every sample: the bench saved from 9 ns and
+its early window started at exactly 9 ns, before the first saved point (9.0002 ns). The bench
+now saves from 7.5 ns. From the saved waveforms of that run, the isolation over 11 to 12 ns
+was 33.8 dB (high range) and 35.4 dB (low range) as mean minus 3 sigma, and it rose by at most
+0.2 dB from one nanosecond to the next. That drift is why iso now stops at 10 ns.
+
+Looser tolerance for iso not taken
+----------------------------------
+
+Two mismatch samples of iso at tt (schematic, 14 ns, both ranges) were run at reltol 1e-4,
+3e-4 and 1e-3. The looser runs read the isolation low, by 0.31 to 0.76 dB at 1e-3 and 0.10 to
+0.36 dB at 3e-4, for a saving of about 30% and 20% of the steps. The saving did not justify a
+bias of that size in the row's own figure, so iso keeps reltol 1e-4.
+
+Cost of the extracted core
+--------------------------
+
+A 3 ns LO-on transient at tt (one range, one process on a quiet machine) took 34.1 s of CPU on
+the extracted core against 24.6 s on the schematic. Without the 311 wiring capacitors it took
+27.6 s, and without the four shorted dummy units 28.5 s. Both stay: the wiring is what the
+extraction is for, and the dummies keep the row ends matched.
