@@ -15,10 +15,14 @@ conv: setup gds
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# At most four runs at once, because a run on shared cores takes more CPU time the more runs
+# share them.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then n=4; fi; echo $$n)
+
 signoff: setup gds
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

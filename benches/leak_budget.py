@@ -44,7 +44,7 @@ KINDS = [
     Kind("t1", "cir/mixer_quad.spice", "xt1_0", "npn13G2", r"xt[12]_\d+", "T1/T2 unit"),
     Kind("t3", "cir/mixer_quad.spice", "xt3_0", "npn13G2", r"xt[34]_\d+", "T3/T4 unit"),
     Kind("rb", "cir/mixer_quad.spice", "xrbp", "rppd", r"xrb[pn]", "R_B"),
-    Kind("lo_mim", "cir/mixer_quad.spice", "xcep", "cap_cmim", r"xce[pn]", "LO coupling MIM"),
+    Kind("lo_mim", "cir/mixer_quad.spice", "xcep_0", "cap_cmim", r"xce[pn]_\d+", "LO coupling MIM half"),
     Kind("if_mim", "cir/if_buffer.spice", "xccp", "cap_cmim", r"xcc[pn]", "IF coupling MIM"),
     Kind("term", "cir/if_buffer.spice", "xrtp", "rppd", r"xrt[pn]", "IF termination"),
     Kind("follower", "cir/if_buffer.spice", "xqfp", "npn13G2v", r"xqf[pn]", "IF follower"),

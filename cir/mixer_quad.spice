@@ -50,7 +50,7 @@ xrbn vbias bn vss rppd w=0.5e-6 l=69.9e-6
 xrb3 vb3 cb vss rppd w=0.5e-6 l=3.8e-6 ; 2k, high against the base impedance at 138 GHz, 50 mV drop
 
 * LO COUPLING
-* Each side is two halves, drawn in common centroid with xcb between them. 146 fF a side,
+* Each side is two halves, drawn in common centroid (p n n p). 146 fF a side,
 * 8 ohm at 138 GHz against the 16-unit base input.
 xcep_0 bp loe cap_cmim w=9.8e-6 l=4.9e-6
 xcep_1 bp loe cap_cmim w=9.8e-6 l=4.9e-6
