@@ -3,12 +3,12 @@ Viedra conversion gain, supply power, quad current and peak collector-emitter vo
 .include cir/viedra.spice
 
 * SOURCES
-* LO and IF on from zero time. RANGE toggles at 34.5 ns, after the measurement, so the peak V_CE
-* also covers the first 4.5 ns of a range switch with the LO on.
+* LO and IF on from zero time. RANGE toggles at 38.5 ns, after the measurement, so the peak V_CE
+* also covers the first 3.5 ns of a range switch with the LO on.
 .param range_start=1
 .param lo_open=1.002 if_open=28.284m
 .include benches/ports.inc
-vrange range_open 0 pulse({range_start*vlogic} {(1-range_start)*vlogic} 34.5n 100p 100p 1u 2u)
+vrange range_open 0 pulse({range_start*vlogic} {(1-range_start)*vlogic} 38.5n 100p 100p 1u 2u)
 
 .control
 set wr_singlescale
@@ -33,15 +33,15 @@ foreach start 1 0
   * A failed operating point leaves no vector, and the error voids the run.
   op
   let op_rfp = v(xdut.rfp)
-  tran 1p 39n 0 0.3p
+  tran 1p 42n 0 0.3p
 
   * POWER AND QUAD CURRENT
-  meas tran supply_v avg v(vcc) from=32n to=34n
-  meas tran supply_a avg i(vcc) from=32n to=34n
+  meas tran supply_v avg v(vcc) from=36n to=38n
+  meas tran supply_a avg i(vcc) from=36n to=38n
   let power = -1000 * supply_v * supply_a
   echo "power_{$mode}_mw = $&power"
   let quad = l.xdut.xbalun.xfeed.lcore#branch
-  meas tran quad_a avg quad from=32n to=34n
+  meas tran quad_a avg quad from=36n to=38n
   let quad_ma = 1000 * quad_a
   echo "quad_{$mode}_ma = $&quad_ma"
 

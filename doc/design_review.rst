@@ -172,7 +172,7 @@ the schematic, each from the run named in the last column.
      - The whole CI took about 330 CPU minutes, about 160 minutes on a 2-core machine.
      - blocks landing on small machines
      - 0.8 pF IF coupling MIMs in place of 1.2 pF (the LO-on bias pole falls from about 7.5 to
-       5 ns at slow_cold), conv measured at 32 to 34 ns, iso at 11 to 12 ns, bias devices
+       5 ns at slow_cold), conv measured at 36 to 38 ns, iso at 9 to 10 ns, bias devices
        drawn with long fingers so the extracted core has 16 MOS devices, not 106.
      - CPU time of the whole CI in the README. CPU_RESULT
    * - F4

@@ -390,7 +390,12 @@ Gain windows at slow_cold in the low range
 With the 0.8 pF IF coupling MIMs, conv read at 26 to 28 ns against 16 to 18 ns gave a drift of
 0.062 dB at slow_cold in the low range (``signoff sim``, schematic), over the 0.05 dB of the
 conv_settled row. The low range settles more slowly, because its lower base current raises the
-resistance that discharges the coupling MIM. conv now reads at 32 to 34 ns against 22 to 24 ns.
+resistance that discharges the coupling MIM. conv then read at 32 to 34 ns against 22 to 24 ns.
+On the extracted core with the LO split and the retuned balun the same corner and range still
+drifted by 0.059 dB (conv by ``signoff sim`` at slow_cold, extracted). The gain there falls with
+a time constant of about 9 ns to the end of the run, while the high range and the other corners
+drift by 0.02 dB or less. conv now reads at 36 to 38 ns against 26 to 28 ns, where the same
+waveform gives about 0.03 dB.
 
 Probes that the extraction renames
 ----------------------------------

@@ -16,7 +16,7 @@ OUT = os.path.join("doc", "plots")
 
 def spectrum(mode="high"):
     time, waves = measure.read_waveform(os.path.join(RUN, "conv", "tt", f"conv_{mode}.txt"))
-    start, stop = 32e-9, 34e-9
+    start, stop = 36e-9, 38e-9
     grid = start + (stop - start) * np.arange(40000) / 40000
     samples = measure.resample(time, waves["v(rf)"], grid)
     amplitude = 2 * np.abs(np.fft.rfft(samples)) / len(samples)
@@ -28,7 +28,7 @@ def spectrum(mode="high"):
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("power at RF port (dBm)")
     axes.set_ylim(-120, 0)
-    axes.set_title(f"RF output, {mode} range, tt, schematic (conv bench, 32 to 34 ns)", fontsize=9)
+    axes.set_title(f"RF output, {mode} range, tt, schematic (conv bench, 36 to 38 ns)", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, f"spectrum_{mode}_tt.png"), dpi=100)

@@ -110,7 +110,7 @@ def test_steady_oscillation_reads_zero():
 # BENCH FILES
 
 def test_conv_report_reads_both_ranges(tmp_path, capsys):
-    time = uneven_time(36e-9, step=0.25e-12)
+    time = uneven_time(40e-9, step=0.25e-12)
     for mode, dbm in (("high", -28.0), ("low", -36.0)):
         wave = amplitude_for(dbm) * np.cos(2 * math.pi * 140e9 * time) + amplitude_for(-40.0) * np.cos(2 * math.pi * 138e9 * time)
         common = 0.05 * np.cos(2 * math.pi * 138e9 * time)
