@@ -158,7 +158,7 @@ the schematic, each from the run named in the last column.
        V_BE falls. Most of the LO power moved from the CB base to the CE bases, which lowers
        the LO swing at the tied CB base.
      - vce_max at every corner over the whole run, with a range switch with the LO on.
-       VCE_RESULT
+       Met: 1.227 V at worst (fast_hot, extracted, CI run), 1.306 V at the crossed corners.
    * - F2
      - The random LO leak was near 32 dB rms against the 50 dB rms that the isolation rows
        need, so they read 13.4 and 16.4 dB.
@@ -167,14 +167,15 @@ the schematic, each from the run named in the last column.
        T3/T4 first (34.3 dB rms) and T1/T2 second (38.4 dB). Three recorded attempts followed
        (Design failures): the LO split toward the CE bases, eight CB units a side, and a CB
        base shunt, which was not kept.
-     - iso at 16 samples at tt. ISO_RESULT
+     - iso at 16 samples at tt. Met on the extracted core in the CI run: 30.8 dB (high range)
+       and 34.0 dB (low range), so the high range has 0.8 dB of margin on one set of seeds.
    * - F3
      - The whole CI took about 330 CPU minutes, about 160 minutes on a 2-core machine.
      - blocks landing on small machines
      - 0.8 pF IF coupling MIMs in place of 1.2 pF (the LO-on bias pole falls from about 7.5 to
        5 ns at slow_cold), conv measured at 36 to 38 ns, iso at 9 to 10 ns, bias devices
        drawn with long fingers so the extracted core has 16 MOS devices, not 106.
-     - CPU time of the whole CI in the README. CPU_RESULT
+     - CPU time of the whole CI in the README: 148.4 CPU minutes, 38.3 minutes on 8 cores.
    * - F4
      - R_B and the replica base line were chains of 8 and 16 rppd, which match no better than
        one resistor of the same area and cost 22% of a step.
@@ -187,7 +188,9 @@ the schematic, each from the run named in the last column.
      - wrong record
      - Corrected. The CB drive adds about 4.6 dB at tt in the first cut (2.25 against
        -2.37 dB with the CB base AC grounded).
-     - CB_SHARE
+     - tt runs of the schematic with the CB base AC grounded (Leak budget, CB stage's share of
+       the gain): now 1.94 dB as built against 2.44 dB grounded, so the CB stage no longer adds
+       gain (pending row double_mixing).
    * - F6
      - The reference moves -21% to +27% over the corners, so the quad draws 10 to 19 mA.
      - risks vce_max
@@ -228,4 +231,5 @@ the schematic, each from the run named in the last column.
      - The fixed_leak bench prints half the difference of two AC runs with RFP and RFN swapped
        at the balun. The planted layout fault routes rfp beside the LOE line.
      - row fixed_leak (at least 40 dB, extracted) and fault layout_rfp_beside_loe.
-       FIXED_RESULT
+       Met at 42.3 dB or more (extracted, CI run). The fault drops it to 15.3 to 18.4 dB, and the
+       faults check of the CI run caught it.

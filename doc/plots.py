@@ -28,7 +28,7 @@ def spectrum(mode="high"):
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("power at RF port (dBm)")
     axes.set_ylim(-120, 0)
-    axes.set_title(f"RF output, {mode} range, tt, schematic (conv bench, 36 to 38 ns)", fontsize=9)
+    axes.set_title(f"RF output, {mode} range, tt, extracted core (conv bench, 36 to 38 ns)", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, f"spectrum_{mode}_tt.png"), dpi=100)

@@ -29,9 +29,42 @@ on a clean clone on an 8-core machine. The table is the one that run writes
 (build/signoff/viedra/spec/table.md), and "met" and "missed" are its words. The last four rows
 are the project's own.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, high range, typical corner | at least -6 | 0.78252 | dB | tt | 0.78252 | 0.78252 | met |
+| Conversion gain, high range | at least -6 | -4.4144 | dB | slow_hot | -4.4144 | 4.8627 | met |
+| Conversion gain, low range | at least -12 | -5.8038 | dB | slow_hot | -5.8038 | 4.7344 | met |
+| Highest collector-emitter voltage of any npn13G2 under full LO drive, both ranges | at most 1.4 | 1.2269 | V | fast_hot | 1.1358 | 1.2269 | met |
+| LO-to-RF isolation, high range, IF off, mean minus 3 sigma over mismatch | at least 30 | 30.766 | dB | tt, 3sigma of 16 samples | 30.766 | 52.891 | met |
+| LO-to-RF isolation, low range, IF off, mean minus 3 sigma over mismatch | at least 30 | 34.025 | dB | tt, 3sigma of 16 samples | 34.025 | 54.436 | met |
+| Supply power, high range, LO and IF on | at most 42 | 35.685 | mW | tt | 35.685 | 35.685 | met |
+| Supply power, low range, LO and IF on | at most 29 | 24.315 | mW | tt | 24.315 | 24.315 | met |
+| Range switch to core bias current within 2% of final, LO and IF off, both directions | at most 200 | 97.376 | ns | slow_hot | 31.73 | 97.376 | met |
+| Phase margin of the bias replica loop, both ranges | at least 45 | 72.539 | deg | fast_cold | 72.539 | 112.97 | met |
+| RF port ring-down after a kick, late window over early window, LO and IF off, both ranges | at most -40 | -113.18 | dB | slow_hot | -223.32 | -113.18 | met |
+| Model against transistors on conversion gain, both ranges | at most 1 |  | dB |  |  |  | not measured |
+| Output 1 dB compression point, high range (model) | at least -12 |  | dBm |  |  |  | not measured (stretch) |
+| Conversion gain settled: windows 10 ns apart agree, both ranges | at most 0.05 | 0.029736 | dB | fast_hot | 0.001064 | 0.029736 | met |
+| Common-mode impedance of the balun at each collector, 138 GHz | at most 10 | 2.9221 | ohm | slow_hot | 2.3503 | 2.9221 | met |
+| Isolation ceiling set by the balun's own common-mode leak, 12 mA a collector, perfect matching | at least 30 | 41.669 | dB | fast_cold | 41.669 | 43.563 | met |
+| Fixed LO leak of the core alone at 138 GHz, no mismatch, half the difference of runs with RFP and RFN swapped at the balun, both ranges | at least 40 | 42.256 | dB | fast_cold | 42.256 | 53.119 | met |
 
-QUAD_TABLE
+Supply power, quad current and peak V_CE with the LO and IF on, from the same run (conv, 36 to
+38 ns, peak V_CE over each whole run), and the reference current from the loop bench's
+operating point (schematic blocks):
+
+| Corner | Power high / low (mW) | Quad current high / low (mA) | Peak V_CE high / low (V) | Reference high / low (uA) |
+|---|---|---|---|---|
+| tt | 35.7 / 24.3 | 13.2 / 9.0 | 1.201 / 1.173 | 83.8 / 52.9 |
+| slow_cold | 28.5 / 19.6 | 11.5 / 8.0 | 1.160 / 1.136 | 67.8 / 42.6 |
+| slow_hot | 26.0 / 17.8 | 9.9 / 6.7 | 1.198 / 1.146 | 66.1 / 42.7 |
+| fast_cold | 51.3 / 36.4 | 18.7 / 13.5 | 1.209 / 1.203 | 106.4 / 65.8 |
+| fast_hot | 45.7 / 31.1 | 15.8 / 10.6 | 1.227 / 1.203 | 102.0 / 64.9 |
+
+Power is judged at tt only. The 16 isolation samples (iso, fixed seeds, tt) spread from 37.1 to
+49.6 dB in the high range (median 41.2 dB, sigma 3.7 dB) and from 39.1 to 50.4 dB in the low
+range (median 43.9 dB, sigma 3.4 dB). The high-range row is met by 0.8 dB on this one set of
+seeds, and the 200-sample run that a release needs has not been made.
 
 Missed rows and parts not built yet stand in `signoff/pending` with their reasons. The largest
 open item is double mixing: to meet the isolation and V_CE rows most of the LO power moved to the
@@ -51,7 +84,12 @@ every stub crosses all three, so both halves see the same wiring. `signoff/viedr
 (kind analog) holds DRC, LVS, the extraction and one row on the core alone, the quad's DC current
 in each range (`benches/core_dc.sp`).
 
-CORE_TABLE
+The core's own run (`signoff run signoff/viedra_core.toml`, same CI run) ends in SIGNOFF PASS:
+DRC clean, LVS matched, and its row met.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Quad DC current at its operating point, LO and IF ports terminated, both ranges | at least 6.3, at most 20.7 | 6.9362 | mA | slow_hot | 6.9362 | 18.864 | met |
 
 ## Getting started
 
@@ -92,20 +130,26 @@ is signed off. SIGNOFF OPEN means that everything that failed stands on the pend
 
 | Bench | Deck | Drive | Prints | CPU, tt / slow_cold |
 |---|---|---|---|---|
-| conv | benches/conv.sp | LO 4 dBm, IF -30 dBm, each range from its own operating point, 42 ns, RANGE switched at 38.5 ns | cg_high_db, cg_low_db, power_high_mw, power_low_mw, vce_max_v (once a range), cg_drift_db, quad current, LO leak, 138 GHz common mode at RFP/RFN, npn13G2v peak | CPU_CONV |
-| iso | benches/iso.sp | LO only, IF sources off, each range from its own operating point, 10 ns | isolation_high_db, isolation_low_db, drift | CPU_ISO |
-| settle | benches/settle.sp | LO and IF off, RANGE toggled both ways through 1 kohm with 100 ps edges, 1.1 us after each | settle_ns (once a direction) | CPU_SETTLE |
-| stab | benches/stab.sp | LO and IF off, a 10 mA, 2 ps kick at the LO port and at the RF port in separate runs, both ranges | ringdown_db at RF, LOE, LOB and the mean of RFP/RFN (16 values) | CPU_STAB |
-| loop | benches/loop.sp | AC loop gain of the replica loop, broken at vsense by double injection, both ranges (schematic blocks) | pm_deg, iref_ua (once a range) | CPU_LOOP |
-| balun | benches/balun.sp | AC at 138 and 140 GHz on the balun with a stand-in CB stage | zcm_ohm, cm_rejection_db, cm_leak_iso_db, gain and load | CPU_BALUN |
-| fixed_leak | benches/fixed_leak.sp | AC at 138 GHz into the LO port of the whole IP, no mismatch, run with RFP and RFN swapped at the balun | fixed_leak_iso_db (the core alone), total_leak_iso_db | CPU_FIXED |
+| conv | benches/conv.sp | LO 4 dBm, IF -30 dBm, each range from its own operating point, 42 ns, RANGE switched at 38.5 ns | cg_high_db, cg_low_db, power_high_mw, power_low_mw, vce_max_v (once a range), cg_drift_db, quad current, LO leak, 138 GHz common mode at RFP/RFN, npn13G2v peak | 14.3 / 16.6 min |
+| iso | benches/iso.sp | LO only, IF sources off, each range from its own operating point, 10 ns | isolation_high_db, isolation_low_db, drift | 3.2 to 3.5 min a sample |
+| settle | benches/settle.sp | LO and IF off, RANGE toggled both ways through 1 kohm with 100 ps edges, 1.1 us after each | settle_ns (once a direction) | 4 / 5 s |
+| stab | benches/stab.sp | LO and IF off, a 10 mA, 2 ps kick at the LO port and at the RF port in separate runs, both ranges | ringdown_db at RF, LOE, LOB and the mean of RFP/RFN (16 values) | 98 / 105 s |
+| loop | benches/loop.sp | AC loop gain of the replica loop, broken at vsense by double injection, both ranges (schematic blocks) | pm_deg, iref_ua (once a range) | 1 / 2 s |
+| balun | benches/balun.sp | AC at 138 and 140 GHz on the balun with a stand-in CB stage | zcm_ohm, cm_rejection_db, cm_leak_iso_db, gain and load | 1 / 1 s |
+| fixed_leak | benches/fixed_leak.sp | AC at 138 GHz into the LO port of the whole IP, no mismatch, run with RFP and RFN swapped at the balun | fixed_leak_iso_db (the core alone), total_leak_iso_db | 2 / 3 s |
 
 The RF figures come from measure.py, which takes a single-bin DFT of the RF port over whole
 0.5 ns periods (conv at 36 to 38 ns against 26 to 28 ns for the drift row, iso at 9 to 10 ns).
 
 ## CI time
 
-CI_TIME
+The whole CI (`/usr/bin/time bash .ci/run` on a clean clone with a copy of shared/ beside it and
+an empty HOME, on this 8-core machine) took 38.3 minutes of wall time and 148.4 CPU minutes
+(8837 s user, 64 s system), inside the budget of 150 and the ceiling of 200. It passed with
+SIGNOFF OPEN for viedra and SIGNOFF PASS for viedra_core. `make test` runs at most four
+simulations at once, because a run on shared cores takes more CPU time the more runs share them,
+so on a 2-core machine the same CI should take about 75 minutes. The CPU times in the Benches
+table are the wall times of the single-thread runs in that CI run, four at a time.
 
 ## Longer runs
 
