@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits existed, by reviewers who had only the
-requirements and the plan. Both reviews worked by hand calculation and by reading the kit's
-models. The table keeps each failing case that held, how the design answers it and which run
-shows it. Cases marked open are on the pending list. Figures in the table come from the
-schematic with estimated wire loads, from the whole sign-off run that the README names, except
-the slow_cold conv run to 72 ns, which was run by hand from the same deck.
+The plan was reviewed before the circuits existed, and the first cut and a second version of
+the plan were reviewed after it, each time by reviewers who had only the requirements and the
+material under review. The reviews worked by hand calculation, by reading the kit's models and,
+for the first cut, by reading its netlists and runs. Each table keeps the failing cases that
+held, how the design answers them and which run shows it. Cases marked open are on the pending
+list. Figures in the first two tables come from the schematic with estimated wire loads, from the
+first cut's whole sign-off run, except the slow_cold conv run to 72 ns, which was one run of the
+same deck outside the sign-off.
 
 First review
 ------------
@@ -33,7 +35,7 @@ First review
      - Isolation was budgeted at 3 sigma of the leak, but the row takes mean minus 3 sigma of
        the dB figure, whose spread is 9.65 dB whatever the mismatch.
      - blocks isolation rows
-     - CE bias is a base current through R_B (eight rppd segments a side), which suppresses
+     - CE bias is a base current through R_B (one rppd a side, see F4), which suppresses
        the area draw by about 20 dB. Eight npn13G2 units per CE side. Gain kept at target.
      - iso at 16 samples at tt; ``make iso200`` for 200 samples outside CI.
    * - R3
@@ -75,8 +77,8 @@ First review
      - The CPU time of all the runs exceeded the CI aim.
      - cost
      - Budget rebuilt on a measured cost per time step; each bench sets minutes.
-     - CI timing in the README: 49 minutes on 8 cores, so the aim is missed (pending row
-       ci_time).
+     - CI timing in the README: 49 minutes on 8 cores in the first cut, so the aim was missed;
+       now 38.3 minutes and 148.4 CPU minutes (F3).
    * - R8
      - A half-peak duty cycle overstates g1 by about 1 dB.
      - risks model_agreement
@@ -136,10 +138,10 @@ Second review
 Third review
 ------------
 
-The first cut and the second version of the plan were reviewed together. The first six cases
-come from reading the first cut and its whole sign-off run, the last five from hand work on the
-second version of the plan. Figures marked extracted come from the drawn core, the others from
-the schematic, each from the run named in the last column.
+Cases F1 to F6 come from the review of the first cut and its whole sign-off run, cases V1 to V5
+from the review of the second version of the plan. Figures marked extracted come from the drawn
+core in the whole CI run that the README names, the others from the schematic, each from the run
+named in the last column.
 
 .. list-table::
    :header-rows: 1
