@@ -30,8 +30,11 @@ signoff: setup gds
 test: unit signoff
 
 # DRAWN CORE
+# The kit's PCell library writes and deletes fixed-name files in the temporary folder, so two
+# builds at once (the faults' copies) break each other unless each has its own.
 gds:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/viedra_core.py
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/viedra_core.py
 
 layout-plot: gds
 	$(PYTHON) layout/plot.py build/gds/viedra_core.gds doc/plots/viedra_core_layout.png

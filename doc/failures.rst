@@ -429,3 +429,16 @@ A 3 ns LO-on transient at tt (one range, one process on a quiet machine) took 34
 the extracted core against 24.6 s on the schematic. Without the 311 wiring capacitors it took
 27.6 s, and without the four shorted dummy units 28.5 s. Both stay: the wiring is what the
 extraction is for, and the dummies keep the row ends matched.
+
+Layout fault's build broken by a second build
+---------------------------------------------
+
+The second whole CI run on a clean clone failed at the layout fault: its copy's ``make gds``
+stopped with "No such file or directory: '/tmp/bondpad_code_pre.py'" from the kit's PCell
+library, and ptap1 did not build. The library writes a preprocessed module under a fixed name in
+the temporary folder, loads it and deletes it, and signoff builds the two faults' copies at the
+same time, so one build deleted the other's file. The first whole run had passed the same step by
+chance. ``make gds`` now gives each build its own temporary folder (build/tmp), and the layout
+tests give each drawing its own. Three copies then built at once without error, and the layout
+fault, applied to a copy by hand and rebuilt, still failed the fixed_leak row at every corner
+(15.3 to 18.4 dB, ``signoff sim``, extracted). The whole CI was not run again after this fix.

@@ -11,7 +11,8 @@ PORTS = {"vcc", "vss", "ifp", "ifn", "loe", "lob", "rfp", "rfn", "range"}
 
 
 def draw(script, gds):
-    environment = dict(os.environ, GDS=str(gds),
+    # the kit's PCells write fixed-name files in the temporary folder, so each drawing gets its own
+    environment = dict(os.environ, GDS=str(gds), TMPDIR=str(os.path.dirname(str(gds))),
                        KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
     return subprocess.run(["klayout", "-zz", "-n", "sg13g2", "-r", str(script)],
                           env=environment, capture_output=True, text=True, timeout=300)

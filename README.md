@@ -146,10 +146,16 @@ The RF figures come from measure.py, which takes a single-bin DFT of the RF port
 The whole CI (`/usr/bin/time bash .ci/run` on a clean clone with a copy of shared/ beside it and
 an empty HOME, on this 8-core machine) took 38.3 minutes of wall time and 148.4 CPU minutes
 (8837 s user, 64 s system), inside the budget of 150 and the ceiling of 200. It passed with
-SIGNOFF OPEN for viedra and SIGNOFF PASS for viedra_core. `make test` runs at most four
-simulations at once, because a run on shared cores takes more CPU time the more runs share them,
-so on a 2-core machine the same CI should take about 75 minutes. The CPU times in the Benches
-table are the wall times of the single-thread runs in that CI run, four at a time.
+SIGNOFF OPEN for viedra and SIGNOFF PASS for viedra_core, and every figure in this README comes
+from it. `make test` runs at most four simulations at once, because a run on shared cores takes
+more CPU time the more runs share them, so on a 2-core machine the same CI should take about
+75 minutes. The CPU times in the Benches table are the wall times of the single-thread runs in
+that CI run, four at a time.
+
+A second whole run, after the documents were brought up to date, took 37.5 minutes and 144.2
+CPU minutes and failed: the two faults' copies built their GDS at the same time and broke each
+other through the kit's PCell library (Design failures). Each build now has its own temporary
+folder. The whole CI has not been run again since that fix.
 
 ## Longer runs
 
