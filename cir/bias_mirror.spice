@@ -45,7 +45,7 @@ xcvb3 vb3 vss cap_cmim w=20e-6 l=20e-6 ; 0.6 pF
 * A branch of its own at a fixed current, so vifcm does not step with RANGE. A step would reach
 * the CE bases through the IF coupling MIMs.
 xry vcc vifcm vss rppd w=1e-6 l=8.9e-6 ; vifcm near 1.3 V
-xrz vifcm ncm vss rppd w=1e-6 l=6e-6
+xrz vifcm ncm vss rppd w=1e-6 l=6e-6 ; with xry, sets vifcm a fixed drop above the diode
 xqcm ncm ncm vss vss npn13G2 Nx=1 ; V_BE term tracks the follower V_BE
 xcifcm vifcm vss cap_cmim w=30e-6 l=30e-6 ; 1.35 pF
 

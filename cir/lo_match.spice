@@ -1,7 +1,7 @@
 .subckt lo_match lo loe lob vss
 
 * SHUNT CAPACITOR
-xcsh lo vss cap_cmim w=5.85e-6 l=5.85e-6 ; 52 fF
+xcsh lo vss cap_cmim w=5.85e-6 l=5.85e-6 ; 52 fF, cancels the branches' net susceptance at 138 GHz with the LO on
 
 * CE BRANCH
 * Most of the LO power goes to the CE bases. The harder the CE pair switches, the less its
