@@ -27,7 +27,7 @@ foreach start 1 0
   * current is read in the balun's VCC feed, which carries every T3/T4 collector current.
   save v(rf) v(vcc) i(vcc) v(xdut.rfp) v(xdut.rfn) v(xdut.xcore.xquad_midp) v(xdut.xcore.xquad_midn)
   + v(xdut.xcore.xbias_col) v(xdut.xcore.xbias_ncm) v(xdut.xcore.xbuffer_emitp) v(xdut.xcore.xbuffer_emitn)
-+ v(xdut.xcore.vb3) v(xdut.xcore.xbias_emitter)
+  + v(xdut.xcore.vb3) v(xdut.xcore.xbias_emitter)
   + l.xdut.xbalun.xfeed.lcore#branch
 
   * A failed operating point leaves no vector, and the error voids the run.
