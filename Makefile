@@ -42,7 +42,8 @@ layout-plot: gds
 # LONG RUNS, OUTSIDE CI
 iso200: setup gds
 	mkdir -p runs
-	signoff sim signoff/viedra.toml iso --corner tt --samples 200 > runs/iso200.txt 2>&1; status=$$?; cat runs/iso200.txt; exit $$status
+	signoff sim signoff/viedra.toml iso --corner tt --samples 200 -j $(JOBS) --out build/signoff/iso200 \
+	  > runs/iso200.txt 2>&1; status=$$?; cat runs/iso200.txt; exit $$status
 
 # Each block's shortest bench at the crossed conditions of benches/crossed.toml
 CROSSED_CORNERS := slow_cold_high_supply,slow_hot_high_supply,fast_cold_low_supply,fast_hot_low_supply
