@@ -83,7 +83,9 @@ First review
      - A half-peak duty cycle overstates g1 by about 1 dB.
      - risks model_agreement
      - The rectangle's alpha and g_max are fitted to the waveform's g0 and g1.
-     - not built yet: the model comes later, with a unit test on a raised-cosine gm.
+     - tests/test_model.py recovers g0 and g1 of a raised-cosine gm (the half-peak rectangle
+       would miss g1 by 2.1 dB there) and checks the rectangle's coefficients against a
+       numerical Fourier series; model_agreement is judged at every corner in both ranges.
 
 Second review
 -------------

@@ -442,3 +442,35 @@ chance. ``make gds`` now gives each build its own temporary folder (build/tmp), 
 tests give each drawing its own. Three copies then built at once without error, and the layout
 fault, applied to a copy by hand and rebuilt, still failed the fixed_leak row at every corner
 (15.3 to 18.4 dB, ``signoff sim``, extracted). The whole CI was not run again after this fix.
+
+CB stage read as a memoryless transconductance
+----------------------------------------------
+
+The model's first block runs read each stage's gm at every LO phase as the IF-rate current over
+the IF-rate voltage of its own junction. For the CE stage that works, because its base carries
+almost only the IF. For the CB stage the ratio depended on the drive: the 2 GHz signal and a
+4 GHz probe current into the middle nodes gave different waveforms (a 0.65 S peak against
+0.19 S in the high range), and the model missed the transistors by 5.2 dB in the high range
+and 17.7 dB in the low range at tt (scratch runs of ``model/characterise.py``, extracted). At
+138 GHz the CB unit is far from memoryless, and its junction voltage is set by the current that
+the CE stage pushes into the middle node. The model now describes the CB stage from the middle
+node as a current transfer, measured with small probe currents into that node.
+
+CB carry read from probes too far from the signal
+-------------------------------------------------
+
+With probes at 132 and 148 GHz and 4 and 8 GHz (0.5 ns windows, so tones on a 2 GHz grid), the
+CB stage's carry of a middle-node current came out as 1.78 at -111 deg and 1.44 at -140 deg.
+The carry moves that fast with frequency near the band (its cause, probably a resonance of the
+middle node, was not traced), and read at the interpolated point the model was 0.8 dB low at tt. The small-signal window is now 2 ns, so the probes can sit at 139.5 and
+140.5 GHz and at 1 and 3 GHz, half a gigahertz either side of the signal's own products.
+
+CE current read at its sensor
+-----------------------------
+
+The sensor between the CE collectors and the middle node also carries what the node's 140 GHz
+swing (3 mV) drives into the CE units' own output admittance (about 9 mS + j20 mS). The probe
+transfer already counts that admittance as part of the node, so the model counted it twice and
+read 0.57 dB (high) and 0.73 dB (low) below the transistors at tt. The CE product is now the
+short-circuit current, the sensed current less the admittance, which the RF probes measure,
+times the node's sidebands. The error at tt fell to 0.06 and 0.04 dB.

@@ -191,8 +191,9 @@ def run_ngspice(folder, name, text):
     log = os.path.join(folder, f"{name}.log")
     result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=folder,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    text = open(log).read() if os.path.isfile(log) else ""
-    failed = [line for line in text.splitlines()
+    with open(log) if os.path.isfile(log) else open(os.devnull) as handle:
+        messages = handle.read()
+    failed = [line for line in messages.splitlines()
               if re.search(r"\berror\b|aborted|too small|singular", line, re.IGNORECASE)
               and "warning" not in line.lower()]
     if result.returncode != 0 or failed:
@@ -347,12 +348,17 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def characterise(root, folder, header, netlist_path):
+def write_netlist(folder, netlist_path, name, probes=()):
     with open(netlist_path) as handle:
-        sensed, units = sense_netlist(handle.read(), PROBES_RF + PROBES_IF)
-    netlist = os.path.join(folder, "cells_probed.spice")
-    with open(netlist, "w") as handle:
+        sensed, _ = sense_netlist(handle.read(), probes)
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
         handle.write(sensed)
+    return path
+
+
+def characterise(root, folder, header, netlist_path):
+    netlist = write_netlist(folder, netlist_path, "cells_probed.spice", PROBES_RF + PROBES_IF)
 
     run_ngspice(folder, "output_network", balun_deck(root, header, "output_network.txt"))
     transimpedance = read_transimpedance(os.path.join(folder, "output_network.txt"))
@@ -443,11 +449,7 @@ def summarise(transimpedance, results):
 
 
 def phase_only(root, folder, header, netlist_path):
-    with open(netlist_path) as handle:
-        sensed, _ = sense_netlist(handle.read())
-    netlist = os.path.join(folder, "cells_sensed.spice")
-    with open(netlist, "w") as handle:
-        handle.write(sensed)
+    netlist = write_netlist(folder, netlist_path, "cells_sensed.spice")
     for mode in ("high", "low"):
         output = f"phase_{mode}.txt"
         run_ngspice(folder, f"phase_{mode}",
