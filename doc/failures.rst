@@ -474,3 +474,14 @@ transfer already counts that admittance as part of the node, so the model counte
 read 0.57 dB (high) and 0.73 dB (low) below the transistors at tt. The CE product is now the
 short-circuit current, the sensed current less the admittance, which the RF probes measure,
 times the node's sidebands. The error at tt fell to 0.06 and 0.04 dB.
+
+CB transfer probed at every IF level
+------------------------------------
+
+To let the CB stage compress in the model as well, the probes were left on through every IF
+level with 2 ns windows (a scratch run at tt, extracted). Above -30 dBm the CB stage's share
+then jumped from level to level (0.15, 0.24, 0.03, 0.22 and 0.58 from -20 to -2 dBm), so the
+model's compression curve was no longer smooth. The large sidebands drift while the bias
+settles after each IF step, and their spread reaches the probe bins half a gigahertz away. The
+probes stay in the small-signal window, the model keeps the CB transfer from there, and the
+model's output P1dB is recorded beside the transistors' own (Datasheet, Linearity).

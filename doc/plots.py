@@ -134,9 +134,9 @@ def gm_waveforms():
     save(figure, "gm_waveforms_high_tt.png")
 
 
-def iso200_values(mode):
+def iso_values(folder, mode):
     values = []
-    for path in glob.glob(os.path.join(ISO200, "tt_sample_*", "post.log")):
+    for path in glob.glob(os.path.join(folder, "tt_sample_*", "post.log")):
         try:
             values.append(printed(path, f"isolation_{mode}_db"))
         except SystemExit:
@@ -144,15 +144,29 @@ def iso200_values(mode):
     return np.array(values)
 
 
+def iso200_summary():
+    """Statistics of the long mismatch run, printed for the record in the datasheet."""
+    folders = glob.glob(os.path.join(ISO200, "tt_sample_*"))
+    for mode in ("high", "low"):
+        values = iso_values(ISO200, mode)
+        if not values.size:
+            print(f"{mode} range: no samples in {ISO200}")
+            continue
+        mean, sigma = np.mean(values), np.std(values, ddof=1)
+        print(f"{mode} range: {values.size} of {len(folders)} samples, mean {mean:.2f} dB, sigma {sigma:.2f} dB, "
+              f"mean - 3 sigma {mean - 3 * sigma:.2f} dB, median {np.median(values):.2f} dB, "
+              f"least {np.min(values):.2f} dB, {np.count_nonzero(values < 30)} below 30 dB")
+
+
 def isolation_histogram():
     figure, axes = plt.subplots(1, 2, figsize=(7, 3.2), sharey=False)
     for side, mode in zip(axes, ("high", "low")):
-        sixteen = np.array([value for _, value in row_values(f"isolation_{mode}")])
-        many = iso200_values(mode)
+        sixteen = iso_values(os.path.join(RUN, "iso"), mode)
+        many = iso_values(ISO200, mode)
         bins = np.arange(26, 60, 1.0)
         if many.size:
             side.hist(many, bins=bins, alpha=0.6, label=f"{many.size} samples (make iso200)")
-        side.hist(sixteen, bins=bins, alpha=0.8, label="16 samples (sign-off)")
+        side.hist(sixteen, bins=bins, alpha=0.8, label=f"{sixteen.size} samples (sign-off)")
         side.axvline(30, color="k", lw=0.8, ls="--")
         side.set_xlabel(f"isolation, {mode} range (dB)")
         side.legend(fontsize=7)
@@ -169,3 +183,4 @@ if __name__ == "__main__":
     compression()
     gm_waveforms()
     isolation_histogram()
+    iso200_summary()

@@ -445,7 +445,10 @@ def summarise(transimpedance, results):
             print(f"{mode} range at {level.operating.if_dbm:.0f} dBm IF: model "
                   f"{level.operating.rf_dbm(transimpedance):.2f} dBm, transistors {level.transistor_dbm:.2f} dBm, "
                   f"CB share {level.operating.cb_share():.3f}", file=sys.stderr)
-    report("op1db_dbm", model.output_p1db([level.operating for level in results["high"]], transimpedance))
+    high = results["high"]
+    report("op1db_dbm", model.output_p1db([level.operating for level in high], transimpedance))
+    report("op1db_transistor_dbm", model.p1db_from_points([level.operating.if_dbm for level in high],
+                                                          [level.transistor_dbm for level in high]))
 
 
 def phase_only(root, folder, header, netlist_path):

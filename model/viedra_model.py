@@ -176,9 +176,9 @@ def compression_curve(levels, transimpedance, points=121):
     return inputs, outputs
 
 
-def output_p1db(levels, transimpedance):
-    """Output power where the gain has fallen 1 dB below its value at the lowest level."""
-    inputs, outputs = compression_curve(levels, transimpedance)
+def p1db_from_points(inputs, outputs):
+    """Output power where the gain has fallen 1 dB below its value at the lowest input."""
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
     gain = outputs - inputs
     drop = gain[0] - gain
     beyond = np.nonzero(drop >= 1.0)[0]
@@ -187,6 +187,10 @@ def output_p1db(levels, transimpedance):
     k = beyond[0]
     w = (1.0 - drop[k - 1]) / (drop[k] - drop[k - 1])
     return outputs[k - 1] + w * (outputs[k] - outputs[k - 1])
+
+
+def output_p1db(levels, transimpedance):
+    return p1db_from_points(*compression_curve(levels, transimpedance))
 
 
 # LO LEAKAGE

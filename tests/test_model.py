@@ -111,6 +111,14 @@ def test_output_p1db_found_where_gain_falls_one_db():
     assert model.output_p1db(levels, 20.0) == pytest.approx(-15 + small - 1, abs=0.05)
 
 
+def test_p1db_from_points_of_a_clipping_curve():
+    inputs = [-30, -20, -10, -5, 0]
+    outputs = [-29, -19, -9.5, -6, -4]  # gain -1 then 1.5, 2 and 5 dB down
+    assert model.p1db_from_points(inputs, outputs) == pytest.approx(-9.5 + (1 - 0.5) / 1.5 * 3.5, abs=1e-9)
+    with pytest.raises(model.ModelError):
+        model.p1db_from_points(inputs, [p + 1 for p in inputs])
+
+
 def test_output_p1db_fails_without_compression():
     with pytest.raises(model.ModelError):
         model.output_p1db(levels_with_gain([0.0, 0.0, -0.5]), 20.0)

@@ -119,12 +119,14 @@ is signed off. SIGNOFF OPEN means that everything that failed stands on the pend
 | cir/lo_match.spice | LO match and split to LOE and LOB |
 | cir/rf_balun.spice | transformer balun, tuning, common-mode trap, VCC feed |
 | cir/inductor.spice | lumped inductor and transformer, Q = 15 at 140 GHz |
+| model/viedra_model.py | the Python model: switched gm of each stage as a rectangle, equation 3.5, compression, LO leakage |
+| model/characterise.py | the block runs on the extracted core behind the `model` and `lo_phase` benches |
 | layout/viedra_core.py | klayout script that draws the core (`make gds`) |
 | layout/plot.py | picture of the drawn core (`make layout-plot`) |
 | benches/ | ngspice decks, the shared port block (ports.inc), the measurement module (measure.py), the leak budget (leak_budget.py) and the crossed conditions (crossed.toml) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | unit tests of the measurements, the layout script and the leak budget, planted faults (tests/faults) |
-| doc/ | datasheet, design review table, design failures, leak budget, crossed corners |
+| tests/ | unit tests of the measurements, the model, the layout script and the leak budget, planted faults (tests/faults) |
+| doc/ | datasheet, design review table, design failures, leak budget, crossed corners, plots and their script |
 
 ## Benches
 
