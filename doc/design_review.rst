@@ -193,8 +193,10 @@ named in the last column.
      - Corrected. The CB drive adds about 4.6 dB at tt in the first cut (2.25 against
        -2.37 dB with the CB base AC grounded).
      - tt runs of the schematic with the CB base AC grounded (Leak budget, CB stage's share of
-       the gain): now 1.94 dB as built against 2.44 dB grounded, so the CB stage no longer adds
-       gain (pending row double_mixing).
+       the gain): now 1.94 dB as built against 2.44 dB grounded. The model's block runs on the
+       extracted core give the CB stage's own product as 0.17 to 0.25 of the output current
+       over the corners (model bench, CI run), short of the equal share that double mixing aims
+       at (pending row double_mixing).
    * - F6
      - The reference moves -21% to +27% over the corners, so the quad draws 10 to 19 mA.
      - risks vce_max

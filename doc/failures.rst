@@ -481,7 +481,8 @@ CB transfer probed at every IF level
 To let the CB stage compress in the model as well, the probes were left on through every IF
 level with 2 ns windows (a scratch run at tt, extracted). Above -30 dBm the CB stage's share
 then jumped from level to level (0.15, 0.24, 0.03, 0.22 and 0.58 from -20 to -2 dBm), so the
-model's compression curve was no longer smooth. The large sidebands drift while the bias
-settles after each IF step, and their spread reaches the probe bins half a gigahertz away. The
-probes stay in the small-signal window, the model keeps the CB transfer from there, and the
-model's output P1dB is recorded beside the transistors' own (Datasheet, Linearity).
+model's compression curve was no longer smooth. The likely cause is that the large sidebands
+drift while the bias settles after each IF step and spread into the probe bins half a gigahertz
+away, which was not checked further. The probes stay in the small-signal window, the model
+keeps the CB transfer from there, and the model's output P1dB is recorded beside the
+transistors' own (Datasheet, Linearity).

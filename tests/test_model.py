@@ -232,3 +232,18 @@ def test_isolation_of_a_random_leak_alone():
 def test_isolation_of_a_fixed_leak_alone():
     assert model.isolation_3sigma(43.0, 300.0) == pytest.approx(43.0, abs=1e-6)
     assert model.isolation_3sigma(43.0, 50.0) < model.isolation_3sigma(43.0, 60.0)
+
+
+def test_tone_amplitude_and_phase():
+    grid = if_grid(periods=1)
+    wave = 0.3 * np.cos(2 * math.pi * 140e9 * grid + 0.7) + 0.1 * np.cos(2 * math.pi * 138e9 * grid)
+    phasor = characterise.tone(grid, wave, 140e9)
+    assert abs(phasor) == pytest.approx(0.3, rel=1e-9)
+    assert cmath.phase(phasor) == pytest.approx(0.7, abs=1e-9)
+    assert characterise.probe_phasor(2.0) == -2j  # 2 sin(wt) lags cos(wt) by 90 deg
+
+
+def test_transimpedance_read(tmp_path):
+    path = tmp_path / "output_network.txt"
+    path.write_text("zr = -1.25e+01\nzi = -8.43e+00\n")
+    assert characterise.read_transimpedance(str(path)) == complex(-12.5, -8.43)

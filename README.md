@@ -26,8 +26,9 @@ RANGE->[bias_mirror]------+---+ CB base bias          |
 Every figure below comes from the extracted core (capacitance only, lumped LO match and balun
 around it), made by one whole sign-off run, `signoff run signoff/viedra.toml` under `make test`
 on a clean clone on an 8-core machine. The table is the one that run writes
-(build/signoff/viedra/spec/table.md), and "met" and "missed" are its words. The last four rows
-are the project's own.
+(build/signoff/viedra/spec/table.md), and "met" and "missed" are its words. The model rows
+compare the Python model with the extracted core (Datasheet, Model), and the last five rows are
+the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -42,12 +43,13 @@ are the project's own.
 | Range switch to core bias current within 2% of final, LO and IF off, both directions | at most 200 | 97.376 | ns | slow_hot | 31.73 | 97.376 | met |
 | Phase margin of the bias replica loop, both ranges | at least 45 | 72.539 | deg | fast_cold | 72.539 | 112.97 | met |
 | RF port ring-down after a kick, late window over early window, LO and IF off, both ranges | at most -40 | -113.18 | dB | slow_hot | -223.32 | -113.18 | met |
-| Model against transistors on conversion gain, both ranges | at most 1 |  | dB |  |  |  | not measured |
-| Output 1 dB compression point, high range (model) | at least -12 |  | dBm |  |  |  | not measured (stretch) |
+| Model against transistors on conversion gain, both ranges | at most 1 | 0.2002 | dB | fast_cold | 0.033451 | 0.2002 | met |
+| Output 1 dB compression point, high range (model) | at least -12 | -11.234 | dBm | slow_hot | -11.234 | -0.62004 | met (stretch) |
 | Conversion gain settled: windows 10 ns apart agree, both ranges | at most 0.05 | 0.029736 | dB | fast_hot | 0.001064 | 0.029736 | met |
 | Common-mode impedance of the balun at each collector, 138 GHz | at most 10 | 2.9221 | ohm | slow_hot | 2.3503 | 2.9221 | met |
 | Isolation ceiling set by the balun's own common-mode leak, 12 mA a collector, perfect matching | at least 30 | 41.669 | dB | fast_cold | 41.669 | 43.563 | met |
 | Fixed LO leak of the core alone at 138 GHz, no mismatch, half the difference of runs with RFP and RFN swapped at the balun, both ranges | at least 40 | 42.256 | dB | fast_cold | 42.256 | 53.119 | met |
+| Lead of the CB stage's base-emitter LO drive over the CE stage's at 138 GHz, both ranges | at least -60, at most -15 | -33.043 | deg | fast_cold | -41.513 | -33.043 | met |
 
 Supply power, quad current and peak V_CE with the LO and IF on, from the same run (conv, 36 to
 38 ns, peak V_CE over each whole run), and the reference current from the loop bench's
@@ -64,11 +66,14 @@ operating point (schematic blocks):
 Power is judged at tt only. The 16 isolation samples (iso, fixed seeds, tt) spread from 37.1 to
 49.6 dB in the high range (median 41.2 dB, sigma 3.7 dB) and from 39.1 to 50.4 dB in the low
 range (median 43.9 dB, sigma 3.4 dB). The high-range row is met by 0.8 dB on this one set of
-seeds, and the 200-sample run that a release needs has not been made.
+seeds. README_ISO200
 
-Missed rows and parts not built yet stand in `signoff/pending` with their reasons. The largest
-open item is double mixing: to meet the isolation and V_CE rows most of the LO power moved to the
-CE bases, and the CB stage no longer adds conversion gain (Design failures, isolation attempts).
+The Python model (`model/`, Datasheet, Model) builds each stage's switched gm as a rectangle
+from block runs on the extracted core at every corner and combines the two stages by equation
+3.5 of the thesis on D-band up-conversion mixers. It agrees with the transistors of the same run
+within 0.20 dB. The CB stage's own product is 0.17 to 0.25 of the output current, so double
+mixing is only partly realised, and the model's compression comes about 2 dB late. Missed rows,
+caveats and parts not built yet stand in `signoff/pending` with their reasons.
 
 ## Drawn core
 
@@ -139,9 +144,23 @@ is signed off. SIGNOFF OPEN means that everything that failed stands on the pend
 | loop | benches/loop.sp | AC loop gain of the replica loop, broken at vsense by double injection, both ranges (schematic blocks) | pm_deg, iref_ua (once a range) | 1 / 2 s |
 | balun | benches/balun.sp | AC at 138 and 140 GHz on the balun with a stand-in CB stage | zcm_ohm, cm_rejection_db, cm_leak_iso_db, gain and load | 1 / 1 s |
 | fixed_leak | benches/fixed_leak.sp | AC at 138 GHz into the LO port of the whole IP, no mismatch, run with RFP and RFN swapped at the balun | fixed_leak_iso_db (the core alone), total_leak_iso_db | 2 / 3 s |
+| model | `python3 model/characterise.py model` | each range from its own operating point: LO 4 dBm, IF -30 dBm for 4 ns with small probe currents into the middle nodes, then in the high range IF steps up to -1 dBm; an AC run of the balun | cg_error_db (once a range), op1db_dbm, op1db_transistor_dbm, each stage's alpha and g_max, the CB share, carry and gm lead, the model's gain and isolation | MODEL_CPU |
+| lo_phase | `python3 model/characterise.py phase` | LO only, 2 ns a range | cb_drive_deg (once a range) | PHASE_CPU |
 
 The RF figures come from measure.py, which takes a single-bin DFT of the RF port over whole
 0.5 ns periods (conv at 36 to 38 ns against 26 to 28 ns for the drift row, iso at 9 to 10 ns).
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, rebuilds with
+`make gds` and runs its row on at every corner. Its first lines say that it is a deliberate
+test bug.
+
+| Fault | Slip | Row that catches it | Caught in the run above |
+|---|---|---|---|
+| settle_mim_10x | the bias loop's compensation MIM drawn ten times too large, schematic and layout | settle | FAULT_SETTLE |
+| layout_rfp_beside_loe | one collector line routed beside LOE in the drawn core | fixed_leak | FAULT_LAYOUT |
+| lob_inductor_slip | the LOB inductor of the LO match entered as 15 pH for 150 pH | cb_drive_phase | FAULT_PHASE |
 
 ## CI time
 
@@ -165,4 +184,5 @@ folder. The whole CI has not been run again since that fix.
 |---|---|---|
 | `make leak-budget` | one LO-only perturbation run per device kind at tt, both ranges, schematic, and the numpy prediction of the isolation rows | doc/leak_budget.rst |
 | `make crossed` | loop, settle, balun, fixed_leak and conv at the crossed conditions of benches/crossed.toml, extracted core | doc/crossed_corners.rst |
-| `make iso200` | iso over 200 mismatch samples at tt | not run yet (about 15 CPU hours) |
+| `make iso200` | iso over 200 mismatch samples at tt, extracted core | doc/datasheet.rst (LO leakage and isolation) |
+| `make plots` | the datasheet's plots from a finished sign-off run and the iso200 run | doc/plots |
