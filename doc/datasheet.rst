@@ -143,7 +143,7 @@ parasitics and the lumped LO match and balun around it.
      - extracted, iso
    * - LO-to-RF isolation, mean minus 3 sigma, 200 samples, high / low
      - at least 30 dB before a release
-     - ISO200_HIGH / ISO200_LOW dB
+     - 30.0 / 33.6 dB
      -
      - extracted, make iso200
    * - Range-switch settling to 2% of the supply current
@@ -443,7 +443,32 @@ LO leakage and isolation
 The iso bench runs 16 fixed-seed mismatch samples of the extracted core at tt with the LO alone.
 Its samples spread from 37.1 to 49.6 dB in the high range and from 39.1 to 50.4 dB in the low
 range, and the mean minus 3 sigma (sample sigma) is 30.8 and 34.0 dB. ``make iso200`` ran the
-same bench over 200 samples: ISO200_TEXT
+same bench over 200 samples (seeds 1 to 200, all of which ran):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Mean (dB)
+     - Sigma (dB)
+     - Mean minus 3 sigma (dB)
+     - Median (dB)
+     - Least sample (dB)
+   * - high
+     - 41.94
+     - 3.97
+     - 30.02
+     - 41.92
+     - 30.41
+   * - low
+     - 43.94
+     - 3.43
+     - 33.64
+     - 44.36
+     - 32.88
+
+The high range reaches the 30 dB that a release needs by 0.02 dB, so it has no margin. No sample
+fell below 30 dB.
 
 .. image:: plots/isolation_histogram.png
 
@@ -476,7 +501,7 @@ Limitations
 What is not met or not built stands in ``signoff/pending``. In short:
 
 - The CB stage's own product is only about a fifth of the output current (double_mixing).
-- ISO200_LIMIT
+- The high-range isolation reaches 30 dB over 200 samples by only 0.02 dB.
 - The model describes the moment 2 to 4 ns after the LO starts (model_settling), and its
   compression comes too late because the CB transfer is held at its small-signal value
   (model_compression).

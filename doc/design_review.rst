@@ -128,7 +128,8 @@ Second review
      - release risk
      - The 16-sample CI row stays. ``make iso200`` runs 200 samples; its mean minus 3 sigma
        must reach 30 dB before a release.
-     - open: the 200-sample run has not been made (pending row iso200).
+     - ``make iso200`` on the extracted core: 30.02 dB (high) and 33.64 dB (low) over 200
+       samples at tt, so the high range meets the bar by 0.02 dB.
    * - S5
      - With the inter-winding capacitance of the balun only at the winding ends, the model hid
        the common-mode swing of the centre tap and overstated the isolation by about 10 dB.

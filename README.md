@@ -66,7 +66,9 @@ operating point (schematic blocks):
 Power is judged at tt only. The 16 isolation samples (iso, fixed seeds, tt) spread from 37.1 to
 49.6 dB in the high range (median 41.2 dB, sigma 3.7 dB) and from 39.1 to 50.4 dB in the low
 range (median 43.9 dB, sigma 3.4 dB). The high-range row is met by 0.8 dB on this one set of
-seeds. README_ISO200
+seeds. `make iso200` ran 200 samples of the same bench: the mean minus 3 sigma is 30.02 dB in
+the high range and 33.64 dB in the low range (Datasheet, LO leakage and isolation), so the
+high range meets the release bar with no margin.
 
 The Python model (`model/`, Datasheet, Model) builds each stage's switched gm as a rectangle
 from block runs on the extracted core at every corner and combines the two stages by equation
