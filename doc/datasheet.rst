@@ -443,7 +443,8 @@ LO leakage and isolation
 The iso bench runs 16 fixed-seed mismatch samples of the extracted core at tt with the LO alone.
 Its samples spread from 37.1 to 49.6 dB in the high range and from 39.1 to 50.4 dB in the low
 range, and the mean minus 3 sigma (sample sigma) is 30.8 and 34.0 dB. ``make iso200`` ran the
-same bench over 200 samples (seeds 1 to 200, all of which ran):
+same bench over 200 samples (seeds 1 to 200, the first 16 of them the sign-off samples, all of
+which ran):
 
 .. list-table::
    :header-rows: 1
@@ -493,7 +494,43 @@ at tt), so model_agreement does not catch it, while the tt gain row would.
 CPU time of the benches
 -----------------------
 
-CPU_TEXT
+Wall times of the single-thread runs in the whole CI run that the README names, four at a time
+on an 8-core machine. A run on a quiet machine takes somewhat less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each (tt / slowest corner)
+     - All runs
+   * - conv
+     - 5 corners
+     - 9.0 min / 11.8 min (fast_hot)
+     - 52.1 min
+   * - iso
+     - 16 samples at tt
+     - 2.1 to 2.6 min
+     - 38.1 min
+   * - model
+     - 5 corners
+     - 104 s / 132 s (fast_cold)
+     - 9.8 min
+   * - stab
+     - 5 corners
+     - 63 s / 86 s (slow_hot)
+     - 6.5 min
+   * - lo_phase
+     - 5 corners
+     - 26 s / 31 s (slow_cold)
+     - 2.3 min
+   * - settle, loop, balun, fixed_leak
+     - 5 corners each
+     - 4 s or less
+     - 0.7 min
+
+The faults check (three patched copies, each built and its row rerun at every corner) took
+170 s of wall time. The whole CI took 113.9 CPU minutes.
 
 Limitations
 -----------

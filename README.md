@@ -139,15 +139,15 @@ is signed off. SIGNOFF OPEN means that everything that failed stands on the pend
 
 | Bench | Deck | Drive | Prints | CPU, tt / slow_cold |
 |---|---|---|---|---|
-| conv | benches/conv.sp | LO 4 dBm, IF -30 dBm, each range from its own operating point, 42 ns, RANGE switched at 38.5 ns | cg_high_db, cg_low_db, power_high_mw, power_low_mw, vce_max_v (once a range), cg_drift_db, quad current, LO leak, 138 GHz common mode at RFP/RFN, npn13G2v peak | 14.3 / 16.6 min |
-| iso | benches/iso.sp | LO only, IF sources off, each range from its own operating point, 10 ns | isolation_high_db, isolation_low_db, drift | 3.2 to 3.5 min a sample |
-| settle | benches/settle.sp | LO and IF off, RANGE toggled both ways through 1 kohm with 100 ps edges, 1.1 us after each | settle_ns (once a direction) | 4 / 5 s |
-| stab | benches/stab.sp | LO and IF off, a 10 mA, 2 ps kick at the LO port and at the RF port in separate runs, both ranges | ringdown_db at RF, LOE, LOB and the mean of RFP/RFN (16 values) | 98 / 105 s |
-| loop | benches/loop.sp | AC loop gain of the replica loop, broken at vsense by double injection, both ranges (schematic blocks) | pm_deg, iref_ua (once a range) | 1 / 2 s |
-| balun | benches/balun.sp | AC at 138 and 140 GHz on the balun with a stand-in CB stage | zcm_ohm, cm_rejection_db, cm_leak_iso_db, gain and load | 1 / 1 s |
+| conv | benches/conv.sp | LO 4 dBm, IF -30 dBm, each range from its own operating point, 42 ns, RANGE switched at 38.5 ns | cg_high_db, cg_low_db, power_high_mw, power_low_mw, vce_max_v (once a range), cg_drift_db, quad current, LO leak, 138 GHz common mode at RFP/RFN, npn13G2v peak | 9.0 / 10.5 min |
+| iso | benches/iso.sp | LO only, IF sources off, each range from its own operating point, 10 ns | isolation_high_db, isolation_low_db, drift | 2.1 to 2.6 min a sample |
+| settle | benches/settle.sp | LO and IF off, RANGE toggled both ways through 1 kohm with 100 ps edges, 1.1 us after each | settle_ns (once a direction) | 3 / 4 s |
+| stab | benches/stab.sp | LO and IF off, a 10 mA, 2 ps kick at the LO port and at the RF port in separate runs, both ranges | ringdown_db at RF, LOE, LOB and the mean of RFP/RFN (16 values) | 63 / 82 s |
+| loop | benches/loop.sp | AC loop gain of the replica loop, broken at vsense by double injection, both ranges (schematic blocks) | pm_deg, iref_ua (once a range) | 1 / 1 s |
+| balun | benches/balun.sp | AC at 138 and 140 GHz on the balun with a stand-in CB stage | zcm_ohm, cm_rejection_db, cm_leak_iso_db, gain and load | below 1 s |
 | fixed_leak | benches/fixed_leak.sp | AC at 138 GHz into the LO port of the whole IP, no mismatch, run with RFP and RFN swapped at the balun | fixed_leak_iso_db (the core alone), total_leak_iso_db | 2 / 3 s |
-| model | `python3 model/characterise.py model` | each range from its own operating point: LO 4 dBm, IF -30 dBm for 4 ns with small probe currents into the middle nodes, then in the high range IF steps up to -1 dBm; an AC run of the balun | cg_error_db (once a range), op1db_dbm, op1db_transistor_dbm, each stage's alpha and g_max, the CB share, carry and gm lead, the model's gain and isolation | MODEL_CPU |
-| lo_phase | `python3 model/characterise.py phase` | LO only, 2 ns a range | cb_drive_deg (once a range) | PHASE_CPU |
+| model | `python3 model/characterise.py model` | each range from its own operating point: LO 4 dBm, IF -30 dBm for 4 ns with small probe currents into the middle nodes, then in the high range IF steps up to -1 dBm; an AC run of the balun | cg_error_db (once a range), op1db_dbm, op1db_transistor_dbm, each stage's alpha and g_max, the CB share, carry and gm lead, the model's gain and isolation | 104 / 126 s |
+| lo_phase | `python3 model/characterise.py phase` | LO only, 2 ns a range | cb_drive_deg (once a range) | 26 / 31 s |
 
 The RF figures come from measure.py, which takes a single-bin DFT of the RF port over whole
 0.5 ns periods (conv at 36 to 38 ns against 26 to 28 ns for the drift row, iso at 9 to 10 ns).
@@ -160,25 +160,22 @@ test bug.
 
 | Fault | Slip | Row that catches it | Caught in the run above |
 |---|---|---|---|
-| settle_mim_10x | the bias loop's compensation MIM drawn ten times too large, schematic and layout | settle | FAULT_SETTLE |
-| layout_rfp_beside_loe | one collector line routed beside LOE in the drawn core | fixed_leak | FAULT_LAYOUT |
-| lob_inductor_slip | the LOB inductor of the LO match entered as 15 pH for 150 pH | cb_drive_phase | FAULT_PHASE |
+| settle_mim_10x | the bias loop's compensation MIM drawn ten times too large, schematic and layout | settle | yes: 564 ns at slow_hot, 8 of 10 values over 200 ns |
+| layout_rfp_beside_loe | one collector line routed beside LOE in the drawn core | fixed_leak | yes: 15.3 to 18.4 dB at every corner |
+| lob_inductor_slip | the LOB inductor of the LO match entered as 15 pH for 150 pH | cb_drive_phase | yes: a lead of 56 to 66 deg at every corner |
 
 ## CI time
 
-The whole CI (`/usr/bin/time bash .ci/run` on a clean clone with a copy of shared/ beside it and
-an empty HOME, on this 8-core machine) took 38.3 minutes of wall time and 148.4 CPU minutes
-(8837 s user, 64 s system), inside the budget of 150 and the ceiling of 200. It passed with
-SIGNOFF OPEN for viedra and SIGNOFF PASS for viedra_core, and every figure in this README comes
-from it. `make test` runs at most four simulations at once, because a run on shared cores takes
-more CPU time the more runs share them, so on a 2-core machine the same CI should take about
-75 minutes. The CPU times in the Benches table are the wall times of the single-thread runs in
-that CI run, four at a time.
-
-A second whole run, after the documents were brought up to date, took 37.5 minutes and 144.2
-CPU minutes and failed: the two faults' copies built their GDS at the same time and broke each
-other through the kit's PCell library (Design failures). Each build now has its own temporary
-folder. The whole CI has not been run again since that fix.
+The whole CI (`/usr/bin/time bash .ci/run` on a clean clone of commit 7eefc93 with a copy of
+shared/ beside it and an empty HOME, on this 8-core machine, with nothing else running) took
+31.0 minutes of wall time and 113.9 CPU minutes (6782.7 s user, 53.0 s system), inside the
+budget of 150 and the ceiling of 200. It ran 80 unit tests, which passed, and ended in SIGNOFF
+PASS for viedra and for viedra_core. Every figure in this README comes from it, apart from the
+200-sample isolation run. `make test` runs at most four simulations at once, because a run on
+shared cores takes more CPU time the more runs share them, so on a 2-core machine the same CI
+should take about an hour. The CPU times in the Benches table are the wall times of the
+single-thread runs in that CI run, four at a time. The faults check, which builds the three
+patched copies and reruns their rows at every corner, took 170 s of wall time.
 
 ## Longer runs
 
