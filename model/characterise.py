@@ -204,29 +204,12 @@ def run_ngspice(folder, name, text):
 # WAVEFORMS
 
 def read_waveform(path):
-    if not os.path.isfile(path):
-        raise CharacteriseError(f"{path}: no such waveform")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if len(header) < 2 or header[0] != "time":
-            raise CharacteriseError(f"{path}: header does not start with time")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise CharacteriseError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise CharacteriseError(f"{path}:{number}: not a number")
-    if len(rows) < 16:
-        raise CharacteriseError(f"{path}: only {len(rows)} samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise CharacteriseError(f"{path}: non-finite sample or time not increasing")
-    return data[:, 0], {name.lower(): data[:, k] for k, name in enumerate(header) if k}
+    """A wrdata file of a block run, with its columns keyed by lower-case name."""
+    try:
+        time, waves = measure.read_waveform(path)
+    except measure.MeasureError as error:
+        raise CharacteriseError(str(error))
+    return time, {name.lower(): value for name, value in waves.items()}
 
 
 def column(waves, name):
