@@ -494,8 +494,8 @@ at tt), so model_agreement does not catch it, while the tt gain row would.
 CPU time of the benches
 -----------------------
 
-Wall times of the single-thread runs in the whole CI run that the README names, four at a time
-on an 8-core machine. A run on a quiet machine takes somewhat less.
+Wall times of the single-thread runs in the whole CI run on 7eefc93 that the README names, four
+at a time on an 8-core machine. A run on a quiet machine takes somewhat less.
 
 .. list-table::
    :header-rows: 1
@@ -530,7 +530,7 @@ on an 8-core machine. A run on a quiet machine takes somewhat less.
      - 0.7 min
 
 The faults check (three patched copies, each built and its row rerun at every corner) took
-170 s of wall time. The whole CI took 113.9 CPU minutes.
+170 s of wall time. The whole CI took 113.9 CPU minutes in that run and 112.8 in the last one.
 
 Limitations
 -----------
