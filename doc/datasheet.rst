@@ -374,7 +374,8 @@ Linearity
 ---------
 
 The model's compression curve is the record of linearity. The transistors are compared with it
-at every IF level of the same block run (tt, high range):
+at every IF level of the same block run (model bench of the CI run, extracted core, tt, high
+range):
 
 .. list-table::
    :header-rows: 1

@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix that went in. Every
-figure comes from the schematic with estimated wire loads. Unless an entry names a scratch or
-block run, it comes from the whole sign-off run that the README names.
+Each entry is a failure met while designing, with its cause and the fix that went in. Figures
+come from the schematic with estimated wire loads unless the entry says extracted. Unless an
+entry names a scratch or block run, it comes from the whole sign-off run that the README names.
 
 Transient stops at the first time point
 ---------------------------------------
@@ -462,8 +462,10 @@ CB carry read from probes too far from the signal
 With probes at 132 and 148 GHz and 4 and 8 GHz (0.5 ns windows, so tones on a 2 GHz grid), the
 CB stage's carry of a middle-node current came out as 1.78 at -111 deg and 1.44 at -140 deg.
 The carry moves that fast with frequency near the band (its cause, probably a resonance of the
-middle node, was not traced), and read at the interpolated point the model was 0.8 dB low at tt. The small-signal window is now 2 ns, so the probes can sit at 139.5 and
-140.5 GHz and at 1 and 3 GHz, half a gigahertz either side of the signal's own products.
+middle node, was not traced), and read at the interpolated point the model was 0.8 dB low at tt
+(scratch run of ``model/characterise.py``, extracted). The small-signal window is now 2 ns, so
+the probes can sit at 139.5 and 140.5 GHz and at 1 and 3 GHz, half a gigahertz either side of
+the signal's own products.
 
 CE current read at its sensor
 -----------------------------
@@ -471,9 +473,10 @@ CE current read at its sensor
 The sensor between the CE collectors and the middle node also carries what the node's 140 GHz
 swing (3 mV) drives into the CE units' own output admittance (about 9 mS + j20 mS). The probe
 transfer already counts that admittance as part of the node, so the model counted it twice and
-read 0.57 dB (high) and 0.73 dB (low) below the transistors at tt. The CE product is now the
-short-circuit current, the sensed current less the admittance, which the RF probes measure,
-times the node's sidebands. The error at tt fell to 0.06 and 0.04 dB.
+read 0.57 dB (high) and 0.73 dB (low) below the transistors at tt (scratch runs of
+``model/characterise.py``, extracted). The CE product is now the short-circuit current, the
+sensed current less the admittance, which the RF probes measure, times the node's sidebands.
+The error at tt fell to 0.06 and 0.04 dB.
 
 CB transfer probed at every IF level
 ------------------------------------

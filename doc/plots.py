@@ -35,6 +35,16 @@ def printed(path, name):
     raise SystemExit(f"{path}: no {name}")
 
 
+def finish(figure, axes, xlabel, ylabel, title, name, legend=None):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    if legend:
+        axes.legend(fontsize=legend)
+    axes.grid(alpha=0.3)
+    save(figure, name)
+
+
 def save(figure, name):
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, name), dpi=100)
@@ -52,12 +62,9 @@ def spectrum(mode="high"):
     keep = (frequency > 100e9) & (frequency < 180e9)
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.stem(frequency[keep] / 1e9, power[keep], bottom=-120, basefmt=" ")
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("power at RF port (dBm)")
     axes.set_ylim(-120, 0)
-    axes.set_title(f"RF output, {mode} range, tt, extracted core (conv bench, 36 to 38 ns)", fontsize=9)
-    axes.grid(alpha=0.3)
-    save(figure, f"spectrum_{mode}_tt.png")
+    finish(figure, axes, "frequency (GHz)", "power at RF port (dBm)",
+           f"RF output, {mode} range, tt, extracted core (conv bench, 36 to 38 ns)", f"spectrum_{mode}_tt.png")
 
 
 def gain_per_corner():
@@ -73,11 +80,8 @@ def gain_per_corner():
     axes.axhline(-6, color="C0", lw=0.8, ls="--")
     axes.axhline(-12, color="C1", lw=0.8, ls="--")
     axes.set_xticks(x, CORNERS)
-    axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("Conversion gain per corner, extracted core", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    save(figure, "gain_per_corner.png")
+    finish(figure, axes, "corner", "conversion gain (dB)", "Conversion gain per corner, extracted core",
+           "gain_per_corner.png", legend=7)
 
 
 def read_sections(path):
@@ -97,12 +101,8 @@ def compression():
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.plot(curves["model"][:, 0], curves["model"][:, 1], label="model")
     axes.plot(curves["transistors"][:, 0], curves["transistors"][:, 1], "o", label="transistors")
-    axes.set_xlabel("IF power, available (dBm)")
-    axes.set_ylabel("140 GHz output (dBm)")
-    axes.set_title("Output power against IF power, high range, tt, extracted core", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    save(figure, "compression_high_tt.png")
+    finish(figure, axes, "IF power, available (dBm)", "140 GHz output (dBm)",
+           "Output power against IF power, high range, tt, extracted core", "compression_high_tt.png", legend=8)
 
 
 def gm_waveforms():
@@ -126,12 +126,8 @@ def gm_waveforms():
         rectangle = np.where(np.abs(distance) < math.pi * fit["alpha"], fit["g_max"], 0.0)
         axes.plot(np.degrees(fine), 1000 * rectangle, color=colour, lw=1,
                   label=f"rectangle, alpha {fit['alpha']:.2f}, {1000 * fit['g_max']:.0f} mS")
-    axes.set_xlabel("LO phase (deg)")
-    axes.set_ylabel("gm (mS)")
-    axes.set_title("Switched gm of each stage and its fitted rectangle, high range, tt", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    save(figure, "gm_waveforms_high_tt.png")
+    finish(figure, axes, "LO phase (deg)", "gm (mS)",
+           "Switched gm of each stage and its fitted rectangle, high range, tt", "gm_waveforms_high_tt.png", legend=7)
 
 
 def iso_values(folder, mode):

@@ -327,10 +327,6 @@ def drive_phase_deg(time, waves, start, stop):
     return math.degrees(cmath.phase(sum(cmath.exp(1j * a) for a in angles)))
 
 
-def report(name, value):
-    print(f"{name} = {value:.6g}")
-
-
 def write_netlist(folder, netlist_path, name, probes=()):
     with open(netlist_path) as handle:
         sensed, _ = sense_netlist(handle.read(), probes)
@@ -411,26 +407,26 @@ def summarise(transimpedance, results):
         operating = small.operating
         transistor_db = small.transistor_dbm - operating.if_dbm
         model_db = operating.gain_db(transimpedance)
-        report(f"cg_model_{mode}_db", model_db)
-        report(f"cg_transistor_{mode}_db", transistor_db)
-        report("cg_error_db", abs(model_db - transistor_db))
-        report(f"cb_share_{mode}", operating.cb_share())
-        report(f"gm_phase_{mode}_deg", operating.gm_phase_deg())
-        report(f"carry_{mode}", abs(operating.carry))
+        measure.report(f"cg_model_{mode}_db", model_db)
+        measure.report(f"cg_transistor_{mode}_db", transistor_db)
+        measure.report("cg_error_db", abs(model_db - transistor_db))
+        measure.report(f"cb_share_{mode}", operating.cb_share())
+        measure.report(f"gm_phase_{mode}_deg", operating.gm_phase_deg())
+        measure.report(f"carry_{mode}", abs(operating.carry))
         for stage in ("ce", "cb"):
             fitted = getattr(operating, stage)
-            report(f"alpha_{stage}_{mode}", fitted.alpha)
-            report(f"gmax_{stage}_{mode}_ms", 1000 * fitted.g_max)
+            measure.report(f"alpha_{stage}_{mode}", fitted.alpha)
+            measure.report(f"gmax_{stage}_{mode}_ms", 1000 * fitted.g_max)
         fixed_db = LO_DBM - small.leak_dbm
-        report(f"fixed_leak_{mode}_db", fixed_db)
-        report(f"isolation_{mode}_db", model.isolation_3sigma(fixed_db, model.RANDOM_LEAK_DB[mode]))
+        measure.report(f"fixed_leak_{mode}_db", fixed_db)
+        measure.report(f"isolation_{mode}_db", model.isolation_3sigma(fixed_db, model.RANDOM_LEAK_DB[mode]))
         for level in levels:
             print(f"{mode} range at {level.operating.if_dbm:.0f} dBm IF: model "
                   f"{level.operating.rf_dbm(transimpedance):.2f} dBm, transistors {level.transistor_dbm:.2f} dBm, "
                   f"CB share {level.operating.cb_share():.3f}", file=sys.stderr)
     high = results["high"]
-    report("op1db_dbm", model.output_p1db([level.operating for level in high], transimpedance))
-    report("op1db_transistor_dbm", model.p1db_from_points([level.operating.if_dbm for level in high],
+    measure.report("op1db_dbm", model.output_p1db([level.operating for level in high], transimpedance))
+    measure.report("op1db_transistor_dbm", model.p1db_from_points([level.operating.if_dbm for level in high],
                                                           [level.transistor_dbm for level in high]))
 
 
@@ -442,7 +438,7 @@ def phase_only(root, folder, header, netlist_path):
                     deck(root, header, netlist, mode, PHASE_STOP, PHASE_STOP - PHASE_WINDOW - 0.05e-9,
                          [(0.0, 0.0)], PHASE_SAVES, output))
         time, waves = read_waveform(os.path.join(folder, output))
-        report("cb_drive_deg", drive_phase_deg(time, waves, PHASE_STOP - PHASE_WINDOW, PHASE_STOP))
+        measure.report("cb_drive_deg", drive_phase_deg(time, waves, PHASE_STOP - PHASE_WINDOW, PHASE_STOP))
 
 
 def main(argv=None):

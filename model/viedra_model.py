@@ -98,12 +98,8 @@ def dbm(power_w):
     return 10.0 * math.log10(power_w / 1e-3)
 
 
-def available_if_dbm(open_peak):
-    """Available power of the differential IF source, open-circuit peak volts."""
-    return dbm(open_peak ** 2 / (8.0 * IF_SOURCE_OHM))
-
-
 def open_peak_for(if_dbm):
+    """Open-circuit peak volts of the differential IF source for an available power."""
     return math.sqrt(8.0 * IF_SOURCE_OHM * 1e-3 * 10 ** (if_dbm / 10.0))
 
 
