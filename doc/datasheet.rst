@@ -531,7 +531,7 @@ at a time on an 8-core machine. A run on a quiet machine takes somewhat less.
      - 0.7 min
 
 The faults check (three patched copies, each built and its row rerun at every corner) took
-170 s of wall time. The whole CI took 113.9 CPU minutes in that run and 112.8 in the last one.
+170 s of wall time. The whole CI took 113.9 CPU minutes in that run and 109.3 in the last one (700ffec).
 
 Limitations
 -----------

@@ -78,7 +78,7 @@ First review
      - cost
      - Budget rebuilt on a measured cost per time step; each bench sets minutes.
      - CI timing in the README: 49 minutes on 8 cores in the first cut, so the aim was missed;
-       now 30.9 minutes and 112.8 CPU minutes with the model and the LO-phase fault (F3).
+       now 29.8 minutes and 109.3 CPU minutes with the model and the LO-phase fault (F3).
    * - R8
      - A half-peak duty cycle overstates g1 by about 1 dB.
      - risks model_agreement
@@ -180,7 +180,7 @@ named in the last column.
      - 0.8 pF IF coupling MIMs in place of 1.2 pF (the LO-on bias pole falls from about 7.5 to
        5 ns at slow_cold), conv measured at 36 to 38 ns, iso at 9 to 10 ns, bias devices
        drawn with long fingers so the extracted core has 16 MOS devices, not 106.
-     - CPU time of the whole CI in the README: 112.8 CPU minutes and 30.9 minutes on 8 cores,
+     - CPU time of the whole CI in the README: 109.3 CPU minutes and 29.8 minutes on 8 cores,
        with the model bench (9.8 minutes) and the LO-phase fault in it.
    * - F4
      - R_B and the replica base line were chains of 8 and 16 rppd, which match no better than

@@ -166,18 +166,18 @@ test bug.
 
 ## CI time
 
-The whole CI (`/usr/bin/time bash .ci/run` on a clean clone of commit a816424 with a copy of
+The whole CI (`/usr/bin/time bash .ci/run` on a clean clone of commit 700ffec with a copy of
 shared/ beside it and an empty HOME, on this 8-core machine, with nothing else running) took
-30.9 minutes of wall time and 112.8 CPU minutes (6713.2 s user, 52.2 s system), inside the
+29.8 minutes of wall time and 109.3 CPU minutes (6509.8 s user, 48.3 s system), inside the
 budget of 150 and the ceiling of 200. It ran 80 unit tests, which passed, and ended in SIGNOFF
-PASS for viedra and for viedra_core. An earlier whole run on 7eefc93 took 31.0 minutes and
-113.9 CPU minutes and wrote the same figures (values.csv identical). Every figure in this README
-comes from these runs, apart from the 200-sample isolation run. `make test` runs at most four
-simulations at once, because a run on shared cores takes more CPU time the more runs share them,
-so on a 2-core machine the same CI should take about an hour. The CPU times in the Benches table
-are the wall times of the single-thread runs in the run on 7eefc93, four at a time. Its faults
-check, which builds the three patched copies and reruns their rows at every corner, took 170 s
-of wall time (184 s on a816424).
+PASS for viedra and for viedra_core. Earlier whole runs on 7eefc93 (31.0 minutes, 113.9 CPU
+minutes) and a816424 (30.9 minutes, 112.8 CPU minutes) wrote the same figures (values.csv
+identical). Every figure in this README comes from these runs, apart from the 200-sample
+isolation run. `make test` runs at most four simulations at once, because a run on shared cores
+takes more CPU time the more runs share them, so on a 2-core machine the same CI should take
+about an hour. The CPU times in the Benches table are the wall times of the single-thread runs
+in the run on 7eefc93, four at a time. Its faults check, which builds the three patched copies
+and reruns their rows at every corner, took 170 s of wall time (172 s on 700ffec).
 
 ## Longer runs
 
