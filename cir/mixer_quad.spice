@@ -50,12 +50,24 @@ xrbn vbias bn vss rppd w=0.5e-6 l=69.9e-6
 xrb3 vb3 cb vss rppd w=0.5e-6 l=3.8e-6 ; 2k, high against the base impedance at 138 GHz, 50 mV drop
 
 * LO COUPLING
-* Each side is two halves, drawn in common centroid (p n n p). 146 fF a side,
-* 8 ohm at 138 GHz against the 16-unit base input.
-xcep_0 bp loe cap_cmim w=9.8e-6 l=4.9e-6
-xcep_1 bp loe cap_cmim w=9.8e-6 l=4.9e-6
-xcen_0 bn loe cap_cmim w=9.8e-6 l=4.9e-6
-xcen_1 bn loe cap_cmim w=9.8e-6 l=4.9e-6
-xcb cb lob cap_cmim w=9.8e-6 l=9.8e-6
+* One MIM under each CE base, fed by the LO tree of the layout, so no LO runs along bp or bn.
+* 146 fF a side, 8 ohm at 138 GHz against the 16-unit base input.
+xcep_0 loe bp cap_cmim w=3.44e-6 l=3.44e-6
+xcep_1 loe bp cap_cmim w=3.44e-6 l=3.44e-6
+xcep_2 loe bp cap_cmim w=3.44e-6 l=3.44e-6
+xcep_3 loe bp cap_cmim w=3.44e-6 l=3.44e-6
+xcep_4 loe bp cap_cmim w=3.44e-6 l=3.44e-6
+xcep_5 loe bp cap_cmim w=3.44e-6 l=3.44e-6
+xcep_6 loe bp cap_cmim w=3.44e-6 l=3.44e-6
+xcep_7 loe bp cap_cmim w=3.44e-6 l=3.44e-6
+xcen_0 loe bn cap_cmim w=3.44e-6 l=3.44e-6
+xcen_1 loe bn cap_cmim w=3.44e-6 l=3.44e-6
+xcen_2 loe bn cap_cmim w=3.44e-6 l=3.44e-6
+xcen_3 loe bn cap_cmim w=3.44e-6 l=3.44e-6
+xcen_4 loe bn cap_cmim w=3.44e-6 l=3.44e-6
+xcen_5 loe bn cap_cmim w=3.44e-6 l=3.44e-6
+xcen_6 loe bn cap_cmim w=3.44e-6 l=3.44e-6
+xcen_7 loe bn cap_cmim w=3.44e-6 l=3.44e-6
+xcb lob cb cap_cmim w=9.8e-6 l=9.8e-6
 
 .ends mixer_quad

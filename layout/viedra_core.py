@@ -1,7 +1,12 @@
+import json
+import math
 import os
 import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wiring  # noqa: E402
 
 # DEVICE SIZES
 # Keyed by the schematic's instance names, with the number of instances of that size (xt1_0 to
@@ -14,15 +19,15 @@ SIZES = {
     "xrbp": ("rppd", {"w": 0.5, "l": 69.9, "segments": 2}, 1),
     "xrbn": ("rppd", {"w": 0.5, "l": 69.9, "segments": 2}, 1),
     "xrb3": ("rppd", {"w": 0.5, "l": 3.8}, 1),
-    "xcep": ("cmim", {"w": 9.8, "l": 4.9}, 2),
-    "xcen": ("cmim", {"w": 9.8, "l": 4.9}, 2),
+    "xcep": ("cmim", {"w": 3.44, "l": 3.44}, 8),
+    "xcen": ("cmim", {"w": 3.44, "l": 3.44}, 8),
     "xcb": ("cmim", {"w": 9.8, "l": 9.8}, 1),
     "xrtp": ("rppd", {"w": 4.0, "l": 0.5}, 1),
     "xrtn": ("rppd", {"w": 4.0, "l": 0.5}, 1),
     "xqfp": ("npn13G2V", {"Nx": 2, "le": "2.5u"}, 1),
     "xqfn": ("npn13G2V", {"Nx": 2, "le": "2.5u"}, 1),
-    "xntp": ("nmosHV", {"w": 155, "l": 1, "ng": 2}, 1),
-    "xntn": ("nmosHV", {"w": 155, "l": 1, "ng": 2}, 1),
+    "xntp": ("nmosHV", {"w": 155, "l": 1, "ng": 8}, 1),
+    "xntn": ("nmosHV", {"w": 155, "l": 1, "ng": 8}, 1),
     "xccp": ("cmim", {"w": 23, "l": 23}, 1),
     "xccn": ("cmim", {"w": 23, "l": 23}, 1),
     "xrlow": ("rppd", {"w": 0.5, "l": 38}, 1),
@@ -56,7 +61,7 @@ SIZES = {
 NETS = {
     "xt1": ("midp", "bp", "vss"), "xt2": ("midn", "bn", "vss"),
     "xt3": ("rfp", "cb", "midp"), "xt4": ("rfn", "cb", "midn"),
-    "xcep": ("bp", "loe"), "xcen": ("bn", "loe"), "xcb": ("cb", "lob"),
+    "xcep": ("loe", "bp"), "xcen": ("loe", "bn"), "xcb": ("lob", "cb"),
     "xrb3": ("vb3", "cb"),
     "xrtp": ("ifp", "vifcm"), "xrtn": ("ifn", "vifcm"),
     "xqfp": ("vcc", "ifp", "emitp"), "xqfn": ("vcc", "ifn", "emitn"),
@@ -78,21 +83,39 @@ NETS = {
 }
 DUMMIES = {"dummy_ce": "xt1", "dummy_cb": "xt3"}  # each takes its row's unit size, all pins on vss
 
-# FLOOR PLAN
-# Two rows face one channel of horizontal Metal4 tracks, one track a net. The upper row
-# (quad and every MIM) drops to the channel on Metal3, the lower row rises on Metal5,
-# so the two rows never meet on one layer. MIMs go in the upper row, where their tabs face
-# the channel.
-# The CB row stands over the CE row, each CB unit centred over the CE unit of its own half below it,
-# so the middle nodes and the CB base stay on short lines between the two rows.
-CE_ROW = ["dummy_ce"] + [name for name in ["xt1", "xt2", "xt2", "xt1"] * 2 for _ in range(2)] + ["dummy_ce"]
-HALF = {"xt1": "xt3", "xt2": "xt4"}
-CB_ROW = ["dummy_cb"] + [HALF[name] for name in CE_ROW[1:-1]] + ["dummy_cb"]
+# DC CURRENTS
+# mA at fast_cold in the high range, from the operating point of the schematic IP (LO and IF
+# ports terminated). Every drawn DC path must carry its current times wiring.MARGIN. Terminals
+# are named by the schematic's order (0, 1, 2), and every terminal not listed carries less than
+# SMALL_MA. Each entry: current, vias a level in its stack, width of its stub in um.
+UNIT_MA = 1.18  # each quad unit; the LO-on mean is 1.17
+SMALL_MA = 0.15
+TERMINALS = {
+    ("xqfp", 0): (1.77, 6, 1.2), ("xqfp", 2): (1.77, 6, 1.2),
+    ("xqfn", 0): (1.77, 6, 1.2), ("xqfn", 2): (1.77, 6, 1.2),
+    ("xntp", 0): (1.77, 6, 1.2), ("xntp", 2): (1.77, 6, 1.2),
+    ("xntn", 0): (1.77, 6, 1.2), ("xntn", 2): (1.77, 6, 1.2),
+    ("xqrep", 0): (1.19, 4, 0.8), ("xqrep", 2): (1.19, 4, 0.8),
+    ("xprep", 0): (1.19, 4, 0.8), ("xprep", 2): (1.19, 4, 0.8),
+    ("xqdrop", 0): (0.44, 2, 0.4), ("xqdrop", 2): (0.44, 2, 0.4),
+    ("xrx", 0): (0.46, 2, 0.4), ("xrx", 1): (0.46, 2, 0.4),
+    ("xremitter", 0): (0.44, 2, 0.4), ("xremitter", 1): (0.44, 2, 0.4),
+    ("xqcm", 0): (0.35, 2, 0.4), ("xqcm", 2): (0.35, 2, 0.4),
+    ("xry", 0): (0.35, 2, 0.4), ("xry", 1): (0.35, 2, 0.4),
+    ("xrz", 0): (0.35, 2, 0.4), ("xrz", 1): (0.35, 2, 0.4),
+}
+# Source and drain strips of the MOS fingers are widened on Metal1 to carry their share.
+STRIPS = {"xntp": 0.6, "xntn": 0.6, "xprep": 0.8}
+TRACK_MA = {"vcc": 5.8, "vss": 5.8, "emitp": 1.77, "emitn": 1.77, "col": 1.19, "vb3": 0.46,
+            "emitter": 0.44, "vifcm": 0.35, "ncm": 0.35}
+
+# SIDE BLOCK FLOOR PLAN
+# The IF buffer, the bias mirror, R_B and the decoupling MIMs sit left of the quad. Two rows face
+# one channel of horizontal Metal4 tracks, one track a net. The upper row (MIMs) drops to the
+# channel on Metal3, the lower row rises on Metal5, so the two rows never meet on one layer.
 IF_MIMS = ["xccp", "xccn"]
-LO_MIMS = ["xcep", "xcen", "xcen", "xcep", "xcb"]
 UPPER_MIMS = ["xctail", "xcvb3", "xcifcm", "xccomp", "xclead"]
-# "lo" moves the lower row on to the LO coupling MIMs, so R_B sits under them.
-LOWER = ["ptap", "xrtp", "xrtn", "xqfp", "xqfn", "ptap", "xntp", "ptap", "xntn", "ptap", "lo", "rb",
+LOWER = ["ptap", "xrtp", "xrtn", "xqfp", "xqfn", "ptap", "xntp", "ptap", "xntn", "ptap", "rb",
          "xrlow", "xrhigh", "xrpull", "xrrep", "xry", "xrz", "xqrep", "xqcm", "ptap", "xnsw", "xnref",
          "xnsink", "xrx", "xremitter", "xrupper", "xrlower", "xqdrop", "ptap", "pmos"]
 PMOS_GROUP = ["xpsw", "xpmir", "xpout", "xprep"]
@@ -101,38 +124,75 @@ PMOS_GROUP = ["xpsw", "xpmir", "xpout", "xprep"]
 # the same neighbours.
 # A lower-row ground climbs to the lowest "vss" track, an upper-row ground drops to the highest.
 TRACKS = ["divider", "emitter", "vcc", "range", "nsw", "nswg", "col", "cmp", "brep", "ncm", "vifcm",
-          "ifp", "ifn", "emitp", "emitn", "vtail", "vb3", "vbias", "lob", "loe", "vss", "bp", "bn", "vss"]
-WIDE = {"vcc": 2.0, "vss": 2.0}
-TWINS = [("bp", "bn"), ("midp", "midn"), ("ifp", "ifn"), ("emitp", "emitn"), ("rfp", "rfn")]
-PORTS = {"vcc": "left", "vss": "left", "ifp": "left", "ifn": "left", "loe": "left",
-         "lob": "left", "range": "right"}
-BUSES = ["rfp", "rfn"]
-STRAP_X = -2.5
-
-# Lines between the CE and the CB row, from the CE row up. cb in the middle gives both middle
-# nodes the same neighbours. cb never enters the channel: xcb sits last among the LO MIMs with its
-# top plate lifted to the cb line, and xrb3 stands upright between xcb and the quad.
-GAP_LINES = ["midp", "cb", "midn"]
-GAP_PITCH = 2.0
-BUS_PITCH = 2.0
+          "ifp", "ifn", "emitp", "emitn", "vtail", "vb3", "vbias", "vss", "bp", "bn", "vss"]
+WIDE = {"vcc": 4.0, "vss": 4.0, "emitp": 1.2, "emitn": 1.2, "col": 0.8, "vb3": 0.8, "emitter": 0.8, "vifcm": 0.8,
+        "ncm": 0.8}
+TWINS = [("bp", "bn"), ("ifp", "ifn"), ("emitp", "emitn")]
+PORTS = {"vcc": "left", "ifp": "left", "ifn": "left", "range": "left"}
+JOINS = {"bp": 0.0, "bn": 1.5, "vb3": 3.0}  # tracks that rise to the quad, offsets of their risers
+STRAP_X = -3.5
 
 PITCH = 1.0
 SPACING = {"vss": 4.0, "bp": 4.0, "bn": 4.0}  # after these tracks, against coupling
 STUB = 0.4
-PAD = 0.4
+
+# QUAD FLOOR PLAN
+# One row of cascode columns, each a CE unit with the CB unit of its own half over it. T2 and
+# T4 stand where T1 and T3 stand mirrored about the axis, so both halves have exactly mirrored
+# wiring, and both centroids lie on the axis. A gap on the axis holds the CB base MIM and the
+# crossing of the collector buses. One dummy column stands at each end.
+HALF_ORDER = ["xt2", "xt2", "xt1", "xt1", "xt1", "xt1", "xt2", "xt2"]
+MIRROR = {"xt1": "xt2", "xt2": "xt1"}
+CE_ORDER = HALF_ORDER + [MIRROR[name] for name in reversed(HALF_ORDER)]
+CB_OF = {"xt1": "xt3", "xt2": "xt4"}
+COLUMN = 7.1  # unit cell and 0.4 um of pSD spacing
+GAP = 13.0  # added on the axis
+Y_CB = 8.0
+
+# Vertical plan of the quad, um from the centre of the CE row
+BASE_PAD = (-3.05, -1.02)
+BP_LINE, BN_LINE = -3.6, -4.6  # Metal3 lines that join the bases for DC and IF
+JOIN_WIDTH = 0.5
+MIM_TOP = -5.7
+GROUND_TOP = -3.5
+GROUND_SLITS = [-25.0, -15.0]  # one um slits between the LO tree's bars, so no plate is 30 um wide
+TREE_Y = [-12.5, -17.5, -22.5, -27.5]  # TopMetal1 bars from the leaves to the root
+TREE_WIDTH = 3.0
+LEAF_WIDTH = 2.0
+PIN_Y = -33.0
+GROUND_BOTTOM = -37.0
+COLLECTOR_PAD = (1.01, 2.65)
+MIDP_LINE, MIDN_LINE = 3.3, 4.3  # Metal4 lines that join the middle nodes
+MID_WIDTH = 0.6
+CB_LINE = Y_CB - 1.9
+CB_WIDTH = 1.0
+BUS_Y = {"low": 15.0, "high": 21.0}  # TopMetal2 collector buses
+BUS_WIDTH = 4.0
+RF_PIN_TOP = 27.0
+RF_PIN_X = 5.0
+XCB_Y = 4.5
+
+# Where the lumped networks sit, for the feed lines of the top level: the balun's lowest edge
+# above the RF pins and the LO match below the LO pins.
+BALUN_GAP = 10.0
+BALUN_DIAMETER = 28.0
+LO_MATCH_GAP = 15.0
 
 GDS_LAYERS = {name: (number, 0) for name, number in [
     ("gatpoly", 5), ("cont", 6), ("m1", 8), ("m2", 10), ("via1", 19), ("via2", 29), ("m3", 30),
     ("via3", 49), ("m4", 50), ("via4", 66), ("m5", 67), ("topvia1", 125), ("tm1", 126),
-    ("nwell", 31), ("tgo", 44)]}
+    ("topvia2", 133), ("tm2", 134), ("nwell", 31), ("tgo", 44)]}
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 VIAS = ["via1", "via2", "via3", "via4"]
+VIA_SIZE = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42, "topvia2": 0.9}
+VIA_PITCH = {"via1": 0.41, "via2": 0.41, "via3": 0.41, "via4": 0.41, "topvia1": 0.84, "topvia2": 1.96}
 
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("viedra_core")
 layers = {name: layout.layer(*spec) for name, spec in GDS_LAYERS.items()}
-taps = []  # (net, x, y, row, metal of the stub)
+taps = []  # (net, x, y, row, metal of the stub, width of the stub, vias at the track)
+drawn_dc = []  # (name, layer, width or via count, current in mA) for the density check
 
 
 def fail(message):
@@ -155,19 +215,48 @@ def square(layer, x, y, size):
     box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def stack(x, y, low, high, flat=False):
-    """Vias and landing pads from metal `low` up to metal `high` at one point."""
+def via_grid(layer, x, y, columns, rows):
+    """Vias of one layer centred on x, y; returns the half width and half height of the array.
+
+    An array of more than three rows and columns needs 0.29 um between rows (Vn.b1)."""
+    size, pitch = VIA_SIZE[layer], VIA_PITCH[layer]
+    pitch_y = 0.48 if columns > 3 and rows > 3 and layer in VIAS else pitch
+    for column in range(columns):
+        for row in range(rows):
+            square(layer, x + (column - (columns - 1) / 2) * pitch, y + (row - (rows - 1) / 2) * pitch_y, size)
+    return (size + (columns - 1) * pitch) / 2, (size + (rows - 1) * pitch_y) / 2
+
+
+def grid_shape(count, width=None):
+    """Columns and rows of a via array that fits a stub of the given width."""
+    columns = min(count, 3)
+    if width is not None:
+        columns = max(1, min(columns, int((width - 0.29) / 0.41 + 1e-9) + 1))
+    return columns, int(math.ceil(count / columns))
+
+
+def stack(x, y, low, high, count=1, flat=False, name=None, current=SMALL_MA, width=None, row=False):
+    """Vias and landing pads from metal `low` up to metal `high` at one point, count vias a level.
+
+    width is that of the stub that leaves the stack; row keeps the vias in one row, for the
+    strips of an npn."""
     x, y = snap(x), snap(y)
+    columns, rows = (count, 1) if row else grid_shape(count, width)
     for level in range(METALS.index(low), METALS.index(high)):
-        square(VIAS[level], x, y, 0.19)
-        if METALS[level + 1] == "m2" and flat:
+        half_x, half_y = via_grid(VIAS[level], x, y, columns, rows)
+        drawn_dc.append((name or "stack at (%.2f, %.2f)" % (x, y), VIAS[level], columns * rows, current))
+        metal = METALS[level + 1]
+        if count == 1 and metal == "m2" and flat:
             box("m2", x - 0.375, y - 0.1, x + 0.375, y + 0.1)  # clears an npn emitter plate
-        elif METALS[level + 1] == "m2":
+        elif count == 1 and metal == "m2":
             box("m2", x - 0.1, y - 0.375, x + 0.1, y + 0.375)
         else:
-            square(METALS[level + 1], x, y, PAD)
+            edge_y = 0.105 if rows > 1 else 0.02
+            box(metal, x - max(half_x + 0.105, 0.2), y - max(half_y + edge_y, 0.2 if count == 1 else 0.1),
+                x + max(half_x + 0.105, 0.2), y + max(half_y + edge_y, 0.2 if count == 1 else 0.1))
     if low == "m1":
-        box("m1", x - 0.195, y - 0.12, x + 0.195, y + 0.12)
+        half_x, half_y = (VIA_SIZE["via1"] + (columns - 1) * 0.41) / 2, (VIA_SIZE["via1"] + (rows - 1) * 0.41) / 2
+        box("m1", x - half_x - 0.1, y - max(half_y + 0.025, 0.12), x + half_x + 0.1, y + max(half_y + 0.025, 0.12))
 
 
 def place(device, params, x, y, anchor="bottom", centre=False):
@@ -188,6 +277,17 @@ def place(device, params, x, y, anchor="bottom", centre=False):
     return cell, trans
 
 
+def place_at(device, params, x, y):
+    """Place a kit PCell with its own origin at x, y."""
+    cell = layout.create_cell(device, "SG13_dev", {key: ("%gu" % value if key in ("w", "l") else value)
+                                                    for key, value in params.items()})
+    if cell is None:
+        fail("PCell %s did not build" % device)
+    trans = db.DCplxTrans(1, 0, False, snap(x), snap(y))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell, trans
+
+
 def pins(cell, trans, layer):
     found = []
     shapes = cell.begin_shapes_rec(layout.layer(layer, 2))
@@ -203,32 +303,48 @@ def gap_after(index):
     return SPACING.get(TRACKS[index], PITCH - STUB)
 
 
-def tap(net, x, y, row, metal=None):
-    taps.append((net, snap(x), snap(y), row, metal or ("m5" if row == "lower" else "m3")))
+def terminal(name, index):
+    """Current, vias a level and stub width of one device terminal."""
+    return TERMINALS.get((name, index), (SMALL_MA, 1, STUB))
 
 
-# DEVICES
+def tap(net, x, y, row, metal=None, width=STUB, count=1, current=SMALL_MA, name=None):
+    taps.append((net, snap(x), snap(y), row, metal or ("m5" if row == "lower" else "m3"), width, count,
+                 current, name or net))
 
-def npn(name, x, y, row, anchor="bottom", rows=None, centre=False, metals=None):
-    """An npn unit with its collector, emitter and base stacked to the row's top metal.
 
-    rows may send a terminal ("c", "b" or "e") to another row than the unit's own, and metals
-    may lift its stub to another metal."""
-    device, params, _ = SIZES[DUMMIES.get(name, name)]
-    nets = ("vss", "vss", "vss") if name in DUMMIES else NETS[name]
-    cell, trans = place(device, params, x, y, anchor, centre)
+# SIDE BLOCK DEVICES
+
+def npn(name, x, y, row, anchor="bottom"):
+    """An npn with its collector, emitter and base stacked to the row's top metal."""
+    device, params, _ = SIZES[name]
+    nets = NETS[name]
+    cell, trans = place(device, params, x, y, anchor)
     base, collector = pins(cell, trans, 8)
     emitter = pins(cell, trans, 10)[0]
     middle = emitter.center().x
     top_metal = "m3" if row == "upper" else "m5"
     flat = device == "npn13G2"
-    points = {"c": (middle - 0.7, collector.center().y, "m1"), "e": (middle, emitter.center().y, "m2"),
-              "b": (middle + 0.7, base.center().y, "m1")}
-    for terminal, net in zip("cbe", nets):
-        px, py, low = points[terminal]
-        metal = (metals or {}).get(terminal, top_metal)
-        stack(px, py, low, metal, flat and low == "m1")
-        tap(net, px, py, (rows or {}).get(terminal, row), metal)
+    currents = [terminal(name, index) for index in range(3)]
+    # Via arrays and wide stubs need the collector and base stacks 1.6 um off the emitter's,
+    # where the strips are extended on Metal1 to reach them.
+    crowded = any(count > 1 or width > STUB for _, count, width in currents) or params.get("Nx", 1) > 1
+    spread = 1.6 if crowded else 0.7
+    offsets = {"c": -spread, "e": 0.0, "b": spread}
+    points = {"c": (collector, "m1"), "e": (emitter, "m2"), "b": (base, "m1")}
+    for index, (terminal_name, net) in enumerate(zip("cbe", nets)):
+        current, count, width = currents[index]
+        pin, low = points[terminal_name]
+        px, py = middle + offsets[terminal_name], pin.center().y
+        if low == "m1":
+            # An array grows away from the emitter, off the end of its strip.
+            columns, rows = grid_shape(count, width)
+            reach = (0.19 + (columns - 1) * 0.41) / 2 + 0.1
+            py += (1 if terminal_name == "c" else -1) * (rows - 1) * 0.41 / 2
+            box("m1", min(pin.left, px - reach), pin.bottom, max(pin.right, px + reach), pin.top)
+        stack(px, py, low, top_metal, count, flat and low == "m1" and count == 1, "%s %s" % (name, net), current,
+              width)
+        tap(net, px, py, row, top_metal, width, count, current, "%s %s" % (name, net))
     return cell.dbbox().transformed(trans)
 
 
@@ -237,19 +353,19 @@ def resistor(name, x):
     nets = NETS[name]
     cell, trans = place(device, params, x, -0.1, "top")
     low, high = pins(cell, trans, 8)
+    currents = [terminal(name, index) for index in (0, 1)]
     if low.width() > 1.5:
-        stack(low.left + 0.5, low.center().y, "m1", "m5")
-        stack(low.right - 0.5, high.center().y, "m1", "m5")
-        tap(nets[1], low.left + 0.5, low.center().y, "lower")
-        tap(nets[0], low.right - 0.5, high.center().y, "lower")
+        points = [(low.right - 0.5, high.center().y), (low.left + 0.5, low.center().y)]
     else:
         jog = low.left - 0.8
-        box("m1", jog - 0.2, low.bottom, low.right, low.top)
-        stack(jog, low.center().y, "m1", "m5")
-        stack(high.center().x, high.center().y, "m1", "m5")
-        tap(nets[0], jog, low.center().y, "lower")
-        tap(nets[1], high.center().x, high.center().y, "lower")
-    return cell.dbbox().width()
+        box("m1", jog - 0.2 - 0.2 * (currents[0][1] - 1), low.bottom, low.right, low.top)
+        points = [(jog - 0.2 * (currents[0][1] - 1), low.center().y), (high.center().x, high.center().y)]
+        points = [points[0], points[1]]
+    for index, (px, py) in enumerate(points):
+        current, count, width = currents[index]
+        stack(px, py, "m1", "m5", count, name="%s %s" % (name, nets[index]), current=current, width=width)
+        tap(nets[index], px, py, "lower", "m5", width, count, current, "%s %s" % (name, nets[index]))
+    return cell.dbbox().width() + (0.4 if low.width() <= 1.5 and currents[0][1] > 1 else 0.0)
 
 
 def chain(name, x):
@@ -304,9 +420,14 @@ def base_resistors(x):
 
 
 def mos(name, x):
-    """Drains joined below on Metal1, gates across the top in poly, sources above on Metal2."""
+    """Drains joined below on Metal1, gates across the top in poly, sources above on Metal2.
+
+    Fingers that carry more than a PCell strip allows get their strips widened on Metal1, and the
+    drain and source bars grow with the current."""
     device, params, _ = SIZES[name]
     nets = NETS[name]
+    current = terminal(name, 0)[0]
+    strip = STRIPS.get(name, 0.3)
     cell, trans = place(device, params, x, -3.0, "top")
     strips = []
     shapes = cell.begin_shapes_rec(layers["m1"])
@@ -317,39 +438,57 @@ def mos(name, x):
     strips = [db.DBox(*s) for s in strips]
     bottom, top_edge = strips[0].bottom, strips[0].top
     left, right = strips[0].center().x, strips[-1].center().x
-    drain_y = bottom - 0.75
+    drains = len(strips) // 2
+    sources = len(strips) - drains
+    drain_bar = max(0.3, current * wiring.MARGIN / wiring.LINE_MA_PER_UM["m1"] + 0.05)
+    source_bar = max(0.4, current * wiring.MARGIN / wiring.LINE_MA_PER_UM["m2"] + 0.05)
+    drain_y = bottom - 0.6 - drain_bar / 2
     gate_y = top_edge + 0.4
-    source_y = top_edge + 1.2
-    for index, strip in enumerate(strips):
-        middle = strip.center().x
+    source_y = top_edge + 0.95 + source_bar / 2
+    per_drain = current / drains
+    per_source = current / (sources - 1) if sources > 1 else current
+    source_vias = int(math.ceil(per_source * wiring.MARGIN / wiring.VIA_MA["via1"]))
+    for index, finger in enumerate(strips):
+        middle = finger.center().x
+        drawn_dc.append(("%s strip %d" % (name, index), "m1", strip if strip > 0.3 else finger.width(),
+                         per_drain if index % 2 else per_source))
         if index % 2:
-            box("m1", middle - 0.15, drain_y - 0.15, middle + 0.15, top_edge)
+            box("m1", middle - strip / 2, drain_y, middle + strip / 2, top_edge)
         else:
-            box("m1", middle - 0.15, bottom, middle + 0.15, top_edge)
-            square("via1", middle, top_edge - 0.25, 0.19)
-            box("m2", middle - 0.15, top_edge - 0.4, middle + 0.15, source_y)
-    box("m1", strips[1].center().x - 0.15, drain_y - 0.15, strips[-2 if len(strips) % 2 else -1].center().x + 0.15, drain_y + 0.15)
+            box("m1", middle - strip / 2, bottom, middle + strip / 2, top_edge)
+            for via in range(source_vias):
+                square("via1", middle, top_edge - 0.25 - 0.41 * via, 0.19)
+            drawn_dc.append(("%s source vias %d" % (name, index), "via1", source_vias, per_source))
+            box("m2", middle - max(strip, 0.3) / 2, top_edge - 0.4 - 0.41 * (source_vias - 1),
+                middle + max(strip, 0.3) / 2, source_y)
+    box("m1", strips[1].center().x - strip / 2, drain_y - drain_bar / 2,
+        strips[-2 if len(strips) % 2 else -1].center().x + strip / 2, drain_y + drain_bar / 2)
+    drawn_dc.append(("%s drain bar" % name, "m1", drain_bar, current))
     gates = [(strips[i].center().x + strips[i + 1].center().x) / 2 for i in range(len(strips) - 1)]
-    gate = left - 0.7
+    gate = left - 0.7 - max(strip - 0.3, 0) / 2
     box("gatpoly", gate - 0.2, top_edge + 0.18, right - 0.19, top_edge + 0.62)
     for middle in gates:
         square("cont", middle, gate_y, 0.16)
     box("m1", gate - 0.2, gate_y - 0.13, gates[-1] + 0.13, gate_y + 0.13)
-    box("m2", left - 0.15, source_y - 0.2, right + 0.15, source_y + 0.2)
-    box("tgo", gate - 0.5, bottom - 1.2, right + 0.42, source_y + 0.5)
-    stack(strips[1].center().x, drain_y, "m1", "m5")
+    box("m2", left - max(strip, 0.3) / 2, source_y - source_bar / 2, right + max(strip, 0.3) / 2, source_y + source_bar / 2)
+    drawn_dc.append(("%s source bar" % name, "m2", source_bar, current))
+    box("tgo", gate - 0.5, drain_y - drain_bar / 2 - 0.9, right + 0.42 + strip / 2, source_y + source_bar / 2 + 0.3)
+    drain_current, drain_count, drain_width = terminal(name, 0)
+    source_current, source_count, source_width = terminal(name, 2)
+    drain_x = strips[3 if drain_count > 1 and len(strips) > 4 else 1].center().x
+    source_x = left + (0.6 if source_count > 1 else 0.0)
+    stack(drain_x, drain_y, "m1", "m5", drain_count, name="%s drain" % name, current=drain_current, width=drain_width)
     stack(gate, gate_y, "m1", "m5")
-    stack(left, source_y, "m2", "m5")
-    tap(nets[0], strips[1].center().x, drain_y, "lower")
+    stack(source_x, source_y, "m2", "m5", source_count, name="%s source" % name, current=source_current,
+          width=source_width)
+    tap(nets[0], drain_x, drain_y, "lower", "m5", drain_width, drain_count, drain_current, "%s drain" % name)
     tap(nets[1], gate, gate_y, "lower")
-    tap(nets[2], left, source_y, "lower")
-    return db.DBox(gate - 0.6, drain_y - 0.5, right + 0.6, source_y + 0.5)
+    tap(nets[2], source_x, source_y, "lower", "m5", source_width, source_count, source_current, "%s source" % name)
+    return db.DBox(gate - 0.6, drain_y - drain_bar / 2 - 0.5, right + 0.6 + strip / 2, source_y + source_bar / 2 + 0.5)
 
 
-def mim(name, x, y, lift=False):
-    """Bottom plate out on a Metal5 tab, top plate out on a TopMetal1 tab, both down to Metal3.
-
-    With lift the top plate is left for lift_plate, and the plate's frame is returned."""
+def mim(name, x, y):
+    """Bottom plate out on a Metal5 tab, top plate out on a TopMetal1 tab, both down to Metal3."""
     device, params, _ = SIZES[name]
     nets = NETS[name]
     cell, trans = place(device, params, x, y + 5.0)
@@ -358,8 +497,6 @@ def mim(name, x, y, lift=False):
     box("m5", bottom_x - 0.5, plate.bottom - 3.0, bottom_x + 0.5, plate.bottom + 0.1)
     stack(bottom_x, plate.bottom - 2.7, "m3", "m5")
     tap(nets[1], bottom_x, plate.bottom - 2.7, "upper")
-    if lift:
-        return plate
     top_x = plate.right - 2.0
     box("tm1", top_x - 0.9, plate.bottom - 4.6, top_x + 0.9, plate.bottom + 1.5)
     square("topvia1", top_x, plate.bottom - 3.7, 0.42)
@@ -367,35 +504,6 @@ def mim(name, x, y, lift=False):
     stack(top_x, plate.bottom - 3.7, "m3", "m5")
     tap(nets[0], top_x, plate.bottom - 3.7, "upper")
     return plate.width()
-
-
-def lift_plate(plate, line_y):
-    """A TopMetal1 hook from the top edge of a MIM over its right edge and down to a Metal4 line
-    beside it, so the via clears the Metal5 bottom plate."""
-    top_x = plate.right - 2.0
-    via_x = plate.right + 1.5
-    box("tm1", top_x - 0.9, plate.top - 1.5, via_x + 0.9, plate.top + 1.0)
-    box("tm1", via_x - 0.9, line_y - 0.9, via_x + 0.9, plate.top + 1.0)
-    square("topvia1", via_x, line_y, 0.42)
-    square("m5", via_x, line_y, 1.0)
-    square("via4", via_x, line_y, 0.19)
-    return via_x
-
-
-def upright_resistor(name, x, y):
-    """A short resistor standing on y in the upper row: first net down to Metal3, second net to
-    the lines between the quad's rows."""
-    device, params, _ = SIZES[name]
-    nets = NETS[name]
-    cell, trans = place(device, params, x, y)
-    low, high = pins(cell, trans, 8)
-    jog = low.left - 0.8
-    box("m1", jog - 0.2, low.bottom, low.right, low.top)
-    stack(jog, low.center().y, "m1", "m3")
-    stack(high.center().x, high.center().y, "m1", "m3")
-    tap(nets[0], jog, low.center().y, "upper")
-    tap(nets[1], high.center().x, high.center().y, "gap")
-    return cell.dbbox().transformed(trans)
 
 
 def ptap(x, y):
@@ -421,18 +529,22 @@ def ntap(x, y, length):
     tap("vcc", pin.left + 0.5, pin.center().y, "lower")
 
 
+def label(net, layer, pin):
+    top.shapes(layout.layer(layer, 2)).insert(pin)
+    top.shapes(layout.layer(layer, 25)).insert(db.DText(net, db.DTrans(pin.center().x, pin.center().y)))
+
+
 # UNIT COUNTS
 drawn = {}
-for name in CE_ROW + CB_ROW + LO_MIMS:
+for name in CE_ORDER:
     drawn[name] = drawn.get(name, 0) + 1
+    drawn[CB_OF[name]] = drawn.get(CB_OF[name], 0) + 1
+    drawn["xcep" if name == "xt1" else "xcen"] = drawn.get("xcep" if name == "xt1" else "xcen", 0) + 1
 for name, count in drawn.items():
-    if name in SIZES and SIZES[name][2] != count:
+    if SIZES[name][2] != count:
         fail("%s has %d units in the schematic and %d in the floor plan" % (name, SIZES[name][2], count))
-ce_units, cb_units = CE_ROW[1:-1], CB_ROW[1:-1]
-SHARE = len(ce_units) // len(cb_units)  # CE units under each CB unit
-if len(ce_units) != SHARE * len(cb_units) or any(
-        {HALF[unit] for unit in ce_units[SHARE * k:SHARE * (k + 1)]} != {name} for k, name in enumerate(cb_units)):
-    fail("every CB unit must stand over CE units of its own half")
+if [MIRROR[name] for name in reversed(CE_ORDER)] != CE_ORDER:
+    fail("T2 must stand where T1 stands mirrored about the axis")
 
 # LOWER ROW
 # Hangs below y = 0.
@@ -440,9 +552,8 @@ x = 0.0
 for item in LOWER:
     if item == "ptap":
         x += ptap(x, -2.0) + 1.0
-    elif item == "lo":
-        x = max(x, sum(SIZES[name][1]["w"] + 1.2 + 3.0 for name in IF_MIMS) + 1.0)
     elif item == "rb":
+        x = max(x, sum(SIZES[name][1]["w"] + 1.2 + 3.0 for name in IF_MIMS) + 1.0)
         x += base_resistors(x + 1.0) + 2.0
     elif item == "pmos":
         group_left = x
@@ -475,57 +586,17 @@ channel_bottom = 2.0
 channel_top = channel_bottom + sum(WIDE.get(name, STUB) + gap_after(index) for index, name in enumerate(TRACKS)) + 1.0
 row = channel_top + 3.0
 x = 0.0
-for name in IF_MIMS:
-    x += mim(name, x, row) + 3.0
-x += 1.0
-for name in LO_MIMS:
-    if name == "xcb":
-        lifted = mim(name, x, row, lift=True)
-        x = lifted.right + 3.0
-    else:
-        x += mim(name, x, row) + 3.0
-x = upright_resistor("xrb3", x + 1.0, row + 4.0).right + 2.0
-
-# QUAD
-# CE bases and emitters drop to the channel, CE collectors climb to the lines between the rows.
-# Base stubs run on Metal5, because on Metal3 they would run 0.3 um from the emitter stub all
-# the way down.
-ce_boxes = []
-for name in CE_ROW:
-    active = name not in DUMMIES
-    area = npn(name, x, row + 4.0, "upper", rows={"c": "gap"} if active else None,
-               metals={"b": "m5"} if active else None)
-    ce_boxes.append(area)
-    x = area.right + 0.4  # pSD.b
-ce_top = max(area.top for area in ce_boxes)
-gap_ys = {net: ce_top + 1.0 + index * GAP_PITCH for index, net in enumerate(GAP_LINES)}
-cb_bottom = ce_top + 1.0 + len(GAP_LINES) * GAP_PITCH
-
-# A CB dummy is centred on the CE dummy under it, so their ground stubs coincide on the way down.
-groups = [ce_boxes[:1]] + [ce_boxes[1 + SHARE * k:1 + SHARE * (k + 1)] for k in range(len(cb_units))] + [ce_boxes[-1:]]
-cb_boxes = []
-for name, group in zip(CB_ROW, groups):
-    middle = (group[0].left + group[-1].right) / 2
-    rows = None
-    if name not in DUMMIES:
-        rows = {"c": "bus" if NETS[name][0] in BUSES else "upper", "b": "gap", "e": "gap"}
-    cb_boxes.append(npn(name, middle, cb_bottom, "upper", rows=rows, centre=True,
-                        metals={"b": "m5"} if rows else None))
-cb_top = max(area.top for area in cb_boxes)
-x = max(area.right for area in ce_boxes + cb_boxes) + 3.0
-
-for name in UPPER_MIMS:
-    x += mim(name, x, row) + 4.0
+for name in IF_MIMS + UPPER_MIMS:
+    x += mim(name, x, row) + (3.0 if name in IF_MIMS else 4.0)
 upper_right = x
+side_right = max(upper_right, lower_right)
 
 # CHANNEL
-right_edge = max(upper_right, lower_right)
 slots = []
 y = channel_bottom
 for index, name in enumerate(TRACKS):
-    net = "vss" if name == "shield" else name
     width = WIDE.get(name, STUB)
-    slots.append({"name": name, "net": net, "y": y + width / 2, "width": width, "xs": []})
+    slots.append({"name": name, "net": name, "y": y + width / 2, "width": width, "xs": []})
     y += width + gap_after(index)
 
 
@@ -537,31 +608,33 @@ def track_for(net, row_name):
 
 
 columns = {}
-for net, tx, ty, row_name, metal in taps:
-    for other_net, other_x in columns.get(row_name, []):
-        if other_net != net and abs(other_x - tx) < STUB + 0.25:
+for net, tx, ty, row_name, metal, width, count, current, name in taps:
+    for other_net, other_x, other_width in columns.get(row_name, []):
+        if other_net != net and abs(other_x - tx) < (width + other_width) / 2 + 0.25:
             fail("%s and %s climb too close at x = %.2f" % (net, other_net, tx))
-    columns.setdefault(row_name, []).append((net, tx))
+    columns.setdefault(row_name, []).append((net, tx, width))
 
 # A stub to one of a pair of tracks runs on to the far one, so each twin is crossed as often as
 # the other.
 twin_of = dict(TWINS + [(second, first) for first, second in TWINS])
 channel_nets = {slot["name"] for slot in slots}
 VIA_UNDER = {"m3": "via3", "m5": "via4"}  # from a stub to the Metal4 below or above it
-for net, tx, ty, row_name, metal in taps:
-    if row_name not in ("upper", "lower"):
-        continue
+for net, tx, ty, row_name, metal, width, count, current, name in taps:
     slot = track_for(net, row_name)
-    slot["xs"].append(tx)
+    slot["xs"] += [tx - width / 2 + 0.2, tx + width / 2 - 0.2]
     end = slot["y"]
     if twin_of.get(net) in channel_nets:
         twin_y = track_for(twin_of[net], row_name)["y"]
         end = min(end, twin_y) if row_name == "upper" else max(end, twin_y)
+    half = width / 2
     if row_name == "upper":
-        box(metal, tx - STUB / 2, end - STUB / 2, tx + STUB / 2, ty + STUB / 2)
+        box(metal, tx - half, end - max(half, slot["width"] / 2), tx + half, ty + half)
     else:
-        box(metal, tx - STUB / 2, ty - STUB / 2, tx + STUB / 2, end + STUB / 2)
-    square(VIA_UNDER[metal], tx, slot["y"], 0.19)
+        box(metal, tx - half, ty - half, tx + half, end + max(half, slot["width"] / 2))
+    drawn_dc.append(("%s stub" % name, metal, width, current))
+    columns_here, rows_here = grid_shape(count, min(width, slot["width"]) if row_name == "lower" else width)
+    via_grid(VIA_UNDER[metal], tx, slot["y"], columns_here, rows_here)
+    drawn_dc.append(("%s at its track" % name, VIA_UNDER[metal], columns_here * rows_here, current))
 
 # Twins get the same length
 by_name = {slot["name"]: slot for slot in slots}
@@ -570,74 +643,295 @@ for first, second in TWINS:
         both = by_name[first]["xs"] + by_name[second]["xs"]
         by_name[first]["xs"], by_name[second]["xs"] = list(both), list(both)
 
-# Shields take the span of their neighbours, and every ground track reaches the strap at the left edge.
-for index, slot in enumerate(slots):
-    if slot["name"] == "shield":
-        neighbours = slots[max(index - 1, 0)]["xs"] + slots[min(index + 1, len(slots) - 1)]["xs"]
-        slot["xs"] = neighbours or [0.0]
+# Every ground track reaches the strap at the left edge.
+for slot in slots:
     if slot["net"] == "vss":
         slot["xs"].append(STRAP_X)
-        square("via3", STRAP_X, slot["y"], 0.19)
+        via_grid("via3", STRAP_X, slot["y"], 3, 3)
 grounds = [slot["y"] for slot in slots if slot["net"] == "vss"]
-box("m3", STRAP_X - STUB / 2, min(grounds) - STUB / 2, STRAP_X + STUB / 2, max(grounds) + STUB / 2)
+box("m3", STRAP_X - 1.0, min(grounds) - 2.0, STRAP_X + 1.0, max(grounds) + 2.0)
+drawn_dc.append(("ground strap", "m3", 2.0, TRACK_MA["vss"]))
 
-
-def label(net, layer, pin):
-    top.shapes(layout.layer(layer, 2)).insert(pin)
-    top.shapes(layout.layer(layer, 25)).insert(db.DText(net, db.DTrans(pin.center().x, pin.center().y)))
-
+# QUAD POSITION
+# The quad's CE row sits high enough that its RF pins form the core's top edge, and the quad
+# stands right of the side block with room for the lines that join them.
+quad_x = side_right + 12.0 + 8 * COLUMN + GAP / 2 + 1.5 * COLUMN
+quad_y = row + 40.0 - RF_PIN_TOP
+join_x = side_right + 6.0
 
 for slot in slots:
     if not slot["xs"]:
         continue
     net = slot["name"]
     low, high = min(slot["xs"]) - 0.4, max(slot["xs"]) + 0.4
-    if PORTS.get(net) == "left":
-        low = -4.0
-    elif PORTS.get(net) == "right":
-        high = right_edge + 4.0
+    if PORTS.get(net) == "left" or net == "vss":
+        low = -6.0
+    if net in JOINS:
+        high = join_x + JOINS[net] + 0.4
+    if net == "vss":
+        high = max(high, join_x)
     half = slot["width"] / 2
     box("m4", low, slot["y"] - half, high, slot["y"] + half)
+    drawn_dc.append(("%s track" % net, "m4", slot["width"], TRACK_MA.get(net, SMALL_MA)))
     if net in PORTS:
-        end = low + 0.5 if PORTS[net] == "left" else high - 0.5
+        end = low + 0.5
         label(net, 50, db.DBox(end - 0.4, slot["y"] - half, end + 0.4, slot["y"] + half))
 
-
-def local_lines(kind, ys, extra):
-    """Metal4 lines over the quad. Every stub crosses every line, for the same reason as above."""
-    xs = {net: list(extra.get(net, [])) for net in ys}
-    low, high = min(ys.values()), max(ys.values())
-    for net, tx, ty, row_name, metal in taps:
-        if row_name != kind:
-            continue
-        if net not in ys:
-            fail("net %s has no line over the quad" % net)
-        xs[net].append(tx)
-        if ty < low:
-            box(metal, tx - STUB / 2, ty - STUB / 2, tx + STUB / 2, high + STUB / 2)
-        else:
-            box(metal, tx - STUB / 2, low - STUB / 2, tx + STUB / 2, ty + STUB / 2)
-        square(VIA_UNDER[metal], tx, ys[net], 0.19)
-    for first, second in TWINS:
-        if first in xs and second in xs:
-            xs[first] = xs[second] = xs[first] + xs[second]
-    for net, line_y in ys.items():
-        if not xs[net]:
-            fail("line %s has no stub" % net)
-        box("m4", min(xs[net]) - 0.4, line_y - STUB / 2, max(xs[net]) + 0.4, line_y + STUB / 2)
-    return xs
+# QUAD
+# Everything below is placed relative to the CE row's centre (quad_x, quad_y).
+paths = {}
 
 
-# BETWEEN THE ROWS
-local_lines("gap", gap_ys, {"cb": [lift_plate(lifted, gap_ys["cb"])]})
+def qx(value):
+    return quad_x + value
 
-# COLLECTOR BUSES
-# The collectors leave upwards on their own Metal4 buses above the CB row, clear of the channel.
-bus_ys = {net: cb_top + 1.5 + index * BUS_PITCH for index, net in enumerate(BUSES)}
-bus_xs = local_lines("bus", bus_ys, {})
-for net, bus_y in bus_ys.items():
-    high = max(bus_xs[net]) + 0.4
-    label(net, 50, db.DBox(high - 0.8, bus_y - STUB / 2, high, bus_y + STUB / 2))
+
+def qy(value):
+    return quad_y + value
+
+
+def qbox(layer, x1, y1, x2, y2):
+    box(layer, qx(x1), qy(y1), qx(x2), qy(y2))
+
+
+def qvias(layer, x, y, columns, rows):
+    return via_grid(layer, qx(x), qy(y), columns, rows)
+
+
+def column_x(index):
+    side = -1 if index < len(CE_ORDER) // 2 else 1
+    return (index - (len(CE_ORDER) - 1) / 2) * COLUMN + side * GAP / 2
+
+
+positions = [column_x(index) for index in range(len(CE_ORDER))]
+dummy_x = [positions[0] - COLUMN, positions[-1] + COLUMN]
+left_edge, right_edge = dummy_x[0] - 3.35, dummy_x[1] + 3.35
+
+
+def unit(name, x, y):
+    device, params, _ = SIZES[name]
+    place_at(device, params, qx(x), qy(y))
+
+
+# CE ROW
+for name, x in zip(CE_ORDER, positions):
+    unit(name, x, 0.0)
+for x in dummy_x:
+    unit("xt1", x, 0.0)
+    unit("xt3", x, Y_CB)
+
+# CB ROW
+for name, x in zip(CE_ORDER, positions):
+    unit(CB_OF[name], x, Y_CB)
+
+# EMITTERS AND GROUND
+# The CE emitters join a Metal1 and Metal2 bar through the row, which drops between the columns
+# into a Metal1 and Metal2 plane under the MIMs, the LO tree and the pins.
+bands = [GROUND_BOTTOM] + [edge for slit in GROUND_SLITS for edge in (slit - 0.5, slit + 0.5)] + [GROUND_TOP]
+for layer in ("m1", "m2"):
+    qbox(layer, left_edge, -0.785, right_edge, 0.77)
+    for low_y, high_y in zip(bands[::2], bands[1::2]):
+        qbox(layer, left_edge, low_y, right_edge, high_y)
+straps = [(a + b) / 2 for a, b in zip([dummy_x[0]] + positions, positions + [dummy_x[1]])]
+straps = [x for x in straps if abs(x) > 1.0] + [-GAP / 2 + 0.5, GAP / 2 - 0.5]
+STRAP_WIDTH = 3.0
+for x in straps:
+    for layer in ("m1", "m2"):
+        qbox(layer, x - STRAP_WIDTH / 2, GROUND_BOTTOM, x + STRAP_WIDTH / 2, -0.785)
+    qvias("via1", x, (GROUND_TOP - 0.785) / 2, 3, 4)
+    drawn_dc.append(("ground strap at %.1f" % x, "m1", STRAP_WIDTH, UNIT_MA))
+for x in [left_edge + 2.0 + 6.0 * k for k in range(int((right_edge - left_edge - 4.0) / 6.0) + 1)]:
+    for y in (GROUND_BOTTOM + 1.0, GROUND_TOP - 1.0):
+        qvias("via1", x, y, 3, 2)
+quad_ma = UNIT_MA * len(CE_ORDER)
+drawn_dc.append(("quad ground plane", "m1", bands[1] - bands[0], quad_ma + TRACK_MA["vss"]))
+for x in straps:
+    cell, trans = place("ptap1", {"w": "1u", "l": "1u"}, qx(x), qy(-8.0), centre=True)
+label("vss", 10, db.DBox(qx(-2.0), qy(GROUND_BOTTOM), qx(2.0), qy(GROUND_BOTTOM + 1.0)))
+
+# Dummy columns: base and collector of the CE dummy on the emitter bar, the CB dummy on its own
+# emitter.
+for x in dummy_x:
+    qbox("m1", x - 0.975, -1.26, x + 0.975, -0.7)
+    qbox("m1", x - 0.925, 0.7, x + 0.925, 1.25)
+    qbox("m1", x - 0.925, Y_CB + 0.7, x + 0.925, Y_CB + 1.25)
+    qbox("m1", x - 0.975, Y_CB - 1.26, x + 0.975, Y_CB - 0.7)
+
+# CE BASES AND LO MIMS
+# Each base has its own LO coupling MIM right under it. The base's Metal1 grows down into a pad
+# with 16 vias a level up to the Metal5 bottom plate of the MIM.
+mim_params = SIZES["xcep"][1]
+mim_half = mim_params["w"] / 2
+mim_y = MIM_TOP - mim_half
+plate_half = mim_half - 0.455
+for name, x in zip(CE_ORDER, positions):
+    qbox("m1", x - 0.975, BASE_PAD[0], x + 0.975, -1.02)
+    qvias("via1", x, BASE_PAD[0] + 0.05 + 0.815, 4, 4)
+    for level, metal in zip(VIAS[1:], METALS[1:]):
+        qbox(metal, x - 0.975, BASE_PAD[0], x + 0.975, BASE_PAD[1] - 0.04)
+        qvias(level, x, (BASE_PAD[0] + BASE_PAD[1]) / 2, 4, 4)
+    qbox("m5", x - 0.975, BASE_PAD[0], x + 0.975, BASE_PAD[1] - 0.04)
+    qbox("m5", x - 0.9, mim_y + mim_half + 0.6 - 0.1, x + 0.9, BASE_PAD[0] + 0.1)
+    place_at("cmim", {"w": mim_params["w"], "l": mim_params["l"]}, qx(x - mim_half), qy(mim_y - mim_half))
+    # DC and IF join on Metal3 under the pads, reached by a Metal4 stub that crosses both lines
+    line = BP_LINE if name == "xt1" else BN_LINE
+    qbox("m4", x - 0.25, BN_LINE - JOIN_WIDTH / 2, x + 0.25, BASE_PAD[0] + 0.1)
+    qvias("via3", x, line, 1, 1)
+for line, net in ((BP_LINE, "bp"), (BN_LINE, "bn")):
+    qbox("m3", join_x - quad_x - 0.25, line - JOIN_WIDTH / 2, positions[-1] + 0.5, line + JOIN_WIDTH / 2)
+
+# LO TREE
+# TopMetal1 from the LOE pin on the axis to every MIM's top plate, a binary tree whose every
+# branch point sits midway between the two it feeds, so every unit has the same path.
+level_nodes = [positions]
+while len(level_nodes[-1]) > 1:
+    previous = level_nodes[-1]
+    level_nodes.append([(previous[2 * k] + previous[2 * k + 1]) / 2 for k in range(len(previous) // 2)])
+if len(level_nodes) != len(TREE_Y) + 1:
+    fail("the LO tree needs %d levels for %d units" % (len(level_nodes) - 1, len(positions)))
+for x in positions:
+    qbox("tm1", x - LEAF_WIDTH / 2, TREE_Y[0], x + LEAF_WIDTH / 2, mim_y - plate_half + 0.2)
+for level, bar_y in enumerate(TREE_Y):
+    children, parents = level_nodes[level], level_nodes[level + 1]
+    for k, parent in enumerate(parents):
+        a, b = children[2 * k], children[2 * k + 1]
+        half = (LEAF_WIDTH if level == 0 else TREE_WIDTH) / 2
+        qbox("tm1", a - half, bar_y - TREE_WIDTH / 2, b + half, bar_y + TREE_WIDTH / 2)
+        below = TREE_Y[level + 1] if level + 1 < len(TREE_Y) else PIN_Y
+        qbox("tm1", parent - TREE_WIDTH / 2, below, parent + TREE_WIDTH / 2, bar_y)
+label("loe", 126, db.DBox(qx(-1.5), qy(PIN_Y), qx(1.5), qy(PIN_Y + 1.0)))
+
+# CB BASE MIM AND LOB
+# The CB base MIM stands in the gap on the axis. LOB climbs to its top plate on TopMetal2 over
+# the LO tree's root, and its bottom plate reaches the cb line by a Metal5 tab each side.
+xcb_half = SIZES["xcb"][1]["w"] / 2
+place_at("cmim", {"w": SIZES["xcb"][1]["w"], "l": SIZES["xcb"][1]["l"]}, qx(-xcb_half), qy(XCB_Y - xcb_half))
+qbox("tm2", -2.0, PIN_Y, 2.0, XCB_Y + 2.0)
+qvias("topvia2", 0.0, XCB_Y, 2, 2)
+label("lob", 134, db.DBox(qx(-2.0), qy(PIN_Y), qx(2.0), qy(PIN_Y + 1.0)))
+tab_x = xcb_half + 0.6 + 0.7
+for side in (-1, 1):
+    qbox("m5", side * (xcb_half + 0.5), CB_LINE - 0.5, side * (tab_x + 0.5), CB_LINE + 0.5)
+    for level, metal in (("via3", "m4"), ("via4", "m5")):
+        qbox(metal, side * tab_x - 0.4, CB_LINE - 0.4, side * tab_x + 0.4, CB_LINE + 0.4)
+        qvias(level, side * tab_x, CB_LINE, 1, 1)
+
+# MIDDLE NODES
+# The CE collector grows up into a pad with 12 vias to Metal2, which runs straight up into the
+# CB emitter above. Metal4 lines join the middle nodes of each half.
+for name, x in zip(CE_ORDER, positions):
+    qbox("m1", x - 0.925, COLLECTOR_PAD[0], x + 0.925, COLLECTOR_PAD[1])
+    qvias("via1", x, 1.30 + 0.505, 4, 3)
+    qbox("m2", x - 0.925, 1.06, x + 0.925, COLLECTOR_PAD[1])
+    qbox("m2", x - 0.75, COLLECTOR_PAD[1] - 0.1, x + 0.75, Y_CB - 0.7)
+    line = MIDP_LINE if name == "xt1" else MIDN_LINE
+    for level, metal in (("via2", "m3"), ("via3", "m4")):
+        qbox(metal, x - 0.5, line - 0.4, x + 0.5, line + 0.4)
+        qvias(level, x, line, 2, 1)
+for x in dummy_x:
+    qbox("m2", x - 0.925, 1.06, x + 0.925, COLLECTOR_PAD[1])
+    qbox("m2", x - 0.75, COLLECTOR_PAD[1] - 0.1, x + 0.75, Y_CB + 2.65)
+    qvias("via1", x, 1.30 + 0.505, 4, 3)
+    qbox("m1", x - 0.925, COLLECTOR_PAD[0], x + 0.925, COLLECTOR_PAD[1])
+    qbox("m1", x - 0.925, Y_CB + 1.01, x + 0.925, Y_CB + 2.65)
+    qvias("via1", x, Y_CB + 1.30 + 0.505, 4, 3)
+for line in (MIDP_LINE, MIDN_LINE):
+    qbox("m4", positions[0] - 0.5, line - MID_WIDTH / 2, positions[-1] + 0.5, line + MID_WIDTH / 2)
+
+# CB BASES
+# The base strip runs out to a pad each side of the middle node's Metal2, and both pads drop to
+# the cb line on Metal3.
+for x in positions:
+    qbox("m1", x - 3.0, Y_CB - 1.26, x + 3.0, Y_CB - 1.02)
+    for side in (-1, 1):
+        pad_x = x + side * 2.3
+        qbox("m1", pad_x - 0.7, Y_CB - 2.45, pad_x + 0.7, Y_CB - 1.02)
+        qvias("via1", pad_x, Y_CB - 1.86, 2, 2)
+        qbox("m2", pad_x - 0.7, Y_CB - 2.45, pad_x + 0.7, Y_CB - 1.3)
+        qvias("via2", pad_x, Y_CB - 1.86, 2, 2)
+qbox("m3", join_x - quad_x + 8.0, CB_LINE - CB_WIDTH / 2, positions[-1] + 3.0, CB_LINE + CB_WIDTH / 2)
+
+# COLLECTORS
+# Each CB collector climbs with 12 vias a level and four TopVia1 to a TopMetal1 stub, which
+# crosses both TopMetal2 buses and joins its own with two TopVia2.
+bus_of = {}
+for index, (name, x) in enumerate(zip(CE_ORDER, positions)):
+    net = NETS[CB_OF[name]][0]
+    left = index < len(CE_ORDER) // 2
+    bus_of[index] = "high" if (net == "rfp") == left else "low"
+    qbox("m1", x - 0.925, Y_CB + 1.01, x + 0.925, Y_CB + 2.65)
+    qvias("via1", x, Y_CB + 1.30 + 0.505, 4, 3)
+    for level, metal in zip(VIAS[1:], METALS[1:]):
+        qbox(metal, x - 0.925, Y_CB + 1.06, x + 0.925, Y_CB + 2.65)
+        qvias(level, x, Y_CB + 1.855, 4, 3)
+    qbox("m5", x - 0.925, Y_CB + 1.06, x + 0.925, Y_CB + 2.65)
+    qvias("topvia1", x, Y_CB + 1.855, 2, 2)
+    qbox("tm1", x - 1.05, Y_CB + 0.8, x + 1.05, BUS_Y["high"] + BUS_WIDTH / 2)
+    qvias("topvia2", x, BUS_Y[bus_of[index]], 1, 2)
+
+# Buses: in the left half rfp runs on the high bus and rfn on the low one, in the right half the
+# other way round, and they cross once in the gap.
+half_count = len(CE_ORDER) // 2
+for level in ("high", "low"):
+    y = BUS_Y[level]
+    qbox("tm2", positions[0] - 1.05, y - BUS_WIDTH / 2, positions[half_count - 1] + 1.05, y + BUS_WIDTH / 2)
+    qbox("tm2", positions[half_count] - 1.05, y - BUS_WIDTH / 2, positions[-1] + 1.05, y + BUS_WIDTH / 2)
+
+# CROSSING
+# rfp runs from the high bus on the left to the low bus on the right on TopMetal2 through a
+# vertical on the axis. rfn leaves the low bus on the left, drops to TopMetal1, passes under
+# that vertical between the two bus levels, and climbs to the high bus on the right.
+inner = positions[half_count - 1] + 1.05
+mid_y = (BUS_Y["high"] + BUS_Y["low"]) / 2
+qbox("tm2", inner, BUS_Y["high"] - BUS_WIDTH / 2, 1.0, BUS_Y["high"] + BUS_WIDTH / 2)
+qbox("tm2", -1.0, BUS_Y["low"] - BUS_WIDTH / 2, 1.0, BUS_Y["high"] + BUS_WIDTH / 2)
+qbox("tm2", -1.0, BUS_Y["low"] - BUS_WIDTH / 2, -inner, BUS_Y["low"] + BUS_WIDTH / 2)
+qbox("tm2", inner, BUS_Y["low"] - BUS_WIDTH / 2, -3.0, BUS_Y["low"] + BUS_WIDTH / 2)
+qbox("tm2", 3.0, BUS_Y["high"] - BUS_WIDTH / 2, -inner, BUS_Y["high"] + BUS_WIDTH / 2)
+for side, level in ((-1, "low"), (1, "high")):
+    qvias("topvia2", side * 5.0, BUS_Y[level], 2, 2)
+qbox("tm1", -7.0, BUS_Y["low"] - 2.1, -3.0, mid_y + 1.0)
+qbox("tm1", -7.0, mid_y - 1.0, 7.0, mid_y + 1.0)
+qbox("tm1", 3.0, mid_y - 1.0, 7.0, BUS_Y["high"] + 2.1)
+
+# RF PINS
+for net, side in (("rfp", -1), ("rfn", 1)):
+    qbox("tm2", side * RF_PIN_X - 2.0, BUS_Y["high"], side * RF_PIN_X + 2.0, RF_PIN_TOP)
+    label(net, 134, db.DBox(qx(side * RF_PIN_X - 2.0), qy(RF_PIN_TOP - 1.0), qx(side * RF_PIN_X + 2.0), qy(RF_PIN_TOP)))
+
+# CB BASE BIAS
+# xrb3 stands left of the quad with its upper end at the cb line, fed with vb3 from below.
+resistor_x = quad_x + left_edge - 4.0
+cell, trans = place("rppd", {"w": "0.5u", "l": "3.8u"}, resistor_x, qy(CB_LINE) - 4.6)
+low, high = pins(cell, trans, 8)
+stack(high.center().x, high.center().y, "m1", "m3")
+qbox("m3", resistor_x - quad_x - 0.3, CB_LINE - CB_WIDTH / 2, positions[0], CB_LINE + CB_WIDTH / 2)
+stack(low.center().x, low.center().y, "m1", "m5")
+
+# SIDE BLOCK TO QUAD
+# bp, bn and vb3 rise on Metal5 from their tracks left of the quad. The upper ground track runs
+# on into the quad's ground plane.
+for net, offset in JOINS.items():
+    slot = by_name[net]
+    x = join_x + offset
+    if net == "vb3":
+        end_y, end_x = low.center().y, low.center().x
+        box("m5", x - 0.3, slot["y"] - 0.3, x + 0.3, end_y + 0.3)
+        box("m5", x - 0.3, end_y - 0.3, end_x + 0.3, end_y + 0.3)
+    else:
+        end_y = qy(BP_LINE if net == "bp" else BN_LINE)
+        box("m5", x - 0.3, slot["y"] - 0.3, x + 0.3, end_y + 0.3)
+        square("m4", x, end_y, 0.5)
+        square("via3", x, end_y, 0.19)
+        square("via4", x, end_y, 0.19)
+    square("via4", x, slot["y"], 0.19)
+ground = max((s for s in slots if s["net"] == "vss"), key=lambda s: s["y"])
+plane_x = quad_x + left_edge + 2.0
+box("m4", join_x, ground["y"] - ground["width"] / 2, plane_x + 1.5, ground["y"] + ground["width"] / 2)
+for level, metal in (("via3", "m3"), ("via2", "m2"), ("via1", "m1")):
+    via_grid(level, plane_x, ground["y"], 3, 6)
+    box(metal, plane_x - 1.5, ground["y"] - ground["width"] / 2, plane_x + 1.5, ground["y"] + ground["width"] / 2)
+    drawn_dc.append(("ground into the quad", level, 18, TRACK_MA["vss"]))
 
 # OUTPUT
 target = os.environ.get("GDS", "build/gds/viedra_core.gds")
