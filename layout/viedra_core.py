@@ -89,12 +89,12 @@ DUMMIES = {"dummy_ce": "xt1", "dummy_cb": "xt3"}  # each takes its row's unit si
 # are named by the schematic's order (0, 1, 2), and every terminal not listed carries less than
 # SMALL_MA. Each entry: current, vias a level in its stack, width of its stub in um.
 UNIT_MA = 1.18  # each quad unit; the LO-on mean is 1.17
-SMALL_MA = 0.15
+SMALL_MA = 0.11  # the largest of the rest is the reference diode's 0.106 mA
 TERMINALS = {
-    ("xqfp", 0): (1.77, 6, 1.2), ("xqfp", 2): (1.77, 6, 1.2),
-    ("xqfn", 0): (1.77, 6, 1.2), ("xqfn", 2): (1.77, 6, 1.2),
-    ("xntp", 0): (1.77, 6, 1.2), ("xntp", 2): (1.77, 6, 1.2),
-    ("xntn", 0): (1.77, 6, 1.2), ("xntn", 2): (1.77, 6, 1.2),
+    ("xqfp", 0): (1.77, 6, 1.2), ("xqfp", 2): (1.85, 6, 1.2),
+    ("xqfn", 0): (1.77, 6, 1.2), ("xqfn", 2): (1.85, 6, 1.2),
+    ("xntp", 0): (1.85, 6, 1.2), ("xntp", 2): (1.85, 6, 1.2),
+    ("xntn", 0): (1.85, 6, 1.2), ("xntn", 2): (1.85, 6, 1.2),
     ("xqrep", 0): (1.19, 4, 0.8), ("xqrep", 2): (1.19, 4, 0.8),
     ("xprep", 0): (1.19, 4, 0.8), ("xprep", 2): (1.19, 4, 0.8),
     ("xqdrop", 0): (0.44, 2, 0.4), ("xqdrop", 2): (0.44, 2, 0.4),
@@ -106,7 +106,7 @@ TERMINALS = {
 }
 # Source and drain strips of the MOS fingers are widened on Metal1 to carry their share.
 STRIPS = {"xntp": 0.6, "xntn": 0.6, "xprep": 0.8}
-TRACK_MA = {"vcc": 5.8, "vss": 5.8, "emitp": 1.77, "emitn": 1.77, "col": 1.19, "vb3": 0.46,
+TRACK_MA = {"vcc": 5.8, "vss": 5.8, "emitp": 1.85, "emitn": 1.85, "col": 1.19, "vb3": 0.46,
             "emitter": 0.44, "vifcm": 0.35, "ncm": 0.35}
 
 # SIDE BLOCK FLOOR PLAN
@@ -165,7 +165,8 @@ COLLECTOR_PAD = (1.01, 2.65)
 MIDP_LINE, MIDN_LINE = 3.3, 4.3  # Metal4 lines that join the middle nodes
 MID_WIDTH = 0.6
 CB_LINE = Y_CB - 1.9
-CB_WIDTH = 1.0
+CB_PAD_GRID = (3, 3)  # vias a level in each of the two base pads of a CB unit
+CB_WIDTH = 1.6
 BUS_Y = {"low": 15.0, "high": 21.0}  # TopMetal2 collector buses
 BUS_WIDTH = 4.0
 RF_PIN_TOP = 27.0
@@ -229,10 +230,9 @@ def via_grid(layer, x, y, columns, rows):
 
 def grid_shape(count, width=None):
     """Columns and rows of a via array that fits a stub of the given width."""
-    columns = min(count, 3)
-    if width is not None:
-        columns = max(1, min(columns, int((width - 0.29) / 0.41 + 1e-9) + 1))
-    return columns, int(math.ceil(count / columns))
+    fit = 3 if width is None else max(1, min(3, int((width - 0.29) / 0.41 + 1e-9) + 1))
+    columns = max(columns for columns in range(1, fit + 1) if count % columns == 0)
+    return columns, count // columns
 
 
 def stack(x, y, low, high, count=1, flat=False, name=None, current=SMALL_MA, width=None, row=False):
@@ -649,8 +649,8 @@ for slot in slots:
         slot["xs"].append(STRAP_X)
         via_grid("via3", STRAP_X, slot["y"], 3, 3)
 grounds = [slot["y"] for slot in slots if slot["net"] == "vss"]
-box("m3", STRAP_X - 1.0, min(grounds) - 2.0, STRAP_X + 1.0, max(grounds) + 2.0)
-drawn_dc.append(("ground strap", "m3", 2.0, TRACK_MA["vss"]))
+box("m3", STRAP_X - 2.0, min(grounds) - 2.0, STRAP_X + 2.0, max(grounds) + 2.0)
+drawn_dc.append(("ground strap", "m3", 4.0, TRACK_MA["vss"]))
 
 # QUAD POSITION
 # The quad's CE row sits high enough that its RF pins form the core's top edge, and the quad
@@ -744,7 +744,12 @@ for x in [left_edge + 2.0 + 6.0 * k for k in range(int((right_edge - left_edge -
     for y in (GROUND_BOTTOM + 1.0, GROUND_TOP - 1.0):
         qvias("via1", x, y, 3, 2)
 quad_ma = UNIT_MA * len(CE_ORDER)
-drawn_dc.append(("quad ground plane", "m1", bands[1] - bands[0], quad_ma + TRACK_MA["vss"]))
+# Metal1 and Metal2 share the current by their sheet resistance. The worst cut is beside the
+# VSS pin, with half the quad and all of the side block on one side of it.
+plane_width = sum(high_y - low_y for low_y, high_y in zip(bands[::2], bands[1::2]))
+m1_share = wiring.SHEET_OHM["m2"] / (wiring.SHEET_OHM["m1"] + wiring.SHEET_OHM["m2"])
+for layer, share in (("m1", m1_share), ("m2", 1 - m1_share)):
+    drawn_dc.append(("quad ground plane %s" % layer, layer, plane_width, share * (quad_ma / 2 + TRACK_MA["vss"])))
 for x in straps:
     cell, trans = place("ptap1", {"w": "1u", "l": "1u"}, qx(x), qy(-8.0), centre=True)
 label("vss", 10, db.DBox(qx(-2.0), qy(GROUND_BOTTOM), qx(2.0), qy(GROUND_BOTTOM + 1.0)))
@@ -809,12 +814,13 @@ place_at("cmim", {"w": SIZES["xcb"][1]["w"], "l": SIZES["xcb"][1]["l"]}, qx(-xcb
 qbox("tm2", -2.0, PIN_Y, 2.0, XCB_Y + 2.0)
 qvias("topvia2", 0.0, XCB_Y, 2, 2)
 label("lob", 134, db.DBox(qx(-2.0), qy(PIN_Y), qx(2.0), qy(PIN_Y + 1.0)))
-tab_x = xcb_half + 0.6 + 0.7
+TAB_VIAS = 9  # each side, Via3 and Via4
+tab_x = xcb_half + 0.6 + 0.8
 for side in (-1, 1):
-    qbox("m5", side * (xcb_half + 0.5), CB_LINE - 0.5, side * (tab_x + 0.5), CB_LINE + 0.5)
+    qbox("m5", side * (xcb_half + 0.5), CB_LINE - CB_WIDTH / 2, side * (tab_x + 0.7), CB_LINE + CB_WIDTH / 2)
     for level, metal in (("via3", "m4"), ("via4", "m5")):
-        qbox(metal, side * tab_x - 0.4, CB_LINE - 0.4, side * tab_x + 0.4, CB_LINE + 0.4)
-        qvias(level, side * tab_x, CB_LINE, 1, 1)
+        qbox(metal, side * tab_x - 0.7, CB_LINE - CB_WIDTH / 2, side * tab_x + 0.7, CB_LINE + CB_WIDTH / 2)
+        qvias(level, side * tab_x, CB_LINE, *grid_shape(TAB_VIAS))
 
 # MIDDLE NODES
 # The CE collector grows up into a pad with 12 vias to Metal2, which runs straight up into the
@@ -846,10 +852,13 @@ for x in positions:
     for side in (-1, 1):
         pad_x = x + side * 2.3
         qbox("m1", pad_x - 0.7, Y_CB - 2.45, pad_x + 0.7, Y_CB - 1.02)
-        qvias("via1", pad_x, Y_CB - 1.86, 2, 2)
+        qvias("via1", pad_x, Y_CB - 1.86, *CB_PAD_GRID)
         qbox("m2", pad_x - 0.7, Y_CB - 2.45, pad_x + 0.7, Y_CB - 1.3)
-        qvias("via2", pad_x, Y_CB - 1.86, 2, 2)
+        qvias("via2", pad_x, Y_CB - 1.86, *CB_PAD_GRID)
+        qvias("via3", pad_x, CB_LINE, *CB_PAD_GRID)
+# The cb line runs on Metal3 and Metal4 together.
 qbox("m3", join_x - quad_x + 8.0, CB_LINE - CB_WIDTH / 2, positions[-1] + 3.0, CB_LINE + CB_WIDTH / 2)
+qbox("m4", positions[0] - 3.0, CB_LINE - CB_WIDTH / 2, positions[-1] + 3.0, CB_LINE + CB_WIDTH / 2)
 
 # COLLECTORS
 # Each CB collector climbs with 12 vias a level and four TopVia1 to a TopMetal1 stub, which
@@ -929,12 +938,229 @@ ground = max((s for s in slots if s["net"] == "vss"), key=lambda s: s["y"])
 plane_x = quad_x + left_edge + 2.0
 box("m4", join_x, ground["y"] - ground["width"] / 2, plane_x + 1.5, ground["y"] + ground["width"] / 2)
 for level, metal in (("via3", "m3"), ("via2", "m2"), ("via1", "m1")):
-    via_grid(level, plane_x, ground["y"], 3, 6)
+    via_grid(level, plane_x, ground["y"], 3, 7)
     box(metal, plane_x - 1.5, ground["y"] - ground["width"] / 2, plane_x + 1.5, ground["y"] + ground["width"] / 2)
-    drawn_dc.append(("ground into the quad", level, 18, TRACK_MA["vss"]))
+    drawn_dc.append(("ground into the quad", level, 21, TRACK_MA["vss"]))
+
+# QUAD CURRENT DENSITY
+per_unit = UNIT_MA
+for level in VIAS:
+    drawn_dc.append(("CE collector to Metal2" if level == "via1" else "", level, 12, per_unit))
+drawn_dc = [entry for entry in drawn_dc if entry[0]]
+for level in VIAS:
+    drawn_dc.append(("CB collector %s" % level, level, 12, per_unit))
+drawn_dc += [
+    ("CB collector TopVia1", "topvia1", 4, per_unit),
+    ("CB collector TopMetal1 stub", "tm1", 2.1, per_unit),
+    ("CB collector TopVia2", "topvia2", 2, per_unit),
+    ("middle node Metal2", "m2", 1.5, per_unit),
+    ("CE emitter bar Metal1", "m1", 1.555, per_unit),
+    ("collector bus", "tm2", BUS_WIDTH, quad_ma / 2),
+    ("crossing TopVia2", "topvia2", 4, quad_ma / 4),
+    ("crossing TopMetal1", "tm1", 2.0, quad_ma / 4),
+    ("crossing TopMetal2", "tm2", 2.0, quad_ma / 4),
+    ("RF pin", "tm2", 4.0, quad_ma / 2),
+]
+faults = wiring.density_faults(drawn_dc)
+if faults:
+    fail("current density:\n  " + "\n  ".join(faults))
+
+# WIRING REPORT
+# Resistance and inductance of every RF path from its pin to its farthest device, through the
+# via stacks at the units, which the extraction does not see. Heights are over the ground plane
+# where a path runs over it, else over the substrate.
+over_plane = {layer: wiring.BOTTOM_UM[layer] - wiring.BOTTOM_UM["m2"] - wiring.THICKNESS_UM["m2"]
+              for layer in ("m3", "m4", "m5", "tm1", "tm2")}
+over_substrate = dict(wiring.BOTTOM_UM)
+units = len(CE_ORDER)
+half_units = units // 2
+
+
+def stack_pieces(levels, count, shares=1):
+    pieces = [wiring.vias(level, count, shares) for level in levels]
+    bottom = wiring.BOTTOM_UM[METALS[VIAS.index(levels[0])]] if levels[0] in VIAS else wiring.BOTTOM_UM["m5"]
+    return pieces, bottom
+
+
+def riser(low, high, width, shares=1):
+    return wiring.riser(wiring.BOTTOM_UM[high] - wiring.BOTTOM_UM[low], width, shares)
+
+
+# LOE: the tree from the pin to the farthest MIM's top plate
+tree = []
+tree.append(wiring.line("tm1", TREE_Y[-1] - PIN_Y, TREE_WIDTH, over_plane["tm1"], units))
+for level in range(len(TREE_Y) - 1, -1, -1):
+    parents, children = level_nodes[level + 1], level_nodes[level]
+    shares = len(positions) // len(parents) // 2
+    span = abs(children[-1] - parents[-1])
+    tree.append(wiring.line("tm1", span, TREE_WIDTH if level else LEAF_WIDTH, over_plane["tm1"], shares))
+    if level:
+        tree.append(wiring.line("tm1", TREE_Y[level - 1] - TREE_Y[level], TREE_WIDTH, over_plane["tm1"], shares))
+tree.append(wiring.line("tm1", mim_y - TREE_Y[0], LEAF_WIDTH, over_plane["tm1"], 1))
+
+# LOB: TopMetal2 up the axis to the CB base MIM
+lob = [wiring.line("tm2", GROUND_TOP - PIN_Y, 4.0, over_plane["tm2"], 1),
+       wiring.line("tm2", XCB_Y - GROUND_TOP, 4.0, over_substrate["tm2"], 1),
+       wiring.vias("topvia2", 4, 1)]
+
+# bp, bn: from the MIM's bottom plate to the base
+base = [wiring.line("m5", mim_half + 0.6 + BASE_PAD[0] - (mim_y + mim_half + 0.6) + mim_half, 1.8, over_plane["m5"], 1),
+        riser("m1", "m5", 1.6)] + [wiring.vias(level, 16, 1) for level in VIAS]
+
+# cb: from the CB base MIM's bottom plate through its tabs and the cb line to the farthest base.
+# A line tapped evenly by n units along it is weighted as n/3 in the per-unit element.
+cb_span = positions[-1] + 2.3 - tab_x
+cb = [wiring.vias("via4", 2 * TAB_VIAS, units), wiring.vias("via3", 2 * TAB_VIAS, units),
+      wiring.line("m3", cb_span, CB_WIDTH, over_substrate["m3"], half_units / 3),
+      wiring.line("m4", cb_span, CB_WIDTH, over_substrate["m4"], half_units / 3),
+      ] + [wiring.vias(level, 2 * CB_PAD_GRID[0] * CB_PAD_GRID[1], 1) for level in ("via3", "via2", "via1")]
+# Metal3 and Metal4 run together: half the resistance and one inductance.
+for piece in cb[2:4]:
+    piece["r_typ_ohm"] /= 2
+    piece["r_high_ohm"] /= 2
+cb[3]["l_ph"] = 0.0
+
+# midp, midn: CE collector to the CB emitter above it
+middle = [wiring.vias("via1", 12, 1),
+          wiring.line("m2", Y_CB - 0.785 - COLLECTOR_PAD[1], 1.5, over_substrate["m2"], 1)]
+
+# rfp, rfn: farthest collector to its pin. The right half's rfp current runs the low bus to the
+# axis and climbs to the pin; the left half's rfn current crosses under it on TopMetal1.
+collector = [wiring.vias(level, 12, 1) for level in VIAS] + [
+    riser("m1", "tm1", 1.8), wiring.vias("topvia1", 4, 1),
+    wiring.line("tm1", BUS_Y["high"] - (Y_CB + 1.855), 2.1, over_substrate["tm1"], 1),
+    wiring.vias("topvia2", 2, 1)]
+rfp = collector + [wiring.line("tm2", positions[-1], BUS_WIDTH, over_substrate["tm2"], (half_units // 2) / 3),
+                   wiring.line("tm2", BUS_Y["high"] - BUS_Y["low"], 2.0, over_substrate["tm2"], half_units // 2),
+                   wiring.line("tm2", RF_PIN_X, BUS_WIDTH, over_substrate["tm2"], half_units // 2),
+                   wiring.line("tm2", RF_PIN_TOP - BUS_Y["high"], 4.0, over_substrate["tm2"], half_units)]
+rfn = collector + [wiring.line("tm2", positions[-1] - 5.0, BUS_WIDTH, over_substrate["tm2"], (half_units // 2) / 3),
+                   wiring.vias("topvia2", 4, half_units // 2),
+                   wiring.line("tm1", mid_y - BUS_Y["low"], 4.0, over_substrate["tm1"], half_units // 2),
+                   wiring.line("tm1", 10.0, 2.0, over_substrate["tm1"], half_units // 2),
+                   wiring.line("tm1", BUS_Y["high"] - mid_y, 4.0, over_substrate["tm1"], half_units // 2),
+                   wiring.vias("topvia2", 4, half_units // 2),
+                   wiring.line("tm2", RF_PIN_TOP - BUS_Y["high"], 4.0, over_substrate["tm2"], half_units)]
+
+# vss: CE emitter along the bar to its strap, down the strap, and through the plane to the pin.
+# The plane carries the LO current's return right under the LO tree, so the loop's inductance is
+# the tree's. Its own partial inductance is given for the bar and the strap only.
+bar_length = COLUMN / 2 - STRAP_WIDTH / 2 - 0.925
+emitter = [wiring.line("m1", bar_length, 1.555, 1.0, 1), wiring.line("m2", bar_length, 1.555, 1.0, 1),
+           wiring.line("m1", -0.785 - GROUND_TOP, STRAP_WIDTH, 1.0, 2),
+           wiring.line("m2", -0.785 - GROUND_TOP, STRAP_WIDTH, 1.0, 2),
+           wiring.line("m1", abs(straps[0]), bands[1] - bands[0], 1.0, units / 3),
+           wiring.line("m2", abs(straps[0]), bands[1] - bands[0], 1.0, units / 3)]
+for first, second in ((0, 1), (2, 3), (4, 5)):
+    parallel = 1 / (1 / emitter[first]["r_typ_ohm"] + 1 / emitter[second]["r_typ_ohm"])
+    emitter[first]["r_typ_ohm"] = emitter[first]["r_high_ohm"] = parallel
+    emitter[second]["r_typ_ohm"] = emitter[second]["r_high_ohm"] = 0.0
+    emitter[first]["l_ph"] = wiring.bar_ph(emitter[first]["length_um"], emitter[first]["width_um"], 0.9)
+    emitter[second]["l_ph"] = 0.0
+emitter[4]["l_ph"] = 0.0
+
+PATHS = [
+    ("loe", "lo", "LOE pin", "top plate of the end unit's LO MIM", tree, "cap_cmim", 0, "loe", None, units),
+    ("lob", "lo", "LOB pin", "top plate of the CB base MIM", lob, "cap_cmim", 0, "lob", None, 1),
+    ("bp", "lo", "bottom plate of a unit's LO MIM", "its T1 base", base, "npn13g2", 1, "bp", None, half_units),
+    ("bn", "lo", "bottom plate of a unit's LO MIM", "its T2 base", base, "npn13g2", 1, "bn", None, half_units),
+    ("cb", "lo", "bottom plate of the CB base MIM", "base of the end CB unit", cb, "npn13g2", 1, "xquad_cb", None,
+     units),
+    ("midp", "rf", "T1 collector", "T3 emitter above it", middle, "npn13g2", 0, "xquad_midp", None, half_units),
+    ("midn", "rf", "T2 collector", "T4 emitter above it", middle, "npn13g2", 0, "xquad_midn", None, half_units),
+    ("rfp", "rf", "T3 collector at the far end", "RFP pin", rfp, "npn13g2", 0, "rfp", None, half_units),
+    ("rfn", "rf", "T4 collector at the far end", "RFN pin", rfn, "npn13g2", 0, "rfn", None, half_units),
+    ("vss", "rf", "CE emitter at the far end", "VSS pin", emitter, "npn13g2", 2, "vss",
+     {"terminal": 0, "nets": ["xquad_midp", "xquad_midn"]}, units),
+]
+
+
+def rounded(values):
+    return {key: round(value, 4) for key, value in values.items()}
+
+
+report = {"paths": [], "insertions": [], "couplings": [], "feeds": {}, "mutual_ph": {}}
+for name, group, start, end, pieces, model, index, net, also, count in PATHS:
+    total = wiring.totals(pieces)
+    report["paths"].append(dict({"name": name, "group": group, "from": start, "to": end,
+                                 "length_um": round(sum(piece.get("length_um", 0.0) for piece in pieces
+                                                        if piece["kind"] == "line"), 2),
+                                 "pieces": [{key: (round(value, 4) if isinstance(value, float) else value)
+                                             for key, value in piece.items()} for piece in pieces]},
+                                **rounded(total)))
+    unit_part, common_part = wiring.split(pieces, count)
+    report["insertions"].append({"net": net, "model": model, "terminal": index, "also": also, "units": count,
+                                 "unit": rounded(unit_part), "common": rounded(common_part)})
+
+# FEEDS TO THE LUMPED NETWORKS
+# The LO match sits below the LO pins and the balun above the RF pins; the lines between are
+# lumped series elements of the top level.
+feeds = {
+    "lloe": wiring.line("tm1", LO_MATCH_GAP, TREE_WIDTH, over_plane["tm1"]),
+    "llob": wiring.line("tm2", LO_MATCH_GAP, 4.0, over_plane["tm2"]),
+    "lrfp": wiring.line("tm2", BALUN_GAP, 4.0, over_substrate["tm2"]),
+    "lrfn": wiring.line("tm2", BALUN_GAP, 4.0, over_substrate["tm2"]),
+}
+report["feeds"] = {name: rounded({key: piece[key] for key in ("r_typ_ohm", "l_ph")}) for name, piece in feeds.items()}
+
+# MUTUAL INDUCTANCE OF THE LO FEED AND THE RF PATHS
+# Filaments in the plane of the layout, quad coordinates. The LO current splits evenly at every
+# branch point of the tree. The balun's primary is two octagonal turns of 24 and 12 um mean
+# diameter, centred on the axis, with its ends at the RF feeds and its centre tap at the top.
+def octagon(radius, centre_y, start_angle, stop_angle, steps=64):
+    points = []
+    for step in range(steps + 1):
+        angle = math.radians(start_angle + (stop_angle - start_angle) * step / steps)
+        corner = math.pi / 8
+        sector = math.floor((angle + corner) / (2 * corner))
+        local = angle - sector * 2 * corner
+        r = radius * math.cos(corner) / math.cos(local)
+        points.append((r * math.sin(angle), centre_y - r * math.cos(angle)))
+    return points
+
+
+balun_y = RF_PIN_TOP + BALUN_GAP + (BALUN_DIAMETER - 4.0 - 6.0) / 2
+lo_filaments = [((0.0, PIN_Y - LO_MATCH_GAP), (0.0, TREE_Y[-1]), 1.0)]
+for level in range(len(TREE_Y) - 1, -1, -1):
+    parents, children = level_nodes[level + 1], level_nodes[level]
+    weight = 1.0 / len(children)
+    for k, parent in enumerate(parents):
+        for child in children[2 * k:2 * k + 2]:
+            lo_filaments.append(((parent, TREE_Y[level]), (child, TREE_Y[level]), weight))
+            end_y = TREE_Y[level - 1] if level else mim_y
+            lo_filaments.append(((child, TREE_Y[level]), (child, end_y), weight))
+lob_filaments = [((0.0, PIN_Y - LO_MATCH_GAP), (0.0, XCB_Y), 1.0)]
+
+
+def rf_path(side):
+    """RF pin line and the balun's primary half on one side, from the pin to the centre tap.
+
+    The two turns are taken as one octagon of their mean diameter, carrying the current twice."""
+    pin_x = side * RF_PIN_X
+    line = [((pin_x, BUS_Y["high"]), (pin_x, RF_PIN_TOP + BALUN_GAP), 1.0),
+            ((pin_x, RF_PIN_TOP + BALUN_GAP), (0.0, RF_PIN_TOP + BALUN_GAP), 1.0)]
+    turn = octagon((BALUN_DIAMETER - 4.0 - 6.0) / 2, balun_y, 0.0, side * 180.0)
+    return line + [(start, end, 2.0) for start, end in zip(turn[:-1], turn[1:])]
+
+
+def mutual(sources, victims):
+    return sum(weight * other * wiring.mutual_ph([start, end], [a, b])
+               for start, end, weight in sources for a, b, other in victims)
+
+
+m_loe = {side_name: mutual(lo_filaments, rf_path(side)) for side_name, side in (("rfp", -1), ("rfn", 1))}
+m_lob = {side_name: mutual(lob_filaments, rf_path(side)) for side_name, side in (("rfp", -1), ("rfn", 1))}
+report["mutual_ph"] = {"loe_rfp": round(m_loe["rfp"], 4), "loe_rfn": round(m_loe["rfn"], 4),
+                       "lob_rfp": round(m_lob["rfp"], 4), "lob_rfn": round(m_lob["rfn"], 4)}
+for source, values in (("lloe", m_loe), ("llob", m_lob)):
+    for victim in ("rfp", "rfn"):
+        k = values[victim] / math.sqrt(feeds[source]["l_ph"] * feeds["l" + victim]["l_ph"])
+        report["couplings"].append({"first": source, "second": "l" + victim, "k": round(k, 6)})
 
 # OUTPUT
 target = os.environ.get("GDS", "build/gds/viedra_core.gds")
 os.makedirs(os.path.dirname(target), exist_ok=True)
 layout.write(target)
+with open(os.path.splitext(target)[0] + "_wiring.json", "w") as handle:
+    json.dump(report, handle, indent=1)
 print("wrote %s, %.1f x %.1f um" % (target, top.dbbox().width(), top.dbbox().height()))

@@ -174,3 +174,56 @@ def density_faults(drawn):
             faults.append(f"{name}: {what} of {LAYER_NAMES[layer]} carry {limit:.2f} mA, "
                           f"{current:.2f} mA x {MARGIN} needed")
     return faults
+
+
+# REPORT FIGURES
+
+PATHS = {"lo": ["loe", "lob", "bp", "bn", "cb"], "rf": ["midp", "midn", "rfp", "rfn", "vss"]}
+
+
+def largest(report, group):
+    """The path of a group with the largest high-end resistance, and that resistance."""
+    if not isinstance(report, dict) or not isinstance(report.get("paths"), list):
+        raise WiringError("report has no list of paths")
+    found = {}
+    for path in report["paths"]:
+        try:
+            name, value = path["name"], float(path["r_high_ohm"])
+        except (KeyError, TypeError, ValueError):
+            raise WiringError(f"path without a name or a high-end resistance: {path!r}")
+        if not math.isfinite(value) or value <= 0:
+            raise WiringError(f"path {name} has a resistance of {value}")
+        found[name] = value
+    missing = [name for name in PATHS[group] if name not in found]
+    if missing:
+        raise WiringError("report lacks the paths " + ", ".join(missing))
+    name = max(PATHS[group], key=lambda key: found[key])
+    return name, found[name]
+
+
+def main(argv=None):
+    import argparse
+    import json
+    import sys
+
+    parser = argparse.ArgumentParser(description="Largest LO-path and RF-path resistance of the drawn core")
+    parser.add_argument("report", help="the layout script's wiring report (JSON)")
+    args = parser.parse_args(argv)
+    try:
+        try:
+            with open(args.report) as handle:
+                report = json.load(handle)
+        except (OSError, ValueError) as error:
+            raise WiringError(f"{args.report}: {error}")
+        for group in ("lo", "rf"):
+            name, value = largest(report, group)
+            print(f"{group}_path_ohm = {value:.6g}")
+            print(f"{group} path with the largest resistance: {name}", file=sys.stderr)
+    except WiringError as error:
+        print(f"wiring: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
