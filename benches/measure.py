@@ -11,6 +11,7 @@ LO_DBM = 4.0
 IF_DBM = -30.0
 F_LO = 138e9
 F_RF = 140e9
+RF_TONES_GHZ = (136, 138, 140, 276)  # lower sideband, LO, upper sideband, 2 LO
 
 
 class MeasureError(Exception):
@@ -181,6 +182,10 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def rf_tones(time, wave, start, stop):
+    return [(ghz, tone_dbm(time, wave, ghz * 1e9, start, stop)) for ghz in RF_TONES_GHZ]
+
+
 def settled_tone(time, wave, frequency, first, last):
     """Tone power in the two periods before last, and its change from the two before first."""
     late = tone_dbm(time, wave, frequency, last - 2 * PERIOD, last)
@@ -203,6 +208,8 @@ def conv(folder, first, last):
         report("vce_max_v", value)
         print(f"{mode} range: highest npn13G2 V_CE at {name}", file=sys.stderr)
         report(f"vce_hv_{mode}_v", worst_peak(peaks, "vcev_")[1])
+        for ghz, dbm in rf_tones(time, rf, last - 2 * PERIOD, last):
+            report(f"tone_{ghz}_{mode}_dbm", dbm)
 
 
 def iso(folder, first, last):

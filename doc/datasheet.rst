@@ -225,11 +225,52 @@ The V_CE margin to the 1.4 V row is 0.17 V at worst (fast_hot, high range).
 
 .. image:: plots/gain_per_corner.png
 
+Spectrum at the RF port
+-----------------------
+
+The IP has no image filter, so the lower sideband at 136 GHz leaves the RF port at the level of
+the upper one. Beside the LO leak at 138 GHz, the second harmonic of the LO at 276 GHz comes out
+only 3.6 dB (high range) and 2.9 dB (low range) below the wanted tone at tt.
+
+The table gives each tone's power into 50 ohm over the two periods that the gain is read from
+(37 to 38 ns), printed by conv as ``tone_<GHz>_<range>_dbm``. It comes from
+``signoff sim signoff/viedra.toml conv --corner tt`` on commit 0d93585 with the tone figures
+added to the measurement module, that is from the extracted core (capacitance only, lumped LO
+match and balun) as drawn before the RF floor plan. The table will be filled again from the same
+run on the final layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Frequency (GHz)
+     - High range (dBm)
+     - Low range (dBm)
+   * - lower sideband
+     - 136
+     - -28.9
+     - -29.7
+   * - LO leak
+     - 138
+     - -40.5
+     - -43.0
+   * - upper sideband
+     - 140
+     - -29.2
+     - -30.0
+   * - second LO harmonic
+     - 276
+     - -32.8
+     - -32.9
+
+The lumped balun and LO match are modelled for 138 to 140 GHz only, with the inductor Q fixed at
+15 for 140 GHz, so the 276 GHz figure is an estimate of the model and not of a drawn balun.
+
 .. image:: plots/spectrum_high_tt.png
 
-The spectrum at the RF port at tt in the high range (conv, extracted, 36 to 38 ns) shows both
-sidebands at 136 and 140 GHz and the LO leak at 138 GHz. The IP has no image filter, so the
-lower sideband leaves at the same level as the upper one.
+The spectrum at the RF port at tt in the high range (conv, extracted, 36 to 38 ns, from the whole
+sign-off run that the README names) shows both sidebands at 136 and 140 GHz and the LO leak at
+138 GHz.
 
 Model
 -----

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before the circuits existed, and the first cut and a second version of
-the plan were reviewed after it, each time by reviewers who had only the requirements and the
-material under review. The reviews worked by hand calculation, by reading the kit's models and,
-for the first cut, by reading its netlists and runs. Each table keeps the failing cases that
+the plan were reviewed after it. The signed-off IP and a third version of the plan were reviewed
+last. Each time the reviewers had only the requirements and the material under review. The
+reviews worked by hand calculation, by reading the kit's models and, for the first cut and the
+signed-off IP, by reading its netlists and runs. Each table keeps the failing cases that
 held, how the design answers them and which run shows it. Cases marked open are on the pending
 list. Figures in the first two tables come from the schematic with estimated wire loads, from the
 first cut's whole sign-off run, except the slow_cold conv run to 72 ns, which was one run of the
@@ -241,3 +242,184 @@ named in the last column.
      - row fixed_leak (at least 40 dB, extracted) and fault layout_rfp_beside_loe.
        Met at 42.3 dB or more (extracted, CI run). The fault drops it to 15.3 to 18.4 dB, and the
        faults check of the CI run caught it.
+
+Review of the signed-off IP
+---------------------------
+
+The IP with both configurations at SIGNOFF PASS was read with its netlists, the layout script and
+its picture, and the whole CI on a clean clone. The reviewers also ran the extracted core outside
+the sign-off: conv at tt with Magic's rc extraction (``parasitics = "rc"``), the CB base AC
+grounded and stronger CB drives at tt and slow_hot, and conv just outside the test condition.
+The figures of W1 and W4 come from those runs, which we have not repeated. W2 and W3 are the
+reviewers' estimates from the kit's figures, and W5 to W8 quote the CI run and the 200-sample
+isolation run that the README names.
+
+W1 to W3 and W9 are answered by the RF floor plan of the core, which is being drawn now. It
+brings these checks, none of which has run yet:
+
+- the layout script's current-density check, with a unit test that plants a short width;
+- the script's wiring report of every RF path with its resistance and inductance, read by the
+  command bench ``wiring``, whose project rows hold the largest LO-path and RF-path resistance;
+- a planted wiring fault, a via array on an LO path drawn as one via;
+- ``make rc-compare``, conv at tt and slow_hot with Magic's rc extraction against capacitance
+  only;
+- ``make bounding``, the wiring estimates inserted into a copy of the extracted netlist, with
+  conv, fixed_leak and lo_phase at tt and slow_hot.
+
+Their figures will come from those runs on the new layout. W4 to W8 belong to later work and are
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The LO and RF paths of the drawn core are 0.4 um Metal4 tracks with one via a level
+       (LOE and LOB about 100 um, bp and bn 225 um, the collector buses 106 um). With rc
+       extraction, conv at tt read -9.20 dB in the high range and -7.17 dB in the low range
+       (0.78 and 0.01 dB with capacitance only), and Magic still leaves every npn13G2 terminal
+       net without resistance.
+     - blocks cg_high_tt on the drawn core
+     - RF floor plan: short LO and RF paths on the top metals, via arrays, and an LO feed tree
+       beside the CE bases.
+     - wiring report and the ``wiring`` rows; the planted wiring fault; ``make rc-compare``;
+       ``make bounding``.
+   * - W2
+     - The unit stacks carry 0.8 to 1.2 mA through one via a level, where the kit allows 0.4 mA
+       a via at Via1 to Via4. The 0.4 um collector buses carry 6.6 to 9.4 mA and a 2 um VSS
+       track up to 18.7 mA, against 2 mA/um of Metal2 to Metal5 (SG13G2 process specification,
+       current densities).
+     - breaks the kit's current-density rules
+     - Every DC path is sized from its worst-corner current, and the layout script stops when a
+       width or a via count is short.
+     - the script's current-density check and its unit test with a planted short width.
+   * - W3
+     - At 0.6 to 1 pH/um the RF paths carry about 100 pH (87 ohm at 138 GHz) against port
+       impedances of 3 to 30 ohm. The common emitter return of the CE units, which carries the
+       LO current, is not modelled at all.
+     - risks every RF row
+     - Compact floor plan, lumped feeds from the core's pins in the top level, and the
+       inductance estimates in the bounding run.
+     - wiring report; ``make bounding`` at tt and slow_hot.
+   * - W4
+     - Driving the CB base costs gain. With the CB base AC grounded (LOB on a dummy of its LO-on
+       impedance) the gain rose to 1.78 / 1.18 dB at tt and -2.47 / -3.55 dB at slow_hot (high
+       / low), the nominal LO leak fell by 2.5 to 3.8 dB and the peak V_CE by 0.06 V. Stronger
+       CB drives lost a further 0.4 to 1.1 dB. The model's CB share of 0.17 to 0.25 is a term
+       of its equation, not a gain of the circuit.
+     - double mixing not realised
+     - Double mixing as the thesis builds it: the CB base at an RF ground, unless a sweep of
+       the CB drive finds a point that adds gain, and the CB pair's share taken from the
+       thesis's experiment.
+     - open (pending row double_mixing).
+   * - W5
+     - The model keeps the CB stage's small-signal transfer as the IF rises, so its output
+       P1dB lies 1.5 to 2.8 dB above the transistors' own. The stretch row is met at slow_hot
+       with -11.2 dBm, where the transistors reach -14.0 dBm.
+     - model's linearity not credible
+     - Compression from the two stages at each IF level.
+     - open (pending row model_compression).
+   * - W6
+     - model_agreement compares the model with its own block runs, read 2 to 4 ns after the LO
+       starts. Against conv's settled gain the model is up to 0.9 dB off.
+     - risks model_agreement
+     - Block runs at the settled operating point.
+     - open (pending row model_settling).
+   * - W7
+     - The model's random LO leak is a constant (44.7 and 46.5 dB) taken from the schematic
+       leak budget at tt.
+     - model's leak not from the extracted core
+     - Random leak from the extracted core's half-to-half mismatch at the corner of the run.
+     - open (pending row model_random_leak).
+   * - W8
+     - isolation_high is met by 0.8 dB on the 16 fixed samples and by 0.02 dB over 200
+       samples.
+     - no margin on a binding row
+     - A target of 33 dB mean minus 3 sigma over 200 samples in both ranges.
+     - open (pending row isolation_margin); ``make iso200`` on the new core.
+   * - W9
+     - The RF port carries the second LO harmonic (276 GHz) only 3.6 dB below the wanted tone at
+       tt, the datasheet does not say so, and the lumped balun has a Q fixed for 140 GHz.
+     - datasheet omission
+     - conv prints the power of the 136, 138, 140 and 276 GHz tones in both ranges, and the
+       datasheet gives them with the frequency range of the lumped models.
+     - the datasheet's spectrum table (Datasheet, Spectrum at the RF port) from conv at tt, and
+       its statement that the lumped balun and LO match are modelled for 138 to 140 GHz only.
+       The table holds conv at tt on commit 0d93585 (extracted core before the RF floor plan),
+       where 276 GHz lies 3.6 dB (high range) and 2.9 dB (low range) below 140 GHz, and will be
+       filled again on the new layout. Unit tests of the tones in tests/test_measure.py.
+
+Review of the third version of the plan
+---------------------------------------
+
+One reviewer had the specification, the third version of the plan and the circuit files, and
+worked the cases by hand and from the kit's model cards (npn13G2 at Nx = 1: re 28.5 ohm,
+rbx + rbi 108 ohm, tf 0.21 ps). P1 and P3, and the emitter return and CB base path of P2, are
+answered by the checks of the RF floor plan listed above. The rest of P2, P4 and P5 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With the LO MIMs beside the bases, the series resistance left is in the via stacks of
+       bp, bn, cb, rfp, rfn and VSS, all npn13G2 terminal nets that rc extraction leaves
+       without resistance. Four vias a level from a MIM to Metal1 come to about 9 ohm
+       (20 ohm at the kit's high end), 1.1 to 2.5 ohm a side against about 6 ohm of base
+       input, so 15 to 30% of the LO power.
+     - risks cg_high, model_agreement
+     - The layout script reports every path through each unit's via stacks, with typical
+       values at tt and the fast corners and high-end values at the slow corners, and the
+       bounding run inserts them.
+     - wiring report and the ``wiring`` rows; ``make bounding`` at tt and slow_hot.
+   * - P2
+     - Inductance shared by the 16 CE emitters shows at LOE as about 1.9 ohm of real part a pH
+       (LOE is 3 ohm). Inductance in the grounded CB base reflects into the CB emitters as
+       negative resistance (-0.33 ohm/pH at 138 GHz, -0.8 ohm/pH at 250 GHz, against about
+       +5 ohm), so a CB base 8 to 27 pH from its MIM makes a common-base oscillator and leaves
+       about 55 mV of LO at an unset phase.
+     - risks both gain rows, isolation and stability
+     - One CB base MIM for each pair of units, within about 3 pH of every base. The emitter
+       return and the CB base path go into the bounding run.
+     - emitter return and CB base path: ``make bounding``. The CB base RF ground, the kicks at
+       midp and rfp with the LO off and the real part of the middle node's impedance up to
+       300 GHz: open (pending row double_mixing).
+   * - P3
+     - The plan brought the LO in on the edge where RF leaves. LOE carries about 34 mA at
+       138 GHz, so 0.6 pH of mutual inductance to the balun uses the whole 33 dB isolation
+       budget, and a 28 um stretch 30 um from the balun couples 0.3 to 1.2 pH. No run holds it.
+     - risks isolation
+     - The LO enters on the quad's symmetry axis from the far side, the LO match stands at
+       least 60 um from the balun, and the estimated mutual inductance goes into the bounding
+       run.
+     - wiring report (mutual inductance of the LO feed to the balun); fixed_leak in
+       ``make bounding``.
+   * - P4
+     - No element gives faster LO-on settling for free (a smaller IF coupling MIM costs about
+       2 dB, a smaller R_B halves the mismatch suppression). Settled block runs for the model
+       cost about as much as conv, and 16 I/Q samples about 240 CPU minutes.
+     - cost
+     - A ceiling of 200 CPU minutes with the model on settled runs. The I/Q pair runs three
+       corners in CI, and its mismatch runs as a recorded make target.
+     - open (pending row cpu_ceiling); the whole CI under ``/usr/bin/time`` with each bench's
+       time, once the model runs settled and the I/Q pair exists.
+   * - P5
+     - Joined I/Q collectors halve the balun's tank inductance to about 35 pH. Cores mirrored
+       about the hybrid put 9 to 30 pH of join line into it and make the RFP lines 16 to
+       54 pH longer than the RFN lines, which turns trapped common-mode LO into differential
+       leak.
+     - risks the I/Q rows
+     - Cores back to back with P facing P and the hybrid on the LO side, or one primary each
+       on a shared secondary.
+     - open (pending row iq_join_lines); the join-line estimate of the I/Q layout and iso_iq
+       over mismatch.

@@ -63,6 +63,29 @@ def test_window_outside_waveform_refused():
         measure.tone_dbm(time, np.cos(time), 140e9, 1e-9, 2e-9)
 
 
+def tone_sum(time, levels):
+    return sum(amplitude_for(dbm) * np.cos(2 * math.pi * ghz * 1e9 * time + 0.4 * k) for k, (ghz, dbm) in enumerate(levels.items()))
+
+
+@pytest.mark.parametrize("levels", [
+    {136: -9.0, 138: -31.0, 140: -8.0, 276: -14.0},
+    {136: -8.0, 138: -14.0, 140: -9.0, 276: -31.0},
+])
+def test_rf_tones_apart(levels):
+    time = uneven_time(2e-9)
+    tones = dict(measure.rf_tones(time, tone_sum(time, levels), 1e-9, 2e-9))
+    assert sorted(tones) == sorted(levels)
+    for ghz, dbm in levels.items():
+        assert tones[ghz] == pytest.approx(dbm, abs=0.1)
+
+
+def test_rf_tones_window_past_end_refused():
+    time = uneven_time(1.8e-9)
+    wave = tone_sum(time, {136: -9.0, 138: -31.0, 140: -8.0, 276: -14.0})
+    with pytest.raises(measure.MeasureError):
+        measure.rf_tones(time, wave, 1e-9, 2e-9)
+
+
 # SETTLING AND RING-DOWN
 
 def exponential_step(time, toggle, start, final, tau):
@@ -122,6 +145,34 @@ def test_conv_report_reads_both_ranges(tmp_path, capsys):
     assert float(figures["cg_low_db"]) == pytest.approx(-6.0, abs=0.05)
     assert float(figures["lo_leak_high_dbm"]) == pytest.approx(-40.0, abs=0.05)
     assert float(figures["cm_low_mv"]) == pytest.approx(50.0, rel=0.005)
+
+
+def test_conv_report_tones_per_range(tmp_path, capsys):
+    time = uneven_time(40e-9, step=0.25e-12)
+    levels = {
+        "high": {136: -10.0, 138: -35.0, 140: -11.0, 276: -16.0},
+        "low": {136: -16.0, 138: -11.0, 140: -35.0, 276: -10.0},
+    }
+    for mode in ("high", "low"):
+        write_waveform(tmp_path / f"conv_{mode}.txt", time, {"v(rf)": tone_sum(time, levels[mode]), "cm": 0.05 * np.cos(2 * math.pi * 138e9 * time)})
+        (tmp_path / f"peaks_{mode}.txt").write_text("vce_t1 = 1.1\nvcev_follower_p = 1.9\n")
+    assert measure.main(["conv", "--folder", str(tmp_path)]) == 0
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    block = ["cg_{0}_db", "cg_drift_db", "lo_leak_{0}_dbm", "cm_{0}_mv", "vce_max_v", "vce_hv_{0}_v"]
+    block += ["tone_136_{0}_dbm", "tone_138_{0}_dbm", "tone_140_{0}_dbm", "tone_276_{0}_dbm"]
+    assert [name for name, _ in lines] == [name.format(mode) for mode in ("high", "low") for name in block]
+    figures = {name: float(value) for name, value in lines}
+    for mode in ("high", "low"):
+        for ghz, dbm in levels[mode].items():
+            assert figures[f"tone_{ghz}_{mode}_dbm"] == pytest.approx(dbm, abs=0.1)
+
+
+def test_conv_report_short_waveform_fails(tmp_path):
+    time = uneven_time(37.8e-9, step=0.25e-12)
+    for mode in ("high", "low"):
+        write_waveform(tmp_path / f"conv_{mode}.txt", time, {"v(rf)": np.cos(2 * math.pi * 140e9 * time), "cm": 0 * time})
+        (tmp_path / f"peaks_{mode}.txt").write_text("vce_t1 = 1.1\nvcev_follower_p = 1.9\n")
+    assert measure.main(["conv", "--folder", str(tmp_path)]) == 1
 
 
 def test_missing_waveform_fails(tmp_path):

@@ -139,7 +139,7 @@ is signed off. SIGNOFF OPEN means that everything that failed stands on the pend
 
 | Bench | Deck | Drive | Prints | CPU, tt / slow_cold |
 |---|---|---|---|---|
-| conv | benches/conv.sp | LO 4 dBm, IF -30 dBm, each range from its own operating point, 42 ns, RANGE switched at 38.5 ns | cg_high_db, cg_low_db, power_high_mw, power_low_mw, vce_max_v (once a range), cg_drift_db, quad current, LO leak, 138 GHz common mode at RFP/RFN, npn13G2v peak | 9.0 / 10.5 min |
+| conv | benches/conv.sp | LO 4 dBm, IF -30 dBm, each range from its own operating point, 42 ns, RANGE switched at 38.5 ns | cg_high_db, cg_low_db, power_high_mw, power_low_mw, vce_max_v (once a range), cg_drift_db, quad current, LO leak, 138 GHz common mode at RFP/RFN, npn13G2v peak, RF tones at 136, 138, 140 and 276 GHz | 9.0 / 10.5 min |
 | iso | benches/iso.sp | LO only, IF sources off, each range from its own operating point, 10 ns | isolation_high_db, isolation_low_db, drift | 2.1 to 2.6 min a sample |
 | settle | benches/settle.sp | LO and IF off, RANGE toggled both ways through 1 kohm with 100 ps edges, 1.1 us after each | settle_ns (once a direction) | 3 / 4 s |
 | stab | benches/stab.sp | LO and IF off, a 10 mA, 2 ps kick at the LO port and at the RF port in separate runs, both ranges | ringdown_db at RF, LOE, LOB and the mean of RFP/RFN (16 values) | 63 / 82 s |
