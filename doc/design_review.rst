@@ -254,8 +254,7 @@ The figures of W1 and W4 come from those runs, which we have not repeated. W2 an
 reviewers' estimates from the kit's figures, and W5 to W8 quote the CI run and the 200-sample
 isolation run that the README names.
 
-W1 to W3 and W9 are answered by the RF floor plan of the core, which is being drawn now. It
-brings these checks, none of which has run yet:
+W1 to W3 and W9 are answered by the RF floor plan of the core and the checks that come with it:
 
 - the layout script's current-density check, with a unit test that plants a short width;
 - the script's wiring report of every RF path with its resistance and inductance, read by the
@@ -266,8 +265,8 @@ brings these checks, none of which has run yet:
 - ``make bounding``, the wiring estimates inserted into a copy of the extracted netlist, with
   conv, fixed_leak and lo_phase at tt and slow_hot.
 
-Their figures will come from those runs on the new layout. W4 to W8 belong to later work and are
-open.
+This table gives no figures from these checks yet. They will come from the runs on the final
+layout. W4 to W8 belong to later work and are open.
 
 .. list-table::
    :header-rows: 1
