@@ -3,6 +3,7 @@ Viedra fixed LO leak of the core, 138 GHz AC with the balun ports swapped
 .include cir/inductor.spice
 .include cir/lo_match.spice
 .include cir/rf_balun.spice
+.include cir/feeds.spice
 .include cir/viedra_core.spice
 
 * SOURCES
@@ -20,15 +21,17 @@ vrange range_open 0 {range_on*vlogic}
 rrange range_open range 1k
 
 * IP WITH THE BALUN AS DRAWN
-xlo lo loe lob 0 lo_match
+xlo lo loe_match lob_match 0 lo_match
+xfeeds loe_match lob_match loe lob rfp rfn rfp_balun rfn_balun viedra_feeds
 xcore vcc 0 ifp ifn loe lob rfp rfn range viedra_core
-xbalun rfp rfn rf vcc 0 rf_balun
+xbalun rfp_balun rfn_balun rf vcc 0 rf_balun
 rload rf 0 50
 
 * SAME IP WITH RFP AND RFN SWAPPED AT THE BALUN
-xlos lo los_e los_b 0 lo_match
+xlos lo los_ematch los_bmatch 0 lo_match
+xfeedss los_ematch los_bmatch los_e los_b rfps rfns rfps_balun rfns_balun viedra_feeds
 xcores vcc 0 ifps ifns los_e los_b rfps rfns range viedra_core
-xbaluns rfns rfps rfs vcc 0 rf_balun
+xbaluns rfns_balun rfps_balun rfs vcc 0 rf_balun
 rloads rfs 0 50
 rifps ifps ifps_ac 50
 rifns ifns ifns_ac 50

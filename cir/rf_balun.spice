@@ -1,11 +1,12 @@
 .subckt rf_balun rfp rfn rf vcc vss
 
 * TRANSFORMER
-* Two-turn 28 um octagons, TopMetal2 over TopMetal1, 4 um lines at 2 um spacing. The RF end of the
-* secondary lies under RFP, and its other end goes to VSS.
+* The collector wiring and feed lines of the drawn core load each collector with about 34 fF, so
+* the primary is small. The secondary has more turns' worth of inductance, which widens the band.
+* The RF end of the secondary lies under RFP, and its other end goes to VSS.
 xtr rfp ct rfn rf vss xfmr_q15
-+ lp=70p    ; modified Wheeler, 28 um outer and 8 um inner diameter
-+ ls=70p    ; same outline one layer down
++ lp=27p    ; one-turn 24 um octagon, TopMetal2, 4 um line
++ ls=38p    ; one and a half turns under it on TopMetal1
 + k=0.7     ; 4 um lines stacked 2.8 um apart lose the flux between them
 + khh=0.6   ; interleaved halves of a two-turn winding share most of their flux
 + cw=12f    ; 470 um2 overlap at 13 aF/um2, doubled for fringing

@@ -129,7 +129,8 @@ WIDE = {"vcc": 4.0, "vss": 4.0, "emitp": 1.2, "emitn": 1.2, "col": 0.8, "vb3": 0
         "ncm": 0.8}
 TWINS = [("bp", "bn"), ("ifp", "ifn"), ("emitp", "emitn")]
 PORTS = {"vcc": "left", "ifp": "left", "ifn": "left", "range": "left"}
-JOINS = {"bp": 0.0, "bn": 1.5, "vb3": 3.0}  # tracks that rise to the quad, offsets of their risers
+JOINS = {"bp": 0.0, "bn": 1.5, "vb3": 6.0}  # tracks that rise to the quad, offsets of their risers
+SHIELDS = [-1.5, 3.0]  # ground risers either side of the bp and bn pair
 STRAP_X = -3.5
 
 PITCH = 1.0
@@ -151,10 +152,12 @@ Y_CB = 8.0
 
 # Vertical plan of the quad, um from the centre of the CE row
 BASE_PAD = (-3.05, -1.02)
-BP_LINE, BN_LINE = -3.6, -4.6  # Metal3 lines that join the bases for DC and IF
-JOIN_WIDTH = 0.5
+BP_LINE, BN_LINE = -3.6, -4.5  # Metal4 lines that join the bases for DC and IF, off the ground plane
+# Each pair of joining lines swaps heights on the axis, so both nets of a pair see the same
+# neighbours over the row.
+JOIN_WIDTH = 0.4
 MIM_TOP = -5.7
-GROUND_TOP = -3.5
+GROUND_TOP = -5.0
 GROUND_SLITS = [-25.0, -15.0]  # one um slits between the LO tree's bars, so no plate is 30 um wide
 TREE_Y = [-12.5, -17.5, -22.5, -27.5]  # TopMetal1 bars from the leaves to the root
 TREE_WIDTH = 3.0
@@ -162,14 +165,14 @@ LEAF_WIDTH = 2.0
 PIN_Y = -33.0
 GROUND_BOTTOM = -37.0
 COLLECTOR_PAD = (1.01, 2.65)
-MIDP_LINE, MIDN_LINE = 3.3, 4.3  # Metal4 lines that join the middle nodes
-MID_WIDTH = 0.6
+MIDP_LINE, MIDN_LINE = 3.0, 4.6  # Metal4 lines that join the middle nodes, thin and apart
+MID_WIDTH = 0.3
 CB_LINE = Y_CB - 1.9
 CB_PAD_GRID = (3, 3)  # vias a level in each of the two base pads of a CB unit
 CB_WIDTH = 1.6
-BUS_Y = {"low": 15.0, "high": 21.0}  # TopMetal2 collector buses
+BUS_Y = {"low": 15.0, "high": 23.0}  # TopMetal2 collector buses, 4 um apart against their coupling
 BUS_WIDTH = 4.0
-RF_PIN_TOP = 27.0
+RF_PIN_TOP = 29.0
 RF_PIN_X = 5.0
 XCB_Y = 4.5
 
@@ -669,7 +672,7 @@ for slot in slots:
     if net in JOINS:
         high = join_x + JOINS[net] + 0.4
     if net == "vss":
-        high = max(high, join_x)
+        high = max(high, join_x + max(SHIELDS) + 0.4)
     half = slot["width"] / 2
     box("m4", low, slot["y"] - half, high, slot["y"] + half)
     drawn_dc.append(("%s track" % net, "m4", slot["width"], TRACK_MA.get(net, SMALL_MA)))
@@ -762,6 +765,27 @@ for x in dummy_x:
     qbox("m1", x - 0.925, Y_CB + 0.7, x + 0.925, Y_CB + 1.25)
     qbox("m1", x - 0.975, Y_CB - 1.26, x + 0.975, Y_CB - 0.7)
 
+def line_y(first_name, name, x, first_y, second_y):
+    """Height of a unit's joining line: the first net's line runs at first_y left of the axis."""
+    left = x < 0
+    return first_y if (name == first_name) == left else second_y
+
+
+def twisted(layer, bridge, via, width, first_y, second_y, start, stop):
+    """Two joining lines that swap heights on the axis. The first crosses on the bridge layer."""
+    half = width / 2
+    qbox(layer, start, first_y - half, -1.5 + half, first_y + half)
+    qbox(bridge, -1.5 - 0.2, min(first_y, second_y) - 0.2, -1.5 + 0.2, max(first_y, second_y) + 0.2)
+    qbox(bridge, -1.5 - 0.2, second_y - 0.2, 3.0 + 0.2, second_y + 0.2)
+    for x, y in ((-1.5, first_y), (3.0, second_y)):
+        qbox(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        qvias(via, x, y, 1, 1)
+    qbox(layer, 3.0 - half, second_y - half, stop, second_y + half)
+    qbox(layer, start, second_y - half, 1.5 + half, second_y + half)
+    qbox(layer, 1.5 - half, min(first_y, second_y) - half, 1.5 + half, max(first_y, second_y) + half)
+    qbox(layer, 1.5 - half, first_y - half, stop, first_y + half)
+
+
 # CE BASES AND LO MIMS
 # Each base has its own LO coupling MIM right under it. The base's Metal1 grows down into a pad
 # with 16 vias a level up to the Metal5 bottom plate of the MIM.
@@ -778,12 +802,11 @@ for name, x in zip(CE_ORDER, positions):
     qbox("m5", x - 0.975, BASE_PAD[0], x + 0.975, BASE_PAD[1] - 0.04)
     qbox("m5", x - 0.9, mim_y + mim_half + 0.6 - 0.1, x + 0.9, BASE_PAD[0] + 0.1)
     place_at("cmim", {"w": mim_params["w"], "l": mim_params["l"]}, qx(x - mim_half), qy(mim_y - mim_half))
-    # DC and IF join on Metal3 under the pads, reached by a Metal4 stub that crosses both lines
-    line = BP_LINE if name == "xt1" else BN_LINE
-    qbox("m4", x - 0.25, BN_LINE - JOIN_WIDTH / 2, x + 0.25, BASE_PAD[0] + 0.1)
+    # DC and IF join on Metal4 under the pads, reached by a Metal3 stub that crosses both lines
+    line = line_y("xt1", name, x, BP_LINE, BN_LINE)
+    qbox("m3", x - 0.2, BN_LINE - JOIN_WIDTH / 2, x + 0.2, BASE_PAD[0] + 0.1)
     qvias("via3", x, line, 1, 1)
-for line, net in ((BP_LINE, "bp"), (BN_LINE, "bn")):
-    qbox("m3", join_x - quad_x - 0.25, line - JOIN_WIDTH / 2, positions[-1] + 0.5, line + JOIN_WIDTH / 2)
+twisted("m4", "m5", "via4", JOIN_WIDTH, BP_LINE, BN_LINE, join_x - quad_x - 0.25, positions[-1] + 0.5)
 
 # LO TREE
 # TopMetal1 from the LOE pin on the axis to every MIM's top plate, a binary tree whose every
@@ -830,9 +853,9 @@ for name, x in zip(CE_ORDER, positions):
     qvias("via1", x, 1.30 + 0.505, 4, 3)
     qbox("m2", x - 0.925, 1.06, x + 0.925, COLLECTOR_PAD[1])
     qbox("m2", x - 0.75, COLLECTOR_PAD[1] - 0.1, x + 0.75, Y_CB - 0.7)
-    line = MIDP_LINE if name == "xt1" else MIDN_LINE
+    line = line_y("xt1", name, x, MIDP_LINE, MIDN_LINE)
     for level, metal in (("via2", "m3"), ("via3", "m4")):
-        qbox(metal, x - 0.5, line - 0.4, x + 0.5, line + 0.4)
+        qbox(metal, x - 0.5, line - 0.2, x + 0.5, line + 0.2)
         qvias(level, x, line, 2, 1)
 for x in dummy_x:
     qbox("m2", x - 0.925, 1.06, x + 0.925, COLLECTOR_PAD[1])
@@ -841,8 +864,7 @@ for x in dummy_x:
     qbox("m1", x - 0.925, COLLECTOR_PAD[0], x + 0.925, COLLECTOR_PAD[1])
     qbox("m1", x - 0.925, Y_CB + 1.01, x + 0.925, Y_CB + 2.65)
     qvias("via1", x, Y_CB + 1.30 + 0.505, 4, 3)
-for line in (MIDP_LINE, MIDN_LINE):
-    qbox("m4", positions[0] - 0.5, line - MID_WIDTH / 2, positions[-1] + 0.5, line + MID_WIDTH / 2)
+twisted("m4", "m3", "via3", MID_WIDTH, MIDP_LINE, MIDN_LINE, positions[0] - 0.5, positions[-1] + 0.5)
 
 # CB BASES
 # The base strip runs out to a pad each side of the middle node's Metal2, and both pads drop to
@@ -875,7 +897,7 @@ for index, (name, x) in enumerate(zip(CE_ORDER, positions)):
         qvias(level, x, Y_CB + 1.855, 4, 3)
     qbox("m5", x - 0.925, Y_CB + 1.06, x + 0.925, Y_CB + 2.65)
     qvias("topvia1", x, Y_CB + 1.855, 2, 2)
-    qbox("tm1", x - 1.05, Y_CB + 0.8, x + 1.05, BUS_Y["high"] + BUS_WIDTH / 2)
+    qbox("tm1", x - 1.05, Y_CB + 0.8, x + 1.05, BUS_Y[bus_of[index]] + BUS_WIDTH / 2)
     qvias("topvia2", x, BUS_Y[bus_of[index]], 1, 2)
 
 # Buses: in the left half rfp runs on the high bus and rfn on the low one, in the right half the
@@ -930,11 +952,15 @@ for net, offset in JOINS.items():
     else:
         end_y = qy(BP_LINE if net == "bp" else BN_LINE)
         box("m5", x - 0.3, slot["y"] - 0.3, x + 0.3, end_y + 0.3)
-        square("m4", x, end_y, 0.5)
-        square("via3", x, end_y, 0.19)
         square("via4", x, end_y, 0.19)
     square("via4", x, slot["y"], 0.19)
 ground = max((s for s in slots if s["net"] == "vss"), key=lambda s: s["y"])
+lowest = min((s for s in slots if s["net"] == "vss"), key=lambda s: s["y"])
+for offset in SHIELDS:
+    x = join_x + offset
+    box("m5", x - 0.3, lowest["y"] - 0.3, x + 0.3, qy(BP_LINE) + 0.3)
+    for slot in (lowest, ground):
+        square("via4", x, slot["y"], 0.19)
 plane_x = quad_x + left_edge + 2.0
 box("m4", join_x, ground["y"] - ground["width"] / 2, plane_x + 1.5, ground["y"] + ground["width"] / 2)
 for level, metal in (("via3", "m3"), ("via2", "m2"), ("via1", "m1")):
@@ -969,6 +995,30 @@ if faults:
 # Resistance and inductance of every RF path from its pin to its farthest device, through the
 # via stacks at the units, which the extraction does not see. Heights are over the ground plane
 # where a path runs over it, else over the substrate.
+via_centres = {}
+
+
+def vias_in(layer, x1, y1, x2, y2):
+    """Vias of one layer drawn in the top cell inside a box of quad coordinates."""
+    if layer not in via_centres:
+        centres = []
+        for shape in top.shapes(layers[layer]).each():
+            centre = shape.dbbox().center()
+            centres.append((centre.x - quad_x, centre.y - quad_y))
+        via_centres[layer] = centres
+    return sum(1 for cx, cy in via_centres[layer] if x1 <= cx <= x2 and y1 <= cy <= y2)
+
+
+def fewest(layer, xs, x_half, y1, y2):
+    """The fewest vias that any unit of xs has in its box, which sets that path's worst unit."""
+    counts = [vias_in(layer, x - x_half, y1, x + x_half, y2) for x in xs]
+    if min(counts) < 1:
+        fail("a unit has no %s on its path" % layer)
+    return min(counts)
+
+
+t1_x = [x for name, x in zip(CE_ORDER, positions) if name == "xt1"]
+t2_x = [x for name, x in zip(CE_ORDER, positions) if name == "xt2"]
 over_plane = {layer: wiring.BOTTOM_UM[layer] - wiring.BOTTOM_UM["m2"] - wiring.THICKNESS_UM["m2"]
               for layer in ("m3", "m4", "m5", "tm1", "tm2")}
 over_substrate = dict(wiring.BOTTOM_UM)
@@ -1001,76 +1051,94 @@ tree.append(wiring.line("tm1", mim_y - TREE_Y[0], LEAF_WIDTH, over_plane["tm1"],
 # LOB: TopMetal2 up the axis to the CB base MIM
 lob = [wiring.line("tm2", GROUND_TOP - PIN_Y, 4.0, over_plane["tm2"], 1),
        wiring.line("tm2", XCB_Y - GROUND_TOP, 4.0, over_substrate["tm2"], 1),
-       wiring.vias("topvia2", 4, 1)]
+       wiring.vias("topvia2", vias_in("topvia2", -2.0, XCB_Y - 2.0, 2.0, XCB_Y + 2.0), 1)]
 
 # bp, bn: from the MIM's bottom plate to the base
-base = [wiring.line("m5", mim_half + 0.6 + BASE_PAD[0] - (mim_y + mim_half + 0.6) + mim_half, 1.8, over_plane["m5"], 1),
-        riser("m1", "m5", 1.6)] + [wiring.vias(level, 16, 1) for level in VIAS]
+def base_path(xs):
+    return [wiring.line("m5", BASE_PAD[0] - mim_y, 1.8, over_plane["m5"], 1), riser("m1", "m5", 1.6)] + [
+        wiring.vias(level, fewest(level, xs, 0.975, BASE_PAD[0], BASE_PAD[1]), 1) for level in VIAS]
 
-# cb: from the CB base MIM's bottom plate through its tabs and the cb line to the farthest base.
-# A line tapped evenly by n units along it is weighted as n/3 in the per-unit element.
-cb_span = positions[-1] + 2.3 - tab_x
-cb = [wiring.vias("via4", 2 * TAB_VIAS, units), wiring.vias("via3", 2 * TAB_VIAS, units),
-      wiring.line("m3", cb_span, CB_WIDTH, over_substrate["m3"], half_units / 3),
-      wiring.line("m4", cb_span, CB_WIDTH, over_substrate["m4"], half_units / 3),
-      ] + [wiring.vias(level, 2 * CB_PAD_GRID[0] * CB_PAD_GRID[1], 1) for level in ("via3", "via2", "via1")]
-# Metal3 and Metal4 run together: half the resistance and one inductance.
-for piece in cb[2:4]:
-    piece["r_typ_ohm"] /= 2
-    piece["r_high_ohm"] /= 2
-cb[3]["l_ph"] = 0.0
+
+# cb: from the CB base MIM's bottom plate through its tabs and the cb line (Metal3 and Metal4
+# together) to the farthest base. Both halves of the line carry eight bases each.
+tab_vias = {level: vias_in(level, -tab_x - 0.7, CB_LINE - 1.0, -tab_x + 0.7, CB_LINE + 1.0)
+            + vias_in(level, tab_x - 0.7, CB_LINE - 1.0, tab_x + 0.7, CB_LINE + 1.0) for level in ("via3", "via4")}
+right_half = [x for x in positions if x > 0]
+cb_line = wiring.tapped("m3", 2 * CB_WIDTH, over_substrate["m3"], [x - tab_x for x in right_half], units)
+cb = [wiring.vias("via4", tab_vias["via4"], units), wiring.vias("via3", tab_vias["via3"], units)] + cb_line + [
+    wiring.vias(level, fewest(level, positions, 3.0, Y_CB - 2.5, Y_CB - 1.0), 1) for level in ("via3", "via2", "via1")]
+cb_extra = [dict(piece) for piece in cb_line]
+
 
 # midp, midn: CE collector to the CB emitter above it
-middle = [wiring.vias("via1", 12, 1),
-          wiring.line("m2", Y_CB - 0.785 - COLLECTOR_PAD[1], 1.5, over_substrate["m2"], 1)]
+def middle_path(xs):
+    return [wiring.vias("via1", fewest("via1", xs, 0.925, COLLECTOR_PAD[0], COLLECTOR_PAD[1]), 1),
+            wiring.line("m2", Y_CB - 0.785 - COLLECTOR_PAD[1], 1.5, over_substrate["m2"], 1)]
 
-# rfp, rfn: farthest collector to its pin. The right half's rfp current runs the low bus to the
-# axis and climbs to the pin; the left half's rfn current crosses under it on TopMetal1.
-collector = [wiring.vias(level, 12, 1) for level in VIAS] + [
-    riser("m1", "tm1", 1.8), wiring.vias("topvia1", 4, 1),
-    wiring.line("tm1", BUS_Y["high"] - (Y_CB + 1.855), 2.1, over_substrate["tm1"], 1),
-    wiring.vias("topvia2", 2, 1)]
-rfp = collector + [wiring.line("tm2", positions[-1], BUS_WIDTH, over_substrate["tm2"], (half_units // 2) / 3),
-                   wiring.line("tm2", BUS_Y["high"] - BUS_Y["low"], 2.0, over_substrate["tm2"], half_units // 2),
-                   wiring.line("tm2", RF_PIN_X, BUS_WIDTH, over_substrate["tm2"], half_units // 2),
-                   wiring.line("tm2", RF_PIN_TOP - BUS_Y["high"], 4.0, over_substrate["tm2"], half_units)]
-rfn = collector + [wiring.line("tm2", positions[-1] - 5.0, BUS_WIDTH, over_substrate["tm2"], (half_units // 2) / 3),
-                   wiring.vias("topvia2", 4, half_units // 2),
-                   wiring.line("tm1", mid_y - BUS_Y["low"], 4.0, over_substrate["tm1"], half_units // 2),
-                   wiring.line("tm1", 10.0, 2.0, over_substrate["tm1"], half_units // 2),
-                   wiring.line("tm1", BUS_Y["high"] - mid_y, 4.0, over_substrate["tm1"], half_units // 2),
-                   wiring.vias("topvia2", 4, half_units // 2),
-                   wiring.line("tm2", RF_PIN_TOP - BUS_Y["high"], 4.0, over_substrate["tm2"], half_units)]
+
+# rfp, rfn: from the farthest collector to the pin. Four units of each net sit on each bus. The
+# right half's rfp current runs the low bus to the axis and climbs to the pin's bus; the left
+# half's rfn current crosses under that on TopMetal1. Each net's other four units reach their pin
+# along the high bus.
+def collector_path(xs):
+    return [wiring.vias(level, fewest(level, xs, 0.925, Y_CB + 1.0, Y_CB + 2.7), 1)
+            for level in VIAS + ["topvia1"]] + [
+        riser("m1", "tm1", 1.8),
+        wiring.line("tm1", BUS_Y["low"] - (Y_CB + 1.855), 2.1, over_substrate["tm1"], 1),
+        wiring.vias("topvia2", fewest("topvia2", xs, 1.05, min(BUS_Y.values()) - BUS_WIDTH / 2,
+                                      max(BUS_Y.values()) + BUS_WIDTH / 2), 1)]
+
+
+crossing_vias = [vias_in("topvia2", side * 5.0 - 2.0, BUS_Y[level] - 2.0, side * 5.0 + 2.0, BUS_Y[level] + 2.0)
+                 for side, level in ((-1, "low"), (1, "high"))]
+group = half_units // 2
+far_p = [x for x in t1_x if x > 0]
+near_p = [x for x in t1_x if x < 0]
+bus = dict(layer="tm2", width=BUS_WIDTH, height=over_substrate["tm2"], units=half_units)
+group_share = group ** 2 / half_units
+pin_line = wiring.line("tm2", RF_PIN_TOP - BUS_Y["high"], 4.0, over_substrate["tm2"], half_units)
+rfp = collector_path(t1_x) + wiring.tapped(distances=far_p, **bus) + [
+    wiring.line("tm2", BUS_Y["high"] - BUS_Y["low"], 2.0, over_substrate["tm2"], group_share),
+    wiring.line("tm2", RF_PIN_X, BUS_WIDTH, over_substrate["tm2"], group_share), pin_line]
+rfp_extra = wiring.tapped(distances=[-x - RF_PIN_X for x in near_p], **bus)
+rfn = collector_path(t2_x) + wiring.tapped(distances=[-x - 5.0 for x in t2_x if x < 0], **bus) + [
+    wiring.vias("topvia2", crossing_vias[0], group_share),
+    wiring.line("tm1", mid_y - BUS_Y["low"], 4.0, over_substrate["tm1"], group_share),
+    wiring.line("tm1", 10.0, 2.0, over_substrate["tm1"], group_share),
+    wiring.line("tm1", BUS_Y["high"] - mid_y, 4.0, over_substrate["tm1"], group_share),
+    wiring.vias("topvia2", crossing_vias[1], group_share), dict(pin_line)]
+rfn_extra = wiring.tapped(distances=[x - RF_PIN_X for x in t2_x if x > 0], **bus)
 
 # vss: CE emitter along the bar to its strap, down the strap, and through the plane to the pin.
 # The plane carries the LO current's return right under the LO tree, so the loop's inductance is
-# the tree's. Its own partial inductance is given for the bar and the strap only.
+# the tree's. The partial inductance of the bar and the strap is given; Metal1 and Metal2 run
+# together.
 bar_length = COLUMN / 2 - STRAP_WIDTH / 2 - 0.925
-emitter = [wiring.line("m1", bar_length, 1.555, 1.0, 1), wiring.line("m2", bar_length, 1.555, 1.0, 1),
-           wiring.line("m1", -0.785 - GROUND_TOP, STRAP_WIDTH, 1.0, 2),
-           wiring.line("m2", -0.785 - GROUND_TOP, STRAP_WIDTH, 1.0, 2),
-           wiring.line("m1", abs(straps[0]), bands[1] - bands[0], 1.0, units / 3),
-           wiring.line("m2", abs(straps[0]), bands[1] - bands[0], 1.0, units / 3)]
-for first, second in ((0, 1), (2, 3), (4, 5)):
-    parallel = 1 / (1 / emitter[first]["r_typ_ohm"] + 1 / emitter[second]["r_typ_ohm"])
-    emitter[first]["r_typ_ohm"] = emitter[first]["r_high_ohm"] = parallel
-    emitter[second]["r_typ_ohm"] = emitter[second]["r_high_ohm"] = 0.0
-    emitter[first]["l_ph"] = wiring.bar_ph(emitter[first]["length_um"], emitter[first]["width_um"], 0.9)
-    emitter[second]["l_ph"] = 0.0
-emitter[4]["l_ph"] = 0.0
+plane_height = bands[1] - bands[0]
+emitter = [wiring.line("m2", bar_length, 1.555 * 1.8, 1.0, 1), wiring.line("m2", -0.785 - GROUND_TOP, 1.8 * STRAP_WIDTH, 1.0, 1)]
+emitter += wiring.tapped("m2", 1.8 * plane_height, 1.0, [abs(x) for x in right_half], units)
+for piece, width in zip(emitter[:2], (1.555, STRAP_WIDTH)):
+    piece["l_ph"] = wiring.bar_ph(piece["length_um"], width, 0.9)
+for piece in emitter[2:]:
+    piece["l_ph"] = 0.0
+emitter_extra = [dict(piece) for piece in emitter[2:]]
 
 PATHS = [
-    ("loe", "lo", "LOE pin", "top plate of the end unit's LO MIM", tree, "cap_cmim", 0, "loe", None, units),
-    ("lob", "lo", "LOB pin", "top plate of the CB base MIM", lob, "cap_cmim", 0, "lob", None, 1),
-    ("bp", "lo", "bottom plate of a unit's LO MIM", "its T1 base", base, "npn13g2", 1, "bp", None, half_units),
-    ("bn", "lo", "bottom plate of a unit's LO MIM", "its T2 base", base, "npn13g2", 1, "bn", None, half_units),
-    ("cb", "lo", "bottom plate of the CB base MIM", "base of the end CB unit", cb, "npn13g2", 1, "xquad_cb", None,
-     units),
-    ("midp", "rf", "T1 collector", "T3 emitter above it", middle, "npn13g2", 0, "xquad_midp", None, half_units),
-    ("midn", "rf", "T2 collector", "T4 emitter above it", middle, "npn13g2", 0, "xquad_midn", None, half_units),
-    ("rfp", "rf", "T3 collector at the far end", "RFP pin", rfp, "npn13g2", 0, "rfp", None, half_units),
-    ("rfn", "rf", "T4 collector at the far end", "RFN pin", rfn, "npn13g2", 0, "rfn", None, half_units),
-    ("vss", "rf", "CE emitter at the far end", "VSS pin", emitter, "npn13g2", 2, "vss",
+    ("loe", "lo", "LOE pin", "top plate of the end unit's LO MIM", tree, [], "cap_cmim", 0, "loe", None, units),
+    ("lob", "lo", "LOB pin", "top plate of the CB base MIM", lob, [], "cap_cmim", 0, "lob", None, 1),
+    ("bp", "lo", "bottom plate of a unit's LO MIM", "its T1 base", base_path(t1_x), [], "npn13g2", 1, "bp", None,
+     half_units),
+    ("bn", "lo", "bottom plate of a unit's LO MIM", "its T2 base", base_path(t2_x), [], "npn13g2", 1, "bn", None,
+     half_units),
+    ("cb", "lo", "bottom plate of the CB base MIM", "base of the end CB unit", cb, cb_extra, "npn13g2", 1,
+     "xquad_cb", None, units),
+    ("midp", "rf", "T1 collector", "T3 emitter above it", middle_path(t1_x), [], "npn13g2", 0, "xquad_midp", None,
+     half_units),
+    ("midn", "rf", "T2 collector", "T4 emitter above it", middle_path(t2_x), [], "npn13g2", 0, "xquad_midn", None,
+     half_units),
+    ("rfp", "rf", "T3 collector at the far end", "RFP pin", rfp, rfp_extra, "npn13g2", 0, "rfp", None, half_units),
+    ("rfn", "rf", "T4 collector at the far end", "RFN pin", rfn, rfn_extra, "npn13g2", 0, "rfn", None, half_units),
+    ("vss", "rf", "CE emitter at the far end", "VSS pin", emitter, emitter_extra, "npn13g2", 2, "vss",
      {"terminal": 0, "nets": ["xquad_midp", "xquad_midn"]}, units),
 ]
 
@@ -1080,15 +1148,15 @@ def rounded(values):
 
 
 report = {"paths": [], "insertions": [], "couplings": [], "feeds": {}, "mutual_ph": {}}
-for name, group, start, end, pieces, model, index, net, also, count in PATHS:
+for name, kind, start, end, pieces, extra, model, index, net, also, count in PATHS:
     total = wiring.totals(pieces)
-    report["paths"].append(dict({"name": name, "group": group, "from": start, "to": end,
+    report["paths"].append(dict({"name": name, "group": kind, "from": start, "to": end,
                                  "length_um": round(sum(piece.get("length_um", 0.0) for piece in pieces
                                                         if piece["kind"] == "line"), 2),
                                  "pieces": [{key: (round(value, 4) if isinstance(value, float) else value)
                                              for key, value in piece.items()} for piece in pieces]},
                                 **rounded(total)))
-    unit_part, common_part = wiring.split(pieces, count)
+    unit_part, common_part = wiring.split(pieces + extra, count)
     report["insertions"].append({"net": net, "model": model, "terminal": index, "also": also, "units": count,
                                  "unit": rounded(unit_part), "common": rounded(common_part)})
 

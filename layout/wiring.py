@@ -86,8 +86,13 @@ def mutual_ph(first, second, step=0.25):
 # RESISTANCE AND PATHS
 
 def line(layer, length, width, height, shares=1):
-    """A piece of a path: a line over a return plane height below it, carrying 1/shares of the
-    current that reaches the farthest device (shares > 1 where units share the piece)."""
+    """A piece of a path: a line over a return plane height below it.
+
+    shares weights the piece in the element that one unit sees when all N units of a net carry
+    the same current: n^2 / N for a piece that carries the current of n units, so that the units'
+    mean voltage drop is kept, and N for a piece that carries all of it, which goes to the common
+    element.
+    """
     if layer not in SHEET_OHM:
         raise WiringError(f"no sheet resistance for {layer}")
     if length < 0 or width <= 0:
@@ -97,6 +102,21 @@ def line(layer, length, width, height, shares=1):
             "height_um": round(height, 3), "shares": shares,
             "r_typ_ohm": resistance, "r_high_ohm": resistance,
             "l_ph": microstrip_ph_per_um(width, height) * length if length > 0 else 0.0}
+
+
+def tapped(layer, width, height, distances, units):
+    """Pieces of a line fed at one end and tapped by units at the given distances from it.
+
+    Each stretch carries the units beyond it, and is weighted n^2 / units."""
+    pieces, last = [], 0.0
+    remaining = len(distances)
+    for distance in sorted(distances):
+        if distance < last:
+            raise WiringError("taps out of order")
+        pieces.append(line(layer, distance - last, width, height, remaining ** 2 / units))
+        last = distance
+        remaining -= 1
+    return pieces
 
 
 def vias(layer, count, shares=1):
@@ -128,15 +148,15 @@ def totals(pieces):
 def split(pieces, units):
     """Per-unit and common elements for the bounding run.
 
-    Pieces shared by every unit form the common element; any other piece enters the per-unit
-    element scaled by the units that share it, so that the common-mode current sees the path.
+    A piece shared by every unit goes to the common element, any other enters the per-unit
+    element times its weight.
     """
     unit = {"r_typ_ohm": 0.0, "r_high_ohm": 0.0, "l_ph": 0.0}
     common = dict(unit)
     for piece in pieces:
         shares = piece["shares"]
-        if shares < 1 or shares > units:
-            raise WiringError(f"piece shared by {shares} of {units} units")
+        if shares <= 0 or shares > units:
+            raise WiringError(f"piece weighted {shares} for {units} units")
         for key in unit:
             if shares == units:
                 common[key] += piece[key]

@@ -23,7 +23,7 @@ BINS = 32  # LO phase bins; 0.5 ns holds 69 LO periods, so one bin sees the whol
 MAX_STEP = "0.3p"
 LO_OPEN = 1.002  # 4 dBm available from 50 ohm
 LO_DBM = 4.0
-LUMPED = ["cir/inductor.spice", "cir/lo_match.spice", "cir/rf_balun.spice"]
+LUMPED = ["cir/inductor.spice", "cir/lo_match.spice", "cir/rf_balun.spice", "cir/feeds.spice"]
 
 # IF levels of the block runs. The small-signal window is 2 ns, so tones on a 0.5 GHz grid
 # repeat in it and the probes can sit half a gigahertz either side of the signal's products.
@@ -132,11 +132,12 @@ rrange range_open range 1k
 rload rf 0 50
 
 * IP, WITH SENSORS AT THE CORE'S COLLECTOR PORTS
-xlo lo loe lob 0 lo_match
+xlo lo loe_match lob_match 0 lo_match
+xfeeds loe_match lob_match loe lob rfp rfn rfp_balun rfn_balun viedra_feeds
 xcore vcc 0 ifp ifn loe lob rfp_core rfn_core range viedra_core
 vsense_rfp rfp rfp_core 0
 vsense_rfn rfn rfn_core 0
-xbalun rfp rfn rf vcc 0 rf_balun
+xbalun rfp_balun rfn_balun rf vcc 0 rf_balun
 
 .control
 set wr_singlescale
@@ -170,7 +171,8 @@ vcc vcc 0 {{vdd}}
 * Differential collector current of 1 A peak: half drawn from rfp, half pushed into rfn
 irfp rfp 0 dc 0 ac 0.5
 irfn rfn 0 dc 0 ac 0.5 180
-xbalun rfp rfn rf vcc 0 rf_balun
+xfeeds 0 0 0 0 rfp rfn rfp_balun rfn_balun viedra_feeds
+xbalun rfp_balun rfn_balun rf vcc 0 rf_balun
 rload rf 0 50
 
 .control
