@@ -71,3 +71,13 @@ clean:
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py
+
+# WIRING RECORDS, OUTSIDE CI
+# Both run at most JOBS simulations at once and keep their runs under build/rc and build/bounding.
+.PHONY: rc-compare bounding
+
+rc-compare: setup gds
+	$(PYTHON) benches/wiring_runs.py rc-compare --corners tt,slow_hot -j $(JOBS) --record runs/rc_compare.txt
+
+bounding: setup gds
+	$(PYTHON) benches/wiring_runs.py bounding --corners tt,slow_hot -j $(JOBS) --record runs/bounding.txt
