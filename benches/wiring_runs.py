@@ -534,6 +534,18 @@ def edit_cell(text, source, cell, drop=(), parasitics=None):
     return edited
 
 
+def with_patience(text, source, patience):
+    """The configuration with a top-level patience, which multiplies every time-out of signoff."""
+    original = parse_toml(text, source)
+    if "patience" in original:
+        raise WiringError(f"{source} sets patience already")
+    edited = f"patience = {patience}\n" + text
+    expected = dict(original, patience=patience)
+    if parse_toml(edited, f"edited {source}") != expected:
+        raise WiringError(f"{source}: setting patience changed more")
+    return edited
+
+
 def row_figures(config, root):
     """Figure of each [[spec]] row of a configuration and of the files it includes."""
     data = parse_toml(read_text(os.path.join(root, config), "configuration"), config)
@@ -758,9 +770,10 @@ def rc_compare(args):
     os.makedirs(args.out, exist_ok=True)
     rc_config = os.path.join(args.out, os.path.basename(args.config))
     text = read_text(args.config, "configuration")
-    edited = edit_cell(text, args.config, CELL, parasitics="rc")
+    edited = with_patience(edit_cell(text, args.config, CELL, parasitics="rc"), args.config, args.patience)
     with open(rc_config, "w") as handle:
-        handle.write(f"# Written by {GENERATOR} from {args.config}: {CELL} with parasitics = \"rc\"\n")
+        handle.write(f"# Written by {GENERATOR} from {args.config}: {CELL} with parasitics = \"rc\". The rc\n"
+                     f"# run of conv outlasts the bench's 30 minutes, so every time-out is {args.patience} times longer.\n")
         handle.write(edited)
     validate(rc_config, ".", os.path.join(args.out, "validate.log"))
 
@@ -783,12 +796,13 @@ def rc_compare(args):
             sides.append({})
     table, missing = compare(sides[0], sides[1], figures, corners)
     title = f"{RC_BENCH} with {CELL} extracted as capacitance only (c) and with resistance (rc), corners {args.corners}"
-    return finish(title, calls, table, missing, "c only", "rc", args.record)
+    notes = [f"{rc_config} has patience = {args.patience}, and the c run keeps the bench's own time-out"]
+    return finish(title, calls, table, missing, "c only", "rc", args.record, notes)
 
 
 # BOUNDING
 
-def project_copy(folder, netlist, report, corner, root="."):
+def project_copy(folder, netlist, report, corner, root=".", patience=1):
     """A copy of the files the benches need, in which signoff simulates the bounded core as the schematic."""
     if os.path.exists(folder):
         shutil.rmtree(folder)
@@ -805,9 +819,12 @@ def project_copy(folder, netlist, report, corner, root="."):
 
     config = os.path.join(folder, CONFIG)
     edited = edit_cell(read_text(config, "configuration"), CONFIG, CELL, drop=("layout", "parasitics"))
+    if patience != 1:
+        edited = with_patience(edited, CONFIG, patience)
+    longer = f", and every time-out is {patience} times longer" if patience != 1 else ""
     with open(config, "w") as handle:
         handle.write(f"# Written by {GENERATOR}: {CELL} is simulated from cir/{CELL}.spice, "
-                     "the extracted core with its wiring inserted\n")
+                     f"the extracted core with its wiring inserted{longer}\n")
         handle.write(edited)
     return summary, places
 
@@ -827,11 +844,12 @@ def bounding(args):
     netlist = read_text(os.path.join(extracted, f"{CELL}.spice"), "extracted netlist")
 
     notes = [f"wiring report {args.report}: insertions {len(report['insertions'])}, "
-             f"couplings {len(report['couplings'])}"]
+             f"couplings {len(report['couplings'])}",
+             f"the bounded copies have patience = {args.patience}, and the plain run keeps the benches' own time-outs"]
     copies = {}
     for corner in corners:
         folder = os.path.join(args.out, corner)
-        summary, places = project_copy(folder, netlist, report, corner)
+        summary, places = project_copy(folder, netlist, report, corner, patience=args.patience)
         for item in summary:
             notes.append(f"{corner}, {'high-end' if wiring_level(corner) == 'high' else 'typical'} "
                          f"resistance: {item['net']} at terminal {item['terminal']} of {len(item['devices'])} "
@@ -886,6 +904,8 @@ def main(argv=None):
         command.add_argument("-j", "--jobs", type=int, default=2)
         command.add_argument("--out", default=out)
         command.add_argument("--record", default=record)
+        command.add_argument("--patience", type=int, default=3,
+                             help="time-out multiplier of the copied configurations (the plain runs keep 1)")
         if name == "bounding":
             command.add_argument("--core-config", default=CORE_CONFIG)
             command.add_argument("--report", default=REPORT)

@@ -357,6 +357,16 @@ def test_bounded_copy_of_the_configuration():
     assert 'schematic = "cir/viedra_core.spice"' in edited
 
 
+def test_patience_is_the_only_change():
+    path = os.path.join(ROOT, "signoff", "viedra.toml")
+    text = read(path)
+    edited = wr.with_patience(text, path, 3)
+    assert edited.splitlines()[0] == "patience = 3"
+    assert edited.splitlines()[1:] == text.splitlines()
+    with pytest.raises(wr.WiringError, match="already"):
+        wr.with_patience(edited, path, 2)
+
+
 def test_configuration_without_the_key_fails():
     text = '[[cell]]\nname = "viedra_core"\nschematic = "cir/viedra_core.spice"\n'
     with pytest.raises(wr.WiringError, match="no parasitics"):
@@ -375,7 +385,7 @@ def test_project_copy(tmp_path):
     write(root / "signoff" / "viedra.toml", '[[cell]]\nname = "viedra_core"\nschematic = "cir/viedra_core.spice"\n'
           'layout = "build/gds/viedra_core.gds"\nparasitics = "c"\nbench = "conv"\n')
     folder = tmp_path / "copy"
-    summary, places = wr.project_copy(str(folder), core_text(), report(), "slow_hot", root=str(root))
+    summary, places = wr.project_copy(str(folder), core_text(), report(), "slow_hot", root=str(root), patience=3)
 
     assert [item["unit"] for item in summary] == [(2.2, 40.0), (0.9, 6.0)]
     assert places == [("viedra.spice", "viedra"), ("feeds.spice", "viedra_feeds")]
@@ -384,6 +394,7 @@ def test_project_copy(tmp_path):
     assert "Kwire_lloe_lrfp lloe lrfp 0.409" in read(folder / "cir" / "feeds.spice")
     config = read(folder / "signoff" / "viedra.toml")
     assert "layout" not in config and "parasitics" not in config and 'bench = "conv"' in config
+    assert "\npatience = 3\n" in config
     assert read(root / "cir" / "viedra_core.spice") == ".subckt viedra_core vcc vss\n.ends viedra_core\n"
 
 
