@@ -12,6 +12,6 @@ xle lo loe ind_q15 l=15p ; about 0.6 mW at LOE, midway between the drawn core wi
 * Kept weak on purpose: the LO swing at the tied CB base drives every T3/T4 unit's collector-base
 * capacitance, and their mismatch is the largest LO leak. The T1 LO current then pulls the CB base
 * about 60 deg ahead of the CE bases.
-xlb lo lob ind_q15 l=131p ; about 0.2 mW at LOB, likewise
+xlb lo lob ind_q15 l=100p ; about 0.2 mW at LOB, and the CB drive phase in the middle of its band
 
 .ends lo_match
