@@ -37,7 +37,7 @@ gds:
 	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/viedra_core.py
 
 layout-plot: gds
-	$(PYTHON) layout/plot.py build/gds/viedra_core.gds doc/plots/viedra_core_layout.png
+	$(PYTHON) layout/plot.py build/gds/viedra_core.gds doc/plots/viedra_core_layout.png doc/plots/viedra_quad_rf.png
 
 # LONG RUNS, OUTSIDE CI
 iso200: setup gds

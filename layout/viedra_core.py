@@ -1147,7 +1147,9 @@ def rounded(values):
     return {key: round(value, 4) for key, value in values.items()}
 
 
-report = {"paths": [], "insertions": [], "couplings": [], "feeds": {}, "mutual_ph": {}}
+report = {"paths": [], "insertions": [], "couplings": [], "feeds": {}, "mutual_ph": {},
+          "quad_box_um": [round(qx(left_edge) - 8.0, 2), round(qy(GROUND_BOTTOM) - 2.0, 2),
+                          round(qx(right_edge) + 2.0, 2), round(qy(RF_PIN_TOP) + 2.0, 2)]}
 for name, kind, start, end, pieces, extra, model, index, net, also, count in PATHS:
     total = wiring.totals(pieces)
     report["paths"].append(dict({"name": name, "group": kind, "from": start, "to": end,
