@@ -127,3 +127,16 @@ def test_wiring_is_mirrored(layout_files):
 
 def test_klayout_is_there():
     assert shutil.which("klayout"), "klayout is missing"
+
+
+def test_feed_lines_of_the_top_level_match_the_report(layout_files):
+    report = json.load(open(layout_files["report"]))
+    values = {}
+    for line in open(os.path.join(ROOT, "cir", "feeds.spice")):
+        fields = line.split(";")[0].split()
+        if len(fields) == 4 and fields[0][0].lower() in "lr":
+            value = fields[3].lower()
+            values[fields[0].lower()] = float(value[:-1]) if value.endswith("p") else float(value)
+    for name, feed in report["feeds"].items():
+        assert values[name] == pytest.approx(feed["l_ph"], abs=0.01)
+        assert values["r" + name[1:]] == pytest.approx(feed["r_typ_ohm"], abs=0.001)
