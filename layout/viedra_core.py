@@ -179,7 +179,7 @@ XCB_Y = 4.5
 # Where the lumped networks sit, for the feed lines of the top level: the balun's lowest edge
 # above the RF pins and the LO match below the LO pins.
 BALUN_GAP = 10.0
-BALUN_DIAMETER = 28.0
+BALUN_DIAMETER = 22.0
 LO_MATCH_GAP = 15.0
 
 GDS_LAYERS = {name: (number, 0) for name, number in [
@@ -1189,7 +1189,7 @@ def octagon(radius, centre_y, start_angle, stop_angle, steps=64):
     return points
 
 
-balun_y = RF_PIN_TOP + BALUN_GAP + (BALUN_DIAMETER - 4.0 - 6.0) / 2
+balun_y = RF_PIN_TOP + BALUN_GAP + (BALUN_DIAMETER - 4.0) / 2
 lo_filaments = [((0.0, PIN_Y - LO_MATCH_GAP), (0.0, TREE_Y[-1]), 1.0)]
 for level in range(len(TREE_Y) - 1, -1, -1):
     parents, children = level_nodes[level + 1], level_nodes[level]
@@ -1203,14 +1203,13 @@ lob_filaments = [((0.0, PIN_Y - LO_MATCH_GAP), (0.0, XCB_Y), 1.0)]
 
 
 def rf_path(side):
-    """RF pin line and the balun's primary half on one side, from the pin to the centre tap.
-
-    The two turns are taken as one octagon of their mean diameter, carrying the current twice."""
+    """RF pin line and the balun's primary half on one side, from the pin to the centre tap, the
+    single turn as a filament at its mean diameter."""
     pin_x = side * RF_PIN_X
     line = [((pin_x, BUS_Y["high"]), (pin_x, RF_PIN_TOP + BALUN_GAP), 1.0),
             ((pin_x, RF_PIN_TOP + BALUN_GAP), (0.0, RF_PIN_TOP + BALUN_GAP), 1.0)]
-    turn = octagon((BALUN_DIAMETER - 4.0 - 6.0) / 2, balun_y, 0.0, side * 180.0)
-    return line + [(start, end, 2.0) for start, end in zip(turn[:-1], turn[1:])]
+    turn = octagon((BALUN_DIAMETER - 4.0) / 2, balun_y, 0.0, side * 180.0)
+    return line + [(start, end, 1.0) for start, end in zip(turn[:-1], turn[1:])]
 
 
 def mutual(sources, victims):
@@ -1222,10 +1221,19 @@ m_loe = {side_name: mutual(lo_filaments, rf_path(side)) for side_name, side in (
 m_lob = {side_name: mutual(lob_filaments, rf_path(side)) for side_name, side in (("rfp", -1), ("rfn", 1))}
 report["mutual_ph"] = {"loe_rfp": round(m_loe["rfp"], 4), "loe_rfn": round(m_loe["rfn"], 4),
                        "lob_rfp": round(m_lob["rfp"], 4), "lob_rfn": round(m_lob["rfn"], 4)}
+# The LO feeds lie one over the other on the axis, TopMetal2 4.8 um above TopMetal1, and the RF
+# feeds run side by side; their own couplings keep the matrix of the four lines physical.
+feed_mutual = {
+    ("lloe", "llob"): wiring.mutual_ph([(0.0, 0.0), (0.0, LO_MATCH_GAP)], [(4.8, 0.0), (4.8, LO_MATCH_GAP)]),
+    ("lrfp", "lrfn"): wiring.mutual_ph([(-RF_PIN_X, 0.0), (-RF_PIN_X, BALUN_GAP)],
+                                      [(RF_PIN_X, 0.0), (RF_PIN_X, BALUN_GAP)]),
+}
 for source, values in (("lloe", m_loe), ("llob", m_lob)):
     for victim in ("rfp", "rfn"):
-        k = values[victim] / math.sqrt(feeds[source]["l_ph"] * feeds["l" + victim]["l_ph"])
-        report["couplings"].append({"first": source, "second": "l" + victim, "k": round(k, 6)})
+        feed_mutual[(source, "l" + victim)] = values[victim]
+for (first, second), value in feed_mutual.items():
+    k = value / math.sqrt(feeds[first]["l_ph"] * feeds[second]["l_ph"])
+    report["couplings"].append({"first": first, "second": second, "k": round(k, 6)})
 
 # OUTPUT
 target = os.environ.get("GDS", "build/gds/viedra_core.gds")

@@ -432,8 +432,10 @@ def summarise(transimpedance, results):
                                                           [level.transistor_dbm for level in high]))
 
 
-def phase_only(root, folder, header, netlist_path):
-    netlist = write_netlist(folder, netlist_path, "cells_sensed.spice")
+def phase_only(root, folder, header, netlist):
+    """The drive phase reads node voltages only, so the netlist goes in without sensors."""
+    if not os.path.isfile(netlist):
+        raise CharacteriseError(f"{netlist}: no such netlist")
     for mode in ("high", "low"):
         output = f"phase_{mode}.txt"
         run_ngspice(folder, f"phase_{mode}",
