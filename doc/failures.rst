@@ -489,3 +489,84 @@ drift while the bias settles after each IF step and spread into the probe bins h
 away, which was not checked further. The probes stay in the small-signal window, the model
 keeps the CB transfer from there, and the model's output P1dB is recorded beside the
 transistors' own (Datasheet, Linearity).
+
+RF floor plan: the balun tuned 35 GHz low
+-----------------------------------------
+
+The first RF floor plan, with the LO match and balun of the earlier core and no feed lines, gave
+-7.63 dB in the high range at tt (conv, extracted, a scratch run). The TopMetal2 buses, the
+TopMetal1 stubs and the stacks above the CB units load each collector with 34 to 39 fF against
+14.5 fF before, so the 70 pH primary peaked near 105 GHz. An AC sweep of the whole IP with the
+collector currents injected at the CB units put the peak back at 140 GHz with a 27 pH primary
+and a 38 pH secondary. Windings that small are single turns, so the balun model now takes the
+halves' coupling of a single turn (-0.1, Neumann's formula on the octagon) and its small overlap
+capacitance (4 fF), where it had the interleaved halves (0.6) and 12 fF of a two-turn winding.
+The balun's own common-mode leak went from 37 dB to 50 to 58 dB with that (balun bench, every
+corner).
+
+RF floor plan: coupling between the twin lines
+----------------------------------------------
+
+The first extraction had 17 fF between the midp and midn lines, 15 fF between the rfp and rfn
+buses and 23 fF between bp and bn, where the earlier core had 2, 4.5 and 7 fF. midp and midn
+carry the 140 GHz product in antiphase, so that capacitance shunted the output. The middle-node
+lines became 0.3 um wide and 1.6 um apart, the buses 4 um apart, and a stub of the low bus
+stops at it instead of running on under the high bus: 5.8 fF (midp to midn) and 10.1 fF (rfp to
+rfn). bp to bn stays at 27 fF, which carries no current because both carry the LO in common mode.
+
+RF floor plan: fixed LO leak of 35 dB
+-------------------------------------
+
+fixed_leak read 34.6 dB at tt on the first RF floor plan (row: at least 40 dB). The extraction
+showed the cause: 19.2 fF from midn to the cb line against 7.6 fF from midp, because the midn
+line ran 0.55 um under the cb line and the midp line 2.2 um away, and bn's riser beside the vb3
+riser (1.3 fF to vb3 against 0.3 fF for bp). cb carries the CB base's LO swing. The joining
+lines of each pair now swap heights on the axis, and bp and bn rise between two ground risers.
+fixed_leak read 51.2 to 53.7 dB at tt after it.
+
+LO drive lost to the feed lines
+-------------------------------
+
+With the 7.1 pH LOE and 8.6 pH LOB feed lines in place and the LO match unchanged, the power
+into LOE fell from 0.58 to 0.32 mW and the match took 1.47 of 2.5 mW (scratch 2.5 ns runs, tt,
+extracted). A sweep of the LOE inductor and the shunt MIM put about 0.6 mW at LOE with 15 pH and
+64 fF. The LO tree's own 15 pH, which the bounding run adds, takes it to 0.7 mW, so the match
+sits between the two.
+
+CB drive phase out of its band at slow_hot
+------------------------------------------
+
+With the LOB inductor at 131 pH, lo_phase read -62.1 deg at slow_hot (row: -60 to -15 deg). A
+larger inductor moved it the wrong way (-65.7 deg at 145 pH, -70.2 deg at 165 pH), a smaller one
+the right way: at 100 pH the phase lies between -56.9 and -44.7 deg over the corners with the
+final balun, and LOB still gets about 0.2 mW.
+
+Isolation rows missed on the RF floor plan
+------------------------------------------
+
+On the redrawn core the 16 fixed-seed iso samples gave 23.0 dB (high) and 24.2 dB (low) mean
+minus 3 sigma with the first balun, and 21.5 and 24.0 dB with the single-turn balun, where the
+earlier core had 30.8 and 34.0 dB (row: at least 30 dB). LO-only runs of the extracted core with
+one unit perturbed by one kit sigma (14 ns, tt, the leak budget's method on the extracted
+netlist, scratch) give the terms:
+
+- T1/T2 42.4 dB and T3/T4 41.6 dB for all 16 units of each, 39.0 dB rms, against 43.8 and
+  46.9 dB (42.1 dB rms) on the earlier core.
+- The high range's gain rose by 1.4 dB (0.78 to 2.16 dB at tt), which raises every leak term
+  with it. Referred to the same gain, T1/T2 is unchanged and T3/T4 is 1.2 dB worse.
+- Both terms lie within about 40 deg of one phase, so the random leak runs nearly along one line,
+  whose isolation in dB spreads by about 9.7 dB. On the earlier core a fixed leak of 44.3 dB
+  (the core's own asymmetry at 42 dB and the balun's common-mode leak at 41.7 dB), as large as
+  the random leak, kept the total off zero and the spread small. The redrawn core is symmetric
+  (fixed_leak 51 to 54 dB) and the single-turn balun leaks 50 to 58 dB, so the statistic now
+  follows the random leak alone. The leak budget's model predicts 24.0 dB for the redrawn core
+  and 30.6 dB for the earlier one, against 21.5 and 30.8 dB measured.
+
+Attempts, each on the same LO-only runs (predicted mean minus 3 sigma of the population, high
+range): trap tuned for the least common-mode swing at the collector pins (T3/T4 +2.7 dB, 23.9 dB,
+and it pushed the CB drive phase out of its band at fast_cold); weaker and stronger CE drive
+(23.3 to 24.1 dB, and 22.9 dB); CB base at an RF ground through 2 pF (T3/T4 +3.5 dB, T1/T2
+-2.3 dB, 23.2 dB); balun 4 pH either side of its tuning (23.4 and 25.6 dB); a private base node
+a unit behind 20 and 100 ohm (24.2 and 24.6 dB). None reaches 30 dB. The rows stay on the
+pending list with the whole run's figures; more units a side and the attack on the largest terms
+belong to the work on isolation margin.

@@ -968,29 +968,6 @@ for level, metal in (("via3", "m3"), ("via2", "m2"), ("via1", "m1")):
     box(metal, plane_x - 1.5, ground["y"] - ground["width"] / 2, plane_x + 1.5, ground["y"] + ground["width"] / 2)
     drawn_dc.append(("ground into the quad", level, 21, TRACK_MA["vss"]))
 
-# QUAD CURRENT DENSITY
-per_unit = UNIT_MA
-for level in VIAS:
-    drawn_dc.append(("CE collector to Metal2" if level == "via1" else "", level, 12, per_unit))
-drawn_dc = [entry for entry in drawn_dc if entry[0]]
-for level in VIAS:
-    drawn_dc.append(("CB collector %s" % level, level, 12, per_unit))
-drawn_dc += [
-    ("CB collector TopVia1", "topvia1", 4, per_unit),
-    ("CB collector TopMetal1 stub", "tm1", 2.1, per_unit),
-    ("CB collector TopVia2", "topvia2", 2, per_unit),
-    ("middle node Metal2", "m2", 1.5, per_unit),
-    ("CE emitter bar Metal1", "m1", 1.555, per_unit),
-    ("collector bus", "tm2", BUS_WIDTH, quad_ma / 2),
-    ("crossing TopVia2", "topvia2", 4, quad_ma / 4),
-    ("crossing TopMetal1", "tm1", 2.0, quad_ma / 4),
-    ("crossing TopMetal2", "tm2", 2.0, quad_ma / 4),
-    ("RF pin", "tm2", 4.0, quad_ma / 2),
-]
-faults = wiring.density_faults(drawn_dc)
-if faults:
-    fail("current density:\n  " + "\n  ".join(faults))
-
 # WIRING REPORT
 # Resistance and inductance of every RF path from its pin to its farthest device, through the
 # via stacks at the units, which the extraction does not see. Heights are over the ground plane
@@ -1019,17 +996,35 @@ def fewest(layer, xs, x_half, y1, y2):
 
 t1_x = [x for name, x in zip(CE_ORDER, positions) if name == "xt1"]
 t2_x = [x for name, x in zip(CE_ORDER, positions) if name == "xt2"]
+# QUAD CURRENT DENSITY
+# Via counts as drawn, the fewest at any unit.
+cb_rows = (Y_CB + 1.0, Y_CB + 2.7)
+drawn_dc += [("CE collector Via1", "via1", fewest("via1", positions, 0.925, *COLLECTOR_PAD), UNIT_MA)]
+drawn_dc += [("CB collector %s" % wiring.LAYER_NAMES[level], level, fewest(level, positions, 0.925, *cb_rows), UNIT_MA)
+             for level in VIAS + ["topvia1"]]
+drawn_dc += [
+    ("CB collector TopVia2", "topvia2", fewest("topvia2", positions, 1.05, min(BUS_Y.values()) - BUS_WIDTH / 2,
+                                               max(BUS_Y.values()) + BUS_WIDTH / 2), UNIT_MA),
+    ("CB collector TopMetal1 stub", "tm1", 2.1, UNIT_MA),
+    ("middle node Metal2", "m2", 1.5, UNIT_MA),
+    ("CE emitter bar Metal1", "m1", 1.555, UNIT_MA),
+    ("collector bus", "tm2", BUS_WIDTH, quad_ma / 2),
+    ("crossing TopVia2", "topvia2", min(vias_in("topvia2", side * 5.0 - 2.0, BUS_Y[level] - 2.0, side * 5.0 + 2.0,
+                                               BUS_Y[level] + 2.0) for side, level in ((-1, "low"), (1, "high"))),
+     quad_ma / 4),
+    ("crossing TopMetal1", "tm1", 2.0, quad_ma / 4),
+    ("crossing TopMetal2", "tm2", 2.0, quad_ma / 4),
+    ("RF pin", "tm2", 4.0, quad_ma / 2),
+]
+faults = wiring.density_faults(drawn_dc)
+if faults:
+    fail("current density:\n  " + "\n  ".join(faults))
+
 over_plane = {layer: wiring.BOTTOM_UM[layer] - wiring.BOTTOM_UM["m2"] - wiring.THICKNESS_UM["m2"]
               for layer in ("m3", "m4", "m5", "tm1", "tm2")}
 over_substrate = dict(wiring.BOTTOM_UM)
 units = len(CE_ORDER)
 half_units = units // 2
-
-
-def stack_pieces(levels, count, shares=1):
-    pieces = [wiring.vias(level, count, shares) for level in levels]
-    bottom = wiring.BOTTOM_UM[METALS[VIAS.index(levels[0])]] if levels[0] in VIAS else wiring.BOTTOM_UM["m5"]
-    return pieces, bottom
 
 
 def riser(low, high, width, shares=1):
