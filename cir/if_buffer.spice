@@ -10,8 +10,8 @@ xqfp vcc ifp emitp vss npn13G2v Nx=2 ; 1.5 mA, well below ikf
 xqfn vcc ifn emitn vss npn13G2v Nx=2
 
 * TAILS
-xntp emitp vtail vss vss sg13_hv_nmos w=155u l=1u ng=8 as=35.26p ad=29.45p ps=197.39u pd=158.04u ; 18x the reference diode, 1.5 mA high and 0.95 mA low; eight fingers keep each strip within the kit's current density
-xntn emitn vtail vss vss sg13_hv_nmos w=155u l=1u ng=8 as=35.26p ad=29.45p ps=197.39u pd=158.04u
+xntp emitp vtail vss vss sg13_hv_nmos w=155u l=1u ng=2 as=52.7p ad=29.45p ps=311.36u pd=155.76u ; 18x the reference diode, 1.5 mA high and 0.95 mA low
+xntn emitn vtail vss vss sg13_hv_nmos w=155u l=1u ng=2 as=52.7p ad=29.45p ps=311.36u pd=155.76u
 
 * COUPLING
 * 0.8 pF against about 0.3 pF at the CE base loses 2.3 dB at 2 GHz. It sets the slowest pole that

@@ -570,3 +570,12 @@ and it pushed the CB drive phase out of its band at fast_cold); weaker and stron
 a unit behind 20 and 100 ohm (24.2 and 24.6 dB). None reaches 30 dB. The rows stay on the
 pending list with the whole run's figures; more units a side and the attack on the largest terms
 belong to the work on isolation margin.
+
+Eight-finger tails slowed every bench
+-------------------------------------
+
+The follower tails first went to eight fingers so that no PCell strip carried more than its
+Metal1 allows. The extraction then held 20 sg13_hv_nmos devices instead of 8, and a 1.5 ns LO-only
+transient of the whole IP took 20.9 s of CPU against 16.9 s with two fingers (scratch runs, tt),
+23% more on every LO-driven bench. The tails are back at two fingers, with each strip strapped on
+Metal2 along its length.

@@ -26,8 +26,8 @@ SIZES = {
     "xrtn": ("rppd", {"w": 4.0, "l": 0.5}, 1),
     "xqfp": ("npn13G2V", {"Nx": 2, "le": "2.5u"}, 1),
     "xqfn": ("npn13G2V", {"Nx": 2, "le": "2.5u"}, 1),
-    "xntp": ("nmosHV", {"w": 155, "l": 1, "ng": 8}, 1),
-    "xntn": ("nmosHV", {"w": 155, "l": 1, "ng": 8}, 1),
+    "xntp": ("nmosHV", {"w": 155, "l": 1, "ng": 2}, 1),
+    "xntn": ("nmosHV", {"w": 155, "l": 1, "ng": 2}, 1),
     "xccp": ("cmim", {"w": 23, "l": 23}, 1),
     "xccn": ("cmim", {"w": 23, "l": 23}, 1),
     "xrlow": ("rppd", {"w": 0.5, "l": 38}, 1),
@@ -104,8 +104,10 @@ TERMINALS = {
     ("xry", 0): (0.35, 2, 0.4), ("xry", 1): (0.35, 2, 0.4),
     ("xrz", 0): (0.35, 2, 0.4), ("xrz", 1): (0.35, 2, 0.4),
 }
-# Source and drain strips of the MOS fingers are widened on Metal1 to carry their share.
-STRIPS = {"xntp": 0.6, "xntn": 0.6, "xprep": 0.8}
+# Source and drain strips of the MOS fingers are widened on Metal1 to carry their share, or strapped
+# along their length on Metal2 (drain and source strap widths), which keeps the fingers few.
+STRIPS = {"xprep": 0.8}
+STRAPS = {"xntp": (1.2, 0.6), "xntn": (1.2, 0.6)}
 TRACK_MA = {"vcc": 5.8, "vss": 5.8, "emitp": 1.85, "emitn": 1.85, "col": 1.19, "vb3": 0.46,
             "emitter": 0.44, "vifcm": 0.35, "ncm": 0.35}
 
@@ -448,13 +450,27 @@ def mos(name, x):
     drain_y = bottom - 0.6 - drain_bar / 2
     gate_y = top_edge + 0.4
     source_y = top_edge + 0.95 + source_bar / 2
-    per_drain = current / drains
-    per_source = current / (sources - 1) if sources > 1 else current
+    fingers = len(strips) - 1
+    per_drain = current * min(2, fingers) / fingers  # an inner strip serves the fingers on both sides
+    per_source = per_drain
     source_vias = int(math.ceil(per_source * wiring.MARGIN / wiring.VIA_MA["via1"]))
+    strapped = name in STRAPS
     for index, finger in enumerate(strips):
         middle = finger.center().x
-        drawn_dc.append(("%s strip %d" % (name, index), "m1", strip if strip > 0.3 else finger.width(),
-                         per_drain if index % 2 else per_source))
+        share = current * (1 if index in (0, fingers) else 2) / fingers
+        if strapped:
+            # Via1 every 0.6 um hands each strip's current to its Metal2 strap as it gathers.
+            width = STRAPS[name][0 if index % 2 else 1]
+            box("m1", middle - 0.15, drain_y if index % 2 else bottom, middle + 0.15, top_edge)
+            count = int((top_edge - bottom - 0.4) / 0.6) + 1
+            for via in range(count):
+                square("via1", middle, bottom + 0.295 + via * 0.6, 0.19)
+            box("m2", middle - width / 2, drain_y if index % 2 else bottom, middle + width / 2,
+                top_edge if index % 2 else source_y)
+            drawn_dc.append(("%s strap %d" % (name, index), "m2", width, share))
+            drawn_dc.append(("%s strip vias %d" % (name, index), "via1", count, share))
+            continue
+        drawn_dc.append(("%s strip %d" % (name, index), "m1", strip if strip > 0.3 else finger.width(), share))
         if index % 2:
             box("m1", middle - strip / 2, drain_y, middle + strip / 2, top_edge)
         else:
@@ -464,9 +480,11 @@ def mos(name, x):
             drawn_dc.append(("%s source vias %d" % (name, index), "via1", source_vias, per_source))
             box("m2", middle - max(strip, 0.3) / 2, top_edge - 0.4 - 0.41 * (source_vias - 1),
                 middle + max(strip, 0.3) / 2, source_y)
-    box("m1", strips[1].center().x - strip / 2, drain_y - drain_bar / 2,
-        strips[-2 if len(strips) % 2 else -1].center().x + strip / 2, drain_y + drain_bar / 2)
-    drawn_dc.append(("%s drain bar" % name, "m1", drain_bar, current))
+    bar_layer = "m2" if strapped else "m1"
+    bar_half = STRAPS[name][0] / 2 if strapped else strip / 2
+    box(bar_layer, strips[1].center().x - bar_half, drain_y - drain_bar / 2,
+        strips[-2 if len(strips) % 2 else -1].center().x + bar_half, drain_y + drain_bar / 2)
+    drawn_dc.append(("%s drain bar" % name, bar_layer, drain_bar, current))
     gates = [(strips[i].center().x + strips[i + 1].center().x) / 2 for i in range(len(strips) - 1)]
     gate = left - 0.7 - max(strip - 0.3, 0) / 2
     box("gatpoly", gate - 0.2, top_edge + 0.18, right - 0.19, top_edge + 0.62)
@@ -480,14 +498,20 @@ def mos(name, x):
     source_current, source_count, source_width = terminal(name, 2)
     drain_x = strips[3 if drain_count > 1 and len(strips) > 4 else 1].center().x
     source_x = left + (0.6 if source_count > 1 else 0.0)
-    stack(drain_x, drain_y, "m1", "m5", drain_count, name="%s drain" % name, current=drain_current, width=drain_width)
+    if strapped:
+        # Beyond the last strip, clear of the drain stack on the middle strip
+        source_x = right + 1.2
+        box("m2", right, source_y - source_bar / 2, source_x + 0.7, source_y + source_bar / 2)
+    stack(drain_x, drain_y, bar_layer, "m5", drain_count, name="%s drain" % name, current=drain_current,
+          width=drain_width)
     stack(gate, gate_y, "m1", "m5")
     stack(source_x, source_y, "m2", "m5", source_count, name="%s source" % name, current=source_current,
           width=source_width)
     tap(nets[0], drain_x, drain_y, "lower", "m5", drain_width, drain_count, drain_current, "%s drain" % name)
     tap(nets[1], gate, gate_y, "lower")
     tap(nets[2], source_x, source_y, "lower", "m5", source_width, source_count, source_current, "%s source" % name)
-    return db.DBox(gate - 0.6, drain_y - drain_bar / 2 - 0.5, right + 0.6 + strip / 2, source_y + source_bar / 2 + 0.5)
+    return db.DBox(gate - 0.6, drain_y - drain_bar / 2 - 0.5, max(right + 0.6 + strip / 2, source_x + 1.3),
+                   source_y + source_bar / 2 + 0.5)
 
 
 def mim(name, x, y):
