@@ -340,7 +340,8 @@ layout. W4 to W8 belong to later work and are open.
        samples.
      - no margin on a binding row
      - A target of 33 dB mean minus 3 sigma over 200 samples in both ranges.
-     - open (pending row isolation_margin); ``make iso200`` on the new core.
+     - open: on the redrawn core the 16-sample rows themselves are missed (pending rows
+       viedra:spec:isolation_high and viedra:spec:isolation_low, Design failures).
    * - W9
      - The RF port carries the second LO harmonic (276 GHz) only 3.6 dB below the wanted tone at
        tt, the datasheet does not say so, and the lumped balun has a Q fixed for 140 GHz.
@@ -410,8 +411,8 @@ answered by the checks of the RF floor plan listed above. The rest of P2, P4 and
      - cost
      - A ceiling of 200 CPU minutes with the model on settled runs. The I/Q pair runs three
        corners in CI, and its mismatch runs as a recorded make target.
-     - open (pending row cpu_ceiling); the whole CI under ``/usr/bin/time`` with each bench's
-       time, once the model runs settled and the I/Q pair exists.
+     - open (pending rows model_settling and iq_pair); the whole CI under ``/usr/bin/time``
+       with each bench's time, once the model runs settled and the I/Q pair exists.
    * - P5
      - Joined I/Q collectors halve the balun's tank inductance to about 35 pH. Cores mirrored
        about the hybrid put 9 to 30 pH of join line into it and make the RFP lines 16 to
@@ -420,5 +421,5 @@ answered by the checks of the RF floor plan listed above. The rest of P2, P4 and
      - risks the I/Q rows
      - Cores back to back with P facing P and the hybrid on the LO side, or one primary each
        on a shared secondary.
-     - open (pending row iq_join_lines); the join-line estimate of the I/Q layout and iso_iq
-       over mismatch.
+     - open (pending row iq_pair); the join-line estimate of the I/Q layout and iso_iq over
+       mismatch.
