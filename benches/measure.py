@@ -11,6 +11,7 @@ LO_DBM = 4.0
 IF_DBM = -30.0
 F_LO = 138e9
 F_RF = 140e9
+F_HALF = F_LO / 2  # a pumped cascode can oscillate here, locked to the LO
 RF_TONES_GHZ = (136, 138, 140, 276)  # lower sideband, LO, upper sideband, 2 LO
 
 
@@ -203,6 +204,8 @@ def conv(folder, first, last):
         report(f"lo_leak_{mode}_dbm", tone_dbm(time, rf, F_LO, last - 2 * PERIOD, last))
         common = tone_amplitude(time, column(waves, "cm"), F_LO, last - 2 * PERIOD, last)
         report(f"cm_{mode}_mv", 1000 * common)
+        half = tone_amplitude(time, column(waves, "cm"), F_HALF, last - 2 * PERIOD, last)
+        report("half_lo_cm_mv", 1000 * half)
         peaks = read_peaks(os.path.join(folder, f"peaks_{mode}.txt"))
         name, value = worst_peak(peaks, "vce_")
         report("vce_max_v", value)

@@ -579,3 +579,22 @@ Metal1 allows. The extraction then held 20 sg13_hv_nmos devices instead of 8, an
 transient of the whole IP took 20.9 s of CPU against 16.9 s with two fingers (scratch runs, tt),
 23% more on every LO-driven bench. The tails are back at two fingers, with each strip strapped on
 Metal2 along its length.
+
+Oscillation at half the LO frequency at fast_cold
+-------------------------------------------------
+
+The whole CI on the redrawn core read vce_max at 2.04 V (row: 1.4 V), conv_settled at 0.13 dB
+and no model at fast_cold, low range. A rerun of that conv deck with the middle node saved showed
+a 69 GHz tone growing from 1 ns and holding 0.8 V at midp and 62 mV of common mode at the
+collectors: the LO-pumped cascode oscillated at half the LO frequency, locked to it. The balun's
+centre tap (200 fF against its 40 pH feed) resonates near 56 GHz, so the collectors' common mode
+sees 13 - j34 ohm at 69 GHz, and the CB bases are fed through the LO match's 100 pH. Scratch
+runs of 6 ns at fast_cold, low range, read the 69 GHz common mode in 1 ns windows: the tone grew
+with the LO at 4 dBm and at 3 dBm, and decayed with the LO at 1 dBm, with the trap MIM at its
+old 385 fF, with 15 ohm and 1 pF across the centre tap, or with 5 or 10 ohm in series with the
+LOB inductor. A damper across the centre tap spoils the 138 GHz trap (|Zcm| from 2 to 7 or
+8 ohm), and 30 ohm there made the oscillation stronger. The fix is a 4.9 ohm rsil resistor in
+series with the LOB inductor: it moves the CB drive phase by less than 0.2 deg, and with the LO
+3 dB above its 4 dBm the tone decays at fast_cold in both ranges and at fast_hot and slow_cold in
+the low range. The stab bench kicks the circuit with the LO off, so it cannot see a pumped mode;
+the conv bench now reports the 69 GHz common mode at the collectors under the half_lo row.

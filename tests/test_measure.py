@@ -158,13 +158,28 @@ def test_conv_report_tones_per_range(tmp_path, capsys):
         (tmp_path / f"peaks_{mode}.txt").write_text("vce_t1 = 1.1\nvcev_follower_p = 1.9\n")
     assert measure.main(["conv", "--folder", str(tmp_path)]) == 0
     lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
-    block = ["cg_{0}_db", "cg_drift_db", "lo_leak_{0}_dbm", "cm_{0}_mv", "vce_max_v", "vce_hv_{0}_v"]
+    block = ["cg_{0}_db", "cg_drift_db", "lo_leak_{0}_dbm", "cm_{0}_mv", "half_lo_cm_mv", "vce_max_v", "vce_hv_{0}_v"]
     block += ["tone_136_{0}_dbm", "tone_138_{0}_dbm", "tone_140_{0}_dbm", "tone_276_{0}_dbm"]
     assert [name for name, _ in lines] == [name.format(mode) for mode in ("high", "low") for name in block]
     figures = {name: float(value) for name, value in lines}
     for mode in ("high", "low"):
         for ghz, dbm in levels[mode].items():
             assert figures[f"tone_{ghz}_{mode}_dbm"] == pytest.approx(dbm, abs=0.1)
+
+
+@pytest.mark.parametrize("high_mv, low_mv", [(3.0, 0.0), (0.0, 3.0)])
+def test_conv_report_reads_half_lo_common_mode(tmp_path, capsys, high_mv, low_mv):
+    """A 69 GHz common mode of known amplitude beside a larger 138 GHz one, in either range."""
+    time = uneven_time(40e-9, step=0.25e-12)
+    for mode, half_mv in (("high", high_mv), ("low", low_mv)):
+        wave = amplitude_for(-30.0) * np.cos(2 * math.pi * 140e9 * time)
+        common = 0.05 * np.cos(2 * math.pi * 138e9 * time) + 1e-3 * half_mv * np.sin(2 * math.pi * 69e9 * time + 0.4)
+        write_waveform(tmp_path / f"conv_{mode}.txt", time, {"v(rf)": wave, "cm": common})
+        (tmp_path / f"peaks_{mode}.txt").write_text("vce_t1 = 1.1\nvcev_follower_p = 1.9\n")
+    assert measure.main(["conv", "--folder", str(tmp_path)]) == 0
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    half = [float(value) for name, value in lines if name == "half_lo_cm_mv"]
+    assert half == [pytest.approx(high_mv, abs=0.03), pytest.approx(low_mv, abs=0.03)]
 
 
 def test_conv_report_short_waveform_fails(tmp_path):
