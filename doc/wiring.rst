@@ -180,14 +180,113 @@ The LO match sits 15 um below the LO pins and the balun 10 um above the RF pins,
 lies 87 um from the balun. The lines between are lumped series elements of the top level
 (cir/feeds.spice), with values from the same formula: LOE 7.11 pH and 0.09 ohm (TopMetal1,
 3 um), LOB 8.61 pH and 0.041 ohm (TopMetal2, 4 um), RFP and RFN 6.24 pH and 0.028 ohm each
-(TopMetal2, 4 um). A unit test holds them to the report. The LO match (15 pH to LOE, 100 pH to
-LOB, a 64 fF shunt MIM) and the balun (27 pH primary, 38 pH secondary) were tuned again with
-them in place.
+(TopMetal2, 4 um). A unit test holds them to the report. The LO match (15 pH to LOE, 100 pH and
+a 4.9 ohm rsil resistor to LOB, a 64 fF shunt MIM) and the balun (27 pH primary, 38 pH secondary,
+200 fF trap) were tuned again with them in place. The resistor damps an oscillation at half the
+LO frequency that the retuned networks first allowed at fast_cold (Design failures).
 
 The mutual inductance of the LO feed (LO match to the tree, the tree's branches weighted by
 their share of the current) and each RF path (pin line and half of the balun's primary, taken as
 one octagon of the turns' mean diameter carrying the current twice), by Neumann's formula on
-filaments in the plane of the layout, is 2.72 pH from LOE and 4.39 pH from LOB to each of RFP and
+filaments in the plane of the layout, is 1.87 pH from LOE and 3.07 pH from LOB to each of RFP and
 RFN. It is the same to both to the last digit, because the LO paths lie on the axis and the RF
 paths are mirror images, so it drives the collectors in common mode only. The bounding run
 couples the feed lines by these figures.
+
+Resistance extraction
+---------------------
+
+``make rc-compare`` runs conv at tt and slow_hot twice, on the core extracted with capacitance
+only and with Magic's resistance (``parasitics = "rc"`` in a copy of the configuration), and
+writes runs/rc_compare.txt. The run on commit a369372 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, c / rc
+     - slow_hot, c / rc
+   * - Conversion gain, high range (dB)
+     - 1.66 / 4.81
+     - -3.93 / -0.71
+   * - Conversion gain, low range (dB)
+     - 0.83 / 3.73
+     - -5.67 / -2.40
+   * - Peak V_CE, high / low range (V)
+     - 1.207 / 1.174 against 1.339 / 1.304
+     - 1.224 / 1.167 against 1.284 / 1.227
+   * - Supply power, high / low range (mW)
+     - 35.9 / 24.4 against 32.9 / 23.2
+     - 25.9 / 17.8 against 24.2 / 16.8
+
+With resistance the gain is 2.9 to 3.3 dB higher, the quad draws less current and the peak V_CE
+rises by up to 0.13 V, which leaves 0.06 V to the specification's 1.4 V at tt. Magic gives no
+npn13G2 terminal net any resistance, so this run sees the resistance of the LO tree, the MIM
+plates, the bias and IF lines and the supplies, and none of the via stacks at the units. We
+have not traced which of these resistances raises the gain. The record lists the half-LO
+figure as missing on both sides, because the run started before conv's configuration declared
+that figure's unit, and signoff then left the row unjudged. The conv logs of both runs give it
+below 0.002 mV.
+
+Bounding run
+------------
+
+``make bounding`` extracts the core with capacitance only, inserts the wiring report's estimates
+in series at their nets in a copy of the extracted netlist and runs conv, fixed_leak and lo_phase
+at tt and slow_hot, beside a plain run of the same benches (runs/bounding.txt). Where units
+share a net, each unit gets its own element, sized so that the sixteen or eight together carry
+the path's inductance and resistance for equal unit currents, and the part common to all units
+sits between them and the net. Via resistance is typical at tt and high-end at slow_hot. The
+LO feed lines couple to the RF feed lines with the report's mutual inductance. The run on commit
+a369372 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, plain / bounded
+     - slow_hot, plain / bounded
+   * - Conversion gain, high range (dB)
+     - 1.66 / 7.53
+     - -3.93 / -3.70
+   * - Conversion gain, low range (dB)
+     - 0.83 / 5.72
+     - -5.67 / -5.10
+   * - Peak V_CE, high / low range (V)
+     - 1.207 / 1.174 against 1.228 / 1.200
+     - 1.224 / 1.167 against 1.230 / 1.182
+   * - Nominal LO leak at RF, high / low range (dBm)
+     - -42.3 / -45.3 against -30.5 / -33.6
+     - -44.4 / -47.2 against -40.9 / -43.4
+   * - fixed_leak, high / low range (dB)
+     - 48.9 / 51.5 against 36.8 / 38.9
+     - 52.5 / 55.1 against 48.2 / 50.4
+   * - cb_drive_phase, high / low range (deg)
+     - -51.9 / -50.7 against -79.8 / -83.9
+     - -53.6 / -50.2 against +13.1 / +75.6
+
+The aim was a shift within 1 dB of gain and 2 dB of LO leak, with every row still met. The
+bounded core misses it at tt. The locked rows that these benches judge (gain, peak V_CE,
+power and settling) hold with the shifts, but the gain rises by 4.9 to 5.9 dB, the nominal LO leak
+by 11.8 dB, the fixed leak falls below the project's 40 dB at tt, and the CB drive phase leaves
+its band at both corners. Short runs of fixed_leak and lo_phase at tt on copies of the bounded
+netlist, each with one group of estimates taken out (scratch, not recorded), split the shifts:
+
+- Without the couplings of the LO feeds to the RF feeds, the drive phase comes back to -55 and
+  -52 deg, and the fixed leak to 38.2 and 41.1 dB.
+- Without the RF path elements, the drive phase is -48 deg in both ranges, so the phase shift
+  needs both the couplings and the inductance between the collectors and RFP and RFN.
+- Without the LOB and cb elements (22 pH on the LOB line, 4 pH and 1 ohm of the cb line for the
+  sixteen bases together), the fixed leak is 44.4 and 45.3 dB.
+- Without the LOE elements, the phase moves a further 18 deg the wrong way, to -102 and -97 deg.
+
+The per-unit elements put each unit's own collector and base capacitance behind the path's
+inductance, where the capacitance-only core has all of it at the pin. Putting the common
+inductances at the top level's pins instead (feed lines of 22.5, 34.6, 20.5 and 20.1 pH for LOE,
+LOB, RFP and RFN on the capacitance-only core, no couplings, scratch run at tt) moves the phase
+only to -61 and -58 deg and leaves the fixed leak at 50.5 and 51.8 dB, so the figures move with
+where the inductance sits against the units' capacitance. The networks were tuned on the
+capacitance-only core, and the drive phases of the two netlists lie 29 to 32 deg apart at tt
+and 66 to 125 deg apart at slow_hot, so no tuning centres both. Bringing the two netlists together needs a
+shorter LOB path, less mutual inductance between the LO feeds and the collector buses, and the
+networks tuned on the bounded core. This is open (pending row wiring_bounds).
