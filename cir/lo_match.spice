@@ -14,7 +14,7 @@ xle lo loe ind_q15 l=15p ; about 0.6 mW at LOE, midway between the drawn core wi
 * about 60 deg ahead of the CE bases.
 * The CB base's inductive feed and the collectors' capacitive common mode at 69 GHz let the
 * pumped cascode oscillate at half the LO frequency (fast_cold, low range); the series resistor
-* damps that loop and moves the CB drive phase by less than 0.2 deg.
+* damps that loop and moves the CB drive phase by less than 0.5 deg.
 xlb lo lobr ind_q15 l=100p ; about 0.2 mW at LOB, and the CB drive phase in the middle of its band
 xrlb lobr lob vss rsil w=4e-6 l=1.5e-6 ; 4.9 ohm with its heads; no 69 GHz growth at fast_cold with the LO 3 dB up
 
