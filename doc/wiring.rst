@@ -168,10 +168,13 @@ emitters is the tree's trunk, counted in loe. The emitter's own bar and strap ad
 
 The command bench ``wiring`` prints the largest high-end resistance of the LO paths (loe, lob,
 bp, bn, cb) and of the RF paths (midp, midn, rfp, rfn, vss). Their project rows hold them to
-12 ohm and 14 ohm, about 1.4 times the drawn figures (7.0 and 10.2 ohm, cb and rfn). A single via
-where an array should be adds 9 to 19 ohm on an LO path and fails the row (planted fault
-wiring_base_via: 24.0 ohm), while 1.4 times the bp path is 0.7 ohm more against about 48 ohm of
-base input a unit, which costs under 0.2 dB of LO drive.
+12 ohm and 14 ohm, about 1.4 times the drawn figures (7.0 and 10.2 ohm, cb and rfn), so a
+change that adds a few ohm passes while a via array drawn as one via fails. A single via adds 9
+to 19 ohm on an LO path (planted fault wiring_base_via: 24.0 ohm). The margin costs little where
+it is largest. The cb path is in series with the LOB branch, where the LO match's 4.9 ohm
+damping resistor moved the gain at tt by 0.07 dB and the CB drive phase by 0.3 to 0.4 deg (conv
+and lo_phase, extracted, whole CI runs before and after it), so 5 ohm more on cb costs about as
+much.
 
 Lines to the lumped networks
 ----------------------------
@@ -198,7 +201,7 @@ Resistance extraction
 
 ``make rc-compare`` runs conv at tt and slow_hot twice, on the core extracted with capacitance
 only and with Magic's resistance (``parasitics = "rc"`` in a copy of the configuration), and
-writes runs/rc_compare.txt. The run on commit a369372 gave:
+writes runs/rc_compare.txt. The run on commit eaee090 gave:
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +241,7 @@ share a net, each unit gets its own element, sized so that the sixteen or eight 
 the path's inductance and resistance for equal unit currents, and the part common to all units
 sits between them and the net. Via resistance is typical at tt and high-end at slow_hot. The
 LO feed lines couple to the RF feed lines with the report's mutual inductance. The run on commit
-a369372 gave:
+eaee090 gave:
 
 .. list-table::
    :header-rows: 1
