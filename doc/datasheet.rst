@@ -1,23 +1,31 @@
 Viedra datasheet
 ================
 
-Viedra up-converts a 2 GHz differential IF to the 140 GHz upper sideband of a 138 GHz LO. The
-LO drives a balanced npn13G2 cascode in common mode: T1/T2 (common emitter) and T3/T4 (common
-base), eight units of Nx = 1 a side in each stage, and the LO cancels in the differential output.
-A centre-tapped transformer balun turns the collector current into a 50 ohm RF port and traps the
-common-mode LO at 138 GHz. The CE pair takes its bias as base current from a beta-tracking
-replica loop, which holds the LO-on quad current to the reference and suppresses the area
-mismatch of the units. RANGE switches the reference between the high-linearity and the
-low-power range. The CB base sits below VCC by a drop that grows as V_BE falls with temperature,
-so the middle node stays near VCC - 1.1 V, and neither it nor the IF common mode moves with RANGE.
+Viedra up-converts a 2 GHz differential IF to the 140 GHz upper sideband of a 138 GHz LO. The LO
+drives a balanced npn13G2 cascode in common mode: T1/T2 (common emitter) and T3/T4 (common base),
+eight units of Nx = 1 a side in each stage, and the LO cancels in the differential output. A
+centre-tapped transformer balun with single-turn windings (27 pH primary, 38 pH secondary) turns
+the collector current into a 50 ohm RF port, and a 200 fF MIM at its centre tap traps the
+common-mode LO at 138 GHz. The drawn core places the quad as one row of sixteen cascode columns at
+its top edge, with the two halves mirrored about the axis, and short lumped feed lines join its LO
+and RF pins to the LO match and the balun (Wiring of the drawn core). The CE pair takes its bias as
+base current from a beta-tracking replica loop, which holds the LO-on quad current to the reference
+and suppresses the area mismatch of the units. RANGE switches the reference between the
+high-linearity and the low-power range. The CB base sits below VCC by a drop that grows as V_BE
+falls with temperature, so the middle node stays near VCC - 1.1 V, and neither it nor the IF common
+mode moves with RANGE.
 
-Both stages mix. The LO match sends most of the LO power to the CE bases and about 0.3 of
-2.3 mW to the tied CB base, which keeps the CB units' mismatch from leaking LO to the output and
-keeps every V_CE well inside 1.4 V. With that weak drive the CB stage's own product is 0.17 to
-0.25 of the 140 GHz current over the corners (model, block runs on the extracted core), and its
-middle node lifts the CE product that it carries by a factor of 1.1 to 1.9. The equal share of
-the two stages that doubles the current, as the thesis on D-band up-conversion mixers describes
-double mixing, is not reached (Limitations).
+Both stages mix. The LO match is a 64 fF shunt MIM at the LO pin, 15 pH to LOE and 100 pH with a
+4.9 ohm rsil resistor in series to LOB. It puts about 0.6 mW into the CE bases and about 0.2 mW
+into the tied CB base (scratch runs on the extracted core, Design failures). The CB drive
+is kept weak because the LO swing at the tied CB base drives the collector-base capacitance of
+every T3/T4 unit, whose mismatch is the largest LO leak, and because it keeps every V_CE well
+inside 1.4 V. The resistor damps an oscillation at half the LO frequency (Design failures,
+Oscillation at half the LO frequency at fast_cold). With that weak drive the CB stage's own
+product is 0.22 to 0.28 of the 140 GHz current over the corners and ranges (model bench, block
+runs on the extracted core), and its middle node carries the CE product with a current gain of
+2.1 to 4.1. The equal share of the two stages that doubles the current, as the thesis on D-band
+up-conversion mixers describes double mixing, is not reached (Limitations).
 
 Ports
 -----
@@ -52,7 +60,7 @@ Ports
    * - RANGE
      - input
      - 0 or the 1.2 V core logic level
-     - high selects the high-linearity range; a gate load only
+     - high selects the high-linearity range, gate load only
 
 Bias ranges
 -----------
@@ -60,7 +68,8 @@ Bias ranges
 RANGE high selects the high-linearity range and RANGE low the low-power range. Both ranges run
 the quad from the same replica loop and differ only in the reference current. The reference
 comes from the loop bench's operating point (schematic blocks), the rest from the conv bench
-with the LO and IF on (extracted, 36 to 38 ns).
+with the LO and IF on (extracted, 36 to 38 ns), both in the whole CI run that the README names
+(commit 1c8faa2).
 
 .. list-table::
    :header-rows: 1
@@ -71,36 +80,44 @@ with the LO and IF on (extracted, 36 to 38 ns).
      - Supply power high / low (mW)
    * - tt
      - 83.8 / 52.9
-     - 13.2 / 9.0
-     - 35.7 / 24.3
+     - 13.3 / 9.0
+     - 35.9 / 24.4
    * - slow_cold
      - 67.8 / 42.6
-     - 11.5 / 8.0
-     - 28.5 / 19.6
+     - 11.5 / 7.9
+     - 28.5 / 19.4
    * - slow_hot
      - 66.1 / 42.7
      - 9.9 / 6.7
-     - 26.0 / 17.8
+     - 25.9 / 17.8
    * - fast_cold
      - 106.4 / 65.8
-     - 18.7 / 13.5
-     - 51.3 / 36.4
+     - 18.8 / 13.4
+     - 51.6 / 36.1
    * - fast_hot
      - 102.0 / 64.9
-     - 15.8 / 10.6
-     - 45.7 / 31.1
+     - 16.1 / 10.9
+     - 46.4 / 31.6
 
-Power is specified at tt only. The reference follows the rppd and the supply, which is why the
-quad current moves by about -25% to +40% over the corners (pending row reference_spread).
+Power is specified at tt only. The reference follows the rppd and the supply and moves by -21% to
++27% of typical, which is why the quad current moves by -26% to +42% in the high range and by
+-26% to +48% in the low range over the corners (pending row reference_spread).
 
 Performance
 -----------
 
 The conditions are those of the specification: LO 4 dBm at 138 GHz, IF -30 dBm at 2 GHz, all
-ports 50 ohm, VCC 1.9 to 2.1 V, -40 to 85 C. Every figure comes from the whole sign-off run
-that the README names (``signoff run signoff/viedra.toml``), except the 200-sample isolation,
-which comes from ``make iso200``. "Extracted" means the drawn core with capacitance-only
-parasitics and the lumped LO match and balun around it.
+ports 50 ohm, VCC 1.9 to 2.1 V, -40 to 85 C. Every figure comes from the whole CI run that the
+README names (``make test`` on commit 1c8faa2, which runs ``signoff run signoff/viedra.toml``).
+The source column names the netlist behind each figure and the bench that printed it.
+"Extracted" means the drawn core with capacitance-only parasitics and the lumped LO match, feed
+lines and balun around it, and "schematic blocks" the schematic netlists of the core's blocks.
+"Lumped balun" is the balun's own netlist on its bench, "model" the Python model built from
+block runs on the extracted core, and "layout estimate" the layout script's wiring report at the
+kit's high-end via resistance.
+
+The run ends in SIGNOFF OPEN. Both isolation rows are missed and stand on the pending list,
+and every other row is met.
 
 .. list-table::
    :header-rows: 1
@@ -113,23 +130,23 @@ parasitics and the lumped LO match and balun around it.
      - Source
    * - Conversion gain, high range
      - at least -6 dB
-     - 0.78 dB
-     - -4.41 dB (slow_hot)
+     - 1.66 dB
+     - -3.93 dB (slow_hot)
      - extracted, conv
    * - Conversion gain, low range
      - at least -12 dB
-     - 0.01 dB
-     - -5.80 dB (slow_hot)
+     - 0.83 dB
+     - -5.67 dB (slow_hot)
      - extracted, conv
    * - Supply power, high / low range
      - at most 42 / 29 mW at tt
-     - 35.7 / 24.3 mW
-     - 51.3 / 36.4 mW (fast_cold, not judged)
+     - 35.9 / 24.4 mW
+     - 51.6 / 36.1 mW (fast_cold, not judged)
      - extracted, conv
    * - Peak V_CE of any npn13G2, LO on, whole run
      - at most 1.4 V
-     - 1.20 V
-     - 1.23 V (fast_hot)
+     - 1.207 V
+     - 1.246 V (fast_cold)
      - extracted, conv
    * - Peak V_CE of the npn13G2v devices
      - model limit 2.2 V
@@ -138,18 +155,13 @@ parasitics and the lumped LO match and balun around it.
      - extracted, conv
    * - LO-to-RF isolation, mean minus 3 sigma, 16 samples, high / low
      - at least 30 dB
-     - 30.8 / 34.0 dB
-     -
+     - 21.8 / 22.9 dB
+     - missed (judged at tt only), pending
      - extracted, iso
-   * - LO-to-RF isolation, mean minus 3 sigma, 200 samples, high / low
-     - at least 30 dB before a release
-     - 30.0 / 33.6 dB
-     -
-     - extracted, make iso200
-   * - Range-switch settling to 2% of the supply current
+   * - Range-switch settling to 2% of the supply current, high to low / low to high
      - at most 200 ns
-     - 55 / 42 ns
-     - 97 ns (slow_hot)
+     - 61 / 48 ns
+     - 102 ns (slow_hot, high to low)
      - extracted, settle
    * - Bias loop phase margin, high / low
      - at least 45 deg
@@ -158,46 +170,64 @@ parasitics and the lumped LO match and balun around it.
      - schematic blocks, loop
    * - Ring-down, late over early window
      - at most -40 dB
-     - -120 dB or below
-     - -113 dB (slow_hot)
+     - -111.3 dB or below
+     - -110.6 dB (slow_hot)
      - extracted, stab
    * - Model against transistors on conversion gain, high / low
      - at most 1 dB
-     - 0.06 / 0.04 dB
-     - 0.20 dB (fast_cold)
+     - 0.08 / 0.10 dB
+     - 0.32 dB (fast_cold)
      - model against extracted, model
    * - Output 1 dB compression point, high range
      - stretch, at least -12 dBm
-     - -4.9 dBm
-     - -11.2 dBm (slow_hot)
+     - -3.4 dBm
+     - -10.4 dBm (slow_hot)
      - model, model
-   * - Gain drift between windows 10 ns apart
+   * - Gain drift between windows 10 ns apart, high / low
      - at most 0.05 dB
-     - 0.013 dB
-     - 0.030 dB (fast_hot)
+     - 0.002 / 0.008 dB
+     - 0.038 dB (slow_cold)
+     - extracted, conv
+   * - Common mode at the collectors at 69 GHz, LO on, high / low
+     - at most 1 mV
+     - 0.0018 / 0.0015 mV
+     - 0.0044 mV (fast_cold)
      - extracted, conv
    * - Balun common-mode impedance at 138 GHz
      - at most 10 ohm
-     - 2.6 ohm
-     - 2.9 ohm (slow_hot)
+     - 1.3 ohm
+     - 2.4 ohm (slow_hot)
      - lumped balun, balun
    * - Isolation ceiling of the balun's own common-mode leak
      - at least 30 dB
-     - 43.6 dB
-     - 41.7 dB (fast_cold)
+     - 57.8 dB
+     - 49.7 dB (fast_cold)
      - lumped balun, balun
-   * - Fixed LO leak of the core alone, no mismatch
+   * - Fixed LO leak of the core alone, no mismatch, high / low
      - at least 40 dB
-     - 46.2 dB
-     - 42.3 dB (fast_cold)
+     - 48.9 / 51.5 dB
+     - 46.7 dB (fast_cold)
      - extracted, fixed_leak
    * - Lead of the CB stage's LO drive over the CE stage's, high / low
      - -60 to -15 deg
-     - -39.9 / -38.0 deg
-     - -41.5 (slow_cold) to -33.0 deg (fast_cold)
+     - -51.9 / -50.7 deg
+     - -55.3 (slow_cold) to -43.5 deg (fast_cold)
      - extracted, lo_phase
+   * - Largest LO-path resistance, pin or LO MIM to the farthest device
+     - at most 12 ohm
+     - 7.03 ohm
+     - same at every corner
+     - layout estimate, wiring
+   * - Largest RF-path resistance, farthest device to its pin
+     - at most 14 ohm
+     - 10.20 ohm
+     - same at every corner
+     - layout estimate, wiring
 
-The last five rows are the project's own. The V_CE, gain and bias of each corner:
+The last eight rows are the project's own. No row judges the npn13G2v figure. The wiring bench
+simulates nothing, so its two figures are the same at every corner. ``make iso200`` has not been
+run on the redrawn core, so no 200-sample isolation figure is given for it (LO leakage and
+isolation). The gain and peak V_CE of each corner:
 
 .. list-table::
    :header-rows: 1
@@ -206,38 +236,37 @@ The last five rows are the project's own. The V_CE, gain and bias of each corner
      - Gain high / low (dB)
      - Peak V_CE high / low (V)
    * - tt
-     - 0.78 / 0.01
-     - 1.201 / 1.173
+     - 1.66 / 0.83
+     - 1.207 / 1.174
    * - slow_cold
-     - -0.48 / -1.13
-     - 1.160 / 1.136
+     - 0.64 / -0.24
+     - 1.187 / 1.158
    * - slow_hot
-     - -4.41 / -5.80
-     - 1.198 / 1.146
+     - -3.93 / -5.67
+     - 1.224 / 1.167
    * - fast_cold
-     - 4.86 / 4.73
-     - 1.209 / 1.203
+     - 5.29 / 5.49
+     - 1.246 / 1.209
    * - fast_hot
-     - 1.99 / 1.30
-     - 1.227 / 1.203
+     - 2.50 / 1.87
+     - 1.238 / 1.192
 
-The V_CE margin to the 1.4 V row is 0.17 V at worst (fast_hot, high range).
+The V_CE margin to the 1.4 V row is 0.15 V at worst (fast_cold, high range). With resistance
+extraction the gain and the peak V_CE are higher (Limitations).
 
 .. image:: plots/gain_per_corner.png
 
 Spectrum at the RF port
 -----------------------
 
-The IP has no image filter, so the lower sideband at 136 GHz leaves the RF port at the level of
-the upper one. Beside the LO leak at 138 GHz, the second harmonic of the LO at 276 GHz comes out
-only 3.6 dB (high range) and 2.9 dB (low range) below the wanted tone at tt.
+The IP has no image filter, so the lower sideband at 136 GHz leaves the RF port within 0.1 dB of
+the upper one at tt. The LO leak at 138 GHz lies 13.9 dB (high range) and 16.1 dB (low range)
+below the wanted tone, and the second LO harmonic at 276 GHz lies 23.2 and 22.8 dB below it.
 
 The table gives each tone's power into 50 ohm over the two periods that the gain is read from
-(37 to 38 ns), printed by conv as ``tone_<GHz>_<range>_dbm``. It comes from
-``signoff sim signoff/viedra.toml conv --corner tt`` on commit 0d93585 with the tone figures
-added to the measurement module, that is from the extracted core (capacitance only, lumped LO
-match and balun) as drawn before the RF floor plan. The table will be filled again from the same
-run on the final layout.
+(37 to 38 ns), printed by conv as ``tone_<GHz>_<range>_dbm``. It comes from conv at tt in the
+whole CI run that the README names (commit 1c8faa2), on the extracted core (capacitance only,
+with the lumped LO match, feed lines and balun).
 
 .. list-table::
    :header-rows: 1
@@ -248,29 +277,28 @@ run on the final layout.
      - Low range (dBm)
    * - lower sideband
      - 136
-     - -28.9
-     - -29.7
+     - -28.4
+     - -29.1
    * - LO leak
      - 138
-     - -40.5
-     - -43.0
+     - -42.3
+     - -45.3
    * - upper sideband
      - 140
+     - -28.3
      - -29.2
-     - -30.0
    * - second LO harmonic
      - 276
-     - -32.8
-     - -32.9
+     - -51.6
+     - -52.0
 
 The lumped balun and LO match are modelled for 138 to 140 GHz only, with the inductor Q fixed at
 15 for 140 GHz, so the 276 GHz figure is an estimate of the model and not of a drawn balun.
 
 .. image:: plots/spectrum_high_tt.png
 
-The spectrum at the RF port at tt in the high range (conv, extracted, 36 to 38 ns, from the whole
-sign-off run that the README names) shows both sidebands at 136 and 140 GHz and the LO leak at
-138 GHz.
+The spectrum at the RF port at tt in the high range (conv, extracted, 36 to 38 ns, same run)
+shows both sidebands at 136 and 140 GHz and the LO leak at 138 GHz.
 
 Model
 -----
@@ -279,8 +307,8 @@ The Python model (``model/viedra_model.py``) follows section 3.1.1.2 of the thes
 up-conversion mixers. Each stage's switched transconductance is a rectangle of duty cycle alpha
 and height g_max, with g0 = g_max alpha and g_n = 2 g_max sin(n pi alpha)/(n pi). alpha and
 g_max are fitted so that the rectangle's g0 and g1 equal those of the simulated waveform, which
-keeps the g1 that the half-peak duty cycle would overstate (R8). The upper-sideband current at
-the CB collectors follows equation 3.5::
+keeps the g1 that the half-peak duty cycle would overstate (Design review, R8). The
+upper-sideband current at the CB collectors follows equation 3.5::
 
     i_USB = (c g02 g11 + g12 g01) v_IF / (2 g02)
 
@@ -308,8 +336,9 @@ plus the random leak of the half-to-half mismatch, whose rms comes from the LO l
 (44.7 dB in the high range and 46.5 dB in the low range, schematic, tt). The budget keeps each
 device kind's rms but not its phase, so the model takes the random leak as circular.
 
-Each stage's fitted rectangle and the model's terms, from the same run (high range, block runs
-read at 2 to 4 ns; the conv column is the transistors' settled gain at 36 to 38 ns):
+Each stage's fitted rectangle and the model's terms come from the model bench of the whole CI
+run (high range, block runs on the extracted core read at 2 to 4 ns). The conv column is the
+transistors' settled gain of the same run at 37 to 38 ns.
 
 .. list-table::
    :header-rows: 1
@@ -323,45 +352,45 @@ read at 2 to 4 ns; the conv column is the transistors' settled gain at 36 to 38 
      - Model / transistors (dB)
      - conv (dB)
    * - tt
-     - 0.71, 142
-     - 0.81, 136
-     - 1.63
-     - 0.20
-     - -60
-     - 0.60 / 0.54
-     - 0.78
-   * - slow_cold
-     - 0.71, 127
-     - 0.84, 124
-     - 1.47
-     - 0.19
-     - -69
-     - -0.90 / -0.97
-     - -0.48
-   * - slow_hot
-     - 0.71, 102
-     - 0.84, 100
-     - 1.19
+     - 0.74, 140
+     - 0.64, 178
+     - 3.51
      - 0.24
-     - -82
-     - -4.45 / -4.37
-     - -4.41
+     - -77
+     - 1.57 / 1.49
+     - 1.66
+   * - slow_cold
+     - 0.72, 126
+     - 0.68, 156
+     - 3.13
+     - 0.23
+     - -91
+     - 0.41 / 0.29
+     - 0.64
+   * - slow_hot
+     - 0.72, 102
+     - 0.71, 120
+     - 2.37
+     - 0.27
+     - -106
+     - -3.84 / -3.77
+     - -3.93
    * - fast_cold
-     - 0.72, 204
-     - 0.82, 182
-     - 1.94
-     - 0.17
-     - -35
-     - 4.36 / 4.19
-     - 4.86
+     - 0.76, 201
+     - 0.66, 235
+     - 4.07
+     - 0.22
+     - -41
+     - 4.85 / 4.63
+     - 5.29
    * - fast_hot
-     - 0.72, 163
-     - 0.81, 151
-     - 1.81
-     - 0.20
-     - -48
-     - 1.86 / 1.82
-     - 1.99
+     - 0.76, 160
+     - 0.64, 197
+     - 3.88
+     - 0.24
+     - -57
+     - 2.41 / 2.38
+     - 2.50
 
 Low range, same run:
 
@@ -374,36 +403,38 @@ Low range, same run:
      - Error (dB)
      - conv (dB)
    * - tt
-     - 0.22
-     - 0.65 / 0.61
-     - 0.04
-     - 0.01
-   * - slow_cold
-     - 0.19
-     - -0.65 / -0.69
-     - 0.04
-     - -1.13
-   * - slow_hot
      - 0.25
-     - -4.95 / -4.84
-     - 0.11
-     - -5.80
+     - 1.55 / 1.45
+     - 0.10
+     - 0.83
+   * - slow_cold
+     - 0.23
+     - 0.57 / 0.42
+     - 0.15
+     - -0.24
+   * - slow_hot
+     - 0.28
+     - -4.63 / -4.56
+     - 0.07
+     - -5.67
    * - fast_cold
-     - 0.18
-     - 4.88 / 4.68
-     - 0.20
-     - 4.73
+     - 0.23
+     - 5.67 / 5.36
+     - 0.32
+     - 5.49
    * - fast_hot
-     - 0.22
-     - 1.88 / 1.84
-     - 0.03
-     - 1.30
+     - 0.26
+     - 2.38 / 2.31
+     - 0.07
+     - 1.87
 
-The model meets model_agreement with 0.20 dB at worst. Its block runs are read 2 to 4 ns after
-the LO starts, before the bias has settled, and the transistor gain that it is judged against
-comes from the same moment. Against conv's settled gain the model differs by 0.04 to 0.50 dB in
-the high range and 0.15 to 0.86 dB in the low range, where the gain falls by 0.6 dB from 4 to
-36 ns at tt (pending row model_settling).
+The model meets model_agreement with 0.32 dB at worst (fast_cold, low range). Its block runs are
+read 2 to 4 ns after the LO starts, before the bias has settled, and the transistor gain that it
+is judged against comes from the same moment. At tt the transistors' low-range gain reads
+1.45 dB in the block run and 0.83 dB in conv. Against conv's settled gain the model differs by
+0.08 to 0.44 dB in the high range and 0.18 to 1.04 dB in the low range. The 1.04 dB at slow_hot
+is more than the 1 dB that model_agreement allows, but no row compares the model with the settled
+gain (pending row model_settling).
 
 .. image:: plots/gm_waveforms_high_tt.png
 
@@ -425,31 +456,31 @@ range):
      - Model output (dBm)
      - Transistor output (dBm)
    * - -30
-     - -29.40
-     - -29.46
+     - -28.43
+     - -28.51
    * - -20
-     - -19.35
-     - -19.41
+     - -18.39
+     - -18.49
    * - -14
-     - -13.41
-     - -13.53
+     - -12.43
+     - -12.63
    * - -10
-     - -9.57
-     - -9.81
+     - -8.57
+     - -8.94
    * - -7
-     - -6.87
-     - -7.32
+     - -5.84
+     - -6.50
    * - -4
-     - -4.51
-     - -5.42
+     - -3.41
+     - -4.71
    * - -1
-     - -2.86
-     - -4.52
+     - -1.64
+     - -3.93
 
 .. image:: plots/compression_high_tt.png
 
 The model keeps the CB stage's small-signal transfer at the higher levels, so it compresses too
-late. Its output P1dB lies 1.5 to 2.8 dB above the transistors' own P1dB taken from the same
+late. Its output P1dB lies 1.7 to 3.6 dB above the transistors' own P1dB taken from the same
 points (``op1db_transistor_dbm``):
 
 .. list-table::
@@ -459,85 +490,76 @@ points (``op1db_transistor_dbm``):
      - Model OP1dB (dBm)
      - Transistors' OP1dB (dBm)
    * - tt
-     - -4.9
-     - -7.1
+     - -3.4
+     - -6.5
    * - slow_cold
-     - -6.7
-     - -8.7
+     - -4.9
+     - -7.7
    * - slow_hot
-     - -11.2
+     - -10.4
      - -14.0
    * - fast_cold
-     - -0.6
-     - -2.1
+     - 0.4
+     - -1.3
    * - fast_hot
-     - -3.1
-     - -5.3
+     - -2.1
+     - -5.0
 
-The stretch row op1db is judged on the model and is met at every corner, but the transistors
-reach only -14.0 dBm at slow_hot (pending row model_compression). The IF steps last 1 ns each,
-so the bias has not settled at each level, and the points describe a short burst rather than a
-steady tone.
+The stretch row op1db is judged on the model and is met at every corner (-10.4 dBm at worst,
+slow_hot), but the transistors reach only -14.0 dBm at slow_hot, below the row's -12 dBm (pending
+row model_compression). The IF steps last 1 ns each, so the bias has not settled at each level,
+and the points describe a short burst rather than a steady tone.
 
 LO leakage and isolation
 ------------------------
 
 The iso bench runs 16 fixed-seed mismatch samples of the extracted core at tt with the LO alone.
-Its samples spread from 37.1 to 49.6 dB in the high range and from 39.1 to 50.4 dB in the low
-range, and the mean minus 3 sigma (sample sigma) is 30.8 and 34.0 dB. ``make iso200`` ran the
-same bench over 200 samples (seeds 1 to 200, the first 16 of them the sign-off samples, all of
-which ran):
+In the whole CI run on commit 1c8faa2 the samples spread from 32.0 to 51.9 dB in the high range
+(mean 41.2 dB, sample sigma 6.5 dB) and from 33.9 to 58.8 dB in the low range (mean 43.8 dB,
+sigma 7.0 dB). The mean minus 3 sigma is 21.8 and 22.9 dB, so both isolation rows are missed
+against the specification's 30 dB and stand on the pending list. No sample fell below 30 dB, and
+the rows fail on the spread of the samples. On the earlier core the same 16 seeds gave 30.8 and
+34.0 dB (whole CI run on commit 700ffec).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Range
-     - Mean (dB)
-     - Sigma (dB)
-     - Mean minus 3 sigma (dB)
-     - Median (dB)
-     - Least sample (dB)
-   * - high
-     - 41.94
-     - 3.97
-     - 30.02
-     - 41.92
-     - 30.41
-   * - low
-     - 43.94
-     - 3.43
-     - 33.64
-     - 44.36
-     - 32.88
-
-The high range reaches the 30 dB that a release needs by 0.02 dB, so it has no margin. No sample
-fell below 30 dB.
+The redrawn core is symmetric (fixed_leak 46.7 to 55.1 dB over the corners and ranges) and the
+single-turn balun leaks 49.7 to 57.8 dB, so the statistic follows the random leak of the units
+alone. That leak runs nearly along one line, which widens its spread in dB, and the higher gain
+of the redrawn core raises it as well (Design failures, Isolation rows missed on the RF floor
+plan).
 
 .. image:: plots/isolation_histogram.png
 
-The model's LO leakage puts the mean minus 3 sigma at 28.3 dB (high) and 30.2 dB (low) at tt,
-from a fixed leak of 42.5 and 43.9 dB in its block run and the budget's random leak. It reads
-low against the transistor samples, because the budget's random leak is taken as circular
-(LO leak budget).
+The histogram shows the 16 sign-off samples only. ``make iso200`` (200 samples, seeds 1 to 200)
+has not been run on the redrawn core. On the earlier core it gave 30.0 dB (high) and 33.6 dB
+(low) mean minus 3 sigma (run recorded with commit 7eefc93), which no longer describes the IP.
+
+The model's LO leakage puts the mean minus 3 sigma at 28.5 dB (high) and 30.4 dB (low) at tt,
+from a fixed leak of 44.9 and 47.3 dB in its block run and the budget's random leak. It reads
+6.7 and 7.5 dB above the transistor samples. Its random leak is the schematic budget's constant,
+taken as circular, while the redrawn core's random leak is larger and runs nearly along one line
+(pending row model_random_leak).
 
 LO drive phase
 --------------
 
 The lo_phase bench runs the IP with the LO alone for 2 ns in each range and takes the 138 GHz
-fundamental of each stage's base-emitter voltage over 1.5 to 2 ns. The CB drive lags the CE
-drive by 33 to 42 deg over the corners. The project row holds it between -60 and -15 deg, about
-20 deg either side of the spread. The planted fault tests/faults/lob_inductor_slip.patch enters
-the LOB inductor as 15 pH in place of 150 pH. It turns the CB drive to a lead of 56 to 66 deg at
-every corner, and the row fails. At tt the slip costs 6.8 dB of gain in the high range and
-1.2 dB in the low range (conv, extracted, on a patched copy), because it also moves LO power to
-the CB base. The model follows the slip (0.00 and 0.11 dB from the transistors in its own run
-at tt), so model_agreement does not catch it, while the tt gain row would.
+fundamental of each stage's base-emitter voltage over 1.5 to 2 ns. In the whole CI run the CB
+drive lags the CE drive by 43.5 to 55.3 deg over the corners and ranges. The project row holds it
+between -60 and -15 deg, which leaves 4.7 deg to the lower edge at slow_cold and 28.5 deg to the
+upper edge at fast_cold. With the wiring estimates inserted into the extracted netlist the phase
+leaves the band at tt and at slow_hot (Wiring of the drawn core, Bounding run).
+
+The planted fault lob_inductor_slip enters the LOB inductor as 10 pH in place of 100 pH. In the
+faults check of the same run it turns the CB drive to a lead of +87 to +133 deg at every corner
+in both ranges, and cb_drive_phase fails. The faults check reruns only that row, so the run gives
+no figure for what the slip does to the gain or to the model on the redrawn core.
 
 CPU time of the benches
 -----------------------
 
-Wall times of the single-thread runs in the whole CI run on 7eefc93 that the README names, four
-at a time on an 8-core machine. A run on a quiet machine takes somewhat less.
+The table gives the wall span of each run folder in the whole CI run on commit 1c8faa2 that the
+README names, on an 8-core machine with at most four simulations at once. Every run is a single
+ngspice thread, so its wall span is close to its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -548,45 +570,61 @@ at a time on an 8-core machine. A run on a quiet machine takes somewhat less.
      - All runs
    * - conv
      - 5 corners
-     - 9.0 min / 11.8 min (fast_hot)
-     - 52.1 min
+     - 14.1 min / 15.3 min (fast_cold)
+     - 70.3 min
    * - iso
      - 16 samples at tt
-     - 2.1 to 2.6 min
-     - 38.1 min
+     - 2.7 to 4.0 min
+     - 53.5 min
    * - model
      - 5 corners
-     - 104 s / 132 s (fast_cold)
-     - 9.8 min
+     - 151 s / 160 s (slow_cold)
+     - 12.1 min
    * - stab
      - 5 corners
-     - 63 s / 86 s (slow_hot)
-     - 6.5 min
+     - 120 s (tt is the slowest)
+     - 9.8 min
    * - lo_phase
      - 5 corners
-     - 26 s / 31 s (slow_cold)
-     - 2.3 min
-   * - settle, loop, balun, fixed_leak
+     - 42 s / 42 s (fast_cold)
+     - 3.3 min
+   * - settle, loop, balun, fixed_leak, wiring
      - 5 corners each
-     - 4 s or less
-     - 0.7 min
+     - 8 s or less
+     - 1.1 min
 
-The faults check (three patched copies, each built and its row rerun at every corner) took
-170 s of wall time. The whole CI took 113.9 CPU minutes in that run and 109.3 in the last one (700ffec).
+The faults check (four patched copies, each built and its row rerun at every corner) took 154 s
+of wall time. The whole CI took 149.3 CPU minutes (8869.6 s user and 86.8 s system) and
+41.9 minutes of wall time, against 109.3 CPU minutes for the earlier core on commit 700ffec.
 
 Limitations
 -----------
 
-What is not met or not built stands in ``signoff/pending``. In short:
+What is missed, not checked or not built stands on the pending list with its reason. In short:
 
-- The CB stage's own product is only about a fifth of the output current (double_mixing).
-- The high-range isolation reaches 30 dB over 200 samples by only 0.02 dB.
+- Both isolation rows are missed. The 16 samples of the whole CI run give 21.8 dB (high) and
+  22.9 dB (low) mean minus 3 sigma against 30 dB (isolation_high, isolation_low), and the
+  200-sample run has not been repeated on the redrawn core.
+- The sign-off extracts the core with capacitance only. With Magic's resistance as well
+  (``make rc-compare`` at tt and slow_hot) the gain is 2.9 to 3.3 dB higher and the peak V_CE up
+  to 0.13 V higher, which leaves 0.06 V to the 1.4 V row at tt. Magic gives the npn13G2 terminal
+  nets no resistance, so the via stacks at the units are not in that run (Wiring of the drawn
+  core, Resistance extraction).
+- The bounding run, with the wiring report's series R and L and the feed couplings inserted into
+  the extracted netlist, misses its aim of 1 dB of gain and 2 dB of LO leak. At tt the gain rises
+  by 5.9 dB (high) and 4.9 dB (low), the nominal LO leak by 11.8 dB, fixed_leak falls to 36.8 dB
+  against the project's 40 dB, and the CB drive phase leaves its band at tt and slow_hot
+  (wiring_bounds, Wiring of the drawn core, Bounding run).
+- The CB stage's own product is only 0.22 to 0.28 of the output current (double_mixing).
 - The model describes the moment 2 to 4 ns after the LO starts (model_settling), and its
-  compression comes too late because the CB transfer is held at its small-signal value
-  (model_compression).
-- The reference current follows the rppd and the supply, so the quad current and power move by
-  about -25% to +40% over the corners (reference_spread, rb_headroom).
+  compression comes 1.7 to 3.6 dB too late because the CB transfer is held at its small-signal
+  value (model_compression). Its random LO leak is the schematic budget's constant, not the
+  extracted core's mismatch (model_random_leak).
+- The reference current follows the rppd and the supply, so over the corners the quad current
+  moves by -26% to +48% and the supply power by -28% to +48% (reference_spread, rb_headroom).
 - With fast devices and slow passives the low-range gain still drifts at the end of conv
-  (crossed_settling). The bias loop's phase margin is judged on the schematic blocks
-  (loop_extracted).
+  (crossed_settling). That run was made on the core before the RF floor plan and has not been
+  repeated on the redrawn core.
+- The bias loop's phase margin is judged on the schematic blocks (loop_extracted).
+- The I/Q pair on a quadrature LO is not built (iq_pair).
 - The IP has no logic, so there is no RTL, logic bench or digital flow.

@@ -79,7 +79,8 @@ First review
      - cost
      - Budget rebuilt on a measured cost per time step; each bench sets minutes.
      - CI timing in the README: 49 minutes on 8 cores in the first cut, so the aim was missed;
-       now 29.8 minutes and 109.3 CPU minutes with the model and the LO-phase fault (F3).
+       29.8 minutes and 109.3 CPU minutes on the signed-off IP, and 41.9 minutes and 149.3 CPU
+       minutes on the redrawn core (commit 1c8faa2).
    * - R8
      - A half-peak duty cycle overstates g1 by about 1 dB.
      - risks model_agreement
@@ -265,8 +266,9 @@ W1 to W3 and W9 are answered by the RF floor plan of the core and the checks tha
 - ``make bounding``, the wiring estimates inserted into a copy of the extracted netlist, with
   conv, fixed_leak and lo_phase at tt and slow_hot.
 
-This table gives no figures from these checks yet. They will come from the runs on the final
-layout. W4 to W8 belong to later work and are open.
+The figures of the last column come from the layout script's wiring report, the whole CI run
+that the README names, and the two records on commit eaee090 (Wiring of the drawn core). W4 to
+W8 belong to later work and are open.
 
 .. list-table::
    :header-rows: 1
@@ -286,8 +288,11 @@ layout. W4 to W8 belong to later work and are open.
      - blocks cg_high_tt on the drawn core
      - RF floor plan: short LO and RF paths on the top metals, via arrays, and an LO feed tree
        beside the CE bases.
-     - wiring report and the ``wiring`` rows; the planted wiring fault; ``make rc-compare``;
-       ``make bounding``.
+     - rows lo_path_r and rf_path_r (7.03 and 10.20 ohm at the kit's high end, against 12 and
+       14 ohm); the planted fault wiring_base_via reads 24.0 ohm and fails lo_path_r. With rc
+       extraction the gain rises by 2.9 to 3.3 dB at tt and slow_hot instead of falling, and the
+       peak V_CE by up to 0.13 V (``make rc-compare``). The bounding run misses its aim (gain
+       +5.9 dB, LO leak +11.8 dB at tt), which is open (pending row wiring_bounds).
    * - W2
      - The unit stacks carry 0.8 to 1.2 mA through one via a level, where the kit allows 0.4 mA
        a via at Via1 to Via4. The 0.4 um collector buses carry 6.6 to 9.4 mA and a 2 um VSS
@@ -296,7 +301,10 @@ layout. W4 to W8 belong to later work and are open.
      - breaks the kit's current-density rules
      - Every DC path is sized from its worst-corner current, and the layout script stops when a
        width or a via count is short.
-     - the script's current-density check and its unit test with a planted short width.
+     - the script's current-density check at the fast_cold currents times 1.25 (unit stacks
+       1.18 mA on 12 vias a level, collector buses 9.4 mA on 4 um TopMetal2, ground plane
+       15.2 mA on 31.6 um of Metal1 and Metal2), and its unit tests with a planted short via
+       array and a narrow track.
    * - W3
      - At 0.6 to 1 pH/um the RF paths carry about 100 pH (87 ohm at 138 GHz) against port
        impedances of 3 to 30 ohm. The common emitter return of the CE units, which carries the
@@ -304,7 +312,10 @@ layout. W4 to W8 belong to later work and are open.
      - risks every RF row
      - Compact floor plan, lumped feeds from the core's pins in the top level, and the
        inductance estimates in the bounding run.
-     - wiring report; ``make bounding`` at tt and slow_hot.
+     - wiring report: LOE 41.2 pH, LOB 22.0 pH, RFP and RFN 55.4 and 53.7 pH from the farthest
+       unit, the emitters' own return 1.4 pH, the lines to the networks 6.2 to 8.6 pH in the top
+       level. ``make bounding``: with these inside the core the gain moves by +5.9 dB at tt and
+       +0.2 dB at slow_hot, so the aim of 1 dB is missed (pending row wiring_bounds).
    * - W4
      - Driving the CB base costs gain. With the CB base AC grounded (LOB on a dummy of its LO-on
        impedance) the gain rose to 1.78 / 1.18 dB at tt and -2.47 / -3.55 dB at slow_hot (high
@@ -348,11 +359,9 @@ layout. W4 to W8 belong to later work and are open.
      - datasheet omission
      - conv prints the power of the 136, 138, 140 and 276 GHz tones in both ranges, and the
        datasheet gives them with the frequency range of the lumped models.
-     - the datasheet's spectrum table (Datasheet, Spectrum at the RF port) from conv at tt, and
-       its statement that the lumped balun and LO match are modelled for 138 to 140 GHz only.
-       The table holds conv at tt on commit 0d93585 (extracted core before the RF floor plan),
-       where 276 GHz lies 3.6 dB (high range) and 2.9 dB (low range) below 140 GHz, and will be
-       filled again on the new layout. Unit tests of the tones in tests/test_measure.py.
+     - the datasheet's spectrum table (Datasheet, Spectrum at the RF port) from conv at tt in
+       the whole CI run, and its statement that the lumped balun and LO match are modelled for
+       138 to 140 GHz only. Unit tests of the tones in tests/test_measure.py.
 
 Review of the third version of the plan
 ---------------------------------------
@@ -381,7 +390,9 @@ answered by the checks of the RF floor plan listed above. The rest of P2, P4 and
      - The layout script reports every path through each unit's via stacks, with typical
        values at tt and the fast corners and high-end values at the slow corners, and the
        bounding run inserts them.
-     - wiring report and the ``wiring`` rows; ``make bounding`` at tt and slow_hot.
+     - wiring report: bp and bn 2.46 ohm a unit typical (5.21 ohm high-end) through 16 vias a
+       level, cb 3.97 ohm (7.03 ohm); row lo_path_r. ``make bounding`` inserts them a unit at a
+       time; its shifts are open (pending row wiring_bounds).
    * - P2
      - Inductance shared by the 16 CE emitters shows at LOE as about 1.9 ohm of real part a pH
        (LOE is 3 ohm). Inductance in the grounded CB base reflects into the CB emitters as
@@ -391,7 +402,9 @@ answered by the checks of the RF floor plan listed above. The rest of P2, P4 and
      - risks both gain rows, isolation and stability
      - One CB base MIM for each pair of units, within about 3 pH of every base. The emitter
        return and the CB base path go into the bounding run.
-     - emitter return and CB base path: ``make bounding``. The CB base RF ground, the kicks at
+     - emitter return (1.4 pH and 0.36 ohm a unit) and CB base path (22.0 pH on the LOB line,
+       22.0 pH and 3.97 ohm on the cb line from its MIM to the end unit): ``make bounding``, in
+       which these elements alone lower fixed_leak by about 7 dB at tt. The CB base RF ground, the kicks at
        midp and rfp with the LO off and the real part of the middle node's impedance up to
        300 GHz: open (pending row double_mixing).
    * - P3
@@ -402,8 +415,10 @@ answered by the checks of the RF floor plan listed above. The rest of P2, P4 and
      - The LO enters on the quad's symmetry axis from the far side, the LO match stands at
        least 60 um from the balun, and the estimated mutual inductance goes into the bounding
        run.
-     - wiring report (mutual inductance of the LO feed to the balun); fixed_leak in
-       ``make bounding``.
+     - the LO match stands 87 um from the balun; wiring report: 1.87 pH from LOE and 3.07 pH
+       from LOB to each of RFP and RFN, equal on both, so common mode only. fixed_leak in
+       ``make bounding`` falls to 36.8 dB at tt (project row: 40 dB) with these couplings and the
+       other estimates, open (pending row wiring_bounds).
    * - P4
      - No element gives faster LO-on settling for free (a smaller IF coupling MIM costs about
        2 dB, a smaller R_B halves the mismatch suppression). Settled block runs for the model

@@ -545,7 +545,8 @@ Isolation rows missed on the RF floor plan
 ------------------------------------------
 
 On the redrawn core the 16 fixed-seed iso samples gave 23.0 dB (high) and 24.2 dB (low) mean
-minus 3 sigma with the first balun, and 21.5 and 24.0 dB with the single-turn balun, where the
+minus 3 sigma with the first balun, 21.5 and 24.0 dB with the single-turn balun, and 21.8 and
+22.9 dB once the LOB branch took its damping resistor (whole CI run on commit 1c8faa2), where the
 earlier core had 30.8 and 34.0 dB (row: at least 30 dB). LO-only runs of the extracted core with
 one unit perturbed by one kit sigma (14 ns, tt, the leak budget's method on the extracted
 netlist, scratch) give the terms:
@@ -594,7 +595,7 @@ with the LO at 4 dBm and at 3 dBm, and decayed with the LO at 1 dBm, with the tr
 old 385 fF, with 15 ohm and 1 pF across the centre tap, or with 5 or 10 ohm in series with the
 LOB inductor. A damper across the centre tap spoils the 138 GHz trap (|Zcm| from 2 to 7 or
 8 ohm), and 30 ohm there made the oscillation stronger. The fix is a 4.9 ohm rsil resistor in
-series with the LOB inductor: it moves the CB drive phase by less than 0.2 deg, and with the LO
+series with the LOB inductor: it moves the CB drive phase by less than 0.5 deg, and with the LO
 3 dB above its 4 dBm the tone decays at fast_cold in both ranges and at fast_hot and slow_cold in
 the low range. The stab bench kicks the circuit with the LO off, so it cannot see a pumped mode;
 the conv bench now reports the 69 GHz common mode at the collectors under the half_lo row.
