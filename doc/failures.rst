@@ -599,3 +599,17 @@ series with the LOB inductor: it moves the CB drive phase by less than 0.5 deg, 
 3 dB above its 4 dBm the tone decays at fast_cold in both ranges and at fast_hot and slow_cold in
 the low range. The stab bench kicks the circuit with the LO off, so it cannot see a pumped mode;
 the conv bench now reports the 69 GHz common mode at the collectors under the half_lo row.
+
+Bounding run beyond its aim
+---------------------------
+
+With the wiring report's inductance and via resistance inserted a unit at a time in the extracted
+core (``make bounding``, commit eaee090), the gain at tt rose by 5.9 dB (high range) and 4.9 dB
+(low range) and the nominal LO leak by 11.8 dB, against an aim of 1 and 2 dB. fixed_leak fell to
+36.8 dB at tt and cb_drive_phase left its band at tt and slow_hot. Scratch runs of fixed_leak
+and lo_phase with one group of estimates taken out at a time trace the phase to the LO feeds'
+coupling to the RF feeds together with the inductance between the collectors and the RF pins, and
+most of the fixed leak to the LOB line and the cb line. The networks were tuned on the
+capacitance-only core, whose units' capacitance sits at the pins. No fix is drawn yet. It needs a
+shorter LOB path, less mutual inductance between the LO feeds and the collector buses, and
+networks tuned on the bounded core (pending row wiring_bounds, Wiring of the drawn core).

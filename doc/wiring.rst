@@ -100,7 +100,8 @@ Metal5 0.088, TopMetal1 0.018, TopMetal2 0.011 ohm a square) and via resistance 
 end). Inductance takes Hammerstad's quasi-static microstrip impedance in air, L = Z0 / c, with the
 strip's thickness neglected, over the ground plane where a line runs over it and over the
 substrate elsewhere, and Rosa's formula for the partial inductance of a straight bar for each
-via stack. The figures below are from the final layout.
+via stack. The figures below are layout estimates, from the report that ``make gds`` writes for
+the final layout.
 
 .. list-table::
    :header-rows: 1
