@@ -75,7 +75,7 @@ def gain_per_corner():
         model = [printed(os.path.join(RUN, "model", corner, "command.log"), f"cg_model_{mode}_db")
                  for corner in CORNERS]
         axes.plot(x + offset, [conv[corner] for corner in CORNERS], "o", color=colour,
-                  label=f"{mode} range, transistors (conv, 36 to 38 ns)")
+                  label=f"{mode} range, transistors (conv, 37 to 38 ns)")
         axes.plot(x + offset, model, "x", color=colour, label=f"{mode} range, model (2 to 4 ns)")
     axes.axhline(-6, color="C0", lw=0.8, ls="--")
     axes.axhline(-12, color="C1", lw=0.8, ls="--")
