@@ -596,8 +596,8 @@ ngspice thread, so its wall span is close to its CPU time.
 The faults check (four patched copies, each built and its row rerun at every corner) took 154 s
 of wall time. The whole CI took 149.3 CPU minutes (8869.6 s user and 86.8 s system) and
 41.9 minutes of wall time, against 109.3 CPU minutes for the earlier core on commit 700ffec. A
-second whole run on commit 213568f wrote the same figures in 145.1 CPU minutes and 39.7 minutes
-(README, CI time).
+later whole runs on commits 213568f and 39a2ba0 wrote the same figures in 145.1 and 149.3 CPU
+minutes (README, CI time).
 
 Limitations
 -----------

@@ -190,22 +190,23 @@ test bug.
 
 ## CI time
 
-The whole CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 213568f with a copy of
+The whole CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 39a2ba0 with a copy of
 shared/ beside it and an empty HOME, on this 8-core machine, with nothing else running) took
-39.7 minutes of wall time and 145.1 CPU minutes (8625.6 s user, 81.4 s system), inside the
+40.6 minutes of wall time and 149.3 CPU minutes (8874.7 s user, 83.4 s system), inside the
 budget of 150 and below the ceiling of 200. It ran 173 unit tests, which passed, and ended in
 SIGNOFF OPEN for viedra (the two isolation rows, on the pending list) and SIGNOFF PASS for
-viedra_core. The run before it, on commit 1c8faa2, wrote the same figures (values.csv
-identical) in 41.9 minutes and 149.3 CPU minutes. Every figure in this README comes from these
-runs, apart from the wiring records (doc/wiring.rst). conv (five corners, about 14 minutes each) and iso (16
-samples, 2.7 to 4.0 minutes each) take about 85% of the CPU time. The redrawn core costs more
+viedra_core. The runs before it on commits 213568f (39.7 minutes, 145.1 CPU minutes) and
+1c8faa2 (41.9 minutes, 149.3 CPU minutes) wrote the same figures (values.csv identical), so the
+CPU time of one whole run varies by about 3% and its margin to the budget is small. Every
+figure in this README comes from these runs, apart from the wiring records (doc/wiring.rst).
+conv (five corners, about 14 minutes each) and iso (16 samples, 2.7 to 4.0 minutes each) take about 85% of the CPU time. The redrawn core costs more
 per time step than the earlier one: its four dummy transistors add about 7%, and the four feed
 lines to the networks about 14% (1.5 ns scratch runs at tt). The KLU solver took 10% off with the
 same figures. `make test` runs at most four simulations at once, because a run on shared cores
 takes more CPU time the more runs share them, so on a 2-core machine the same CI should take
 about 80 minutes. The CPU times in the Benches table are the wall spans of the single-thread run
 folders in the run on 1c8faa2, four at a time. The faults check, which builds the four patched
-copies and reruns their rows at every corner, took 184 s of wall time (154 s on 1c8faa2).
+copies and reruns their rows at every corner, took 169 s of wall time (154 s on 1c8faa2).
 
 ## Longer runs
 
