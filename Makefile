@@ -59,9 +59,15 @@ crossed: setup gds
 # Kinds that are run again at twice the kit sigma, to show that the leak is linear in each
 CHECK ?= t1,t3
 
+# The wired core is signoff's extraction of build/gds/viedra_core.gds with this wiring report, or
+# LEAK_EXTRACTED when set
+LEAK_REPORT ?= build/gds/viedra_core_wiring.json
+LEAK_EXTRACTED ?=
+
 leak-budget: setup
 	mkdir -p build/leak
-	@$(PYTHON) benches/leak_budget.py --check $(CHECK) > build/leak/budget.txt; \
+	@$(PYTHON) benches/leak_budget.py --check $(CHECK) --jobs 2 --report $(LEAK_REPORT) \
+	  $(if $(LEAK_EXTRACTED),--extracted $(LEAK_EXTRACTED)) > build/leak/budget.txt; \
 	status=$$?; cat build/leak/budget.txt; exit $$status
 
 clean:
@@ -73,11 +79,30 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # WIRING RECORDS, OUTSIDE CI
-# Both run at most JOBS simulations at once and keep their runs under build/rc and build/bounding.
-.PHONY: rc-compare bounding
+# Each record runs on the drawn core as it stands in build/gds (make gds first), runs at most
+# JOBS simulations at once, keeps its runs under build/records and writes its table to runs/.
+.PHONY: wired-compare rc-compare rc-check rc-wired zmid lo-up step-cost
 
-rc-compare: setup gds
-	$(PYTHON) benches/wiring_runs.py rc-compare --corners tt,slow_hot -j $(JOBS) --record runs/rc_compare.txt
+RECORD = $(PYTHON) benches/wiring_runs.py
+COMPARE_CORNERS ?= tt,slow_hot
 
-bounding: setup gds
-	$(PYTHON) benches/wiring_runs.py bounding --corners tt,slow_hot -j $(JOBS) --record runs/bounding.txt
+wired-compare: setup
+	$(RECORD) wired-compare --corners $(COMPARE_CORNERS) -j $(JOBS) --record runs/wired_compare.txt
+
+rc-compare: setup
+	$(RECORD) rc-compare --corners tt,slow_hot -j $(JOBS) --record runs/rc_compare.txt
+
+rc-check: setup
+	$(RECORD) rc-check --corner tt -j $(JOBS) --record runs/rc_check.txt
+
+rc-wired: setup
+	$(RECORD) rc-wired --corners tt,fast_cold,fast_hot -j $(JOBS) --record runs/rc_wired.txt
+
+zmid: setup
+	$(RECORD) zmid --corners fast_cold,slow_hot -j $(JOBS) --record runs/zmid.txt
+
+lo-up: setup
+	$(RECORD) lo-up --corners fast_cold -j $(JOBS) --record runs/lo_up.txt
+
+step-cost: setup
+	$(RECORD) step-cost --corner tt -j $(JOBS) --record runs/step_cost.txt

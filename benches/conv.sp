@@ -25,7 +25,8 @@ foreach start 1 0
   end
   * Inner nets carry the extracted core's flat names (xquad_midp for xquad.midp). The quad
   * current is read in the balun's VCC feed, which carries every T3/T4 collector current.
-  save v(rf) v(vcc) i(vcc) v(xdut.rfp) v(xdut.rfn) v(xdut.xcore.xquad_midp) v(xdut.xcore.xquad_midn)
+  save v(rf) v(vcc) i(vcc) v(xdut.rfp) v(xdut.rfn) v(xdut.xcore.vce_t1) v(xdut.xcore.vce_t2)
+  + v(xdut.xcore.vce_t3) v(xdut.xcore.vce_t4)
   + v(xdut.xcore.xbias_col) v(xdut.xcore.xbias_ncm) v(xdut.xcore.xbuffer_emitp) v(xdut.xcore.xbuffer_emitn)
   + v(xdut.xcore.vb3) v(xdut.xcore.xbias_emitter)
   + l.xdut.xbalun.xfeed.lcore#branch
@@ -47,10 +48,12 @@ foreach start 1 0
 
   * PEAK V_CE OVER THE WHOLE RUN
   * vce_ names an npn13G2 and vcev_ an npn13G2v. The post step takes the worst of each group.
-  let vce_t1 = vecmax(v(xdut.xcore.xquad_midp))
-  let vce_t2 = vecmax(v(xdut.xcore.xquad_midn))
-  let vce_t3 = vecmax(v(xdut.rfp) - v(xdut.xcore.xquad_midp))
-  let vce_t4 = vecmax(v(xdut.rfn) - v(xdut.xcore.xquad_midn))
+  * The quad's are read at the units' own terminals, which benches/wired.py gathers into the
+  * nodes vce_t1 to vce_t4, the largest of each stage and half at every instant.
+  let vce_t1 = vecmax(v(xdut.xcore.vce_t1))
+  let vce_t2 = vecmax(v(xdut.xcore.vce_t2))
+  let vce_t3 = vecmax(v(xdut.xcore.vce_t3))
+  let vce_t4 = vecmax(v(xdut.xcore.vce_t4))
   let vce_replica = vecmax(v(xdut.xcore.xbias_col))
   let vce_cm_diode = vecmax(v(xdut.xcore.xbias_ncm))
   let vcev_follower_p = vecmax(v(vcc) - v(xdut.xcore.xbuffer_emitp))

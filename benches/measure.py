@@ -233,7 +233,7 @@ def stab(folder, kick, early, late):
     for mode in ("high", "low"):
         for port in ("lo", "rf"):
             time, waves = read_waveform(os.path.join(folder, f"stab_{mode}_{port}.txt"))
-            for name in ("rf", "loe", "lob", "cm"):
+            for name in ("rf", "loe", "lob", "cm", "mid"):
                 value = ringdown_db(time, column(waves, name), kick, early, late)
                 report("ringdown_db", value)
                 print(f"{mode} range, {port} kick, {name}: {value:.1f} dB", file=sys.stderr)

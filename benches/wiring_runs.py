@@ -1,679 +1,442 @@
 import argparse
 import copy
-import csv
+import datetime
 import json
 import math
 import os
 import re
 import resource
-import shutil
+import shlex
 import subprocess
 import sys
 import time
 import tomllib
 
-import numpy as np
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wired  # noqa: E402
+import wired_rc  # noqa: E402
 
 GENERATOR = "benches/wiring_runs.py"
 CONFIG = "signoff/viedra.toml"
 CORE_CONFIG = "signoff/viedra_core.toml"
 REPORT = "build/gds/viedra_core_wiring.json"
 CELL = "viedra_core"
-TOP = "viedra"
-COPIED = ("cir", "benches", "model", "signoff")
-
-# Typical wiring resistance where the kit's resistors are typical or fast, high-end where slow
-LEVELS = {"tt": "typ", "fast_cold": "typ", "fast_hot": "typ", "slow_cold": "high", "slow_hot": "high"}
-
-RC_BENCH = "conv"
-BOUNDING_BENCHES = ("conv", "fixed_leak", "lo_phase")
-BOUNDING_FIGURES = ("conv.cg_high_db", "conv.cg_low_db", "conv.vce_max_v", "conv.lo_leak_high_dbm",
-                    "conv.lo_leak_low_dbm", "fixed_leak.fixed_leak_iso_db", "lo_phase.cb_drive_deg")
-
-# Each bench prints a figure once a range, high range first
 RANGES = ("high", "low")
 
+COMPARED = ("conv", "fixed_leak", "lo_phase")
+CONV_FIGURES = ("cg_high_db", "cg_low_db", "quad_high_ma", "quad_low_ma", "vce_max_v")
+VCE_TARGET = 1.3  # V, peak V_CE on the wired rc record
 
-class WiringError(Exception):
+# How far the shifts of Magic's resistance and the report's may differ: gain in dB, quad current
+# as a share of its bare value, peak V_CE in V
+ALIKE = {"cg": 1.0, "quad": 0.05, "vce": 0.020}
+
+LO_OPEN_UP = 1.415  # V open circuit, 3 dB over the LO's 1.002 V
+ZMID_SPOTS = (69e9, 138e9)
+
+NETWORKS = {"cir/lo_match.spice": ("lo_match", ("xcsh", "xle", "xlb")),
+            "cir/rf_balun.spice": ("rf_balun", ("xtr", "xcp", "xct"))}
+
+
+class RecordError(Exception):
     pass
 
 
-# NETLIST TEXT
-
 def read_text(path, what):
     if not os.path.isfile(path):
-        raise WiringError(f"{path}: no {what}")
+        raise RecordError(f"{path}: no {what}")
     with open(path) as handle:
         return handle.read()
 
 
-def split_comment(line):
-    cut = min((line.find(mark) for mark in (";", " $ ") if mark in line), default=len(line))
-    return line[:cut].rstrip(), line[cut:].strip()
-
-
-def logical_lines(text):
-    """(first line number, text) of each line, with '+' continuations joined on and their
-    inline comments moved to the end."""
-    lines = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("+"):
-            if not lines or not lines[-1][1].strip() or lines[-1][1].lstrip().startswith("*"):
-                raise WiringError(f"line {number}: a continuation with no element before it")
-            body, comment = split_comment(lines[-1][1])
-            more, extra = split_comment(line[1:])
-            notes = " ".join(part for part in (comment, extra) if part)
-            joined = f"{body} {more.strip()}"
-            lines[-1] = (lines[-1][0], f"{joined} {notes}" if notes else joined)
-        else:
-            lines.append((number, line))
-    return lines
-
-
-def subckt_span(lines, name):
-    """Indices in lines of the .subckt line of name and of its .ends."""
-    found = []
-    current = None
-    for index, (number, line) in enumerate(lines):
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise WiringError(f"line {number}: a subckt inside {current[0]}")
-            if len(fields) < 2:
-                raise WiringError(f"line {number}: a subckt with no name")
-            current = (fields[1].lower(), index)
-        elif keyword == ".ends":
-            if current is None:
-                raise WiringError(f"line {number}: .ends with no subckt open")
-            if current[0] == name:
-                found.append((current[1], index))
-            current = None
-    if current is not None:
-        raise WiringError(f"subckt {current[0]} has no .ends")
-    if len(found) != 1:
-        raise WiringError(f"{len(found)} definitions of subckt {name}, one expected")
-    return found[0]
-
-
-class Element:
-    def __init__(self, number, name, nodes, model, parameters, comment):
-        self.number = number
-        self.name = name
-        self.nodes = nodes
-        self.original = list(nodes)
-        self.model = model
-        self.parameters = parameters
-        self.comment = comment
-        self.changed = False
-
-    def text(self):
-        fields = [self.name] + self.nodes + ([self.model] if self.model else []) + self.parameters
-        return " ".join(fields) + (f" {self.comment}" if self.comment else "")
-
-
-def parse_element(number, line):
-    """A device (X), R, C, L or K line. Anything else in the cell is not understood."""
-    body, comment = split_comment(line)
-    tokens = body.split()
-    letter = tokens[0][0].lower()
-    if letter == "x":
-        first = next((k for k, token in enumerate(tokens) if "=" in token), len(tokens))
-        if first < 3:
-            raise WiringError(f"line {number}: device {tokens[0]} has no model")
-        loose = [token for token in tokens[first:] if "=" not in token or token.startswith("=")
-                 or token.endswith("=")]
-        if loose:
-            raise WiringError(f"line {number}: {loose[0]!r} is no key=value parameter of {tokens[0]}")
-        return Element(number, tokens[0], tokens[1:first - 1], tokens[first - 1], tokens[first:], comment)
-    if letter in "rcl":
-        if len(tokens) < 4:
-            raise WiringError(f"line {number}: {tokens[0]} needs two nodes and a value")
-        return Element(number, tokens[0], tokens[1:3], "", tokens[3:], comment)
-    if letter == "k":
-        if len(tokens) != 4:
-            raise WiringError(f"line {number}: {tokens[0]} needs two inductors and a coupling")
-        return Element(number, tokens[0], [], "", tokens[1:], comment)
-    raise WiringError(f"line {number}: {tokens[0]} is no element that this netlist should hold")
-
-
-def cell_elements(lines, start, end):
-    elements = []
-    for index in range(start + 1, end):
-        number, line = lines[index]
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.lower().startswith(".param"):
-            continue
-        if stripped.startswith("."):
-            raise WiringError(f"line {number}: {stripped.split()[0]} inside the subckt")
-        elements.append((index, parse_element(number, stripped)))
-    return elements
-
-
-def subckt_ports(line):
-    fields = line.split()[2:]
-    if "params:" in [field.lower() for field in fields]:
-        fields = fields[:[field.lower() for field in fields].index("params:")]
-    return [field for field in fields if "=" not in field]
-
-
-# REPORT
-
-def number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise WiringError(f"{where}: {value!r} is not a number")
-    return float(value)
-
-
-def element_values(block, where):
-    if not isinstance(block, dict):
-        raise WiringError(f"{where}: not an object")
-    values = {}
-    for key in ("r_typ_ohm", "r_high_ohm", "l_ph"):
-        if key not in block:
-            raise WiringError(f"{where}: no {key}")
-        values[key] = number(block[key], f"{where}.{key}")
-        if values[key] < 0:
-            raise WiringError(f"{where}.{key}: negative")
-    if values["r_high_ohm"] < values["r_typ_ohm"]:
-        raise WiringError(f"{where}: the high-end resistance is below the typical one")
-    return values
-
-
-def whole(value, where, least):
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise WiringError(f"{where}: {value!r} is not a whole number of at least {least}")
-    return value
-
-
-def text_field(entry, key, where):
-    value = entry.get(key)
-    if not isinstance(value, str) or not value.strip():
-        raise WiringError(f"{where}: no {key}")
-    return value.strip()
-
-
-def check_report(report, source):
-    if not isinstance(report, dict):
-        raise WiringError(f"{source}: not a JSON object")
-    insertions = report.get("insertions")
-    couplings = report.get("couplings")
-    if not isinstance(insertions, list) or not insertions:
-        raise WiringError(f"{source}: no insertions")
-    if not isinstance(couplings, list):
-        raise WiringError(f"{source}: no list of couplings")
-
-    checked = []
-    for index, entry in enumerate(insertions):
-        where = f"{source}: insertions[{index}]"
-        if not isinstance(entry, dict):
-            raise WiringError(f"{where}: not an object")
-        for key in ("net", "model", "terminal", "also", "units", "unit", "common"):
-            if key not in entry:
-                raise WiringError(f"{where}: no {key}")
-        also = entry["also"]
-        if also is not None:
-            if not isinstance(also, dict) or not isinstance(also.get("nets"), list) or not also["nets"]:
-                raise WiringError(f"{where}.also: needs a terminal and a list of nets")
-            also = {"terminal": whole(also.get("terminal"), f"{where}.also.terminal", 0),
-                    "nets": [text_field({"net": net}, "net", f"{where}.also.nets") for net in also["nets"]]}
-        checked.append({"net": text_field(entry, "net", where), "model": text_field(entry, "model", where),
-                        "terminal": whole(entry["terminal"], f"{where}.terminal", 0), "also": also,
-                        "units": whole(entry["units"], f"{where}.units", 1),
-                        "unit": element_values(entry["unit"], f"{where}.unit"),
-                        "common": element_values(entry["common"], f"{where}.common")})
-
-    pairs = []
-    for index, entry in enumerate(couplings):
-        where = f"{source}: couplings[{index}]"
-        if not isinstance(entry, dict):
-            raise WiringError(f"{where}: not an object")
-        coupling = number(entry.get("k"), f"{where}.k")
-        if coupling == 0 or abs(coupling) > 1:
-            raise WiringError(f"{where}.k: {coupling} is outside 0 < |k| <= 1")
-        pairs.append({"first": text_field(entry, "first", where), "second": text_field(entry, "second", where),
-                      "k": coupling})
-    return {"insertions": checked, "couplings": pairs}
-
-
-def load_report(path):
-    text = read_text(path, "wiring report")
-    try:
-        report = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise WiringError(f"{path}: not JSON ({error})")
-    return check_report(report, path)
-
-
-# INSERTION
-
-def wiring_level(corner):
-    if corner not in LEVELS:
-        raise WiringError(f"no wiring level for corner {corner}; known: {', '.join(LEVELS)}")
-    return LEVELS[corner]
-
-
-def series(name, start, end, middle, resistance, inductance):
-    """R then L from start to end. A zero element is left out and its two nodes are one."""
-    if resistance and inductance:
-        return [f"R{name} {start} {middle} {resistance:.6g}", f"L{name} {middle} {end} {inductance:.6g}p"]
-    if resistance:
-        return [f"R{name} {start} {end} {resistance:.6g}"]
-    if inductance:
-        return [f"L{name} {start} {end} {inductance:.6g}p"]
-    return []
-
-
-def insert_wiring(text, insertions, corner):
-    """The flat viedra_core with each insertion's series R and L between its units and its net.
-
-    Returns the new netlist and, for each insertion, the devices it moved and the element values.
-    """
-    level = wiring_level(corner)
-    key = f"r_{level}_ohm"
-    lines = logical_lines(text)
-    start, end = subckt_span(lines, CELL)
-    elements = cell_elements(lines, start, end)
-    devices = [element for _, element in elements if element.name[0].lower() == "x"]
-    nodes = {node.lower() for node in subckt_ports(lines[start][1])}
-    for _, element in elements:
-        nodes.update(node.lower() for node in element.nodes)
-    names = {element.name.lower() for _, element in elements}
-    models = {device.model.lower() for device in devices}
-
-    added = []
-    summary = []
-    for number, insertion in enumerate(insertions, start=1):
-        net = insertion["net"].lower()
-        model = insertion["model"].lower()
-        terminal = insertion["terminal"]
-        also = insertion["also"]
-        if net not in nodes:
-            raise WiringError(f"insertion {number}: no net {insertion['net']} in {CELL}")
-        if model not in models:
-            raise WiringError(f"insertion {number}: no device of model {insertion['model']} in {CELL}")
-        others = set()
-        if also is not None:
-            others = {other.lower() for other in also["nets"]}
-            lost = sorted(others - nodes)
-            if lost:
-                raise WiringError(f"insertion {number}: no net {', '.join(lost)} in {CELL}")
-
-        # Devices are selected on the extracted nodes, because an earlier insertion may have moved
-        # the terminal that also names (the CE collectors before their emitters).
-        selected = [device for device in devices
-                    if device.model.lower() == model and len(device.original) > terminal
-                    and device.original[terminal].lower() == net
-                    and (also is None or (len(device.original) > also["terminal"]
-                                          and device.original[also["terminal"]].lower() in others))]
-        if len(selected) != insertion["units"]:
-            raise WiringError(f"insertion {number}: {len(selected)} {insertion['model']} devices with "
-                              f"{insertion['net']} at terminal {terminal}, the report has {insertion['units']}")
-        twice = [device.name for device in selected if device.nodes[terminal] != device.original[terminal]]
-        if twice:
-            raise WiringError(f"insertion {number}: terminal {terminal} of {twice[0]} is moved by an earlier insertion")
-
-        base = f"{insertion['net']}_wire{number}"
-        unit, common = insertion["unit"], insertion["common"]
-        hub = f"{base}_hub" if common[key] or common["l_ph"] else insertion["net"]
-        fresh = [hub, f"{base}_mid"]
-        for index, device in enumerate(selected):
-            node = f"{base}_{index}" if unit[key] or unit["l_ph"] else hub
-            fresh += [f"{base}_{index}", f"{base}_{index}_mid"]
-            if node.lower() != net:
-                device.nodes[terminal] = node
-                device.changed = True
-            added += series(f"wire{number}_{index}", node, hub, f"{base}_{index}_mid", unit[key], unit["l_ph"])
-        added += series(f"wire{number}_common", hub, insertion["net"], f"{base}_mid", common[key], common["l_ph"])
-        taken = sorted(name for name in fresh if name.lower() in nodes and name.lower() != net)
-        if taken:
-            raise WiringError(f"insertion {number}: node {taken[0]} is already in {CELL}")
-        nodes.update(name.lower() for name in fresh)
-        summary.append({"net": insertion["net"], "model": insertion["model"], "terminal": terminal,
-                        "devices": [device.name for device in selected],
-                        "unit": (unit[key], unit["l_ph"]), "common": (common[key], common["l_ph"])})
-
-    clash = sorted({line.split()[0] for line in added if line.split()[0].lower() in names})
-    if clash:
-        raise WiringError(f"element {clash[0]} is already in {CELL}")
-
-    changed = {index: element for index, element in elements if element.changed}
-    out = [f"* Written by {GENERATOR}: {CELL} with the wiring report's series R and L, "
-           f"{'high-end' if level == 'high' else 'typical'} resistances ({corner})"]
-    for index, (_, line) in enumerate(lines):
-        if index == end:
-            out.append("* WIRING")
-            out.extend(added)
-        out.append(changed[index].text() if index in changed else line)
-    return "\n".join(out) + "\n", summary
-
-
-# COUPLINGS
-
-INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
-
-
-def subckt_elements(text, name):
-    lines = logical_lines(text)
-    start, end = subckt_span(lines, name)
-    return [element for _, element in cell_elements(lines, start, end)]
-
-
-def append_couplings(text, couplings, subckt=TOP):
-    """The netlist with one K line a coupling, named after its inductors, before the .ends of subckt."""
-    lines = logical_lines(text)
-    start, end = subckt_span(lines, subckt)
-    elements = [element for _, element in cell_elements(lines, start, end)]
-    inductors = {element.name.lower() for element in elements if element.name[0].lower() == "l"}
-    names = {element.name.lower() for element in elements}
-    added = []
-    for coupling in couplings:
-        for side in ("first", "second"):
-            if coupling[side].lower() not in inductors:
-                raise WiringError(f"no inductor {coupling[side]} in subckt {subckt}")
-        name = f"Kwire_{coupling['first']}_{coupling['second']}"
-        if name.lower() in names:
-            raise WiringError(f"element {name} is already in subckt {subckt}")
-        names.add(name.lower())
-        added.append(f"{name} {coupling['first']} {coupling['second']} {coupling['k']:.6g}")
-    check_definite(elements, couplings, subckt)
-    if not added:
-        return text
-    raw = text.splitlines()
-    ends = lines[end][0] - 1
-    block = [f"* Couplings of the wiring report, added by {GENERATOR}"] + added
-    return "\n".join(raw[:ends] + block + raw[ends:]) + "\n"
-
-
-def check_definite(elements, couplings, subckt):
-    """Fails unless the coupling factors of subckt, with those already there, form a positive
-    definite matrix. Otherwise the inductances would store negative energy and a transient can
-    grow without bound."""
-    pairs = [(coupling["first"].lower(), coupling["second"].lower(), coupling["k"]) for coupling in couplings]
-    for element in elements:
-        if element.name[0].lower() == "k":
-            first, second, value = element.parameters
-            try:
-                pairs.append((first.lower(), second.lower(), float(value)))
-            except ValueError:
-                raise WiringError(f"{element.name} in subckt {subckt} has no numeric coupling")
-    if not pairs:
-        return
-    names = sorted({name for first, second, _ in pairs for name in (first, second)})
-    matrix = np.identity(len(names))
-    for first, second, value in pairs:
-        if first == second:
-            raise WiringError(f"{first} is coupled to itself in subckt {subckt}")
-        row, column = names.index(first), names.index(second)
-        matrix[row, column] = matrix[column, row] = value
-    least = float(np.linalg.eigvalsh(matrix).min())
-    if least <= 0:
-        raise WiringError(f"the couplings of {', '.join(names)} in subckt {subckt} are not positive definite "
-                          f"(least eigenvalue {least:.3g} of the k matrix)")
-
-
-def place_couplings(folder, couplings):
-    """Each coupling as a K line in the one subckt that holds both its inductors.
-
-    That subckt is viedra in folder/viedra.spice or one that viedra instantiates and a file
-    included there defines, since ngspice couples inductors of one subckt only. The files are
-    rewritten, and (file name, subckt) is returned for each coupling.
-    """
-    if not couplings:
-        return []
-    top = os.path.join(folder, f"{TOP}.spice")
-    texts = {top: read_text(top, "top-level netlist")}
-    for line in texts[top].splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            path = os.path.normpath(os.path.join(folder, match.group(1)))
-            texts[path] = read_text(path, "included netlist")
-
-    defined = {}
-    for path, text in texts.items():
-        for _, line in logical_lines(text):
-            fields = line.split()
-            if len(fields) > 1 and fields[0].lower() == ".subckt":
-                defined.setdefault(fields[1].lower(), []).append(path)
-    holders = [(top, TOP)]
-    for element in subckt_elements(texts[top], TOP):
-        name = element.model.lower()
-        if element.name[0].lower() == "x" and name in defined and (defined[name][0], name) not in holders:
-            if len(defined[name]) != 1:
-                raise WiringError(f"subckt {name} is defined in {len(defined[name])} files")
-            holders.append((defined[name][0], name))
-    inductors = {holder: {element.name.lower() for element in subckt_elements(texts[holder[0]], holder[1])
-                          if element.name[0].lower() == "l"} for holder in holders}
-
-    places = []
-    for number, coupling in enumerate(couplings, start=1):
-        pair = {coupling["first"].lower(), coupling["second"].lower()}
-        found = [holder for holder in holders if pair <= inductors[holder]]
-        if len(found) != 1:
-            raise WiringError(f"coupling {number}: {len(found)} subckts of {TOP} and under it hold both "
-                              f"{coupling['first']} and {coupling['second']}, one expected")
-        places.append(found[0])
-    for place in dict.fromkeys(places):
-        members = [coupling for coupling, where in zip(couplings, places) if where == place]
-        texts[place[0]] = append_couplings(texts[place[0]], members, place[1])
-    for path in set(path for path, _ in places):
-        with open(path, "w") as handle:
-            handle.write(texts[path])
-    return [(os.path.basename(path), subckt) for path, subckt in places]
+def write_text(path, text):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
 
 # CONFIGURATIONS
 
 HEADER = re.compile(r"^\s*\[\[?\s*([A-Za-z0-9_.]+)\s*\]\]?\s*(#.*)?$")
-
-
-def cell_table(lines, cell):
-    """First and last line index of the [[cell]] table of cell."""
-    tables = []
-    for index, line in enumerate(lines):
-        match = HEADER.match(line)
-        if match:
-            tables.append((index, match.group(1), line.strip().startswith("[[")))
-    found = []
-    for position, (index, name, is_array) in enumerate(tables):
-        stop = tables[position + 1][0] if position + 1 < len(tables) else len(lines)
-        if is_array and name == "cell":
-            if any(re.match(rf'^\s*name\s*=\s*"{re.escape(cell)}"\s*(#.*)?$', line) for line in lines[index:stop]):
-                found.append((index, stop))
-    if len(found) != 1:
-        raise WiringError(f"{len(found)} [[cell]] tables for {cell}, one expected")
-    return found[0]
+KEY = re.compile(r"^\s*([A-Za-z0-9_]+)\s*=")
 
 
 def parse_toml(text, source):
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise WiringError(f"{source}: {error}")
+        raise RecordError(f"{source}: {error}")
 
 
-def edit_cell(text, source, cell, drop=(), parasitics=None):
-    """The configuration with keys dropped from the cell's table, or its parasitics set.
+def tables(lines, kind):
+    """(first, stop, name) of every [[kind]] table, stop being the next table's header line."""
+    heads = [(index, match.group(1), line.strip().startswith("[["))
+             for index, line in enumerate(lines) for match in [HEADER.match(line)] if match]
+    found = []
+    for position, (index, name, is_array) in enumerate(heads):
+        if not is_array or name != kind:
+            continue
+        stop = heads[position + 1][0] if position + 1 < len(heads) else len(lines)
+        names = [re.match(r'^\s*name\s*=\s*"([^"]*)"', line) for line in lines[index:stop]]
+        names = [match.group(1) for match in names if match]
+        if len(names) != 1:
+            raise RecordError(f"a [[{kind}]] table at line {index + 1} has {len(names)} names")
+        found.append((index, stop, names[0]))
+    return found
 
-    The result is parsed again and must equal the original apart from that change.
-    """
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    raise RecordError(f"{value!r}: no TOML value written here")
+
+
+def copy_config(text, source, parasitics=None, patience=None, commands=None, benches=()):
+    """The configuration with the core's parasitics, a patience, some benches' commands or added
+    benches changed. The copy is parsed again and must equal the original with exactly those
+    changes."""
+    commands = dict(commands or {})
     original = parse_toml(text, source)
     lines = text.splitlines()
-    first, stop = cell_table(lines, cell)
-    wanted = list(drop) + (["parasitics"] if parasitics is not None else [])
-    kept = lines[:first]
-    seen = set()
-    for line in lines[first:stop]:
-        match = re.match(r"^\s*([A-Za-z0-9_]+)\s*=", line)
-        key = match.group(1) if match else None
-        if key in wanted:
-            seen.add(key)
-            if key == "parasitics" and parasitics is not None:
-                kept.append(f'parasitics = "{parasitics}"')
-            continue
-        kept.append(line)
-    kept += lines[stop:]
-    missing = [key for key in wanted if key not in seen]
-    if missing:
-        raise WiringError(f"{source}: cell {cell} has no {', '.join(missing)}")
 
-    edited = "\n".join(kept) + "\n"
+    if parasitics is not None:
+        cells = [entry for entry in tables(lines, "cell") if entry[2] == CELL]
+        if len(cells) != 1:
+            raise RecordError(f"{source}: {len(cells)} [[cell]] tables for {CELL}, one expected")
+        first, stop, _ = cells[0]
+        keys = [index for index in range(first, stop) if (KEY.match(lines[index]) or [None, None])[1] == "parasitics"]
+        if len(keys) != 1:
+            raise RecordError(f"{source}: cell {CELL} has no parasitics")
+        lines[keys[0]] = f"parasitics = {toml_value(parasitics)}"
+
+    found = {name: (first, stop) for first, stop, name in tables(lines, "bench")}
+    for bench, command in commands.items():
+        if bench not in found:
+            raise RecordError(f"{source}: no bench {bench}")
+        first, stop = found[bench]
+        keys = [index for index in range(first, stop) if (KEY.match(lines[index]) or [None, None])[1] == "command"]
+        if len(keys) != 1:
+            raise RecordError(f"{source}: bench {bench} has no command")
+        lines[keys[0]] = f"command = {toml_value(command)}"
+
+    for bench in benches:
+        if bench["name"] in found:
+            raise RecordError(f"{source}: bench {bench['name']} is there already")
+        lines += ["", "[[bench]]"] + [f"{key} = {toml_value(value)}" for key, value in bench.items()]
+
+    if patience is not None:
+        if "patience" in original:
+            raise RecordError(f"{source} sets patience already")
+        lines.insert(0, f"patience = {patience}")
+
+    edited = "\n".join(lines) + "\n"
     expected = copy.deepcopy(original)
-    for table in expected.get("cell", []):
-        if table.get("name") == cell:
-            for key in drop:
-                table.pop(key, None)
-            if parasitics is not None:
-                table["parasitics"] = parasitics
-    if parse_toml(edited, f"edited {source}") != expected:
-        raise WiringError(f"{source}: the edit changed more than cell {cell}")
+    if parasitics is not None:
+        for entry in expected.get("cell", []):
+            if entry.get("name") == CELL:
+                entry["parasitics"] = parasitics
+    for entry in expected.get("bench", []):
+        if entry.get("name") in commands:
+            entry["command"] = commands[entry["name"]]
+    if benches:
+        expected.setdefault("bench", []).extend(copy.deepcopy(list(benches)))
+    if patience is not None:
+        expected["patience"] = patience
+    if parse_toml(edited, f"copy of {source}") != expected:
+        raise RecordError(f"{source}: the copy changed more than it should")
     return edited
 
 
-def with_patience(text, source, patience):
-    """The configuration with a top-level patience, which multiplies every time-out of signoff."""
-    original = parse_toml(text, source)
-    if "patience" in original:
-        raise WiringError(f"{source} sets patience already")
-    edited = f"patience = {patience}\n" + text
-    expected = dict(original, patience=patience)
-    if parse_toml(edited, f"edited {source}") != expected:
-        raise WiringError(f"{source}: setting patience changed more")
-    return edited
+def bench_command(text, source, bench):
+    for entry in parse_toml(text, source).get("bench", []):
+        if entry.get("name") == bench:
+            if "command" not in entry:
+                raise RecordError(f"{source}: bench {bench} has no command")
+            return entry["command"]
+    raise RecordError(f"{source}: no bench {bench}")
 
 
-def row_figures(config, root):
-    """Figure of each [[spec]] row of a configuration and of the files it includes."""
-    data = parse_toml(read_text(os.path.join(root, config), "configuration"), config)
-    specs = list(data.get("spec", []))
-    includes = data.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        specs += parse_toml(read_text(os.path.join(root, include), "included file"), include).get("spec", [])
-    return {spec["name"]: spec["figure"] for spec in specs if "name" in spec and "figure" in spec}
+def bench_entry(text, source, bench):
+    for entry in parse_toml(text, source).get("bench", []):
+        if entry.get("name") == bench:
+            return entry
+    raise RecordError(f"{source}: no bench {bench}")
+
+
+SCRIPTS = ("benches/wired.py", "benches/wired_rc.py", "model/characterise.py")
+
+
+def edit_command(command, script=None, deck=None, options=(), minutes_factor=None, bare=None):
+    """A command bench's command with another script or deck, more options after the deck, its
+    --minutes scaled, or --bare set (True) or taken out (False). Only wired.py, wired_rc.py and
+    characterise.py commands are edited."""
+    tokens = shlex.split(command)
+    if len(tokens) < 3 or tokens[0] != "python3" or tokens[1] not in SCRIPTS:
+        raise RecordError(f"{command!r}: no command of {', '.join(SCRIPTS)}")
+    if bare is not None:
+        tokens = [token for token in tokens if token != "--bare"]
+        if bare:
+            tokens.insert(3, "--bare")
+    if script is not None:
+        tokens[1] = script
+    if deck is not None:
+        tokens[2] = deck
+    if minutes_factor is not None:
+        if "--minutes" not in tokens or tokens.index("--minutes") + 1 >= len(tokens):
+            raise RecordError(f"{command!r}: no --minutes")
+        place = tokens.index("--minutes") + 1
+        try:
+            tokens[place] = f"{float(tokens[place]) * minutes_factor:g}"
+        except ValueError:
+            raise RecordError(f"{command!r}: --minutes {tokens[place]!r}")
+    tokens[3:3] = list(options)
+    return shlex.join(tokens)
+
+
+def written_config(path, text, source, what):
+    return write_text(path, f"# Written by {GENERATOR} from {source}: {what}\n{text}")
+
+
+# GENERATED DECK AND REPORT
+
+def deck_with_parameter(text, source, name, value):
+    """The deck with one .param value changed and a line naming its generator under the title."""
+    lines = text.splitlines()
+    pattern = re.compile(rf"(?<![A-Za-z0-9_]){re.escape(name)}\s*=\s*([^\s]+)")
+    places = [index for index, line in enumerate(lines)
+              if line.strip().lower().startswith(".param") and pattern.search(line)]
+    if len(places) != 1:
+        raise RecordError(f"{source}: {len(places)} .param lines set {name}, one expected")
+    index = places[0]
+    old = pattern.search(lines[index]).group(1)
+    lines[index] = pattern.sub(f"{name}={value:g}", lines[index], count=1)
+    if not lines or not lines[0].strip() or lines[0].startswith(("*", ".")):
+        raise RecordError(f"{source}: no title line")
+    note = f"* Written by {GENERATOR} from {source}: {name} = {value:g} in place of {old}"
+    return "\n".join([lines[0], note] + lines[1:]) + "\n"
+
+
+def resistance_report(raw, nets, source):
+    """The wiring report with the ladders of the given nets alone and every inductance set to 0."""
+    if not isinstance(raw, dict) or not isinstance(raw.get("ladders"), list):
+        raise RecordError(f"{source}: no ladders")
+    wanted = {net.lower() for net in nets}
+    kept = [copy.deepcopy(ladder) for ladder in raw["ladders"]
+            if isinstance(ladder, dict) and str(ladder.get("net", "")).lower() in wanted]
+    if not kept:
+        raise RecordError(f"{source}: no ladder on {', '.join(sorted(wanted))}")
+    for ladder in kept:
+        for segment in ladder.get("segments", []):
+            if isinstance(segment, dict):
+                segment["l_ph"] = 0.0
+    report = {"written_by": f"{GENERATOR} from {source}: the ladders of {', '.join(sorted(wanted))} with "
+                            "their inductance set to 0",
+              "columns": copy.deepcopy(raw.get("columns")), "ladders": kept}
+    try:
+        wired.check_report(report, f"copy of {source}")
+    except wired.WiredError as error:
+        raise RecordError(str(error))
+    return report
+
+
+def network_values(root="."):
+    """Values of the LO match and the balun elements that a run used, for the record."""
+    parts = []
+    for path, (subckt, names) in NETWORKS.items():
+        path = os.path.join(root, path)
+        lines = wired.logical_lines(read_text(path, "network netlist"))
+        start, end = wired.subckt_span(lines, subckt)
+        found = {}
+        for number, line in lines[start + 1:end]:
+            stripped = line.strip()
+            if stripped and not stripped.startswith("*") and stripped.split()[0].lower() in names:
+                element = wired.parse_element(number, stripped)
+                found[element.name.lower()] = " ".join(element.parameters)
+        lost = [name for name in names if name not in found]
+        if lost:
+            raise RecordError(f"{path}: no {', '.join(lost)} in {subckt}")
+        parts += [f"{name} {found[name]}" for name in names]
+    return "; ".join(parts)
+
+
+def provenance(root="."):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"git cannot name the work tree's commit: {error}")
+    return f"commit {commit}" + (" with uncommitted changes" if status else "")
+
+
+# SIGNOFF CALLS
+
+class Call:
+    def __init__(self, command, log, benches=(), corners=()):
+        self.command = command
+        self.log = log
+        self.benches = tuple(benches)
+        self.corners = tuple(corners)
+        self.status = None
+        self.wall = 0.0
+        self.cpu = 0.0
+        self.failures = []
+
+    def failed(self):
+        """signoff sim also exits 1 for a missed row, so exit 1 of a sim call is judged on its runs."""
+        allowed = (0, 1) if self.benches else (0,)
+        return self.status not in allowed or bool(self.failures)
+
+    def describe(self):
+        state = "not run" if self.status is None else f"exit {self.status}"
+        return f"{' '.join(self.command)}: {state}, {self.wall:.0f} s wall, {self.cpu:.0f} s CPU, log {self.log}"
+
+
+RUN_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
+SUMMARY = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*=\S+(, [A-Za-z_][A-Za-z0-9_]*=\S+)*$")
+
+
+def run_failures(text, benches, corners):
+    """Runs of a signoff sim log that failed or were never reported. signoff reports every run as
+    'BENCH CORNER: name=value, ...' or with the reason it failed."""
+    seen = {}
+    for line in text.splitlines():
+        match = RUN_LINE.match(line.strip())
+        if match and match.group(1) in benches and match.group(2) in corners:
+            key = (match.group(1), match.group(2))
+            if not SUMMARY.match(match.group(3).strip()):
+                seen[key] = match.group(3).strip()
+            else:
+                seen.setdefault(key, None)
+    failures = []
+    for bench in benches:
+        for corner in corners:
+            key = (bench, corner)
+            if key not in seen:
+                failures.append(f"{bench} {corner}: not reported")
+            elif seen[key] is not None:
+                failures.append(f"{bench} {corner}: {seen[key]}")
+    return failures
+
+
+def run_call(call):
+    print(f"running {' '.join(call.command)}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.monotonic()
+    try:
+        os.makedirs(os.path.dirname(call.log) or ".", exist_ok=True)
+        with open(call.log, "w") as log:
+            call.status = subprocess.run(call.command, stdout=log, stderr=subprocess.STDOUT,
+                                         stdin=subprocess.DEVNULL).returncode
+    except FileNotFoundError:
+        raise RecordError(f"{call.command[0]} is not installed")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    call.wall = time.monotonic() - started
+    call.cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if call.benches:
+        call.failures = run_failures(read_text(call.log, "signoff log"), call.benches, call.corners)
+    print(f"  {call.describe()}", flush=True)
+    if call.failed():
+        with open(call.log, errors="replace") as handle:
+            print("".join(handle.readlines()[-15:]), end="", flush=True)
+    return not call.failed()
+
+
+def sim(config, benches, corners, args, name):
+    """A signoff sim call with its runs in OUT/NAME and its output in OUT/NAME.log."""
+    out = os.path.join(args.out, name)
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(args.jobs), "--out", out]
+    return Call(command, f"{out}.log", benches, corners)
+
+
+def validate(config, log):
+    call = Call(["signoff", "validate", config], log)
+    if not run_call(call):
+        raise RecordError(f"signoff refuses {config}; see {log}")
+
+
+def extract(config, out, to, log):
+    call = Call(["signoff", "extract", config, CELL, "--out", out, "--to", to], log)
+    if not run_call(call):
+        raise RecordError(f"signoff extract failed; see {log}")
+    return call, os.path.join(to, f"{CELL}.spice")
 
 
 # FIGURES OF A RUN
 
-def read_values(path):
-    """(row, where, value) of each line of a spec/values.csv."""
-    if not os.path.isfile(path):
-        raise WiringError(f"{path}: no values")
-    with open(path, newline="") as handle:
-        table = list(csv.reader(handle))
-    if not table or table[0][:3] != ["row", "where", "value"]:
-        raise WiringError(f"{path}: no row,where,value header")
-    rows = []
-    for number, fields in enumerate(table[1:], start=2):
-        if not fields:
-            continue
-        if len(fields) != len(table[0]):
-            raise WiringError(f"{path}:{number}: {len(fields)} fields, the header has {len(table[0])}")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise WiringError(f"{path}:{number}: {fields[2]!r} is not a number")
-        if not math.isfinite(value):
-            raise WiringError(f"{path}:{number}: {fields[2]}")
-        rows.append((fields[0], fields[1], value))
-    return rows
+def printed(folder):
+    """{name: [values]} of what a command bench printed in its run folder, in order."""
+    path = os.path.join(folder, "command.log")
+    values = {}
+    for line in read_text(path, "command log").splitlines():
+        match = wired.FIGURE.match(line)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise RecordError(f"{path}: {match.group(1)} = {match.group(2)}")
+            values.setdefault(match.group(1), []).append(value)
+    return values
 
 
-def printed_values(folder, name):
-    """Values that a run printed under name, from its post step, command or deck, in that order."""
-    for log in ("post.log", "command.log", "run.log"):
-        path = os.path.join(folder, log)
-        if not os.path.isfile(path):
-            continue
-        with open(path, errors="replace") as handle:
-            found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", handle.read(), re.MULTILINE)
-        if found:
-            try:
-                values = [float(value) for value in found]
-            except ValueError:
-                raise WiringError(f"{path}: {name} is not a number")
-            if not all(math.isfinite(value) for value in values):
-                raise WiringError(f"{path}: {name} is not finite")
-            return values
-    return []
-
-
-def range_labels(figure, count):
-    name = figure.split(".", 1)[-1]
+def range_labels(name, count):
     if count == len(RANGES):
         return list(RANGES)
     if count == 1:
         return [next((label for label in RANGES if f"_{label}_" in f"_{name}_"), "-")]
-    raise WiringError(f"{figure}: {count} values at one corner, one or one a range expected")
+    return [f"#{number}" for number in range(1, count + 1)]
 
 
-def run_figures(out, rows, figures, corners):
-    """{(figure, corner, range): value} of a signoff out folder for figures named BENCH.NAME.
-
-    Figures that a row judges come from spec/values.csv. The others are read from what the
-    bench printed in its run folder (spec/BENCH/CORNER), because values.csv holds rows only.
-    """
-    grouped = {}
-    owner = {}
-    for row, where, value in read_values(os.path.join(out, "spec", "values.csv")):
-        if row not in rows:
-            raise WiringError(f"{out}: row {row} is in no configuration read")
-        figure = rows[row]
-        if figure not in figures or where not in corners:
-            continue
-        if owner.setdefault((figure, where), row) == row:
-            grouped.setdefault((figure, where), []).append(value)
-
-    judged = set(rows.values())
-    for figure in figures:
-        if figure in judged:
-            continue
-        bench, name = figure.split(".", 1)
+def run_figures(out, benches, corners):
+    """{(bench.name, corner, range): value} of a signoff sim out folder. A run folder without a
+    command log adds nothing, so its figures count as missing."""
+    figures = {}
+    for bench in benches:
         for corner in corners:
-            values = printed_values(os.path.join(out, "spec", bench, corner), name)
-            if values:
-                grouped[(figure, corner)] = values
-
-    result = {}
-    for (figure, corner), values in grouped.items():
-        for label, value in zip(range_labels(figure, len(values)), values):
-            result[(figure, corner, label)] = value
-    return result
+            folder = os.path.join(out, "spec", bench, corner)
+            if not os.path.isfile(os.path.join(folder, "command.log")):
+                continue
+            for name, values in printed(folder).items():
+                for label, value in zip(range_labels(name, len(values)), values):
+                    figures[(f"{bench}.{name}", corner, label)] = value
+    return figures
 
 
-def compare(first, second, figures, corners):
-    """Table rows (figure, corner, range, first, second, shift) and the keys that either side lacks.
-
-    The shift is second minus first. A figure that neither side has at a corner is missing from both.
-    """
-    rows, missing = [], []
+def figure_order(key):
+    figure, corner, label = key
     order = {label: index for index, label in enumerate(RANGES + ("-",))}
-    for figure in figures:
-        for corner in corners:
-            labels = {key[2] for key in list(first) + list(second) if key[:2] == (figure, corner)}
-            for label in sorted(labels, key=order.get) or ["-"]:
-                key = (figure, corner, label)
-                one, two = first.get(key), second.get(key)
-                if one is None or two is None:
-                    missing.append(key)
-                shift = two - one if one is not None and two is not None else None
-                rows.append((figure, corner, label, one, two, shift))
+    return figure, corner, order.get(label, len(order)), label
+
+
+def compare(first, second):
+    """Rows (figure, corner, range, first, second, shift) over the keys of either side, and the keys
+    that one side lacks. The shift is second minus first."""
+    keys = sorted(set(first) | set(second), key=figure_order)
+    rows, missing = [], []
+    for key in keys:
+        one, two = first.get(key), second.get(key)
+        if one is None or two is None:
+            missing.append(key)
+        rows.append(key + (one, two, two - one if one is not None and two is not None else None))
     return rows, missing
 
 
-def render(rows, first_title, second_title):
-    def cell(value, signed=False):
-        if value is None:
-            return "missing"
-        return f"{value:+.6g}" if signed else f"{value:.6g}"
+def cell(value, signed=False, digits=6):
+    if value is None:
+        return "missing"
+    if isinstance(value, str):
+        return value
+    return f"{value:+.{digits}g}" if signed else f"{value:.{digits}g}"
 
-    table = [("figure", "corner", "range", first_title, second_title, "shift")]
-    table += [(figure, corner, label, cell(one), cell(two), cell(shift, True))
-              for figure, corner, label, one, two, shift in rows]
-    widths = [max(len(line[column]) for line in table) for column in range(len(table[0]))]
+
+def render(header, rows):
+    table = [tuple(header)] + [tuple(row) for row in rows]
+    widths = [max(len(line[column]) for line in table) for column in range(len(header))]
     text = []
     for number, line in enumerate(table):
         text.append("  ".join(field.ljust(width) for field, width in zip(line, widths)).rstrip())
@@ -682,237 +445,562 @@ def render(rows, first_title, second_title):
     return "\n".join(text)
 
 
-# SIGNOFF CALLS
-
-class Call:
-    def __init__(self, command, cwd, log, sim=False):
-        self.command = command
-        self.cwd = cwd
-        self.log = log
-        self.sim = sim
-        self.status = None
-        self.wall = 0.0
-        self.cpu = 0.0
-
-    def failed(self):
-        """signoff sim also exits 1 for a missed row, so exit 1 of a sim call is left to the figures:
-        a voided run leaves its figures out of values.csv."""
-        return self.status not in ((0, 1) if self.sim else (0,))
-
-    def describe(self):
-        where = "" if self.cwd == "." else f" (in {self.cwd})"
-        state = "not run" if self.status is None else f"exit {self.status}"
-        return (f"{' '.join(self.command)}{where}: {state}, {self.wall:.0f} s wall, "
-                f"{self.cpu:.0f} s CPU, log {self.log}")
+def shift_table(rows, first_title, second_title):
+    return render(("figure", "corner", "range", first_title, second_title, "shift"),
+                  [(figure, corner, label, cell(one), cell(two), cell(shift, True))
+                   for figure, corner, label, one, two, shift in rows])
 
 
-def run_call(call):
-    """One signoff call with its output in call.log. Its CPU time holds every simulator it waited for."""
-    print(f"running {' '.join(call.command)}" + ("" if call.cwd == "." else f" in {call.cwd}"), flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    started = time.monotonic()
-    try:
-        with open(call.log, "w") as log:
-            call.status = subprocess.run(call.command, cwd=call.cwd, stdout=log, stderr=subprocess.STDOUT,
-                                         stdin=subprocess.DEVNULL).returncode
-    except FileNotFoundError:
-        raise WiringError(f"{call.command[0]} is not installed")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    call.wall = time.monotonic() - started
-    call.cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"  {call.describe()}", flush=True)
-    if call.status != 0:
-        with open(call.log, errors="replace") as handle:
-            print("".join(handle.readlines()[-15:]), end="", flush=True)
-    return call.status == 0
+# RECORD
 
-
-def sim_command(config, benches, corners, jobs, out):
-    return ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(jobs), "--out", out]
-
-
-def validate(config, cwd, log):
-    call = Call(["signoff", "validate", config], cwd, log)
-    if not run_call(call):
-        raise WiringError(f"signoff refuses {os.path.join(cwd, config)}; see {log}")
-
-
-def finish(title, calls, rows, missing, first_title, second_title, record, notes=()):
+def finish(title, calls, blocks, missing, record, notes=(), findings=(), root=".", networks=None):
+    """Writes the record and returns its exit status. networks holds the LO match and balun
+    values read before the runs; a record whose networks changed during its runs fails."""
     failed = [call for call in calls if call.failed()]
-    exit_one = [call for call in calls if call.status == 1 and not call.failed()]
-    lines = [title, f"Written by {GENERATOR}.", "", "Runs:"]
+    now = network_values(root)
+    moved = networks is not None and networks != now
+    lines = [title, f"Written by {GENERATOR} on {datetime.date.today().isoformat()}, work tree at "
+             f"{provenance(root)}.", f"LO match and balun: {networks or now}.", "", "Runs:"]
     lines += [f"- {call.describe()}" for call in calls]
     lines += [f"- {note}" for note in notes]
-    lines += ["", render(rows, first_title, second_title), ""]
-    if failed:
-        lines.append(f"Failed calls: {len(failed)}.")
-    if exit_one:
-        lines.append(f"signoff sim exited 1 in {len(exit_one)} of the calls. It does so for a missed row as well "
-                     "as for a failed run, and a failed run leaves its figures missing below.")
+    for block in blocks:
+        lines += ["", block]
+    lines.append("")
+    lines += list(findings)
+    for call in failed:
+        lines.append(f"Failed: {' '.join(call.command[:3])}" + (f" ({'; '.join(call.failures)})" if call.failures
+                                                                 else f" (exit {call.status})"))
     if missing:
-        lines.append(f"Figures missing from either side: "
-                     + ", ".join(f"{figure} {corner} {label}" for figure, corner, label in missing))
-    if not failed and not missing:
-        lines.append("Every figure is on both sides.")
+        lines.append("Figures missing: " + ", ".join(" ".join(part for part in key if part) for key in missing))
+    if moved:
+        lines.append(f"The LO match or the balun changed during the runs, to {now}.")
+    if not failed and not missing and not moved:
+        lines.append("Every run finished and every figure is there.")
     text = "\n".join(lines) + "\n"
     print(text, end="")
     if record:
-        os.makedirs(os.path.dirname(record) or ".", exist_ok=True)
-        with open(record, "w") as handle:
-            handle.write(text)
-    return 1 if failed or missing else 0
+        write_text(record, text)
+    return 1 if failed or missing or moved else 0
+
+
+# WIRED AGAINST BARE
+
+def wired_compare(args):
+    corners = args.corners.split(",")
+    text = read_text(args.config, "configuration")
+    configs = {}
+    for side, bare in (("wired", False), ("bare", True)):
+        commands = {bench: edit_command(bench_command(text, args.config, bench), bare=bare) for bench in COMPARED}
+        what = "without its wiring (--bare)" if bare else "with the report's wiring (no --bare)"
+        configs[side] = written_config(os.path.join(args.out, f"{side}.toml"),
+                                       copy_config(text, args.config, commands=commands), args.config,
+                                       f"{', '.join(COMPARED)} run on the extraction {what}")
+        validate(configs[side], os.path.join(args.out, f"validate_{side}.log"))
+
+    calls = [sim(configs[side], COMPARED, corners, args, side) for side in ("wired", "bare")]
+    for call in calls:
+        run_call(call)
+    wired_side = run_figures(os.path.join(args.out, "wired"), COMPARED, corners)
+    bare_side = run_figures(os.path.join(args.out, "bare"), COMPARED, corners)
+    rows, missing = compare(bare_side, wired_side)
+    if not rows:
+        missing = [(bench, corner, "") for bench in COMPARED for corner in corners]
+    title = f"{', '.join(COMPARED)} on the wired core against the bare extraction, corners {args.corners}"
+    return finish(title, calls, [shift_table(rows, "bare", "wired")], missing, args.record,
+                  [f"wired: {configs['wired']}; bare: {configs['bare']}"], networks=args.networks)
 
 
 # RC AGAINST C
 
 def rc_compare(args):
     corners = args.corners.split(",")
-    os.makedirs(args.out, exist_ok=True)
-    rc_config = os.path.join(args.out, os.path.basename(args.config))
     text = read_text(args.config, "configuration")
-    edited = with_patience(edit_cell(text, args.config, CELL, parasitics="rc"), args.config, args.patience)
-    with open(rc_config, "w") as handle:
-        handle.write(f"# Written by {GENERATOR} from {args.config}: {CELL} with parasitics = \"rc\". The rc\n"
-                     f"# run of conv outlasts the bench's 30 minutes, so every time-out is {args.patience} times longer.\n")
-        handle.write(edited)
-    validate(rc_config, ".", os.path.join(args.out, "validate.log"))
-
-    calls = []
-    for name, config in (("c", args.config), ("rc", rc_config)):
-        out = os.path.join(args.out, name)
-        calls.append(Call(sim_command(config, [RC_BENCH], corners, args.jobs, out), ".",
-                          os.path.join(args.out, f"{name}.log"), sim=True))
+    command = bench_command(text, args.config, "conv")
+    bare = edit_command(command, bare=True)
+    c_config = written_config(os.path.join(args.out, "c.toml"), copy_config(text, args.config, commands={"conv": bare}),
+                              args.config, "conv on the extraction without its wiring (--bare)")
+    rc_command = edit_command(command, script="benches/wired_rc.py", bare=True, minutes_factor=args.patience)
+    rc_config = written_config(os.path.join(args.out, "rc.toml"),
+                               copy_config(text, args.config, parasitics="rc", patience=args.patience,
+                                           commands={"conv": rc_command}), args.config,
+                               f"conv on {CELL} extracted with Magic's resistance (parasitics = \"rc\"), without "
+                               f"the report's wiring (wired_rc.py --bare), every time-out {args.patience} times longer")
+    for name, config in (("c", c_config), ("rc", rc_config)):
+        validate(config, os.path.join(args.out, f"validate_{name}.log"))
+    calls = [sim(c_config, ["conv"], corners, args, "c"), sim(rc_config, ["conv"], corners, args, "rc")]
     for call in calls:
         run_call(call)
-
-    rows = row_figures(args.config, ".")
-    figures = list(dict.fromkeys(figure for figure in rows.values() if figure.startswith(f"{RC_BENCH}.")))
-    sides = []
-    for name in ("c", "rc"):
-        try:
-            sides.append(run_figures(os.path.join(args.out, name), rows, figures, corners))
-        except WiringError as error:
-            print(f"wiring_runs: {error}", file=sys.stderr)
-            sides.append({})
-    table, missing = compare(sides[0], sides[1], figures, corners)
-    title = f"{RC_BENCH} with {CELL} extracted as capacitance only (c) and with resistance (rc), corners {args.corners}"
-    notes = [f"{rc_config} has patience = {args.patience}, and the c run keeps the bench's own time-out"]
-    return finish(title, calls, table, missing, "c only", "rc", args.record, notes)
+    rows, missing = compare(run_figures(os.path.join(args.out, "c"), ["conv"], corners),
+                            run_figures(os.path.join(args.out, "rc"), ["conv"], corners))
+    if not rows:
+        missing = [("conv", corner, "") for corner in corners]
+    title = f"conv on the bare extraction, capacitance only (c) against Magic's resistance (rc), corners {args.corners}"
+    return finish(title, calls, [shift_table(rows, "c", "rc")], missing, args.record, networks=args.networks)
 
 
-# BOUNDING
+# RESISTANCE OF THE REPORT AGAINST MAGIC'S
 
-def project_copy(folder, netlist, report, corner, root=".", patience=1):
-    """A copy of the files the benches need, in which signoff simulates the bounded core as the schematic."""
-    if os.path.exists(folder):
-        shutil.rmtree(folder)
-    os.makedirs(folder)
-    for name in COPIED:
-        shutil.copytree(os.path.join(root, name), os.path.join(folder, name),
-                        ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
-
-    bounded, summary = insert_wiring(netlist, report["insertions"], corner)
-    with open(os.path.join(folder, "cir", f"{CELL}.spice"), "w") as handle:
-        handle.write(bounded)
-
-    places = place_couplings(os.path.join(folder, "cir"), report["couplings"])
-
-    config = os.path.join(folder, CONFIG)
-    edited = edit_cell(read_text(config, "configuration"), CONFIG, CELL, drop=("layout", "parasitics"))
-    if patience != 1:
-        edited = with_patience(edited, CONFIG, patience)
-    longer = f", and every time-out is {patience} times longer" if patience != 1 else ""
-    with open(config, "w") as handle:
-        handle.write(f"# Written by {GENERATOR}: {CELL} is simulated from cir/{CELL}.spice, "
-                     f"the extracted core with its wiring inserted{longer}\n")
-        handle.write(edited)
-    return summary, places
+def alike(figure, bare, magic, report):
+    """(difference of the two shifts, limit, alike) for a conv figure."""
+    kind = figure.split(".")[-1].split("_")[0]
+    if kind not in ALIKE:
+        raise RecordError(f"{figure}: no tolerance for the alike test")
+    limit = ALIKE[kind] * abs(bare) if kind == "quad" else ALIKE[kind]
+    difference = (report - bare) - (magic - bare)
+    return difference, limit, abs(difference) <= limit
 
 
-def bounding(args):
-    corners = args.corners.split(",")
-    for corner in corners:
-        wiring_level(corner)
-    report = load_report(args.report)
+def conv_labels():
+    """(name, range) of the conv figures that the rc records print."""
+    return [(name, label) for name in CONV_FIGURES
+            for label in (RANGES if name == "vce_max_v" else range_labels(name, 1))]
+
+
+def alike_table(figures, corner, bare="conv", magic="rc", report="conv_resistance"):
+    """Rows of the alike test and the keys missing from it. figures maps (side, name, range) to
+    values, the sides being the bare c run, Magic's rc run and the c run with the report's
+    resistance."""
+    rows, missing, verdicts = [], [], []
+    for name, label in conv_labels():
+        values = [figures.get((side, name, label)) for side in (bare, magic, report)]
+        if any(value is None for value in values):
+            missing += [(f"{side}.{name}", corner, label) for side, value in zip((bare, magic, report), values)
+                        if value is None]
+            rows.append((name, label) + tuple(cell(value) for value in values) + ("missing",) * 5)
+            continue
+        difference, limit, same = alike(name, *values)
+        verdicts.append(same)
+        rows.append((name, label, *(cell(value) for value in values), cell(values[1] - values[0], True),
+                     cell(values[2] - values[0], True), cell(difference, True, 3), cell(limit, digits=3),
+                     "yes" if same else "no"))
+    header = ("figure", "range", "c bare", "rc bare", "c with report R", "rc shift", "report shift",
+              "difference", "limit", "alike")
+    return render(header, rows), missing, verdicts
+
+
+def rc_check(args):
+    corners = [args.corner]
+    text = read_text(args.config, "configuration")
+    core_text = read_text(args.core_config, "core configuration")
     os.makedirs(args.out, exist_ok=True)
 
-    extracted = os.path.join(args.out, "extracted")
-    extract = Call(["signoff", "extract", args.core_config, CELL, "--out", os.path.join(args.out, "extract"),
-                    "--to", extracted], ".", os.path.join(args.out, "extract.log"))
-    if not run_call(extract):
-        raise WiringError(f"signoff extract failed; see {extract.log}")
-    netlist = read_text(os.path.join(extracted, f"{CELL}.spice"), "extracted netlist")
-
-    notes = [f"wiring report {args.report}: insertions {len(report['insertions'])}, "
-             f"couplings {len(report['couplings'])}",
-             f"the bounded copies have patience = {args.patience}, and the plain run keeps the benches' own time-outs"]
-    copies = {}
-    for corner in corners:
-        folder = os.path.join(args.out, corner)
-        summary, places = project_copy(folder, netlist, report, corner, patience=args.patience)
-        for item in summary:
-            notes.append(f"{corner}, {'high-end' if wiring_level(corner) == 'high' else 'typical'} "
-                         f"resistance: {item['net']} at terminal {item['terminal']} of {len(item['devices'])} "
-                         f"{item['model']} devices, {item['unit'][0]:.6g} ohm and {item['unit'][1]:.6g} pH each, "
-                         f"{item['common'][0]:.6g} ohm and {item['common'][1]:.6g} pH common")
-        for coupling, (path, subckt) in zip(report["couplings"], places):
-            notes.append(f"{corner}: {coupling['first']} and {coupling['second']} coupled by "
-                         f"{coupling['k']:.6g} in subckt {subckt} of cir/{path}")
-        if any(subckt == TOP for _, subckt in places):
-            notes.append(f"a coupling in subckt {TOP} reaches conv only, because fixed_leak and lo_phase "
-                         f"build their own top level and never instantiate {TOP}")
-        validate(CONFIG, folder, os.path.join(args.out, f"validate_{corner}.log"))
-        copies[corner] = folder
-
-    calls = [extract]
-    bounded = {}
-    for corner, folder in copies.items():
-        call = Call(sim_command(CONFIG, BOUNDING_BENCHES, [corner], args.jobs, "build/bounded"), folder,
-                    os.path.join(args.out, f"bounded_{corner}.log"), sim=True)
-        calls.append(call)
-        run_call(call)
-    plain = Call(sim_command(args.config, BOUNDING_BENCHES, corners, args.jobs, os.path.join(args.out, "plain")),
-                 ".", os.path.join(args.out, "plain.log"), sim=True)
-    calls.append(plain)
-    run_call(plain)
-
-    rows = row_figures(args.config, ".")
+    # RC EXTRACTION AND THE REPORT'S RESISTANCE ON ITS NETS
+    core_copy = written_config(os.path.join(args.out, "viedra_core_rc.toml"),
+                               copy_config(core_text, args.core_config, parasitics="rc"), args.core_config,
+                               "parasitics = \"rc\"")
+    extraction, netlist = extract(core_copy, os.path.join(args.out, "extract"), os.path.join(args.out, "rc_net"),
+                                  os.path.join(args.out, "extract.log"))
+    split = wired_rc.Cell(read_text(netlist, "rc netlist")).split_nets()
     try:
-        first = run_figures(os.path.join(args.out, "plain"), rows, BOUNDING_FIGURES, corners)
-    except WiringError as error:
-        print(f"wiring_runs: {error}", file=sys.stderr)
-        first = {}
-    for corner, folder in copies.items():
+        raw = json.loads(read_text(args.report, "wiring report"))
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{args.report}: not JSON ({error})")
+    ladder_nets = sorted({str(ladder.get("net", "")).lower() for ladder in raw.get("ladders", [])
+                          if isinstance(ladder, dict)} & split) if isinstance(raw, dict) else []
+    report_copy = write_text(os.path.join(args.out, "report_resistance.json"),
+                             json.dumps(resistance_report(raw, ladder_nets, args.report), indent=1) + "\n")
+
+    # CONFIGURATIONS
+    command = bench_command(text, args.config, "conv")
+    minutes = bench_entry(text, args.config, "conv")["minutes"]
+    resistance_bench = {"name": "conv_resistance",
+                        "command": edit_command(command, options=["--report", report_copy], bare=False),
+                        "cell": CELL, "minutes": minutes}
+    bare = edit_command(command, bare=True)
+    c_config = written_config(os.path.join(args.out, "c.toml"),
+                              copy_config(text, args.config, commands={"conv": bare}, benches=[resistance_bench]),
+                              args.config,
+                              f"conv on the bare extraction, and conv_resistance with the ladders of "
+                              f"{', '.join(ladder_nets)} from {report_copy}, resistance alone")
+    groups = {}
+    for group in list(wired_rc.GROUPS) + [wired_rc.REST]:
+        nets = wired_rc.group_nets(group, split)
+        if nets:
+            groups[group] = nets
+    short_benches = [{"name": f"conv_short_{group}",
+                      "command": edit_command(command, script="benches/wired_rc.py", options=["--short", group],
+                                              minutes_factor=args.patience, bare=False),
+                      "cell": CELL, "minutes": minutes} for group in groups]
+    rc_config = written_config(os.path.join(args.out, "rc.toml"),
+                               copy_config(text, args.config, parasitics="rc", patience=args.patience,
+                                           commands={"conv": edit_command(command, script="benches/wired_rc.py",
+                                                                          bare=True, minutes_factor=args.patience)},
+                                           benches=short_benches), args.config,
+                               f"conv on {CELL} extracted with Magic's resistance, bare (wired_rc.py --bare), and "
+                               f"conv_short_GROUP with "
+                               f"Magic's resistors of one group of nets shorted, every time-out {args.patience} "
+                               "times longer")
+    for name, config in (("c", c_config), ("rc", rc_config)):
+        validate(config, os.path.join(args.out, f"validate_{name}.log"))
+
+    # RUNS
+    c_benches = ["conv", "conv_resistance"]
+    rc_benches = ["conv"] + [bench["name"] for bench in short_benches]
+    calls = [extraction, sim(c_config, c_benches, corners, args, "c"), sim(rc_config, rc_benches, corners, args, "rc")]
+    for call in calls[1:]:
+        run_call(call)
+    c_side = run_figures(os.path.join(args.out, "c"), c_benches, corners)
+    rc_side = run_figures(os.path.join(args.out, "rc"), rc_benches, corners)
+
+    # The rc run's own conv is named rc here, beside the c runs' conv and conv_resistance
+    figures = {}
+    for (figure, _, label), value in c_side.items():
+        bench, name = figure.split(".", 1)
+        figures[(bench, name, label)] = value
+    for (figure, _, label), value in rc_side.items():
+        bench, name = figure.split(".", 1)
+        figures[("rc" if bench == "conv" else bench, name, label)] = value
+    table, missing, verdicts = alike_table(figures, args.corner)
+
+    trace_rows = []
+    for group, nets in groups.items():
+        bench = f"conv_short_{group}"
+        row = [group, str(len(nets))]
+        for name, label in conv_labels():
+            value, full = figures.get((bench, name, label)), figures.get(("rc", name, label))
+            if value is None:
+                missing.append((f"{bench}.{name}", args.corner, label))
+            carried = full - value if value is not None and full is not None else None
+            row.append(f"{cell(value, digits=5)} ({cell(carried, True, 3)})")
+        trace_rows.append(row)
+    trace_header = ["group", "nets"] + [f"{name} {label}" for name, label in conv_labels()]
+    findings = []
+    if len(verdicts) == len(conv_labels()):
+        findings.append("Magic's resistance and the report's move gain, quad current and peak V_CE alike."
+                        if all(verdicts) else
+                        "Magic's resistance and the report's do not move gain, quad current and peak V_CE alike.")
+    notes = [f"nets with Magic's resistance that the report has ladders for: {', '.join(ladder_nets)}",
+             f"report copy {report_copy}"]
+    notes += [f"group {group}: {', '.join(nets)}" for group, nets in groups.items()]
+    notes.append("trace table: each group's figure with its resistors shorted, and in brackets the rc run's figure "
+                 "less that one, the part of the rc shift that the group carries")
+    title = (f"conv at {args.corner}: the report's resistance against Magic's on the nets where Magic gives "
+             f"resistance, and the rc shift traced to its nets")
+    return finish(title, calls, [table, render(trace_header, trace_rows)], missing, args.record, notes, findings,
+                  networks=args.networks)
+
+
+# WIRED CORE ON THE RC EXTRACTION
+
+def rc_wired(args):
+    corners = args.corners.split(",")
+    text = read_text(args.config, "configuration")
+    command = edit_command(bench_command(text, args.config, "conv"), script="benches/wired_rc.py",
+                           minutes_factor=args.patience, bare=False)
+    config = written_config(os.path.join(args.out, "rc_wired.toml"),
+                            copy_config(text, args.config, parasitics="rc", patience=args.patience,
+                                        commands={"conv": command}), args.config,
+                            f"conv on {CELL} extracted with Magic's resistance through benches/wired_rc.py, "
+                            f"every time-out {args.patience} times longer")
+    validate(config, os.path.join(args.out, "validate.log"))
+    call = sim(config, ["conv"], corners, args, "rc_wired")
+    run_call(call)
+    figures = run_figures(os.path.join(args.out, "rc_wired"), ["conv"], corners)
+    rows, missing = [], []
+    for corner in corners:
+        for label in RANGES:
+            values = [figures.get((f"conv.{name}", corner, label))
+                      for name in (f"cg_{label}_db", f"quad_{label}_ma", "vce_max_v")]
+            missing += [(f"conv.{name}", corner, label) for name, value in
+                        zip((f"cg_{label}_db", f"quad_{label}_ma", "vce_max_v"), values) if value is None]
+            vce = values[2]
+            rows.append((corner, label, *(cell(value, digits=5) for value in values),
+                         "missing" if vce is None else ("met" if vce <= VCE_TARGET else "over")))
+    table = render(("corner", "range", "gain (dB)", "quad current (mA)", "peak V_CE (V)", f"target {VCE_TARGET} V"),
+                   rows)
+    title = f"conv on the wired core extracted with Magic's resistance, corners {args.corners}"
+    return finish(title, [call], [table], missing, args.record, [f"configuration {config}"],
+                  networks=args.networks)
+
+
+# MIDDLE NODE IMPEDANCE
+
+def read_columns(path):
+    """Columns of an ngspice wrdata file with its header of vector names."""
+    lines = [line.split() for line in read_text(path, "wrdata file").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise RecordError(f"{path}: no data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, the header has {len(names)}")
         try:
-            bounded.update(run_figures(os.path.join(folder, "build", "bounded"), rows, BOUNDING_FIGURES, [corner]))
-        except WiringError as error:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number")
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def least_real(frequency, real):
+    """(least real part, its frequency). A tie goes to the lower frequency."""
+    if not frequency or len(frequency) != len(real):
+        raise RecordError("no impedance to search")
+    index = min(range(len(real)), key=lambda k: (real[k], frequency[k]))
+    return real[index], frequency[index]
+
+
+def value_at(frequency, values, target):
+    """Linear interpolation inside the sweep."""
+    for k in range(len(frequency) - 1):
+        if frequency[k] <= target <= frequency[k + 1]:
+            share = (target - frequency[k]) / (frequency[k + 1] - frequency[k])
+            return values[k] + share * (values[k + 1] - values[k])
+    raise RecordError(f"{target:g} Hz lies outside the sweep")
+
+
+def zmid_figures(folder, mode, label, low=1e9, high=300e9):
+    columns = read_columns(os.path.join(folder, f"zmid_{mode}_{label}.txt"))
+    for name in ("frequency", "z_re", "z_im"):
+        if name not in columns:
+            raise RecordError(f"{folder}: zmid_{mode}_{label}.txt has no {name}")
+    frequency = columns["frequency"]
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise RecordError(f"{folder}: the sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    least, where = least_real(frequency, columns["z_re"])
+    spots = [(value_at(frequency, columns["z_re"], spot), value_at(frequency, columns["z_im"], spot))
+             for spot in ZMID_SPOTS]
+    return least, where, spots
+
+
+def unit_junctions(report, net):
+    """Node of each unit on a middle node's ladder in the wired netlist, where the CE collector's
+    branch meets the CB emitter's. Fails unless typical and high-end via resistance give the
+    same node names, since one deck copy serves every corner."""
+    ladders = [ladder for ladder in report["ladders"] if ladder["net"].lower() == net]
+    if len(ladders) != 1:
+        raise RecordError(f"{len(ladders)} ladders of {net} in the wiring report, one expected")
+    ladder = wired.merged(wired.resistive(ladders[0]))
+    parent = {segment["to"]: segment["from"] for segment in ladder["segments"]}
+
+    def chain(node):
+        nodes = [node]
+        while node != "root":
+            node = parent[node]
+            nodes.append(node)
+        return nodes
+
+    ce = {tap["key"][1]: tap["node"] for tap in ladder["taps"] if tap["key"][0] == "ce" and tap["terminal"] == 0}
+    cb = {tap["key"][1]: tap["node"] for tap in ladder["taps"] if tap["key"][0] == "cb" and tap["terminal"] == 2}
+    if not ce or set(ce) != set(cb):
+        raise RecordError(f"ladder of {net}: CE collectors in columns {sorted(ce)}, CB emitters in {sorted(cb)}")
+    meets = []
+    for column in sorted(ce):
+        above = chain(ce[column])
+        meets.append(next(node for node in chain(cb[column]) if node in above))
+
+    names = []
+    for level in ("typ", "high"):
+        alias = {"root": ladder["net"]}
+        for segment in wired.in_order(ladder["segments"]):
+            empty = not segment[f"r_{level}_ohm"] and not segment["l_ph"]
+            alias[segment["to"]] = alias[segment["from"]] if empty else f"{ladder['net']}_w_{segment['to']}"
+        names.append([alias[node] for node in meets])
+    if names[0] != names[1]:
+        raise RecordError(f"ladder of {net}: the units' nodes differ between typical and high-end via resistance")
+    return names[0]
+
+
+ZMID_SOURCES = {"p": "imid_p 0 xdut.xcore.xquad_midp dc 0 ac 0.5",
+                "n": "imid_n 0 xdut.xcore.xquad_midn dc 0 ac {0.5*sign_n}"}
+
+
+def units_deck(text, source, nodes):
+    """benches/zmid.sp with each middle node's drive spread over its units' nodes in equal parts,
+    and each node's voltage read as the mean over them."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].startswith(("*", ".")):
+        raise RecordError(f"{source}: no title line")
+    out = [lines[0], f"* Written by {GENERATOR} from {source}: the drive and the voltage of each middle node "
+                     "spread over its units"]
+    seen = {"p": 0, "n": 0}
+    for line in lines[1:]:
+        half = next((half for half, source_line in ZMID_SOURCES.items() if line.strip() == source_line), None)
+        if half is not None:
+            seen[half] += 1
+            share = "0.5" if half == "p" else "0.5*sign_n"
+            out += [f"imid_{half}{k} 0 xdut.xcore.{node} dc 0 ac {{{share}/{len(nodes[half])}}}"
+                    for k, node in enumerate(nodes[half])]
+            continue
+        for half in ("p", "n"):
+            mean = " + ".join(f"v(xdut.xcore.{node})" for node in nodes[half])
+            line = line.replace(f"v(xdut.xcore.xquad_mid{half})", f"({mean}) / {len(nodes[half])}")
+        out.append(line)
+    if seen != {"p": 1, "n": 1}:
+        raise RecordError(f"{source}: the middle node drives are not {ZMID_SOURCES['p']!r} and {ZMID_SOURCES['n']!r}")
+    return "\n".join(out) + "\n"
+
+
+def zmid(args):
+    corners = args.corners.split(",")
+    text = read_text(args.config, "configuration")
+    deck = "benches/zmid.sp"
+    report = wired.load_report(args.report)
+    nodes = {half: unit_junctions(report, f"xquad_mid{half}") for half in ("p", "n")}
+    units = write_text(os.path.join(args.out, "zmid_units.sp"), units_deck(read_text(deck, "deck"), deck, nodes))
+    benches = [{"name": "zmid", "command": f"python3 benches/wired.py {deck} --minutes 14", "cell": CELL,
+                "minutes": 15},
+               {"name": "zmid_units", "command": f"python3 benches/wired.py {units} --minutes 14", "cell": CELL,
+                "minutes": 15}]
+    config = written_config(os.path.join(args.out, "zmid.toml"), copy_config(text, args.config, benches=benches),
+                            args.config, f"the benches zmid ({deck}) and zmid_units ({units}) added")
+    validate(config, os.path.join(args.out, "validate.log"))
+    names = [bench["name"] for bench in benches]
+    call = sim(config, names, corners, args, "zmid")
+    run_call(call)
+    rows, missing = [], []
+    for corner in corners:
+        for label in RANGES:
+            for name, drive in zip(names, ("root", "units")):
+                folder = os.path.join(args.out, "zmid", "spec", name, corner)
+                for mode in ("dm", "cm"):
+                    try:
+                        least, where, spots = zmid_figures(folder, mode, label)
+                    except RecordError as error:
+                        print(f"wiring_runs: {error}", file=sys.stderr)
+                        missing.append((f"{name}.{mode}", corner, label))
+                        rows.append((corner, label, drive, mode) + ("missing",) * (2 + len(ZMID_SPOTS)))
+                        continue
+                    rows.append((corner, label, drive, mode, cell(least, digits=4), cell(where / 1e9, digits=4),
+                                 *(f"{cell(real, digits=4)} {cell(imaginary, True, 4)}j" for real, imaginary in spots)))
+    table = render(("corner", "range", "drive", "mode", "least Re (ohm)", "at (GHz)",
+                    *(f"Z at {spot / 1e9:g} GHz (ohm)" for spot in ZMID_SPOTS)), rows)
+    notes = [f"configuration {config}",
+             "dm is (v(midp) - v(midn)) / 0.5 A under +-0.5 A, cm is the mean of the two nodes under 0.5 A into each, "
+             "1 to 300 GHz in 0.25 GHz steps, LO and IF off",
+             "root drives xquad_midp and xquad_midn, the roots of their ladders; units drives the node of each unit "
+             "where the CE collector meets the CB emitter, 1/8 of the current each, and reads the mean of them: "
+             + ", ".join(nodes["p"] + nodes["n"])]
+    title = f"Middle node impedance of the wired core, corners {args.corners}"
+    return finish(title, [call], [table], missing, args.record, notes, networks=args.networks)
+
+
+# LO DRIVE 3 DB UP
+
+def lo_up(args):
+    corners = args.corners.split(",")
+    text = read_text(args.config, "configuration")
+    deck = "benches/conv.sp"
+    deck_copy = write_text(os.path.join(args.out, "conv_lo_up.sp"),
+                           deck_with_parameter(read_text(deck, "deck"), deck, "lo_open", LO_OPEN_UP))
+    command = edit_command(bench_command(text, args.config, "conv"), deck=deck_copy, bare=False)
+    if shlex.split(bench_command(text, args.config, "conv"))[2] != deck:
+        raise RecordError(f"{args.config}: conv does not run {deck}")
+    config = written_config(os.path.join(args.out, "lo_up.toml"),
+                            copy_config(text, args.config, commands={"conv": command}), args.config,
+                            f"conv runs {deck_copy}, the LO {LO_OPEN_UP:g} V open circuit")
+    validate(config, os.path.join(args.out, "validate.log"))
+    call = sim(config, ["conv"], corners, args, "lo_up")
+    run_call(call)
+    figures = run_figures(os.path.join(args.out, "lo_up"), ["conv"], corners)
+    rows, missing = [], []
+    for corner in corners:
+        for label in RANGES:
+            names = (f"cg_{label}_db", "vce_max_v", "half_lo_cm_mv")
+            values = [figures.get((f"conv.{name}", corner, label)) for name in names]
+            missing += [(f"conv.{name}", corner, label) for name, value in zip(names, values) if value is None]
+            rows.append((corner, label, *(cell(value, digits=5) for value in values)))
+    table = render(("corner", "range", "gain (dB)", "peak V_CE (V)", "69 GHz common mode (mV)"), rows)
+    title = f"conv on the wired core with the LO 3 dB up, corners {args.corners}"
+    return finish(title, [call], [table], missing, args.record, [f"configuration {config}"],
+                  networks=args.networks)
+
+
+# STEP COST
+
+STEP = {"time": re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.MULTILINE),
+        "points": re.compile(r"^\s*Transient timepoints\s*=\s*(\S+)\s*$", re.MULTILINE)}
+
+
+def step_cost(log):
+    """(CPU seconds, timepoints, ms a timepoint) from ngspice's rusage lines."""
+    text = read_text(log, "ngspice log")
+    values = {}
+    for name, pattern in STEP.items():
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise RecordError(f"{log}: {len(found)} lines of transient {name}, one expected")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise RecordError(f"{log}: transient {name} {found[0]!r}")
+    if values["points"] <= 0 or values["time"] <= 0:
+        raise RecordError(f"{log}: no transient ran")
+    return values["time"], int(values["points"]), 1000 * values["time"] / values["points"]
+
+
+def step(args):
+    corners = [args.corner]
+    text = read_text(args.config, "configuration")
+    wired_command = "python3 benches/wired.py benches/step_probe.sp --minutes 14"
+    benches = [{"name": "step_probe", "command": wired_command, "cell": CELL, "minutes": 15},
+               {"name": "step_probe_bare", "command": edit_command(wired_command, bare=True), "cell": CELL,
+                "minutes": 15}]
+    config = written_config(os.path.join(args.out, "step_cost.toml"), copy_config(text, args.config, benches=benches),
+                            args.config, "the benches step_probe (wired) and step_probe_bare added")
+    validate(config, os.path.join(args.out, "validate.log"))
+    names = [bench["name"] for bench in benches]
+    call = sim(config, names, corners, args, "step")
+    run_call(call)
+    costs, missing, rows = {}, [], []
+    for name in names:
+        log = os.path.join(args.out, "step", "spec", name, args.corner, "run.log")
+        try:
+            costs[name] = step_cost(log)
+            rows.append((name, *(cell(value, digits=5) for value in costs[name])))
+        except RecordError as error:
             print(f"wiring_runs: {error}", file=sys.stderr)
-    table, missing = compare(first, bounded, BOUNDING_FIGURES, corners)
-    title = (f"{', '.join(BOUNDING_BENCHES)} on the extracted {CELL} with the wiring's series R and L "
-             f"(bounded) against capacitance only (plain), corners {args.corners}")
-    return finish(title, calls, table, missing, "plain", "bounded", args.record, notes)
+            missing.append((name, args.corner, ""))
+            rows.append((name, "missing", "missing", "missing"))
+    table = render(("netlist", "transient CPU (s)", "timepoints", "ms a timepoint"), rows)
+    findings = []
+    if len(costs) == 2:
+        findings.append(f"Wired over bare, a timepoint: {costs['step_probe'][2] / costs['step_probe_bare'][2]:.3f}.")
+    title = f"Step cost of the whole IP with the LO on, benches/step_probe.sp at {args.corner}, wired against bare"
+    return finish(title, [call], [table], missing, args.record, [f"configuration {config}"], findings,
+                  networks=args.networks)
+
+
+# COMMAND LINE
+
+RECORDS = {
+    "wired-compare": (wired_compare, "runs/wired_compare.txt", {"corners": "tt,slow_hot"}),
+    "rc-compare": (rc_compare, "runs/rc_compare.txt", {"corners": "tt,slow_hot"}),
+    "rc-check": (rc_check, "runs/rc_check.txt", {"corner": "tt"}),
+    "rc-wired": (rc_wired, "runs/rc_wired.txt", {"corners": "tt,fast_cold,fast_hot"}),
+    "zmid": (zmid, "runs/zmid.txt", {"corners": "fast_cold,slow_hot"}),
+    "lo-up": (lo_up, "runs/lo_up.txt", {"corners": "fast_cold"}),
+    "step-cost": (step, "runs/step_cost.txt", {"corner": "tt"}),
+}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Wiring records: rc against c, and the bounded core")
+    parser = argparse.ArgumentParser(description="Records of the drawn core's wiring, outside CI")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, out, record in (("rc-compare", "build/rc", "runs/rc_compare.txt"),
-                              ("bounding", "build/bounding", "runs/bounding.txt")):
+    for name, (_, record, defaults) in RECORDS.items():
         command = commands.add_parser(name)
         command.add_argument("--config", default=CONFIG)
-        command.add_argument("--corners", default="tt,slow_hot")
+        for key, value in defaults.items():
+            command.add_argument(f"--{key}", default=value)
         command.add_argument("-j", "--jobs", type=int, default=2)
-        command.add_argument("--out", default=out)
+        command.add_argument("--out", default=os.path.join("build", "records", name))
         command.add_argument("--record", default=record)
-        command.add_argument("--patience", type=int, default=3,
-                             help="time-out multiplier of the copied configurations (the plain runs keep 1)")
-        if name == "bounding":
+        if name in ("rc-compare", "rc-check", "rc-wired"):
+            command.add_argument("--patience", type=int, default=3,
+                                 help="time-out multiplier of the rc configurations")
+        if name == "rc-check":
             command.add_argument("--core-config", default=CORE_CONFIG)
+        if name in ("rc-check", "zmid"):
             command.add_argument("--report", default=REPORT)
     args = parser.parse_args(argv)
     try:
-        return rc_compare(args) if args.command == "rc-compare" else bounding(args)
-    except WiringError as error:
+        args.networks = network_values()
+        return RECORDS[args.command][0](args)
+    except (RecordError, wired.WiredError) as error:
         print(f"wiring_runs: {error}", file=sys.stderr)
         return 1
 

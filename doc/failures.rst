@@ -612,4 +612,110 @@ coupling to the RF feeds together with the inductance between the collectors and
 most of the fixed leak to the LOB line and the cb line. The networks were tuned on the
 capacitance-only core, whose units' capacitance sits at the pins. No fix is drawn yet. It needs a
 shorter LOB path, less mutual inductance between the LO feeds and the collector buses, and
-networks tuned on the bounded core (pending row wiring_bounds, Wiring of the drawn core).
+networks tuned on the bounded core. The star insertion was later replaced by the ladder of the
+wired sign-off (Wiring of the drawn core), which puts about 2 pH a side, not 25 pH, in the
+half-to-half mode of the LO tree.
+
+Wired netlist three times slower than the extraction
+----------------------------------------------------
+
+The first wired netlist of the drawn core spread every extracted capacitor of a wired net over its
+ladder by length, on both ends where both nets were wired. A 1.5 ns run of the whole IP with the
+LO on (benches/step_probe.sp, tt, scratch) took 6.4 ms a timepoint against 2.2 ms on the bare
+extraction: 2080 spread capacitors made the matrix much denser. With every capacitor kept at the
+nets' roots it took 4.4 ms, and with 10 000 rather than 6 000 timepoints, because the ladders'
+small inductors then ring undamped at very high frequencies. The fix in benches/wired.py keeps the
+spread where it matters and drops the rest:
+
+- capacitance to a supply is spread over the wired net's ladder and lumped a node to VSS,
+- capacitance between two wired nets goes to the columns where both have units, or else from
+  each net's columns to the other's nearest column, half from each side,
+- every other capacitor stays at its nets' roots,
+- chains of segments through untapped nodes become one segment (a pi section),
+- the side block's supply and bias lines (vcc, vbias, vb3) carry their resistance alone.
+
+The same probe then took 3.5 to 3.7 ms a timepoint (the machine was shared, so about 10%), 409
+spread capacitors, 242 inductors and 284 resistors. Taking one net's ladder at a time, bp and bn
+and the collector ladders cost the most, the LO tree and the emitter return almost nothing.
+Resistance alone in every ladder still cost 3.3 ms, so the extra nodes, not the inductors, set
+the cost. At that cost conv and iso, about 85% of the CI time, would take the whole CI to about
+230 CPU minutes, above the ceiling of 200, so the budget needs shorter runs or a cheaper ladder
+before the wired core can be signed off (pending row wired_networks).
+
+V_CE read at the pins of a wired core
+-------------------------------------
+
+conv read the peak V_CE of T1 at the middle node and of T3 between RFP and the middle node. On
+the wired core those names are the roots of their ladders (the Metal3 bridge on the axis and the
+RFP pin), not any unit's terminals. In a scratch run at fast_cold (balun retuned, next entries)
+T3 read 1.62 V between the roots after 4 ns where its units saw 1.53 V. benches/wired.py now adds
+four nodes, vce_t1 to vce_t4, each holding the largest collector-emitter voltage of one stage and
+half at every instant, read at the units' own terminals, and conv takes its peaks from them. On
+the bare extraction they read the same as before.
+
+Trap return of 7.8 pH
+---------------------
+
+The balun's common-mode trap needs a return to the quad's ground plane. The layout draws it as a
+vss pin between the RF pins on TopMetal1 with a via wall and a Metal1/Metal2 strip down the axis
+into the plane, 7.8 pH and 0.52 ohm with the 10 um outside stretch to the balun (4.35 pH of it).
+No shorter path fits between the RF pins, which stand 10 um apart. In a scratch AC run at the
+LO-off operating point, with 1/8 A into every CB collector, the common-mode impedance at the
+collectors of the bare extraction rose from 10.9 to 59 ohm at tt with that return: the 200 fF
+trap resonates with it near 138 GHz in parallel, not in series. Cut to a 7 um MIM (about 75 fF)
+the trap gave 3.4, 6.1 and 6.3 ohm at tt, slow_hot and fast_cold on the wired core with a
+retuned balun. The return is drawn, but the top level does not carry it yet, because the balun is
+not retuned (next entry).
+
+Networks on the wired core
+--------------------------
+
+On the wired core the LO match and the balun as built lose most of their gain at slow_hot. Scratch
+runs of the high range alone (LO and IF on, 8 to 10 ns, gain read over the last nanosecond, which
+was within 0.05 dB of 20 ns at tt), with the feed lines' couplings and the trap return in the top
+level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt (dB)
+     - slow_hot (dB)
+     - fast_cold (dB)
+     - Peak V_CE at the units, fast_cold (V)
+   * - bare extraction, networks as built, couplings but no trap return
+     - 2.06
+     - -3.08
+     - not run
+     - not run
+   * - wired, networks as built, trap MIM 7 um
+     - -5.90
+     - -12.13
+     - -1.50
+     - 1.46 at the middle node's root
+   * - wired, balun retuned (primary 8 pH, secondary 60 pH, 10 um MIM across the primary,
+       trap MIM 7 um), LOE inductor 3, 6 or 10 pH
+     - 0.04 to 0.08
+     - -6.36 to -6.49
+     - 4.90 to 4.93
+     - 1.47 (T1) and 1.53 (T3) after 4 ns, 1.58 over the whole run
+
+The balun was retuned by AC runs at the LO-off operating point: 1/8 A into every CB collector,
+the differential transimpedance to the RF port at 136 to 140 GHz and the common-mode impedance at
+the collectors at 138 GHz, at tt, slow_hot and fast_cold. With the 12.6 pH of each collector
+ladder (all eight units tied) between the collectors and the pins, the transimpedance at 140 GHz
+fell from 72 ohm (bare) to 24 ohm with the balun as built. A small primary with a large MIM across
+it, which makes the ladders part of an L section, gave 50, 40 and 61 ohm at tt, slow_hot and
+fast_cold. The LOE inductor moved the gain by under 0.2 dB with that balun. Typical instead of
+high-end via resistance at slow_hot gave 0.7 dB.
+
+No attempt meets both the gain at slow_hot (-6 dB) and the peak V_CE at fast_cold (1.4 V). The
+spread from slow_hot to fast_cold grows to 11 dB on the wired core, against 9.2 dB on the bare
+extraction, and at fast_cold the collectors carry 202 mV of 138 GHz and 36 mV of 276 GHz common
+mode, most of it driven through the LO feeds' coupling to the RF feeds (3.07 pH from LOB, 1.87 pH
+from LOE). The next attempt needs less of that coupling and a flatter quad current (9.9 to
+18.8 mA over the corners today, pending row reference_spread) before the networks can be tuned.
+Until then the sign-off judges the bare extraction through benches/wired.py with ``--bare``, and
+the top level keeps the networks, feed lines and trap as they were signed off (pending row
+wired_networks).
+

@@ -42,10 +42,31 @@ number of standard deviations:
      - delvto only, the largest for a 155 um by 1 um device
 
 The linear model adds the fixed phasor and, for each kind, the contribution times the square
-root of its device count times a unit normal draw. A numpy draw of 200000 samples gives the
-population's mean minus 3 sigma of the isolation in dB. Sets of 16 samples (20000 sets, sample
-standard deviation) give the median and the 5th percentile of the figure that the isolation
-rows judge. The row needs about 50 dB rms of random leak beside a fixed leak near 43 dB.
+root of its device count times a unit normal draw. A numpy draw of 200000 samples (seed 7) gives
+the population's mean minus 3 sigma and its 0.135% quantile of the isolation in dB. Sets of 16
+samples (20000 sets, sample standard deviation) give the median and the 5th percentile of the
+figure that the isolation rows judge. The same four figures are given for each kind alone, with
+no fixed leak, and for the whole model with it. The row needs about 50 dB rms of random leak
+beside a fixed leak near 43 dB.
+
+The budget runs on two netlists. The schematic is the IP as the circuits describe it. The wired
+core is signoff's capacitance-only extraction of viedra_core with the wiring report's ladders
+inserted by ``benches/wired.py`` at tt. In the extraction every quad unit of one half carries the
+same nodes, so the wired core perturbs the T1 and the T3 unit that ``wired.assign_units`` places
+in one column of the P half. Another kind can be run on the wired core only when exactly one
+extracted device carries its nodes. R_B is drawn as two resistors in series and the follower tail
+as two fingers, so these two stay on the schematic. The output names the column and each kind
+that was not run on the wired core.
+
+Each netlist also gets one run with the IF on (-30 dBm available) for 38 ns a range. Its
+140 GHz tone at the RF port over 36 to 38 ns, where conv reads its settled figures, is the wanted
+tone. Every leak is also given in dBc, the 138 GHz leak power against this wanted tone of the
+same netlist and range. Because both tones pass the same output network, dBc is the figure that
+the core sets, and it can be compared between netlists of different gain.
+
+``make leak-budget`` runs at most two ngspice processes at once and keeps every finished deck:
+a deck whose text is unchanged is not run again. ``LEAK_REPORT`` and ``LEAK_EXTRACTED`` give a
+wiring report and an extracted netlist other than the ones that ``build/gds`` would give.
 
 The 2-sigma check runs T1 and T3 again at twice the kit sigma. A ratio of 1.0 and no phase
 change between the two contributions means that the leak is linear in that device.
@@ -414,3 +435,213 @@ LOB branch of the LO match drives a dummy of its own LO-on impedance (27.8 ohm i
 In attempt 2 the CB stage no longer adds conversion gain. The CE bases now switch hard enough to
 carry the gain alone, and the CB base swing (134 mV) sits about 64 deg ahead of the CE bases,
 where it takes away a little. The leak that the CB drive caused is gone with its gain share.
+
+Schematic against the wired core
+--------------------------------
+
+Run: ``make leak-budget LEAK_REPORT=build/leak_wired/viedra_core_wiring.json
+LEAK_EXTRACTED=build/leak_wired/net/viedra_core.spice``, 2026-12-21 from 06:40 to 07:28 UTC, on
+a work tree based on commit 5cb9e2c with uncommitted changes, tt, both ranges. The wiring report
+(with its ladders) and the GDS were copied from ``build/gds``, and the netlist is their extraction
+by ``signoff extract signoff/viedra_core.toml viedra_core --out build/leak_wired/extract --to
+build/leak_wired/net``. The GDS in ``build/gds`` was the same file before and after the
+extraction. Every schematic deck had already been run with the same text by earlier calls of the
+script on this tree, and the run took those from its cache. The output is
+``build/leak/budget.txt``.
+
+Of the circuits, only ``cir/feeds.spice`` differed from the commit: it held the couplings of the
+LO feeds to the RF feeds (klo 0.432, krf 0.150, kloe_rfp and kloe_rfn 0.281, klob_rfp and
+klob_rfn 0.419). The LO match and the balun stood as follows:
+
+.. list-table:: LO match and balun of the run
+   :header-rows: 1
+
+   * - Instance
+     - Value
+   * - xcsh, LO shunt MIM
+     - w = l = 6.5 um
+   * - xle, CE branch inductor
+     - 15 pH
+   * - xlb, CB branch inductor
+     - 100 pH
+   * - xtr, balun windings
+     - lp = 27 pH, ls = 38 pH
+   * - xcp, primary tuning MIM
+     - w = l = 1.2 um
+   * - xct, common-mode trap MIM
+     - w = l = 11.5 um
+
+The circuits in the work tree changed while the run went on (``cir/feeds.spice``,
+``cir/rf_balun.spice`` and ``cir/viedra.spice``). The script reads them once at its start, so
+every deck of the run used the state above, and each run folder holds the copies that its deck
+read (``build/leak/NETLIST/RANGE/RUN/cir``).
+
+On the wired core the T1 unit X88 and the T3 unit X64 were perturbed, both in column 2 of the
+report (P half, x = -45.55 um). R_B (no single extracted rppd between vbias and bp) and the
+follower tail (two extracted fingers) stay on the schematic. The LO coupling MIM of column 2
+(X18), the IF coupling MIM (X9), the IF termination (X51) and the IF follower (Xbuffer_xqfp) are
+found in the extraction, but they were not run on the wired core.
+
+.. list-table:: Each kind, rms of all devices, tt
+   :header-rows: 1
+
+   * - Kind
+     - Devices
+     - Schematic, high (dB / dBc)
+     - Schematic, low (dB / dBc)
+     - Wired, high (dB / dBc)
+     - Wired, low (dB / dBc)
+   * - T1/T2 unit
+     - 16
+     - 52.7 / -13.3
+     - 53.7 / -13.3
+     - 48.3 / -10.5
+     - 49.6 / -11.3
+   * - T3/T4 unit
+     - 16
+     - 50.4 / -11.0
+     - 51.8 / -11.4
+     - 37.6 / +0.2
+     - 38.4 / 0.0
+   * - R_B
+     - 2
+     - 66.6 / -27.1
+     - 70.0 / -29.6
+     - schematic only
+     - schematic only
+   * - LO coupling MIM half
+     - 16
+     - 79.4 / -39.9
+     - 81.1 / -40.7
+     - not run
+     - not run
+   * - IF coupling MIM
+     - 2
+     - 98.9 / -59.4
+     - 94.2 / -53.9
+     - not run
+     - not run
+   * - IF termination
+     - 2
+     - 94.3 / -54.8
+     - 100.5 / -60.1
+     - not run
+     - not run
+   * - IF follower
+     - 2
+     - 62.4 / -23.0
+     - 63.1 / -22.7
+     - not run
+     - not run
+   * - Follower tail
+     - 2
+     - 89.2 / -49.7
+     - 90.5 / -50.2
+     - schematic only
+     - schematic only
+
+The 2-sigma runs of T1 and T3 give 0.99 to 1.01 of the one-sigma contribution and at most 2 deg
+of phase on both netlists, so the model is linear in both. The wanted tone was read over 36 to
+38 ns. In the wired runs the halves of that window, 36 to 37 ns and 37 to 38 ns, agree within
+0.001 dB.
+
+.. list-table:: Side by side on T1/T2 and T3/T4, the kinds that both netlists ran, tt
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, high
+     - Wired, high
+     - Schematic, low
+     - Wired, low
+   * - Conversion gain (dB)
+     - -5.46
+     - -3.78
+     - -6.34
+     - -4.37
+   * - Fixed leak (dB / dBc)
+     - 61.9 / -22.5
+     - 46.8 / -9.0
+     - 63.7 / -23.3
+     - 48.2 / -9.9
+   * - T1/T2 unit (dBc)
+     - -13.3
+     - -10.5
+     - -13.3
+     - -11.3
+   * - T3/T4 unit (dBc)
+     - -11.0
+     - +0.2
+     - -11.4
+     - 0.0
+   * - Random leak (dB rms / dBc)
+     - 48.4 / -9.0
+     - 37.3 / +0.5
+     - 49.6 / -9.3
+     - 38.1 / +0.3
+   * - Sets of 16, median / 5th percentile (dB)
+     - 34.3 / 27.6
+     - 22.6 / 16.2
+     - 35.4 / 28.6
+     - 23.1 / 16.5
+   * - Population, mean - 3 sigma (dB)
+     - 33.5
+     - 22.0
+     - 34.6
+     - 22.5
+   * - Population, 0.135% quantile (dB)
+     - 39.1
+     - 27.2
+     - 40.2
+     - 28.1
+
+The predictions include the fixed leak of the same netlist. With every kind, the schematic's
+random leak is 48.2 dB rms (-8.7 dBc) in the high range and 49.4 dB rms (-9.0 dBc) in the low
+range, and its prediction moves by 0.2 dB or less against the table above.
+
+Each kind alone, with no fixed leak, shows how far one kind takes the rows on its own. In the high
+range T1/T2 gives a median of 31.4 dB and a 5th percentile of 18.3 dB over sets of 16 on the
+schematic, and 27.0 and 13.9 dB on the wired core. T3/T4 gives 29.1 and 16.0 dB on the schematic,
+and 16.3 and 3.2 dB on the wired core. Its 0.135% quantile on the wired core is 27.5 dB.
+
+What the run shows:
+
+- The wired core has 1.7 to 2.0 dB more gain than the schematic, but its random leak is 11.1 to
+  11.5 dB higher, so it is 9.5 dB worse in dBc. The random leak is as strong as the wanted tone.
+- Nearly all of that comes from T3/T4, whose term is 12.8 dB higher in the high range (11.1 dB in
+  dBc). T1/T2 rises by 4.4 dB (2.8 dB in dBc).
+- The fixed leak of the wired core is 15 dB higher than the schematic's and stands only 9 to 10 dB
+  under the wanted tone.
+- On the wired core even the 0.135% quantile of the population (27.2 and 28.1 dB) misses 30 dB,
+  and the median of sets of 16 is 7 dB short.
+
+The budget takes one column's unit for every unit of its kind. A scratch check in the high range
+perturbed the units of columns 8 (x = 10.05 um, next to the axis) and 15 (x = 59.75 um, the right
+edge) as well, with the same nominal deck and copies of its run folder edited by hand:
+
+.. list-table:: One unit at one sigma, wired core, high range, tt
+   :header-rows: 1
+
+   * - Column
+     - T1 unit (dB)
+     - T1 phase (deg)
+     - T3 unit (dB)
+     - T3 phase (deg)
+   * - 2
+     - 60.3
+     - 13
+     - 49.7
+     - 62
+   * - 8
+     - 62.6
+     - -3
+     - 52.7
+     - 62
+   * - 15
+     - 63.3
+     - 32
+     - 46.3
+     - 53
+
+The T3 term spreads by 6.4 dB over these three columns. Their power mean (48.8 dB) lies within
+0.9 dB of column 2.
+The wired figures above can therefore be off by a few dB either way until every column is run.

@@ -200,9 +200,10 @@ couples the feed lines by these figures.
 Resistance extraction
 ---------------------
 
-``make rc-compare`` runs conv at tt and slow_hot twice, on the core extracted with capacitance
-only and with Magic's resistance (``parasitics = "rc"`` in a copy of the configuration), and
-writes runs/rc_compare.txt. The run on commit eaee090 gave:
+``make rc-compare`` runs conv at tt and slow_hot on the bare extraction (``--bare``, no wiring
+inserted) twice, extracted with capacitance only and with Magic's resistance (``parasitics =
+"rc"`` in a copy of the configuration), and writes runs/rc_compare.txt. The run on commit
+eaee090, before the benches ran through the wiring script, gave:
 
 .. list-table::
    :header-rows: 1
@@ -225,72 +226,281 @@ writes runs/rc_compare.txt. The run on commit eaee090 gave:
 
 With resistance the gain is 2.9 to 3.3 dB higher, the quad draws less current and the peak V_CE
 rises by up to 0.13 V, which leaves 0.06 V to the specification's 1.4 V at tt. Magic gives no
-npn13G2 terminal net any resistance, so this run sees the resistance of the LO tree, the MIM
-plates, the bias and IF lines and the supplies, and none of the via stacks at the units. We
-have not traced which of these resistances raises the gain. The record lists the half-LO
-figure as missing on both sides, because the run started before conv's configuration declared
-that figure's unit, and signoff then left the row unjudged. The conv logs of both runs give it
-below 0.002 mV.
+npn13G2 terminal any resistance, so this run sees the resistance of the LO tree, the MIM
+plates, the bias and IF lines and the supplies, and none of the via stacks at the units. The
+record lists the half-LO figure as missing on both sides, because the run started before conv's
+configuration declared that figure's unit, and signoff then left the row unjudged. The conv logs
+of both runs give it below 0.002 mV.
 
 Bounding run
 ------------
 
-``make bounding`` extracts the core with capacitance only, inserts the wiring report's estimates
-in series at their nets in a copy of the extracted netlist and runs conv, fixed_leak and lo_phase
-at tt and slow_hot, beside a plain run of the same benches (runs/bounding.txt). Where units
-share a net, each unit gets its own element, sized so that the sixteen or eight together carry
-the path's inductance and resistance for equal unit currents, and the part common to all units
-sits between them and the net. Via resistance is typical at tt and high-end at slow_hot. The
-LO feed lines couple to the RF feed lines with the report's mutual inductance. The run on commit
-eaee090 gave:
+The bounding run inserted the report's estimates as a star, one series R and L a unit with a
+common element at the net. The wired sign-off replaced it by the ladder that the layout draws
+(benches/wired.py), and ``make bounding`` is gone.
+
+Wired against bare extraction
+-----------------------------
+
+The records from here on run outside CI (``benches/wiring_runs.py``, one Makefile target each).
+Each runs on the drawn core as it stands in build/gds, at most two simulations at once, keeps its
+runs under build/records and writes its table to runs/. A record fails when a run fails or a
+figure is missing. Its header names the date, the commit the work tree is based on, and the
+values of the LO match and the balun that the runs used, because both networks are still being
+retuned. A record whose networks change during its runs fails. Every run quoted below used the
+LO match with xcsh 6.5 um square, xle 15 pH and xlb 100 pH, and the balun with lp 27 pH, ls
+38 pH, xcp 1.2 um square and xct 11.5 um square.
+
+``make wired-compare`` runs conv, fixed_leak and lo_phase at tt and slow_hot on the wired core
+(the configuration as it is) and on the bare extraction (a generated copy of the configuration in
+which each of these benches' commands gets ``--bare``). runs/wired_compare.txt lists every figure
+the benches print, on both netlists, with its shift (wired less bare).
+
+The run of ``make wired-compare COMPARE_CORNERS=tt`` on 2026-12-21 (work tree at commit 5cb9e2c
+with uncommitted changes, signoff's capacitance-only extraction with and without the report's
+ladders) ran at tt only. The record fails, because lo_phase on the wired core stopped at its
+operating point (``Transient op failed, timestep too small`` at a CB unit, x64), so the CB drive
+phase is missing on the wired side. The other figures:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt, plain / bounded
-     - slow_hot, plain / bounded
-   * - Conversion gain, high range (dB)
-     - 1.66 / 7.53
-     - -3.93 / -3.70
-   * - Conversion gain, low range (dB)
-     - 0.83 / 5.72
-     - -5.67 / -5.10
-   * - Peak V_CE, high / low range (V)
-     - 1.207 / 1.174 against 1.228 / 1.200
-     - 1.224 / 1.167 against 1.230 / 1.182
-   * - Nominal LO leak at RF, high / low range (dBm)
-     - -42.3 / -45.3 against -30.5 / -33.6
-     - -44.4 / -47.2 against -40.9 / -43.4
-   * - fixed_leak, high / low range (dB)
-     - 48.9 / 51.5 against 36.8 / 38.9
-     - 52.5 / 55.1 against 48.2 / 50.4
-   * - cb_drive_phase, high / low range (deg)
-     - -51.9 / -50.7 against -79.8 / -83.9
-     - -53.6 / -50.2 against +13.1 / +75.6
+   * - Figure, high / low range
+     - Bare
+     - Wired
+     - Shift
+   * - Conversion gain (dB)
+     - -5.37 / -6.22
+     - -3.78 / -4.37
+     - +1.59 / +1.85
+   * - Peak V_CE (V)
+     - 1.236 / 1.206
+     - 1.304 / 1.277
+     - +0.068 / +0.071
+   * - Quad current (mA)
+     - 13.20 / 8.95
+     - 13.32 / 9.08
+     - +0.12 / +0.13
+   * - Supply power (mW)
+     - 35.68 / 24.29
+     - 35.91 / 24.52
+     - +0.23 / +0.24
+   * - Nominal LO leak at RF (dBm)
+     - -35.0 / -36.2
+     - -42.9 / -44.5
+     - -7.9 / -8.3
+   * - 138 GHz common mode at RFP and RFN (mV)
+     - 38.7 / 35.3
+     - 176.4 / 162.3
+     - +137.8 / +127.0
+   * - 276 GHz tone at RF (dBm)
+     - -45.8 / -46.8
+     - -60.8 / -59.4
+     - -15.0 / -12.6
+   * - fixed_leak (dB)
+     - 60.1 / 61.8
+     - 49.2 / 50.0
+     - -10.9 / -11.8
+   * - total_leak_iso_db (dB)
+     - 42.0 / 43.2
+     - 48.9 / 49.6
+     - +6.9 / +6.3
+   * - CB drive phase (deg)
+     - -52.6 / -53.0
+     - missing
+     - missing
 
-The aim was a shift within 1 dB of gain and 2 dB of LO leak, with every row still met. The
-bounded core misses it at tt. The locked rows that these benches judge (gain, peak V_CE,
-power and settling) hold with the shifts, but the gain rises by 4.9 to 5.9 dB, the nominal LO leak
-by 11.8 dB, the fixed leak falls below the project's 40 dB at tt, and the CB drive phase leaves
-its band at both corners. Short runs of fixed_leak and lo_phase at tt on copies of the bounded
-netlist, each with one group of estimates taken out (scratch, not recorded), split the shifts:
+The wiring moves the gain by less than 2 dB but raises the 138 GHz common mode at the collectors
+4.6 times. The fixed leak falls by 11 dB while the total leak with no mismatch rises by 6 to 7 dB.
+The half-LO figure stays below 0.002 mV on both netlists. runs/wired_compare.txt holds every
+figure, with the RF tones and drifts.
 
-- Without the couplings of the LO feeds to the RF feeds, the drive phase comes back to -55 and
-  -52 deg, and the fixed leak to 38.2 and 41.1 dB.
-- Without the RF path elements, the drive phase is -48 deg in both ranges, so the phase shift
-  needs both the couplings and the inductance between the collectors and RFP and RFN.
-- Without the LOB and cb elements (22 pH on the LOB line, 4 pH and 1 ohm of the cb line for the
-  sixteen bases together), the fixed leak is 44.4 and 45.3 dB.
-- Without the LOE elements, the phase moves a further 18 deg the wrong way, to -102 and -97 deg.
+Resistance of the report against Magic's
+----------------------------------------
 
-The per-unit elements put each unit's own collector and base capacitance behind the path's
-inductance, where the capacitance-only core has all of it at the pin. Putting the common
-inductances at the top level's pins instead (feed lines of 22.5, 34.6, 20.5 and 20.1 pH for LOE,
-LOB, RFP and RFN on the capacitance-only core, no couplings, scratch run at tt) moves the phase
-only to -61 and -58 deg and leaves the fixed leak at 50.5 and 51.8 dB, so the figures move with
-where the inductance sits against the units' capacitance. The networks were tuned on the
-capacitance-only core, and the drive phases of the two netlists lie 29 to 32 deg apart at tt
-and 66 to 125 deg apart at slow_hot, so no tuning centres both. Bringing the two netlists together needs a
-shorter LOB path, less mutual inductance between the LO feeds and the collector buses, and the
-networks tuned on the bounded core. This is open (pending row wiring_bounds).
+Magic gives resistance to the pieces of the LO tree, the MIM plates, the supplies and the bias
+and IF lines, and the report's ladders cover some of the same nets. ``make rc-check`` compares
+the two on those nets with conv at tt in three runs:
+
+a. the bare extraction, capacitance only,
+b. the bare rc extraction,
+c. the capacitance-only extraction with the report's ladders of those nets alone, their
+   inductance set to zero (a generated copy of the report, passed to wired.py with ``--report``).
+
+The shifts of runs b and c from run a must agree within 1 dB of gain, 5% of the quad current (of
+its value in run a) and 20 mV of peak V_CE, in both ranges. The record prints the three runs, both
+shifts and the verdict. If they disagree, the report is corrected.
+
+The same target traces the rc shift to its nets. It runs the rc extraction once for each group
+of nets below with Magic's resistors on that group shorted (``benches/wired_rc.py --short``,
+every piece joined to its net's main node), and prints each figure with the part of the rc
+figure that the group carries (the full rc run less the shorted one).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Nets
+   * - supplies
+     - vcc, vss
+   * - bias
+     - vb3, vbias, vtail, xquad_cb and the bias mirror's nets (xbias_*)
+   * - if
+     - ifp, ifn, vifcm and the IF buffer's nets (xbuffer_*)
+   * - lo
+     - loe, lob, bp, bn (the LO tree and the LO MIMs' plates)
+   * - rest
+     - every other net with Magic's resistance (the inner nodes of the long rppd resistors, range)
+
+``make rc-check`` has not been run. It takes eight conv runs at tt, six of them on the rc
+extraction at about 25 minutes each.
+
+Wired core on the rc extraction
+-------------------------------
+
+benches/wired_rc.py is the back-annotation for the rc extraction, built on wired.py's functions.
+On each net that Magic left whole (the collectors and the middle nodes) it inserts the report's
+ladder as wired.py does. On each net that Magic split into pieces it keeps Magic's resistance and
+adds only the ladder's common-mode inductance, from the ladder's inductors by nodal analysis with
+all taps tied, as one series inductor between the net's port and everything else on the net.
+On a net that is no port of the core, the devices that its ladder does not tap feed it, so they
+share one node behind the inductor. Units are matched on the net names of their pieces
+(``X18 loe__label5xt0 bp__w_51521_12226t7 cap_cmim`` is the LO MIM of a p unit). The netlist's
+first line says which nets got a ladder and which an inductor, and of what value.
+
+``make rc-wired`` runs conv on it at tt, fast_cold and fast_hot and prints gain, quad current and
+peak V_CE in both ranges, with peak V_CE against its target of 1.3 V.
+
+For the records that compare, ``--bare`` writes the rc extraction as it is and ``--short GROUP``
+writes it with one group's resistors shorted. Both add wired.py's peak V_CE sensors
+(vce_t1 to vce_t4), which conv reads.
+
+``make rc-wired`` has not been run. To show that wired_rc.py runs, a scratch configuration (not
+a record) ran benches/step_probe.sp at tt on the rc extraction through it, wired, bare and with the
+lo group shorted, and through wired.py on the capacitance-only extraction with the report's
+resistance alone. All four finished. With the report of 2026-12-21 the wired rc netlist carries
+the ladders of rfp, rfn, xquad_midp and xquad_midn, and these common-mode inductances:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Common-mode inductance (pH)
+     - Placed
+   * - loe, lob, vss
+     - 15.35, 21.99, 0.09
+     - at the port
+   * - bp, bn
+     - 45.59, 25.79
+     - at the R_B resistor of each (X8, X38)
+   * - xquad_cb
+     - 1.82
+     - at the CB base MIM (X53)
+   * - vcc, vbias, vb3
+     - none
+     - wired.py takes these as resistance alone
+
+Middle node impedance
+---------------------
+
+``make zmid`` runs benches/zmid.sp through wired.py at fast_cold and slow_hot in both ranges,
+with the LO and the IF off. The deck drives AC currents into the middle nodes (+0.5 A into
+xquad_midp and -0.5 A into xquad_midn for the differential mode, +0.5 A into each for the common
+mode) from 1 to 300 GHz in 0.25 GHz steps. We take Z_dm = (v(midp) - v(midn)) / 0.5 A and Z_cm
+as the mean of the two voltages over the 1 A in all. A negative real part would mean that the CB
+stage with its base wiring can oscillate at that frequency when the node's load does not
+outweigh it. The record prints the least real part, its frequency and the impedance at 69 and
+138 GHz.
+
+On the wired core xquad_midp is the root of its ladder, at the Metal3 bridge on the axis, and
+each unit hangs behind the 0.3 um Metal4 joining line (6.7 ohm to the nearest unit) and the 9 ohm
+of its Via2 and Via3. Driven there, the figure is mostly that line. The record therefore also runs a
+generated copy of the deck (zmid_units) that spreads each drive over the eight units' nodes where
+the CE collector meets the CB emitter, 1/8 of the current each, and reads the mean voltage of
+those nodes. The node names come from the report's ladders.
+
+The run of ``make zmid`` on 2026-12-21 (work tree at commit 5cb9e2c with uncommitted changes,
+the wired netlist of wired.py on signoff's capacitance-only extraction) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Units, dm: least Re (ohm) at (GHz)
+     - Units, cm: least Re (ohm) at (GHz)
+     - Units, cm: Z at 69 GHz (ohm)
+     - Root, dm / cm: least Re (ohm)
+   * - fast_cold, high
+     - 8.56 at 97.25
+     - -0.84 at 60.25
+     - 12.1 - 22.3j
+     - 21.0 / 3.36
+   * - fast_cold, low
+     - 9.65 at 300
+     - 2.51 at 51.0
+     - 13.1 - 22.1j
+     - 26.4 / 6.15
+   * - slow_hot, high
+     - 8.28 at 300
+     - 2.36 at 300
+     - 10.9 - 13.3j
+     - 38.6 / 9.52
+   * - slow_hot, low
+     - 7.49 at 300
+     - 2.16 at 300
+     - 10.9 - 14.8j
+     - 37.2 / 9.23
+
+Every real part is positive except one. The common mode at the units goes negative at fast_cold
+in the high range, from 57.5 to 61.25 GHz, with its least of -0.84 ohm at 60.25 GHz (reactance
++33 ohm), just below a parallel resonance near 63 GHz where the real part is about 55 ohm.
+fast_cold is also the corner where the pumped cascode oscillated at half the LO frequency before
+the LOB damper went in. This run has the LO off, so the pumped case rests on the half-LO row and
+on ``make lo-up``, which has not been run. An earlier run the same day, on wired.py before it
+joined untapped chains of its ladders and took vcc, vbias and vb3 as resistance alone, gave
++0.56 ohm at 59.5 GHz for the same case.
+
+LO drive 3 dB up
+----------------
+
+``make lo-up`` runs conv at fast_cold on the wired core with the LO 3 dB up (a generated copy of
+benches/conv.sp with lo_open 1.415 V in place of 1.002 V and nothing else changed) and prints the
+gain, the peak V_CE and the 69 GHz common mode at the collectors (half_lo_cm_mv) in both ranges.
+
+``make lo-up`` has not been run.
+
+Step cost
+---------
+
+``make step-cost`` runs benches/step_probe.sp (1.5 ns of the whole IP with the LO on) at tt on
+the wired core and on the bare extraction, and divides ngspice's transient analysis time by its
+transient timepoints.
+
+The run of ``make step-cost`` on 2026-12-21 (work tree at commit 5cb9e2c with uncommitted
+changes) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Lines
+     - Transient CPU (s)
+     - Timepoints
+     - ms a timepoint
+   * - Wired (wired.py on signoff's capacitance-only extraction)
+     - 1354
+     - 23.7
+     - 7132
+     - 3.32
+   * - Bare extraction (wired.py ``--bare``)
+     - 455
+     - 10.1
+     - 5976
+     - 1.70
+
+A timepoint of the wired core costs 1.96 times the bare one, and with its 19% more timepoints the
+transient costs 2.3 times as much. The two runs shared the machine with other work, so the
+figures carry a few percent of load. An earlier run the same day, on wired.py before it joined
+untapped chains and took vcc, vbias and vb3 as resistance alone, gave 6.45 against 2.10 ms a
+timepoint (3.1 times). conv and iso take about 85% of the CI's CPU time, so at 2.3 times their
+cost the whole CI would still run well over its ceiling of 200 CPU minutes.

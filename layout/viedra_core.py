@@ -172,11 +172,16 @@ MID_WIDTH = 0.3
 CB_LINE = Y_CB - 1.9
 CB_PAD_GRID = (3, 3)  # vias a level in each of the two base pads of a CB unit
 CB_WIDTH = 1.6
-BUS_Y = {"low": 15.0, "high": 23.0}  # TopMetal2 collector buses, 4 um apart against their coupling
+BUS_Y = {"low": 15.0, "high": 23.0}  # collector buses, 4 um apart against their coupling
+BUS_LAYER = {"low": "tm1", "high": "tm2"}
 BUS_WIDTH = 4.0
+HOP_Y = 10.35  # TopVia2 pair of a high-bus unit, 1.7 um of TopMetal1 below the low bus
+CROSS_WIDTH = 2.0  # TopMetal1 of the crossing; its TopMetal2 is as wide as the pins
 RF_PIN_TOP = 29.0
 RF_PIN_X = 5.0
 XCB_Y = 4.5
+RETURN_BOTTOM = 23.6  # trap return pad on TopMetal1, 1.64 um over the crossing's TopVia2
+STRIP_HALF = 6.8  # Metal1 and Metal2 return strip, clear of the CB base pads
 
 # Where the lumped networks sit, for the feed lines of the top level: the balun's lowest edge
 # above the RF pins and the LO match below the LO pins.
@@ -198,6 +203,8 @@ layout.dbu = 0.001
 top = layout.create_cell("viedra_core")
 layers = {name: layout.layer(*spec) for name, spec in GDS_LAYERS.items()}
 taps = []  # (net, x, y, row, metal of the stub, width of the stub, vias at the track)
+tap_devices = []  # for each tap: (instance, schematic terminal) or None, and its via stack
+tap_tracks = []  # for each tap: its track slot and the vias into it
 drawn_dc = []  # (name, layer, width or via count, current in mA) for the density check
 
 
@@ -247,8 +254,10 @@ def stack(x, y, low, high, count=1, flat=False, name=None, current=SMALL_MA, wid
     strips of an npn."""
     x, y = snap(x), snap(y)
     columns, rows = (count, 1) if row else grid_shape(count, width)
+    levels = []
     for level in range(METALS.index(low), METALS.index(high)):
         half_x, half_y = via_grid(VIAS[level], x, y, columns, rows)
+        levels.append((VIAS[level], columns * rows))
         drawn_dc.append((name or "stack at (%.2f, %.2f)" % (x, y), VIAS[level], columns * rows, current))
         metal = METALS[level + 1]
         if count == 1 and metal == "m2" and flat:
@@ -262,6 +271,7 @@ def stack(x, y, low, high, count=1, flat=False, name=None, current=SMALL_MA, wid
     if low == "m1":
         half_x, half_y = (VIA_SIZE["via1"] + (columns - 1) * 0.41) / 2, (VIA_SIZE["via1"] + (rows - 1) * 0.41) / 2
         box("m1", x - half_x - 0.1, y - max(half_y + 0.025, 0.12), x + half_x + 0.1, y + max(half_y + 0.025, 0.12))
+    return levels
 
 
 def place(device, params, x, y, anchor="bottom", centre=False):
@@ -313,9 +323,10 @@ def terminal(name, index):
     return TERMINALS.get((name, index), (SMALL_MA, 1, STUB))
 
 
-def tap(net, x, y, row, metal=None, width=STUB, count=1, current=SMALL_MA, name=None):
+def tap(net, x, y, row, metal=None, width=STUB, count=1, current=SMALL_MA, name=None, device=None, levels=()):
     taps.append((net, snap(x), snap(y), row, metal or ("m5" if row == "lower" else "m3"), width, count,
                  current, name or net))
+    tap_devices.append((device, list(levels)))
 
 
 # SIDE BLOCK DEVICES
@@ -347,9 +358,9 @@ def npn(name, x, y, row, anchor="bottom"):
             reach = (0.19 + (columns - 1) * 0.41) / 2 + 0.1
             py += (1 if terminal_name == "c" else -1) * (rows - 1) * 0.41 / 2
             box("m1", min(pin.left, px - reach), pin.bottom, max(pin.right, px + reach), pin.top)
-        stack(px, py, low, top_metal, count, flat and low == "m1" and count == 1, "%s %s" % (name, net), current,
-              width)
-        tap(net, px, py, row, top_metal, width, count, current, "%s %s" % (name, net))
+        levels = stack(px, py, low, top_metal, count, flat and low == "m1" and count == 1, "%s %s" % (name, net),
+                       current, width)
+        tap(net, px, py, row, top_metal, width, count, current, "%s %s" % (name, net), (name, index), levels)
     return cell.dbbox().transformed(trans)
 
 
@@ -368,8 +379,9 @@ def resistor(name, x):
         points = [points[0], points[1]]
     for index, (px, py) in enumerate(points):
         current, count, width = currents[index]
-        stack(px, py, "m1", "m5", count, name="%s %s" % (name, nets[index]), current=current, width=width)
-        tap(nets[index], px, py, "lower", "m5", width, count, current, "%s %s" % (name, nets[index]))
+        levels = stack(px, py, "m1", "m5", count, name="%s %s" % (name, nets[index]), current=current, width=width)
+        tap(nets[index], px, py, "lower", "m5", width, count, current, "%s %s" % (name, nets[index]), (name, index),
+            levels)
     return cell.dbbox().width() + (0.4 if low.width() <= 1.5 and currents[0][1] > 1 else 0.0)
 
 
@@ -417,10 +429,11 @@ def base_resistors(x):
         square("via1", low.center().x, low.center().y, 0.19)
     box("m2", ends[0][0].center().x - 0.2, ends[0][0].center().y - 0.15,
         ends[3][0].center().x + 0.2, ends[0][0].center().y + 0.15)
-    for index, net in enumerate(["vbias", "vbias", "bn", "bp"]):
+    for index, (net, device) in enumerate(zip(["vbias", "vbias", "bn", "bp"],
+                                              [("xrbp", 0), ("xrbn", 0), ("xrbn", 1), ("xrbp", 1)])):
         high = ends[index][1]
-        stack(high.center().x, high.center().y, "m1", "m5")
-        tap(net, high.center().x, high.center().y, "lower")
+        levels = stack(high.center().x, high.center().y, "m1", "m5")
+        tap(net, high.center().x, high.center().y, "lower", device=device, levels=levels)
     return 4 * pitch + 1.5
 
 
@@ -502,14 +515,16 @@ def mos(name, x):
         # Beyond the last strip, clear of the drain stack on the middle strip
         source_x = right + 1.2
         box("m2", right, source_y - source_bar / 2, source_x + 0.7, source_y + source_bar / 2)
-    stack(drain_x, drain_y, bar_layer, "m5", drain_count, name="%s drain" % name, current=drain_current,
-          width=drain_width)
-    stack(gate, gate_y, "m1", "m5")
-    stack(source_x, source_y, "m2", "m5", source_count, name="%s source" % name, current=source_current,
-          width=source_width)
-    tap(nets[0], drain_x, drain_y, "lower", "m5", drain_width, drain_count, drain_current, "%s drain" % name)
-    tap(nets[1], gate, gate_y, "lower")
-    tap(nets[2], source_x, source_y, "lower", "m5", source_width, source_count, source_current, "%s source" % name)
+    drain_levels = stack(drain_x, drain_y, bar_layer, "m5", drain_count, name="%s drain" % name,
+                         current=drain_current, width=drain_width)
+    gate_levels = stack(gate, gate_y, "m1", "m5")
+    source_levels = stack(source_x, source_y, "m2", "m5", source_count, name="%s source" % name,
+                          current=source_current, width=source_width)
+    tap(nets[0], drain_x, drain_y, "lower", "m5", drain_width, drain_count, drain_current, "%s drain" % name,
+        (name, 0), drain_levels)
+    tap(nets[1], gate, gate_y, "lower", device=(name, 1), levels=gate_levels)
+    tap(nets[2], source_x, source_y, "lower", "m5", source_width, source_count, source_current, "%s source" % name,
+        (name, 2), source_levels)
     return db.DBox(gate - 0.6, drain_y - drain_bar / 2 - 0.5, max(right + 0.6 + strip / 2, source_x + 1.3),
                    source_y + source_bar / 2 + 0.5)
 
@@ -522,14 +537,14 @@ def mim(name, x, y):
     plate = cell.dbbox().transformed(trans)
     bottom_x = plate.left + 1.0
     box("m5", bottom_x - 0.5, plate.bottom - 3.0, bottom_x + 0.5, plate.bottom + 0.1)
-    stack(bottom_x, plate.bottom - 2.7, "m3", "m5")
-    tap(nets[1], bottom_x, plate.bottom - 2.7, "upper")
+    levels = stack(bottom_x, plate.bottom - 2.7, "m3", "m5")
+    tap(nets[1], bottom_x, plate.bottom - 2.7, "upper", device=(name, 1), levels=levels)
     top_x = plate.right - 2.0
     box("tm1", top_x - 0.9, plate.bottom - 4.6, top_x + 0.9, plate.bottom + 1.5)
     square("topvia1", top_x, plate.bottom - 3.7, 0.42)
     square("m5", top_x, plate.bottom - 3.7, 1.0)
-    stack(top_x, plate.bottom - 3.7, "m3", "m5")
-    tap(nets[0], top_x, plate.bottom - 3.7, "upper")
+    levels = stack(top_x, plate.bottom - 3.7, "m3", "m5")
+    tap(nets[0], top_x, plate.bottom - 3.7, "upper", device=(name, 0), levels=[("topvia1", 1)] + levels)
     return plate.width()
 
 
@@ -661,6 +676,7 @@ for net, tx, ty, row_name, metal, width, count, current, name in taps:
     drawn_dc.append(("%s stub" % name, metal, width, current))
     columns_here, rows_here = grid_shape(count, min(width, slot["width"]) if row_name == "lower" else width)
     via_grid(VIA_UNDER[metal], tx, slot["y"], columns_here, rows_here)
+    tap_tracks.append((slot, VIA_UNDER[metal], columns_here * rows_here))
     drawn_dc.append(("%s at its track" % name, VIA_UNDER[metal], columns_here * rows_here, current))
 
 # Twins get the same length
@@ -907,8 +923,9 @@ qbox("m3", join_x - quad_x + 8.0, CB_LINE - CB_WIDTH / 2, positions[-1] + 3.0, C
 qbox("m4", positions[0] - 3.0, CB_LINE - CB_WIDTH / 2, positions[-1] + 3.0, CB_LINE + CB_WIDTH / 2)
 
 # COLLECTORS
-# Each CB collector climbs with 12 vias a level and four TopVia1 to a TopMetal1 stub, which
-# crosses both TopMetal2 buses and joins its own with two TopVia2.
+# Each CB collector climbs with 12 vias a level and four TopVia1 to a TopMetal1 stub. The low bus
+# runs on TopMetal1 and takes the stubs of its units as they are. A unit of the high bus goes up
+# to TopMetal2 through two TopVia2 below the low bus and crosses over it.
 bus_of = {}
 for index, (name, x) in enumerate(zip(CE_ORDER, positions)):
     net = NETS[CB_OF[name]][0]
@@ -921,47 +938,84 @@ for index, (name, x) in enumerate(zip(CE_ORDER, positions)):
         qvias(level, x, Y_CB + 1.855, 4, 3)
     qbox("m5", x - 0.925, Y_CB + 1.06, x + 0.925, Y_CB + 2.65)
     qvias("topvia1", x, Y_CB + 1.855, 2, 2)
-    qbox("tm1", x - 1.05, Y_CB + 0.8, x + 1.05, BUS_Y[bus_of[index]] + BUS_WIDTH / 2)
-    qvias("topvia2", x, BUS_Y[bus_of[index]], 1, 2)
+    if bus_of[index] == "low":
+        qbox("tm1", x - 1.05, Y_CB + 0.8, x + 1.05, BUS_Y["low"] + BUS_WIDTH / 2)
+        continue
+    qbox("tm1", x - 1.05, Y_CB + 0.8, x + 1.05, HOP_Y)
+    half_x, half_y = qvias("topvia2", x, HOP_Y, 2, 1)
+    qbox("tm1", x - half_x - 0.5, HOP_Y - half_y - 0.5, x + half_x + 0.5, HOP_Y + half_y + 0.5)
+    qbox("tm2", x - half_x - 0.5, HOP_Y - 1.0, x + half_x + 0.5, HOP_Y + 1.0)  # 2 um, TopMetal2's least width
+    qbox("tm2", x - 1.05, HOP_Y, x + 1.05, BUS_Y["high"] + BUS_WIDTH / 2)
 
 # Buses: in the left half rfp runs on the high bus and rfn on the low one, in the right half the
-# other way round, and they cross once in the gap.
+# other way round. The high buses reach the RF pins, the low ones end at their inner units.
 half_count = len(CE_ORDER) // 2
 for level in ("high", "low"):
-    y = BUS_Y[level]
-    qbox("tm2", positions[0] - 1.05, y - BUS_WIDTH / 2, positions[half_count - 1] + 1.05, y + BUS_WIDTH / 2)
-    qbox("tm2", positions[half_count] - 1.05, y - BUS_WIDTH / 2, positions[-1] + 1.05, y + BUS_WIDTH / 2)
+    y, layer = BUS_Y[level], BUS_LAYER[level]
+    inner = -RF_PIN_X + 2.0 if level == "high" else positions[half_count - 1] + 1.05
+    qbox(layer, positions[0] - 1.05, y - BUS_WIDTH / 2, inner, y + BUS_WIDTH / 2)
+    qbox(layer, -inner, y - BUS_WIDTH / 2, positions[-1] + 1.05, y + BUS_WIDTH / 2)
 
 # CROSSING
-# rfp runs from the high bus on the left to the low bus on the right on TopMetal2 through a
-# vertical on the axis. rfn leaves the low bus on the left, drops to TopMetal1, passes under
-# that vertical between the two bus levels, and climbs to the high bus on the right.
-inner = positions[half_count - 1] + 1.05
-mid_y = (BUS_Y["high"] + BUS_Y["low"]) / 2
-qbox("tm2", inner, BUS_Y["high"] - BUS_WIDTH / 2, 1.0, BUS_Y["high"] + BUS_WIDTH / 2)
-qbox("tm2", -1.0, BUS_Y["low"] - BUS_WIDTH / 2, 1.0, BUS_Y["high"] + BUS_WIDTH / 2)
-qbox("tm2", -1.0, BUS_Y["low"] - BUS_WIDTH / 2, -inner, BUS_Y["low"] + BUS_WIDTH / 2)
-qbox("tm2", inner, BUS_Y["low"] - BUS_WIDTH / 2, -3.0, BUS_Y["low"] + BUS_WIDTH / 2)
-qbox("tm2", 3.0, BUS_Y["high"] - BUS_WIDTH / 2, -inner, BUS_Y["high"] + BUS_WIDTH / 2)
-for side, level in ((-1, "low"), (1, "high")):
-    qvias("topvia2", side * 5.0, BUS_Y[level], 2, 2)
-qbox("tm1", -7.0, BUS_Y["low"] - 2.1, -3.0, mid_y + 1.0)
-qbox("tm1", -7.0, mid_y - 1.0, 7.0, mid_y + 1.0)
-qbox("tm1", 3.0, mid_y - 1.0, 7.0, BUS_Y["high"] + 2.1)
+# Each net changes layer once, through two TopVia2. rfp drops from its pin to the low level
+# under the RFP pin and runs on TopMetal1 to the right low bus. rfn rises from the left low bus on
+# TopMetal1, passes under the RFP pin, climbs to TopMetal2 on the axis and runs into the RFN pin.
+# A mirror image would put both nets on one layer where they cross on the axis, so the two are
+# drawn with the same length on each layer instead, and the script stops when they differ.
+drop = (-RF_PIN_X, BUS_Y["low"])
+rise = (0.0, BUS_Y["low"] + RF_PIN_X)
+cross_lengths = {
+    "rfp": (BUS_Y["high"] - drop[1], positions[half_count] - drop[0]),
+    "rfn": (RF_PIN_X - rise[0] + BUS_Y["high"] - rise[1], rise[1] - BUS_Y["low"] + rise[0] - positions[half_count - 1]),
+}
+if abs(cross_lengths["rfp"][0] - cross_lengths["rfn"][0]) > 1e-6 or \
+        abs(cross_lengths["rfp"][1] - cross_lengths["rfn"][1]) > 1e-6:
+    fail("the crossing gives rfp and rfn different lengths: %r" % cross_lengths)
+cross_vias = {}
+for net, (x, y) in (("rfp", drop), ("rfn", rise)):
+    half_x, half_y = qvias("topvia2", x, y, 1, 2)
+    for layer in ("tm1", "tm2"):
+        qbox(layer, x - half_x - 0.5, y - half_y - 0.5, x + half_x + 0.5, y + half_y + 0.5)
+    cross_vias[net] = (half_x + 0.5, half_y + 0.5)
+half = CROSS_WIDTH / 2
+qbox("tm1", drop[0], drop[1] - half, positions[half_count] - 1.05, drop[1] + half)
+inner_x = positions[half_count - 1]
+qbox("tm1", inner_x - half, BUS_Y["low"], inner_x + half, rise[1] + half)
+qbox("tm1", inner_x - half, rise[1] - half, rise[0], rise[1] + half)
+qbox("tm2", rise[0] - cross_vias["rfn"][0], rise[1] - BUS_WIDTH / 2, RF_PIN_X + 2.0, rise[1] + BUS_WIDTH / 2)
 
 # RF PINS
-for net, side in (("rfp", -1), ("rfn", 1)):
-    qbox("tm2", side * RF_PIN_X - 2.0, BUS_Y["high"], side * RF_PIN_X + 2.0, RF_PIN_TOP)
+# rfp's pin line reaches down to its TopVia2 pair, rfn's to the TopMetal2 from the axis.
+for net, side, bottom in (("rfp", -1, drop[1] - cross_vias["rfp"][1]), ("rfn", 1, rise[1] - BUS_WIDTH / 2)):
+    qbox("tm2", side * RF_PIN_X - 2.0, bottom, side * RF_PIN_X + 2.0, RF_PIN_TOP)
     label(net, 134, db.DBox(qx(side * RF_PIN_X - 2.0), qy(RF_PIN_TOP - 1.0), qx(side * RF_PIN_X + 2.0), qy(RF_PIN_TOP)))
+
+# TRAP RETURN
+# The balun's common-mode trap returns to the quad's ground through a TopMetal1 pad on the axis
+# between the RF pins, a via wall down to Metal1 and a Metal1 and Metal2 strip down the gap into
+# the emitter bar. Between the gap's ground straps the strip runs on into the plane.
+return_half = RF_PIN_X - 2.0
+qbox("tm1", -return_half, RETURN_BOTTOM, return_half, RF_PIN_TOP)
+return_middle = (RETURN_BOTTOM + RF_PIN_TOP) / 2
+return_vias = {"topvia1": (6, 5)}
+return_vias.update({level: (12, 10) for level in VIAS})
+for level, metal in zip(VIAS + ["topvia1"], METALS[1:] + ["tm1"]):
+    qvias(level, 0.0, return_middle, *return_vias[level])
+    if metal != "tm1":
+        qbox(metal, -return_half, RETURN_BOTTOM, return_half, RF_PIN_TOP)
+for layer in ("m1", "m2"):
+    qbox(layer, -STRIP_HALF, 0.0, STRIP_HALF, RF_PIN_TOP)
+    qbox(layer, -GAP / 2 + 2.0, GROUND_TOP, GAP / 2 - 2.0, 0.0)
+label("vss", 126, db.DBox(qx(-return_half), qy(RF_PIN_TOP - 1.0), qx(return_half), qy(RF_PIN_TOP)))
 
 # CB BASE BIAS
 # xrb3 stands left of the quad with its upper end at the cb line, fed with vb3 from below.
 resistor_x = quad_x + left_edge - 4.0
 cell, trans = place("rppd", {"w": "0.5u", "l": "3.8u"}, resistor_x, qy(CB_LINE) - 4.6)
-low, high = pins(cell, trans, 8)
-stack(high.center().x, high.center().y, "m1", "m3")
+rb3_low, rb3_high = pins(cell, trans, 8)
+rb3_levels = {"cb": stack(rb3_high.center().x, rb3_high.center().y, "m1", "m3")}
 qbox("m3", resistor_x - quad_x - 0.3, CB_LINE - CB_WIDTH / 2, positions[0], CB_LINE + CB_WIDTH / 2)
-stack(low.center().x, low.center().y, "m1", "m5")
+rb3_levels["vb3"] = stack(rb3_low.center().x, rb3_low.center().y, "m1", "m5")
 
 # SIDE BLOCK TO QUAD
 # bp, bn and vb3 rise on Metal5 from their tracks left of the quad. The upper ground track runs
@@ -970,7 +1024,7 @@ for net, offset in JOINS.items():
     slot = by_name[net]
     x = join_x + offset
     if net == "vb3":
-        end_y, end_x = low.center().y, low.center().x
+        end_y, end_x = rb3_low.center().y, rb3_low.center().x
         box("m5", x - 0.3, slot["y"] - 0.3, x + 0.3, end_y + 0.3)
         box("m5", x - 0.3, end_y - 0.3, end_x + 0.3, end_y + 0.3)
     else:
@@ -1026,20 +1080,25 @@ cb_rows = (Y_CB + 1.0, Y_CB + 2.7)
 drawn_dc += [("CE collector Via1", "via1", fewest("via1", positions, 0.925, *COLLECTOR_PAD), UNIT_MA)]
 drawn_dc += [("CB collector %s" % wiring.LAYER_NAMES[level], level, fewest(level, positions, 0.925, *cb_rows), UNIT_MA)
              for level in VIAS + ["topvia1"]]
+high_x = [x for index, x in enumerate(positions) if bus_of[index] == "high"]
+hop_box = (HOP_Y - 1.0, HOP_Y + 1.0)
+cross_counts = {net: vias_in("topvia2", x - 1.0, y - 2.0, x + 1.0, y + 2.0)
+                for net, (x, y) in (("rfp", drop), ("rfn", rise))}
 drawn_dc += [
-    ("CB collector TopVia2", "topvia2", fewest("topvia2", positions, 1.05, min(BUS_Y.values()) - BUS_WIDTH / 2,
-                                               max(BUS_Y.values()) + BUS_WIDTH / 2), UNIT_MA),
+    ("CB collector TopVia2", "topvia2", fewest("topvia2", high_x, 2.0, *hop_box), UNIT_MA),
     ("CB collector TopMetal1 stub", "tm1", 2.1, UNIT_MA),
+    ("CB collector TopMetal2 stub", "tm2", 2.1, UNIT_MA),
     ("middle node Metal2", "m2", 1.5, UNIT_MA),
     ("CE emitter bar Metal1", "m1", 1.555, UNIT_MA),
-    ("collector bus", "tm2", BUS_WIDTH, quad_ma / 2),
-    ("crossing TopVia2", "topvia2", min(vias_in("topvia2", side * 5.0 - 2.0, BUS_Y[level] - 2.0, side * 5.0 + 2.0,
-                                               BUS_Y[level] + 2.0) for side, level in ((-1, "low"), (1, "high"))),
-     quad_ma / 4),
-    ("crossing TopMetal1", "tm1", 2.0, quad_ma / 4),
-    ("crossing TopMetal2", "tm2", 2.0, quad_ma / 4),
+    ("collector high bus", BUS_LAYER["high"], BUS_WIDTH, quad_ma / 2),
+    ("collector low bus", BUS_LAYER["low"], BUS_WIDTH, quad_ma / 2),
+    ("crossing TopVia2", "topvia2", min(cross_counts.values()), quad_ma / 4),
+    ("crossing TopMetal1", "tm1", CROSS_WIDTH, quad_ma / 4),
+    ("crossing TopMetal2", "tm2", BUS_WIDTH, quad_ma / 4),
     ("RF pin", "tm2", 4.0, quad_ma / 2),
 ]
+if cross_counts["rfp"] != cross_counts["rfn"]:
+    fail("the crossing has %(rfp)d TopVia2 on rfp and %(rfn)d on rfn" % cross_counts)
 faults = wiring.density_faults(drawn_dc)
 if faults:
     fail("current density:\n  " + "\n  ".join(faults))
@@ -1095,38 +1154,35 @@ def middle_path(xs):
             wiring.line("m2", Y_CB - 0.785 - COLLECTOR_PAD[1], 1.5, over_substrate["m2"], 1)]
 
 
-# rfp, rfn: from the farthest collector to the pin. Four units of each net sit on each bus. The
-# right half's rfp current runs the low bus to the axis and climbs to the pin's bus; the left
-# half's rfn current crosses under that on TopMetal1. Each net's other four units reach their pin
-# along the high bus.
+# rfp, rfn: from the farthest collector to the pin. Four units of each net sit on each bus. A
+# net's far units are on the low bus of the other half and reach the pin through the crossing;
+# the other four reach it along the high bus.
 def collector_path(xs):
-    return [wiring.vias(level, fewest(level, xs, 0.925, Y_CB + 1.0, Y_CB + 2.7), 1)
-            for level in VIAS + ["topvia1"]] + [
-        riser("m1", "tm1", 1.8),
-        wiring.line("tm1", BUS_Y["low"] - (Y_CB + 1.855), 2.1, over_substrate["tm1"], 1),
-        wiring.vias("topvia2", fewest("topvia2", xs, 1.05, min(BUS_Y.values()) - BUS_WIDTH / 2,
-                                      max(BUS_Y.values()) + BUS_WIDTH / 2), 1)]
+    return [wiring.vias(via, fewest(via, xs, 0.925, Y_CB + 1.0, Y_CB + 2.7), 1) for via in VIAS + ["topvia1"]] + [
+        riser("m1", "tm1", 1.8), wiring.line("tm1", BUS_Y["low"] - (Y_CB + 1.855), 2.1, over_substrate["tm1"], 1)]
 
 
-crossing_vias = [vias_in("topvia2", side * 5.0 - 2.0, BUS_Y[level] - 2.0, side * 5.0 + 2.0, BUS_Y[level] + 2.0)
-                 for side, level in ((-1, "low"), (1, "high"))]
 group = half_units // 2
-far_p = [x for x in t1_x if x > 0]
-near_p = [x for x in t1_x if x < 0]
-bus = dict(layer="tm2", width=BUS_WIDTH, height=over_substrate["tm2"], units=half_units)
 group_share = group ** 2 / half_units
+bus_low = dict(layer=BUS_LAYER["low"], width=BUS_WIDTH, height=over_substrate[BUS_LAYER["low"]], units=half_units)
+bus_high = dict(layer=BUS_LAYER["high"], width=BUS_WIDTH, height=over_substrate[BUS_LAYER["high"]], units=half_units)
 pin_line = wiring.line("tm2", RF_PIN_TOP - BUS_Y["high"], 4.0, over_substrate["tm2"], half_units)
-rfp = collector_path(t1_x) + wiring.tapped(distances=far_p, **bus) + [
-    wiring.line("tm2", BUS_Y["high"] - BUS_Y["low"], 2.0, over_substrate["tm2"], group_share),
-    wiring.line("tm2", RF_PIN_X, BUS_WIDTH, over_substrate["tm2"], group_share), pin_line]
-rfp_extra = wiring.tapped(distances=[-x - RF_PIN_X for x in near_p], **bus)
-rfn = collector_path(t2_x) + wiring.tapped(distances=[-x - 5.0 for x in t2_x if x < 0], **bus) + [
-    wiring.vias("topvia2", crossing_vias[0], group_share),
-    wiring.line("tm1", mid_y - BUS_Y["low"], 4.0, over_substrate["tm1"], group_share),
-    wiring.line("tm1", 10.0, 2.0, over_substrate["tm1"], group_share),
-    wiring.line("tm1", BUS_Y["high"] - mid_y, 4.0, over_substrate["tm1"], group_share),
-    wiring.vias("topvia2", crossing_vias[1], group_share), dict(pin_line)]
-rfn_extra = wiring.tapped(distances=[x - RF_PIN_X for x in t2_x if x > 0], **bus)
+
+
+def crossing(net):
+    return [wiring.line("tm1", cross_lengths[net][1], CROSS_WIDTH, over_substrate["tm1"], group_share),
+            wiring.vias("topvia2", cross_counts[net], group_share),
+            wiring.line("tm2", cross_lengths[net][0], BUS_WIDTH, over_substrate["tm2"], group_share)]
+
+
+far_p = [x for x in t1_x if x > 0]
+far_n = [x for x in t2_x if x < 0]
+rfp = collector_path(far_p) + wiring.tapped(distances=[x - positions[half_count] for x in far_p], **bus_low)
+rfp += crossing("rfp") + [pin_line]
+rfp_extra = wiring.tapped(distances=[-x - RF_PIN_X for x in t1_x if x < 0], **bus_high)
+rfn = collector_path(far_n) + wiring.tapped(distances=[positions[half_count - 1] - x for x in far_n], **bus_low)
+rfn += crossing("rfn") + [dict(pin_line)]
+rfn_extra = wiring.tapped(distances=[x - RF_PIN_X for x in t2_x if x > 0], **bus_high)
 
 # vss: CE emitter along the bar to its strap, down the strap, and through the plane to the pin.
 # The plane carries the LO current's return right under the LO tree, so the loop's inductance is
@@ -1141,6 +1197,381 @@ for piece, width in zip(emitter[:2], (1.555, STRAP_WIDTH)):
 for piece in emitter[2:]:
     piece["l_ph"] = 0.0
 emitter_extra = [dict(piece) for piece in emitter[2:]]
+
+# LADDERS
+# The drawn wiring of each net as a tree of segments from its root, which is the net's port or,
+# for an inner net, the point that the first segment names. Taps hang device terminals on the
+# nodes; a terminal that no tap names stays on root. Lines carry their drawn length, via arrays
+# none. Where the drawing closes a loop, the ladder is cut on one side and the segment says so.
+ladders = []
+
+# Magic's model and node order for each side-block device that a ladder taps, one entry a finger.
+# Fingers with the same node list cannot be told apart and stay on root (xprep).
+EXTRACTED = {
+    "xqfp": [("npn13g2v", ["vcc", "ifp", "xbuffer_emitp", "vss"])],
+    "xqfn": [("npn13g2v", ["vcc", "ifn", "xbuffer_emitn", "vss"])],
+    "xqdrop": [("npn13g2v", ["vb3", "xbias_divider", "xbias_emitter", "vss"])],
+    "xccp": [("cap_cmim", ["bp", "xbuffer_emitp"])],
+    "xccn": [("cap_cmim", ["bn", "xbuffer_emitn"])],
+    "xccomp": [("cap_cmim", ["xbias_cmp", "vcc"])],
+    "xclead": [("cap_cmim", ["vbias", "xbias_brep"])],
+    "xcvb3": [("cap_cmim", ["vb3", "vss"])],
+    "xrx": [("rppd", ["vcc", "vb3", "vss"])],
+    "xrlow": [("rppd", ["vtail", "vcc", "vss"])],
+    "xrupper": [("rppd", ["xbias_divider", "vcc", "vss"])],
+    "xry": [("rppd", ["vifcm", "vcc", "vss"])],
+    "xrpull": [("rhigh", ["xbias_nswg", "vcc", "vss"])],
+    "xpsw": [("sg13_hv_pmos", ["xbias_nsw", "xbias_nswg", "vcc", "vcc"])],
+    "xpmir": [("sg13_hv_pmos", ["xbias_cmp", "xbias_col", "vcc", "vcc"])],
+    "xpout": [("sg13_hv_pmos", ["vcc", "xbias_cmp", "vbias", "vcc"]),
+              ("sg13_hv_pmos", ["vbias", "xbias_cmp", "vcc", "vcc"])],
+}
+
+
+def ladder(net):
+    entry = {"net": net, "segments": [], "taps": []}
+    ladders.append(entry)
+    return entry
+
+
+def link(entry, start, end, piece, what):
+    length = piece.get("length_um", 0.0) if piece["kind"] == "line" else 0.0
+    entry["segments"].append({"from": start, "to": end, "r_typ_ohm": round(piece["r_typ_ohm"], 6),
+                              "r_high_ohm": round(piece["r_high_ohm"], 6), "l_ph": round(piece["l_ph"], 6),
+                              "length_um": round(length, 4), "what": what})
+
+
+def through(*pieces):
+    """Pieces in series with no tap between, as one segment."""
+    total = {key: sum(piece[key] for piece in pieces) for key in ("r_typ_ohm", "r_high_ohm", "l_ph")}
+    lines = [piece for piece in pieces if piece["kind"] == "line"]
+    total["kind"] = "line" if lines else "vias"
+    total["length_um"] = sum(piece["length_um"] for piece in lines)
+    return total
+
+
+def stack_vias(levels):
+    return through(*[wiring.vias(level, count) for level, count in levels])
+
+
+def unit_tap(entry, node, kind, column, terminal):
+    entry["taps"].append({"node": node, "device": kind, "column": column, "terminal": terminal})
+
+
+def device_taps(entry, node, instance, net):
+    """Taps of every finger of a side-block device whose terminal lies on net, bulk aside."""
+    for model, nodes in EXTRACTED[instance]:
+        for terminal, name in enumerate(nodes[:-1] if len(nodes) > 2 else nodes):
+            if name == net:
+                entry["taps"].append({"node": node, "device": {"model": model, "nodes": list(nodes)},
+                                      "terminal": terminal})
+
+
+def chain(entry, start, start_x, stops, piece, what):
+    """Nodes along a line from start at start_x through the stops (x, node), nearest first."""
+    last_node, last_x = start, start_x
+    for x, node in sorted(stops, key=lambda stop: abs(stop[0] - start_x)):
+        link(entry, last_node, node, piece(abs(x - last_x)), what)
+        last_node, last_x = node, x
+
+
+def m12(length, width, height):
+    """Metal1 and Metal2 side by side: their joint sheet resistance, the inductance of one strip."""
+    piece = wiring.line("m2", length, 1.8 * width, height)
+    piece["l_ph"] = wiring.microstrip_ph_per_um(width, height) * length if length > 0 else 0.0
+    return piece
+
+
+def column_stack(x, low, high, vias, box, width):
+    """One unit's vias from metal low to metal high, counted in its own box, with their riser."""
+    counts = [(level, vias_in(level, x + box[0], box[1], x + box[2], box[3])) for level in vias]
+    return through(stack_vias(counts), riser(low, high, width))
+
+
+columns_report = [{"x_um": round(x, 4), "half": "p" if name == "xt1" else "n"} for name, x in zip(CE_ORDER, positions)]
+
+# LOE: the TopMetal1 tree from the pin on the axis, its branch points midway between the units
+loe_ladder = ladder("loe")
+link(loe_ladder, "root", "b3_0", wiring.line("tm1", TREE_Y[-1] - PIN_Y, TREE_WIDTH, over_plane["tm1"]),
+     "TopMetal1 trunk up the axis from the LOE pin, 3 um")
+for level in range(len(TREE_Y) - 1, -1, -1):
+    parents, children = level_nodes[level + 1], level_nodes[level]
+    for k, parent in enumerate(parents):
+        for c in (2 * k, 2 * k + 1):
+            link(loe_ladder, "b%d_%d" % (level, k), "j%d_%d" % (level, c),
+                 wiring.line("tm1", abs(children[c] - parent), TREE_WIDTH, over_plane["tm1"]),
+                 "TopMetal1 tree bar %d, half to a branch, 3 um" % level)
+            if level:
+                link(loe_ladder, "j%d_%d" % (level, c), "b%d_%d" % (level - 1, c),
+                     wiring.line("tm1", TREE_Y[level - 1] - TREE_Y[level], TREE_WIDTH, over_plane["tm1"]),
+                     "TopMetal1 riser to tree bar %d, 3 um" % (level - 1))
+            else:
+                link(loe_ladder, "j0_%d" % c, "leaf%d" % c,
+                     wiring.line("tm1", mim_y - TREE_Y[0], LEAF_WIDTH, over_plane["tm1"]),
+                     "TopMetal1 leaf riser to the LO MIM's top plate, 2 um")
+                unit_tap(loe_ladder, "leaf%d" % c, "lo_mim", c, 0)
+
+# LOB: TopMetal2 up the axis to the CB base MIM
+lob_ladder = ladder("lob")
+link(lob_ladder, "root", "edge", wiring.line("tm2", GROUND_TOP - PIN_Y, 4.0, over_plane["tm2"]),
+     "TopMetal2 up the axis from the LOB pin, over the plane, 4 um")
+link(lob_ladder, "edge", "top", wiring.line("tm2", XCB_Y - GROUND_TOP, 4.0, over_substrate["tm2"]),
+     "TopMetal2 on to the CB base MIM, 4 um")
+link(lob_ladder, "top", "plate", wiring.vias("topvia2", vias_in("topvia2", -2.0, XCB_Y - 2.0, 2.0, XCB_Y + 2.0)),
+     "TopVia2 onto the MIM's top plate")
+lob_ladder["taps"].append({"node": "plate", "device": {"model": "cap_cmim", "nodes": ["lob", "xquad_cb"]},
+                           "terminal": 0})
+
+
+# SIDE BLOCK
+def side_ladder(net, root_instance, root_what, extra_stops=()):
+    """A net of the side block: its Metal4 track from root, a node at each tapped device's stub and
+    each extra stop, and a branch down every tapped stub. Returns the ladder and its track nodes."""
+    entry = ladder(net)
+    stubs = [index for index, item in enumerate(taps) if item[0] == net]
+    if root_instance is None:
+        root_x = -5.5  # the pin's label at the track's left end
+        slot = by_name[net]
+    else:
+        at = [index for index in stubs if tap_devices[index][0] and tap_devices[index][0][0] == root_instance]
+        if not at:
+            fail("no stub of %s on %s for the ladder's root" % (root_instance, net))
+        root_x, slot = taps[at[0]][1], tap_tracks[at[0]][0]
+    tapped = [index for index in stubs if tap_devices[index][0] and tap_devices[index][0][0] in EXTRACTED
+              and tap_devices[index][0][0] != root_instance]
+    stops = [(taps[index][1], "s%d" % k) for k, index in enumerate(tapped)] + list(extra_stops)
+    track = lambda length: wiring.line("m4", length, slot["width"], over_substrate["m4"])
+    left = [stop for stop in stops if stop[0] < root_x]
+    right = [stop for stop in stops if stop[0] >= root_x]
+    chain(entry, "root", root_x, left, track, "Metal4 track, %g um" % slot["width"])
+    chain(entry, "root", root_x, right, track, "Metal4 track, %g um" % slot["width"])
+    entry["segments"][0]["what"] += ", " + root_what
+    for k, index in enumerate(tapped):
+        item = taps[index]
+        slot_here, via, count = tap_tracks[index]
+        metal, width = item[4], item[5]
+        stub = wiring.line(metal, abs(item[2] - slot_here["y"]), width, over_substrate[metal])
+        link(entry, "s%d" % k, "d%d" % k, through(wiring.vias(via, count), stub, stack_vias(tap_devices[index][1])),
+             "%s stub of %s and its vias, %g um" % (wiring.LAYER_NAMES[metal], tap_devices[index][0][0], width))
+        device_taps(entry, "d%d" % k, tap_devices[index][0][0], net)
+    return entry
+
+
+side_ladder("vcc", None, "from the VCC pin at the track's left end")
+side_ladder("vbias", "xrbp", "root at R_B's end on the track (R_B and xrrep stay on root)")
+vb3_join = join_x + JOINS["vb3"]
+vb3_ladder = side_ladder("vb3", "xrx", "root at xrx's end on the track (xrx stays on root)", [(vb3_join, "join")])
+link(vb3_ladder, "join", "rb3", through(
+    wiring.vias("via4", 1),
+    wiring.line("m5", abs(rb3_low.center().y - by_name["vb3"]["y"]), 0.6, over_substrate["m5"]),
+    wiring.line("m5", abs(rb3_low.center().x - vb3_join), 0.6, over_substrate["m5"]),
+    stack_vias(rb3_levels["vb3"])), "Metal5 riser from the track to xrb3 beside the quad, 0.6 um, and its vias")
+vb3_ladder["taps"].append({"node": "rb3", "device": {"model": "rppd", "nodes": ["xquad_cb", "vb3", "vss"]},
+                           "terminal": 1})
+
+
+# BASES: from the side block along the twisted Metal4 lines to each unit's pad stack
+def base_ladder(net, first):
+    name = "xt1" if net == "bp" else "xt2"
+    join = join_x + JOINS[net]
+    entry = side_ladder(net, "xrbp" if net == "bp" else "xrbn", "root at R_B's end on the track (R_B stays on root)",
+                        [(join, "join")])
+    line_y = BP_LINE if first else BN_LINE
+    link(entry, "join", "l0", through(wiring.line("m5", qy(line_y) - by_name[net]["y"], 0.6, over_substrate["m5"]),
+                                      wiring.vias("via4", 1)),
+         "Metal5 riser from the track into the quad, 0.6 um")
+    xs = [x for n, x in zip(CE_ORDER, positions) if n == name]
+    line = lambda length: wiring.line("m4", length, JOIN_WIDTH, over_substrate["m4"])
+    start = join - quad_x
+    left = [(x, "c%d" % positions.index(x)) for x in xs if x < 0]
+    right = [(x, "c%d" % positions.index(x)) for x in xs if x > 0]
+    chain(entry, "l0", start, left + [(-1.5 if first else 1.5, "swap")], line,
+          "Metal4 joining line, %g um" % JOIN_WIDTH)
+    if first:
+        bridge = wiring.line("m5", abs(BP_LINE - BN_LINE) + 4.5, 0.4, over_substrate["m5"])
+        link(entry, "swap", "over", through(wiring.vias("via4", 1), bridge, wiring.vias("via4", 1)),
+             "Metal5 bridge where the pair swaps heights on the axis, 0.4 um")
+        chain(entry, "over", 3.0, right, line, "Metal4 joining line, %g um" % JOIN_WIDTH)
+    else:
+        link(entry, "swap", "over", line(abs(BP_LINE - BN_LINE)), "Metal4 jog where the pair swaps heights on the axis")
+        chain(entry, "over", 1.5, right, line, "Metal4 joining line, %g um" % JOIN_WIDTH)
+    for x in xs:
+        c = positions.index(x)
+        here = (BP_LINE if x < 0 else BN_LINE) if first else (BN_LINE if x < 0 else BP_LINE)
+        link(entry, "c%d" % c, "pad%d" % c, through(wiring.vias("via3", 1), wiring.line("m3", BASE_PAD[0] - here, 0.4,
+                                                                                       over_substrate["m3"])),
+             "Metal3 stub up to the unit's pad stack, 0.4 um")
+        link(entry, "pad%d" % c, "mim%d" % c,
+             through(column_stack(x, "m3", "m5", ["via3", "via4"], (-0.975, BASE_PAD[0], 0.975, BASE_PAD[1]), 1.6),
+                     wiring.line("m5", BASE_PAD[0] - mim_y, 1.8, over_plane["m5"])),
+             "16 Via3 and Via4 up the pad, Metal5 down to the LO MIM's bottom plate, 1.8 um")
+        link(entry, "pad%d" % c, "base%d" % c,
+             column_stack(x, "m1", "m3", ["via1", "via2"], (-0.975, BASE_PAD[0], 0.975, BASE_PAD[1]), 1.6),
+             "16 Via1 and Via2 down the pad to the base")
+        unit_tap(entry, "mim%d" % c, "lo_mim", c, 1)
+        unit_tap(entry, "base%d" % c, "ce", c, 1)
+
+
+base_ladder("bp", True)
+base_ladder("bn", False)
+
+# CB BASES: from the CB base MIM's bottom plate through its tabs along the cb line (Metal3 and
+# Metal4 together) to each CB unit, with xrb3 at the line's left end
+cb_ladder = ladder("xquad_cb")
+cb_line_piece = lambda length: wiring.line("m3", length, 2 * CB_WIDTH, over_substrate["m3"])
+for side, name in ((-1, "left"), (1, "right")):
+    tab_counts = [(level, vias_in(level, side * tab_x - 0.7, CB_LINE - 1.0, side * tab_x + 0.7, CB_LINE + 1.0))
+                  for level in ("via4", "via3")]
+    link(cb_ladder, "root", "tab_" + name,
+         through(wiring.line("m5", tab_x - xcb_half, CB_WIDTH, over_substrate["m5"]), stack_vias(tab_counts),
+                 riser("m3", "m5", 1.4)),
+         "root at the CB base MIM's bottom plate: Metal5 tab, 9 Via4 and 9 Via3 down to the cb line")
+    chain(cb_ladder, "tab_" + name, side * tab_x,
+          [(x, "c%d" % c) for c, x in enumerate(positions) if side * x > 0], cb_line_piece,
+          "cb line, Metal3 and Metal4 together, %g um" % CB_WIDTH)
+rb3_x = rb3_high.center().x - quad_x
+link(cb_ladder, "c0", "rb3", through(wiring.line("m3", positions[0] - rb3_x, CB_WIDTH, over_substrate["m3"]),
+                                     stack_vias(rb3_levels["cb"])),
+     "Metal3 on to xrb3 beside the quad, %g um, and its vias" % CB_WIDTH)
+cb_ladder["taps"].append({"node": "rb3", "device": {"model": "rppd", "nodes": ["xquad_cb", "vb3", "vss"]},
+                          "terminal": 0})
+for c, x in enumerate(positions):
+    link(cb_ladder, "c%d" % c, "base%d" % c,
+         column_stack(x, "m1", "m4", ["via3", "via2", "via1"], (-3.0, Y_CB - 2.5, 3.0, Y_CB - 1.0), 1.4),
+         "both base pads, 18 Via3, Via2 and Via1")
+    unit_tap(cb_ladder, "base%d" % c, "cb", c, 1)
+
+
+# MIDDLE NODES: each unit's Metal2 from the CE collector to the CB emitter, and the twisted Metal4
+# lines that join the units of a half
+def middle_ladder(net, first):
+    name = "xt1" if first else "xt2"
+    entry = ladder("xquad_" + net)
+    line = lambda length: wiring.line("m4", length, MID_WIDTH, over_substrate["m4"])
+    xs = [x for n, x in zip(CE_ORDER, positions) if n == name]
+    left = [(x, "c%d" % positions.index(x)) for x in xs if x < 0]
+    right = [(x, "c%d" % positions.index(x)) for x in xs if x > 0]
+    if first:
+        chain(entry, "root", -1.5, left, line, "Metal4 joining line, %g um" % MID_WIDTH)
+        entry["segments"][0]["what"] += ", root at the left end of the Metal3 bridge on the axis"
+        bridge = wiring.line("m3", abs(MIDP_LINE - MIDN_LINE) + 4.5, 0.4, over_substrate["m3"])
+        link(entry, "root", "over", through(wiring.vias("via3", 1), bridge, wiring.vias("via3", 1)),
+             "Metal3 bridge where the pair swaps heights on the axis, 0.4 um")
+        chain(entry, "over", 3.0, right, line, "Metal4 joining line, %g um" % MID_WIDTH)
+    else:
+        chain(entry, "root", 1.5, left, line, "Metal4 joining line, %g um" % MID_WIDTH)
+        entry["segments"][0]["what"] += ", root at the Metal4 jog on the axis"
+        link(entry, "root", "over", line(abs(MIDP_LINE - MIDN_LINE)), "Metal4 jog where the pair swaps heights")
+        chain(entry, "over", 1.5, right, line, "Metal4 joining line, %g um" % MID_WIDTH)
+    for x in xs:
+        c = positions.index(x)
+        here = (MIDP_LINE if (x < 0) == first else MIDN_LINE) if first else (MIDN_LINE if x < 0 else MIDP_LINE)
+        link(entry, "c%d" % c, "riser%d" % c,
+             column_stack(x, "m2", "m4", ["via3", "via2"], (-0.5, here - 0.3, 0.5, here + 0.3), 1.0),
+             "2 Via3 and 2 Via2 down to the unit's Metal2")
+        link(entry, "riser%d" % c, "ce%d" % c,
+             through(wiring.line("m2", here - COLLECTOR_PAD[1], 1.5, over_substrate["m2"]),
+                     wiring.vias("via1", vias_in("via1", x - 0.925, COLLECTOR_PAD[0], x + 0.925, COLLECTOR_PAD[1]))),
+             "Metal2 down to the CE collector pad, 1.5 um, and its 12 Via1")
+        link(entry, "riser%d" % c, "cb%d" % c, wiring.line("m2", Y_CB - 0.785 - here, 1.5, over_substrate["m2"]),
+             "Metal2 up into the CB emitter, 1.5 um")
+        unit_tap(entry, "ce%d" % c, "ce", c, 0)
+        unit_tap(entry, "cb%d" % c, "cb", c, 2)
+
+
+middle_ladder("midp", True)
+middle_ladder("midn", False)
+
+
+# COLLECTORS: from the RF pin down its line, along the high bus of its half and through the
+# crossing to the low bus of the other half, then down each unit's stub and stack
+def collector_ladder(net, side):
+    entry = ladder(net)
+    pin_x = side * RF_PIN_X
+    link(entry, "root", "foot", wiring.line("tm2", RF_PIN_TOP - BUS_Y["high"], 4.0, over_substrate["tm2"]),
+         "TopMetal2 pin line from the %s pin down to the high bus, 4 um" % net.upper())
+    high_line = lambda length: wiring.line(BUS_LAYER["high"], length, BUS_WIDTH, over_substrate[BUS_LAYER["high"]])
+    low_line = lambda length: wiring.line(BUS_LAYER["low"], length, BUS_WIDTH, over_substrate[BUS_LAYER["low"]])
+    mine = [c for c, name in enumerate(CE_ORDER) if NETS[CB_OF[name]][0] == net]
+    high = [(positions[c], "b%d" % c) for c in mine if bus_of[c] == "high"]
+    low = [(positions[c], "b%d" % c) for c in mine if bus_of[c] == "low"]
+    outer = positions[0] - 1.05 if side < 0 else positions[-1] + 1.05
+    chain(entry, "foot", pin_x, high + [(outer, "high_end")], high_line, "high bus, TopMetal2, 4 um")
+    entry["segments"][-1]["what"] += ", on past the last unit"
+    tm2_length, tm1_length = cross_lengths[net]
+    link(entry, "foot", "cross", wiring.line("tm2", tm2_length, BUS_WIDTH, over_substrate["tm2"]),
+         "crossing, TopMetal2, %g um" % BUS_WIDTH)
+    link(entry, "cross", "under", wiring.vias("topvia2", cross_counts[net]), "crossing, TopVia2")
+    inner = min(low, key=lambda stop: abs(stop[0]))
+    link(entry, "under", inner[1], wiring.line("tm1", tm1_length, CROSS_WIDTH, over_substrate["tm1"]),
+         "crossing, TopMetal1, %g um" % CROSS_WIDTH)
+    chain(entry, inner[1], inner[0], [stop for stop in low if stop != inner] + [(-outer, "low_end")], low_line,
+          "low bus, TopMetal1, 4 um")
+    entry["segments"][-1]["what"] += ", on past the last unit"
+    for c in mine:
+        x = positions[c]
+        node = "b%d" % c
+        if bus_of[c] == "high":
+            link(entry, node, "hop%d" % c, wiring.line("tm2", BUS_Y["high"] - HOP_Y, 2.1, over_substrate["tm2"]),
+                 "TopMetal2 stub over the low bus, 2.1 um")
+            link(entry, "hop%d" % c, "stub%d" % c,
+                 wiring.vias("topvia2", vias_in("topvia2", x - 2.0, HOP_Y - 1.0, x + 2.0, HOP_Y + 1.0)),
+                 "TopVia2 down to the TopMetal1 stub")
+            stub_length = HOP_Y - (Y_CB + 1.855)
+            node = "stub%d" % c
+        else:
+            stub_length = BUS_Y["low"] - (Y_CB + 1.855)
+        link(entry, node, "top%d" % c, wiring.line("tm1", stub_length, 2.1, over_substrate["tm1"]),
+             "TopMetal1 stub, 2.1 um")
+        link(entry, "top%d" % c, "col%d" % c,
+             column_stack(x, "m1", "tm1", VIAS + ["topvia1"], (-0.925, Y_CB + 1.0, 0.925, Y_CB + 2.7), 1.8),
+             "collector stack, 12 Via1 to Via4 and 4 TopVia1")
+        unit_tap(entry, "col%d" % c, "cb", c, 0)
+
+
+collector_ladder("rfp", -1)
+collector_ladder("rfn", 1)
+
+# VSS: each CE emitter along the bar to the strap on its outer side, down the strap and through
+# the plane to the VSS pin. The plane's inductance is left out, because the LO tree's figure over
+# the plane is already the loop's. The dummies, the side block and the trap return stay on root.
+vss_ladder = ladder("vss")
+plane_piece = lambda length: dict(wiring.line("m2", length, 1.8 * plane_height, 1.0), l_ph=0.0)
+for side in (-1, 1):
+    feet = [(x + side * COLUMN / 2, "f%d" % c) for c, x in enumerate(positions) if side * x > 0]
+    chain(vss_ladder, "root", 0.0, feet, plane_piece, "plane, Metal1 and Metal2, its inductance in the LO tree's")
+for c, x in enumerate(positions):
+    strap = m12(-0.785 - GROUND_TOP, STRAP_WIDTH, 1.0)
+    strap["l_ph"] = wiring.bar_ph(strap["length_um"], STRAP_WIDTH, 0.9)
+    bar = m12(bar_length, 1.555, 1.0)
+    bar["l_ph"] = wiring.bar_ph(bar_length, 1.555, 0.9)
+    link(vss_ladder, "f%d" % c, "s%d" % c, strap,
+         "strap up from the plane on the unit's outer side, Metal1 and Metal2, 3 um")
+    link(vss_ladder, "s%d" % c, "e%d" % c, bar,
+         "emitter bar to the unit, Metal1 and Metal2; the bar on to the inner strap closes a loop, cut here")
+    unit_tap(vss_ladder, "e%d" % c, "ce", c, 2)
+
+# TRAP RETURN
+# From the balun's trap down to the pad on TopMetal1 between the RF feed lines (BALUN_GAP long and
+# as wide as the pad), down the via wall and along the Metal1 and Metal2 strip to the plane's top
+# edge. Lines take their inductance over the substrate like every other line, the wall Rosa's.
+wall_counts = [(level, vias_in(level, -return_half, RETURN_BOTTOM, return_half, RF_PIN_TOP))
+               for level in VIAS + ["topvia1"]]
+trap_return = through(
+    wiring.line("tm1", BALUN_GAP, 2 * return_half, over_substrate["tm1"]),
+    stack_vias(wall_counts), riser("m1", "tm1", 2 * return_half),
+    m12(return_middle - GROUND_TOP, 2 * STRIP_HALF, over_substrate["m1"]))
+
+for entry in ladders:
+    problems = wiring.ladder_faults(entry)
+    if problems:
+        fail("ladder of %s: %s" % (entry["net"], "; ".join(problems)))
+unit_terminals = [(tap["device"], tap["column"], tap["terminal"]) for entry in ladders for tap in entry["taps"]
+                  if isinstance(tap["device"], str)]
+wanted = [(kind, column, terminal) for column in range(units)
+          for kind, count in (("ce", 3), ("cb", 3), ("lo_mim", 2)) for terminal in range(count)]
+if sorted(unit_terminals) != sorted(wanted):
+    fail("the ladders tap the quad's unit terminals %d times for %d terminals" % (len(unit_terminals), len(wanted)))
 
 PATHS = [
     ("loe", "lo", "LOE pin", "top plate of the end unit's LO MIM", tree, [], "cap_cmim", 0, "loe", None, units),
@@ -1166,7 +1597,8 @@ def rounded(values):
     return {key: round(value, 4) for key, value in values.items()}
 
 
-report = {"paths": [], "insertions": [], "couplings": [], "feeds": {}, "mutual_ph": {},
+report = {"columns": columns_report, "ladders": ladders, "paths": [], "insertions": [], "couplings": [],
+          "feeds": {}, "mutual_ph": {},
           "quad_box_um": [round(qx(left_edge) - 8.0, 2), round(qy(GROUND_BOTTOM) - 2.0, 2),
                           round(qx(right_edge) + 2.0, 2), round(qy(RF_PIN_TOP) + 2.0, 2)]}
 for name, kind, start, end, pieces, extra, model, index, net, also, count in PATHS:
@@ -1189,6 +1621,7 @@ feeds = {
     "llob": wiring.line("tm2", LO_MATCH_GAP, 4.0, over_plane["tm2"]),
     "lrfp": wiring.line("tm2", BALUN_GAP, 4.0, over_substrate["tm2"]),
     "lrfn": wiring.line("tm2", BALUN_GAP, 4.0, over_substrate["tm2"]),
+    "ltrap": trap_return,  # balun's trap to the plane: TopMetal1 and strip as lines over the substrate, wall by Rosa
 }
 report["feeds"] = {name: rounded({key: piece[key] for key in ("r_typ_ohm", "l_ph")}) for name, piece in feeds.items()}
 

@@ -165,6 +165,69 @@ def split(pieces, units):
     return unit, common
 
 
+# LADDERS
+
+def ladder_faults(ladder):
+    """Everything that keeps a ladder from being a tree from root with its taps on it."""
+    faults, parent = [], {}
+    for index, segment in enumerate(ladder.get("segments", [])):
+        start, end = segment.get("from"), segment.get("to")
+        if end == "root" or end in parent or start == end:
+            faults.append(f"segment {index} feeds {end} again")
+        parent[end] = start
+        for key in ("r_typ_ohm", "r_high_ohm", "l_ph", "length_um"):
+            value = segment.get(key)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                faults.append(f"segment {index} has {key} {value!r}")
+        if isinstance(segment.get("r_typ_ohm"), (int, float)) and isinstance(segment.get("r_high_ohm"), (int, float)) \
+                and segment["r_high_ohm"] < segment["r_typ_ohm"]:
+            faults.append(f"segment {index} is below its typical resistance at the high end")
+    reached = {"root"}
+    for node in parent:
+        path, here = [], node
+        while here not in reached and here in parent and here not in path:
+            path.append(here)
+            here = parent[here]
+        if here in reached:
+            reached.update(path)
+    faults += [f"node {node} is not reached from root" for node in parent if node not in reached]
+    faults += [f"tap on {tap.get('node')} is off the ladder" for tap in ladder.get("taps", [])
+               if tap.get("node") not in reached]
+    return faults
+
+
+def between(segments, first, second, key="l_ph"):
+    """The value between two groups of nodes, each group tied, with the segments as a network of
+    that quantity (series adds, parallel adds reciprocals)."""
+    first, second = set(first), set(second)
+    if not first or not second or first & second:
+        raise WiringError("two separate groups of nodes are needed")
+    nodes = sorted({segment["from"] for segment in segments} | {segment["to"] for segment in segments})
+    missing = (first | second) - set(nodes)
+    if missing:
+        raise WiringError("no segment reaches " + ", ".join(sorted(missing)))
+    index = {node: 0 if node in first else 1 if node in second else None for node in nodes}
+    count = 2
+    for node in nodes:
+        if index[node] is None:
+            index[node], count = count, count + 1
+    matrix = np.zeros((count, count))
+    for segment in segments:
+        value = segment.get(key)
+        if not isinstance(value, (int, float)) or not value > 0:
+            raise WiringError(f"segment {segment.get('from')} to {segment.get('to')} has {key} {value!r}")
+        a, b = index[segment["from"]], index[segment["to"]]
+        if a == b:
+            continue
+        for i, j, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            matrix[i, j] += sign / value
+    kept = [k for k in range(count) if k != 1]
+    reduced = matrix[np.ix_(kept, kept)]
+    if np.linalg.matrix_rank(reduced) < len(kept):
+        raise WiringError("the two groups are not joined by the segments")
+    return float(np.linalg.solve(reduced, np.eye(count)[kept, 0])[0])
+
+
 # CURRENT DENSITY
 
 def line_limit_ma(layer, width):

@@ -14,6 +14,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import measure  # noqa: E402
+import wired  # noqa: E402
 import viedra_model as model  # noqa: E402
 
 F_LO = model.F_LO
@@ -51,14 +52,16 @@ class CharacteriseError(Exception):
 
 # NETLIST
 
-CE_UNIT = re.compile(r"^(X\S+)\s+xquad_mid([pn])\s+b([pn])\s+vss\s+vss\s+npn13g2\b(.*)$", re.IGNORECASE)
+CE_UNIT = re.compile(r"^(X\S+)\s+(xquad_mid([pn])\S*)\s+(b([pn])\S*)\s+(vss\S*)\s+(vss\S*)\s+npn13g2\b(.*)$",
+                     re.IGNORECASE)
 
 
 def sense_netlist(text, probes=()):
-    """The extracted core with a 0 V sensor between each CE half's collectors and its middle node.
+    """The core with a 0 V sensor between each CE unit's collector and its node of the middle
+    node's wiring (vsense_cep0 to vsense_cep7, vsense_cen0 to vsense_cen7).
 
-    Every other device and every parasitic capacitor stays where the extraction put it. Each probe
-    (hertz, differential peak amps) is a current into the middle nodes that drives the CB stage alone.
+    Every other device and every parasitic stays where it was. Each probe (hertz, differential
+    peak amps) is a current into the middle nodes that drives the CB stage alone.
     """
     lines = text.splitlines()
     inside = False
@@ -69,8 +72,6 @@ def sense_netlist(text, probes=()):
         if lower.startswith(".subckt viedra_core"):
             inside = True
         elif inside and lower.startswith(".ends"):
-            out.append("vsense_cep xquad_midp xquad_cep 0")
-            out.append("vsense_cen xquad_midn xquad_cen 0")
             for k, (hertz, amps) in enumerate(probes):
                 for half, sign in (("p", 1), ("n", -1)):
                     out.append(f"bprobe{k}{half} 0 xquad_mid{half} i = time < {PROBE_STOP:g} ? "
@@ -78,16 +79,30 @@ def sense_netlist(text, probes=()):
             inside = False
         match = CE_UNIT.match(line.strip()) if inside else None
         if match:
-            name, half, base, rest = match.groups()
-            if half.lower() != base.lower():
-                raise CharacteriseError(f"{name}: collector half {half} and base half {base} differ")
-            counts[half.lower()] += 1
-            line = f"{name} xquad_ce{half.lower()} b{base.lower()} vss vss npn13g2{rest}"
+            name, collector, half, base, base_half, emitter, body, rest = match.groups()
+            half = half.lower()
+            if half != base_half.lower():
+                raise CharacteriseError(f"{name}: collector half {half} and base half {base_half} differ")
+            sensor = f"vsense_ce{half}{counts[half]}"
+            out.append(f"{sensor} {collector} {sensor}_c 0")
+            counts[half] += 1
+            line = f"{name} {sensor}_c {base} {emitter} {body} npn13g2{rest}"
         out.append(line)
     if counts["p"] == 0 or counts["p"] != counts["n"]:
         raise CharacteriseError(f"found {counts['p']} and {counts['n']} CE units in the halves "
                                 "of viedra_core (an extracted netlist with xquad_midp/n is needed)")
     return "\n".join(out) + "\n", counts["p"]
+
+
+def sensors(half, count):
+    return [f"v.xcore.vsense_ce{half}{k}#branch" for k in range(count)]
+
+
+def sensed(waves, half):
+    names = [name for name in waves if name.startswith(f"v.xcore.vsense_ce{half}")]
+    if not names:
+        raise CharacteriseError(f"no CE sensor of the {half} half in the block run")
+    return names
 
 
 # DECKS
@@ -154,8 +169,7 @@ wrdata {output} {" ".join(saves)}
 
 
 BLOCK_SAVES = ["v(rf)", "v(xcore.bp)", "v(xcore.bn)", "v(xcore.xquad_midp)", "v(xcore.xquad_midn)",
-               "v(xcore.xquad_cb)", "vsense_rfp#branch", "vsense_rfn#branch",
-               "v.xcore.vsense_cep#branch", "v.xcore.vsense_cen#branch"]
+               "v(xcore.xquad_cb)", "vsense_rfp#branch", "vsense_rfn#branch"]
 PHASE_SAVES = ["v(xcore.bp)", "v(xcore.bn)", "v(xcore.xquad_midp)", "v(xcore.xquad_midn)",
                "v(xcore.xquad_cb)"]
 
@@ -276,7 +290,7 @@ def measure_level(time, waves, if_dbm, start, stop, probed):
     grid = uniform(time, column(waves, "v(rf)"), start, stop)[0]
     v_ce = sampled("v(xcore.bp)") - sampled("v(xcore.bn)")
     v_mid = sampled("v(xcore.xquad_midp)") - sampled("v(xcore.xquad_midn)")
-    i_ce = sampled("v.xcore.vsense_cep#branch") - sampled("v.xcore.vsense_cen#branch")
+    i_ce = sum(sampled(name) for name in sensed(waves, "p")) - sum(sampled(name) for name in sensed(waves, "n"))
     i_cb = sampled("vsense_rfp#branch") - sampled("vsense_rfn#branch")
 
     if probed is None:
@@ -329,17 +343,27 @@ def drive_phase_deg(time, waves, start, stop):
     return math.degrees(cmath.phase(sum(cmath.exp(1j * a) for a in angles)))
 
 
-def write_netlist(folder, netlist_path, name, probes=()):
-    with open(netlist_path) as handle:
-        sensed, _ = sense_netlist(handle.read(), probes)
+def wired_netlist(netlist_path, corner, bare=False):
+    """The extracted core with the layout report's wiring, as the RF benches simulate it, or
+    as it is for the records that compare the two."""
+    try:
+        text = wired.read_text(netlist_path, "extracted netlist")
+        return text if bare else wired.wire(text, wired.load_report(wired.REPORT), corner)
+    except wired.WiredError as error:
+        raise CharacteriseError(str(error))
+
+
+def write_netlist(folder, netlist_path, name, corner, probes=(), bare=False):
+    text, count = sense_netlist(wired_netlist(netlist_path, corner, bare), probes)
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
-        handle.write(sensed)
-    return path
+        handle.write(text)
+    return path, count
 
 
-def characterise(root, folder, header, netlist_path):
-    netlist = write_netlist(folder, netlist_path, "cells_probed.spice", PROBES_RF + PROBES_IF)
+def characterise(root, folder, header, netlist_path, corner, bare=False):
+    netlist, count = write_netlist(folder, netlist_path, "cells_probed.spice", corner, PROBES_RF + PROBES_IF, bare)
+    saves = BLOCK_SAVES + sensors("p", count) + sensors("n", count)
 
     run_ngspice(folder, "output_network", balun_deck(root, header, "output_network.txt"))
     transimpedance = read_transimpedance(os.path.join(folder, "output_network.txt"))
@@ -352,7 +376,7 @@ def characterise(root, folder, header, netlist_path):
         output = f"block_{mode}.txt"
         run_ngspice(folder, f"block_{mode}",
                     deck(root, header, netlist, mode, stop, chosen[0][1] - 0.1e-9,
-                         points[:2 * len(chosen) - 1], BLOCK_SAVES, output))
+                         points[:2 * len(chosen) - 1], saves, output))
         time, waves = read_waveform(os.path.join(folder, output))
         levels = [measure_level(time, waves, *chosen[0], None)]
         levels += [measure_level(time, waves, *window, levels[0].probed) for window in chosen[1:]]
@@ -432,10 +456,11 @@ def summarise(transimpedance, results):
                                                           [level.transistor_dbm for level in high]))
 
 
-def phase_only(root, folder, header, netlist):
+def phase_only(root, folder, header, netlist_path, corner, bare=False):
     """The drive phase reads node voltages only, so the netlist goes in without sensors."""
-    if not os.path.isfile(netlist):
-        raise CharacteriseError(f"{netlist}: no such netlist")
+    netlist = os.path.join(folder, "cells_wired.spice")
+    with open(netlist, "w") as handle:
+        handle.write(wired_netlist(netlist_path, corner, bare))
     for mode in ("high", "low"):
         output = f"phase_{mode}.txt"
         run_ngspice(folder, f"phase_{mode}",
@@ -448,18 +473,21 @@ def phase_only(root, folder, header, netlist):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Block runs of the Viedra stages and the model built on them")
     parser.add_argument("what", choices=["model", "phase"])
+    parser.add_argument("--bare", action="store_true", help="the extraction without its wiring, for records")
     args = parser.parse_args(argv)
     try:
-        env = {name: os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+        env = {name: os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")}
     except KeyError as missing:
         print(f"characterise: {missing} is not set", file=sys.stderr)
         return 2
     root = os.getcwd()
     try:
         if args.what == "phase":
-            phase_only(root, env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+            phase_only(root, env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_CORNER"],
+                       args.bare)
         else:
-            summarise(*characterise(root, env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+            summarise(*characterise(root, env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                    env["SIGNOFF_CORNER"], args.bare))
     except (CharacteriseError, model.ModelError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

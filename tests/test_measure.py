@@ -212,12 +212,23 @@ def test_stab_report_reads_every_node(tmp_path, capsys):
     for mode in ("high", "low"):
         for port in ("lo", "rf"):
             common = steady if (mode, port) == ("low", "rf") else ring
-            write_waveform(tmp_path / f"stab_{mode}_{port}.txt", time, {"rf": ring, "loe": ring, "lob": ring, "cm": common})
+            middle = steady if (mode, port) == ("high", "lo") else ring
+            write_waveform(tmp_path / f"stab_{mode}_{port}.txt", time,
+                           {"rf": ring, "loe": ring, "lob": ring, "cm": common, "mid": middle})
     assert measure.main(["stab", "--folder", str(tmp_path)]) == 0
     values = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()]
-    assert len(values) == 16
-    assert max(values) == pytest.approx(0.0, abs=0.2)
-    assert sorted(values)[-2] < -40
+    assert len(values) == 20
+    assert sorted(values)[-2:] == pytest.approx([0.0, 0.0], abs=0.2)
+    assert sorted(values)[-3] < -40
+
+
+def test_stab_without_the_middle_node_fails(tmp_path):
+    time = np.linspace(0, 5e-9, 20001)
+    ring = np.where(time < 1e-9, 0, np.exp(-(time - 1e-9) / 50e-12) * np.sin(2 * math.pi * 140e9 * time))
+    for mode in ("high", "low"):
+        for port in ("lo", "rf"):
+            write_waveform(tmp_path / f"stab_{mode}_{port}.txt", time, {"rf": ring, "loe": ring, "lob": ring, "cm": ring})
+    assert measure.main(["stab", "--folder", str(tmp_path)]) == 1
 
 
 @pytest.mark.parametrize("first,second", [(1.31, 1.12), (1.12, 1.31)])

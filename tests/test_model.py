@@ -182,10 +182,25 @@ C1 xquad_midp vss 1f
 def test_sense_netlist_moves_only_the_ce_collectors():
     text, units = characterise.sense_netlist(NETLIST)
     assert units == 2
-    assert text.count("xquad_cep bp vss vss npn13g2") == 2
+    assert "X1 vsense_cep0_c bp vss vss npn13g2" in text and "X2 vsense_cep1_c bp vss vss npn13g2" in text
     assert "X5 rfp xquad_cb xquad_midp vss npn13g2" in text
     assert "C1 xquad_midp vss 1f" in text
-    assert "vsense_cep xquad_midp xquad_cep 0" in text
+    assert "vsense_cep0 xquad_midp vsense_cep0_c 0" in text
+
+
+def test_sense_netlist_keeps_each_unit_on_its_own_wiring_node():
+    wired_text = NETLIST.replace("X1 xquad_midp bp vss vss", "X1 xquad_midp_w_c2 bp_w_base2 vss_w_e2 vss")
+    text, units = characterise.sense_netlist(wired_text)
+    assert units == 2
+    assert "vsense_cep0 xquad_midp_w_c2 vsense_cep0_c 0" in text
+    assert "X1 vsense_cep0_c bp_w_base2 vss_w_e2 vss npn13g2" in text
+
+
+def test_sensed_currents_found_by_half():
+    waves = {"v.xcore.vsense_cep0#branch": 1, "v.xcore.vsense_cep1#branch": 2, "v.xcore.vsense_cen0#branch": 3}
+    assert characterise.sensed(waves, "p") == ["v.xcore.vsense_cep0#branch", "v.xcore.vsense_cep1#branch"]
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.sensed({"v(rf)": 0}, "n")
 
 
 def test_sense_netlist_fails_without_ce_units():

@@ -89,6 +89,53 @@ def test_split_weights_shared_pieces():
         wiring.split(pieces, 2)
 
 
+# LADDERS
+
+def tree():
+    segment = {"r_typ_ohm": 1.0, "r_high_ohm": 2.0, "l_ph": 3.0, "length_um": 4.0}
+    ends = [("root", "a"), ("a", "b"), ("a", "c")]
+    return {"net": "loe", "segments": [dict(segment, **{"from": start, "to": end}) for start, end in ends],
+            "taps": [{"node": "b"}, {"node": "c"}]}
+
+
+def test_ladder_faults_pass_a_tree_and_name_each_break():
+    assert wiring.ladder_faults(tree()) == []
+    twice = tree()
+    twice["segments"].append(dict(twice["segments"][1], **{"from": "c"}))
+    assert wiring.ladder_faults(twice) == ["segment 3 feeds b again"]
+    orphan = tree()
+    orphan["segments"][1]["from"] = "nowhere"
+    assert wiring.ladder_faults(orphan) == ["node b is not reached from root", "tap on b is off the ladder"]
+    off = tree()
+    off["taps"].append({"node": "d"})
+    assert wiring.ladder_faults(off) == ["tap on d is off the ladder"]
+    garbled = tree()
+    garbled["segments"][2]["l_ph"] = -1.0
+    garbled["segments"][0]["r_high_ohm"] = 0.5
+    assert wiring.ladder_faults(garbled) == ["segment 0 is below its typical resistance at the high end",
+                                            "segment 2 has l_ph -1.0"]
+
+
+def test_value_between_groups_of_nodes():
+    segments = [{"from": "root", "to": "a", "l_ph": 1.0}, {"from": "a", "to": "b", "l_ph": 2.0},
+                {"from": "a", "to": "c", "l_ph": 6.0}]
+    # 1 pH, then 2 and 6 pH in parallel
+    assert wiring.between(segments, ["root"], ["b", "c"]) == pytest.approx(2.5)
+    assert wiring.between(segments, ["b", "c"], ["root"]) == pytest.approx(2.5)
+    assert wiring.between(segments, ["b"], ["c"]) == pytest.approx(8.0)
+    assert wiring.between(segments, ["c"], ["b"]) == pytest.approx(8.0)
+    assert wiring.between(segments, ["root", "b"], ["c"]) == pytest.approx(6.0 + 1.0 * 2.0 / 3.0)
+
+
+def test_value_between_fails_on_bad_groups_or_values():
+    segments = [{"from": "root", "to": "a", "l_ph": 1.0}, {"from": "x", "to": "y", "l_ph": 1.0}]
+    for first, second in ((["root"], ["root"]), ([], ["a"]), (["root"], ["nowhere"]), (["root"], ["y"])):
+        with pytest.raises(wiring.WiringError):
+            wiring.between(segments, first, second)
+    with pytest.raises(wiring.WiringError):
+        wiring.between([{"from": "root", "to": "a", "l_ph": 0.0}], ["root"], ["a"])
+
+
 # CURRENT DENSITY
 
 def test_density_faults_name_the_short_one():

@@ -1,258 +1,21 @@
-import copy
 import json
+import math
 import os
-import shutil
+import shlex
 import sys
+import tomllib
 
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import wired  # noqa: E402
 import wiring_runs as wr  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
-CORE = os.path.join(CASES, "wiring_core.spice")
-REPORT = os.path.join(CASES, "wiring_report.json")
-TOP_FOLDER = os.path.join(CASES, "wiring_cir")
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-
-
-def core_text():
-    with open(CORE) as handle:
-        return handle.read()
-
-
-def report():
-    return wr.load_report(REPORT)
-
-
-def devices_and_elements(text):
-    """Device nodes by name, and the added R and L as (name, node, node, value in ohm or pH)."""
-    devices, added = {}, []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith(("*", ".")):
-            continue
-        if fields[0][0] in "Xx":
-            devices[fields[0]] = fields[1:]
-        elif fields[0].startswith(("Rwire", "Lwire")):
-            value = float(fields[3].rstrip("p"))
-            added.append((fields[0], fields[1], fields[2], value))
-    return devices, added
-
-
-def path_to(node, net, added):
-    """Series R (ohm) and L (pH) from node to net through the added elements."""
-    resistance = inductance = 0.0
-    steps = 0
-    while node != net:
-        ahead = [element for element in added if element[1] == node]
-        assert len(ahead) == 1, f"{node} leads to {len(ahead)} elements"
-        name, _, node, value = ahead[0]
-        if name.startswith("R"):
-            resistance += value
-        else:
-            inductance += value
-        steps += 1
-        assert steps < 10
-    return resistance, inductance
-
-
-def write(path, text):
-    with open(path, "w") as handle:
-        handle.write(text)
-    return str(path)
-
-
-# INSERTION
-
-def test_known_insertion_typical():
-    text, summary = wr.insert_wiring(core_text(), report()["insertions"], "tt")
-    devices, added = devices_and_elements(text)
-
-    assert summary[0]["devices"] == ["X0", "X1", "X2"]
-    assert summary[1]["devices"] == ["X4", "X5", "X6"]
-    assert devices["X0"] == ["loe_wire1_0", "bp", "cap_cmim", "l=3.44u", "w=3.44u"]
-    assert devices["X2"][0] == "loe_wire1_2"
-    assert devices["X4"][:4] == ["xquad_midp", "bp", "vss_wire2_0", "vss"]
-    assert devices["X6"][2] == "vss_wire2_2"
-
-    # LOB's MIM, the T3 unit, the dummy and the replica stay where they were
-    assert devices["X3"][:2] == ["xquad_cb", "lob"]
-    assert devices["X7"][:4] == ["rfp", "xquad_cb", "xquad_midp", "vss"]
-    assert devices["X8"][:4] == ["vss", "vss", "vss", "vss"]
-    assert devices["Xbias_xqrep"][:4] == ["xbias_col", "xbias_brep", "vss", "vss"]
-    assert "Cw0 loe vss 2.0153e-15" in text
-    assert "Cw1 bp loe 1.80522e-15" in text
-
-    # Three units of R and L and a common R and L, then three of R and L and a common L alone
-    assert len([name for name, *_ in added if name.startswith("Rwire1") or name.startswith("Lwire1")]) == 8
-    assert len([name for name, *_ in added if name.startswith("Rwire2") or name.startswith("Lwire2")]) == 7
-    assert "Rwire2_common" not in text
-    assert path_to("loe_wire1_1", "loe", added) == pytest.approx((1.2, 48.0))
-    assert path_to("vss_wire2_0", "vss", added) == pytest.approx((0.5, 9.0))
-
-
-def test_slow_corners_take_high_end_resistance():
-    insertions = report()["insertions"]
-    for corner, expected in (("slow_hot", (2.35, 48.0)), ("slow_cold", (2.35, 48.0)),
-                             ("fast_cold", (1.2, 48.0)), ("fast_hot", (1.2, 48.0))):
-        text, _ = wr.insert_wiring(core_text(), insertions, corner)
-        assert path_to("loe_wire1_0", "loe", devices_and_elements(text)[1]) == pytest.approx(expected)
-
-
-def test_unknown_corner_fails():
-    with pytest.raises(wr.WiringError):
-        wr.insert_wiring(core_text(), report()["insertions"], "nocorner")
-
-
-def test_zero_elements_join_their_nodes():
-    insertions = copy.deepcopy(report()["insertions"])[:1]
-    insertions[0]["unit"] = {"r_typ_ohm": 0.0, "r_high_ohm": 0.0, "l_ph": 0.0}
-    text, _ = wr.insert_wiring(core_text(), insertions, "tt")
-    devices, added = devices_and_elements(text)
-    assert devices["X0"][0] == "loe_wire1_hub"
-    assert [name for name, *_ in added] == ["Rwire1_common", "Lwire1_common"]
-
-    insertions[0]["common"] = {"r_typ_ohm": 0.0, "r_high_ohm": 0.0, "l_ph": 0.0}
-    text, _ = wr.insert_wiring(core_text(), insertions, "tt")
-    devices, added = devices_and_elements(text)
-    assert devices["X0"][0] == "loe"
-    assert added == []
-
-
-def test_generator_named_first():
-    text, _ = wr.insert_wiring(core_text(), report()["insertions"], "slow_hot")
-    assert text.splitlines()[0].startswith("* Written by benches/wiring_runs.py")
-    assert "high-end" in text.splitlines()[0]
-
-
-def test_unit_count_differing_fails():
-    insertions = copy.deepcopy(report()["insertions"])
-    insertions[1]["units"] = 4
-    with pytest.raises(wr.WiringError, match="3 npn13G2 devices"):
-        wr.insert_wiring(core_text(), insertions, "tt")
-
-
-@pytest.mark.parametrize("key,value", [("net", "loe_far"), ("model", "cap_rfcmim")])
-def test_net_or_model_not_found_fails(key, value):
-    insertions = copy.deepcopy(report()["insertions"])
-    insertions[0][key] = value
-    with pytest.raises(wr.WiringError, match="no (net|device)"):
-        wr.insert_wiring(core_text(), insertions, "tt")
-
-
-def test_also_net_not_found_fails():
-    insertions = copy.deepcopy(report()["insertions"])
-    insertions[1]["also"]["nets"] = ["xquad_midp", "xquad_mid"]
-    with pytest.raises(wr.WiringError, match="xquad_mid"):
-        wr.insert_wiring(core_text(), insertions, "tt")
-
-
-def test_earlier_insertion_does_not_hide_units():
-    insertions = copy.deepcopy(report()["insertions"])
-    collectors = {"net": "xquad_midp", "model": "npn13g2", "terminal": 0, "also": None, "units": 2,
-                  "unit": {"r_typ_ohm": 1.0, "r_high_ohm": 1.9, "l_ph": 2.0},
-                  "common": {"r_typ_ohm": 0.0, "r_high_ohm": 0.0, "l_ph": 0.0}}
-    text, summary = wr.insert_wiring(core_text(), [collectors] + insertions, "tt")
-    devices, _ = devices_and_elements(text)
-    assert summary[0]["devices"] == ["X4", "X5"]
-    assert summary[2]["devices"] == ["X4", "X5", "X6"]
-    assert devices["X4"][:4] == ["xquad_midp_wire1_0", "bp", "vss_wire3_0", "vss"]
-
-
-def test_terminal_moved_twice_fails():
-    insertions = copy.deepcopy(report()["insertions"])
-    with pytest.raises(wr.WiringError, match="moved by an earlier insertion"):
-        wr.insert_wiring(core_text(), insertions + insertions[1:], "tt")
-
-
-def test_continuation_comments_go_to_the_end():
-    text = "xtr rfp ct rfn rf vss xfmr_q15\n+ lp=70p    ; one\n+ ls=70p ; two\nxcp rfp rfn cap_cmim\n"
-    lines = wr.logical_lines(text)
-    assert lines == [(1, "xtr rfp ct rfn rf vss xfmr_q15 lp=70p ls=70p ; one ; two"), (4, "xcp rfp rfn cap_cmim")]
-    element = wr.parse_element(1, lines[0][1])
-    assert element.model == "xfmr_q15" and element.parameters == ["lp=70p", "ls=70p"]
-
-
-def test_fresh_node_already_taken_fails():
-    text = core_text().replace("Cw2 xquad_midp vss", "Cw2 loe_wire1_hub vss")
-    with pytest.raises(wr.WiringError, match="already"):
-        wr.insert_wiring(text, report()["insertions"], "tt")
-
-
-# GARBLED OR MISSING INPUTS
-
-def test_missing_report_fails(tmp_path):
-    with pytest.raises(wr.WiringError, match="no wiring report"):
-        wr.load_report(str(tmp_path / "viedra_core_wiring.json"))
-
-
-def test_garbled_report_fails(tmp_path):
-    with open(REPORT) as handle:
-        text = handle.read()
-    with pytest.raises(wr.WiringError, match="not JSON"):
-        wr.load_report(write(tmp_path / "cut.json", text[: len(text) // 2]))
-
-
-@pytest.mark.parametrize("change", [
-    lambda data: data["insertions"][0].pop("units"),
-    lambda data: data["insertions"][0].update(units=2.5),
-    lambda data: data["insertions"][0].update(terminal=-1),
-    lambda data: data["insertions"][0]["unit"].update(r_typ_ohm="1.1"),
-    lambda data: data["insertions"][0]["unit"].update(l_ph=-40.0),
-    lambda data: data["insertions"][0]["common"].update(r_typ_ohm=0.2, r_high_ohm=0.1),
-    lambda data: data["insertions"][1]["also"].update(nets=[]),
-    lambda data: data.update(insertions=[]),
-    lambda data: data.pop("couplings"),
-    lambda data: data["couplings"][0].update(k=1.5),
-    lambda data: data["couplings"][0].pop("second"),
-])
-def test_report_with_a_bad_entry_fails(tmp_path, change):
-    with open(REPORT) as handle:
-        data = json.load(handle)
-    change(data)
-    with pytest.raises(wr.WiringError):
-        wr.load_report(write(tmp_path / "bad.json", json.dumps(data)))
-
-
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(wr.WiringError, match="no extracted netlist"):
-        wr.read_text(str(tmp_path / "viedra_core.spice"), "extracted netlist")
-
-
-@pytest.mark.parametrize("old,new", [
-    (".ends viedra_core\n", ""),
-    ("X5 xquad_midp bp vss vss npn13g2 nx=1", "X5 xquad_midp"),
-    ("X5 xquad_midp bp vss vss npn13g2 nx=1", "X5 xquad_midp bp vss vss npn13g2 nx=1 1u"),
-    ("Cw2 xquad_midp vss 1.8331e-16", "V1 xquad_midp vss 0"),
-    ("Cw2 xquad_midp vss 1.8331e-16", "Cw2 xquad_midp"),
-    (".subckt viedra_core", ".subckt viedra_corex"),
-])
-def test_garbled_netlist_fails(old, new):
-    text = core_text()
-    assert old in text
-    with pytest.raises(wr.WiringError):
-        wr.insert_wiring(text.replace(old, new), report()["insertions"], "tt")
-
-
-def test_twice_defined_cell_fails():
-    with pytest.raises(wr.WiringError, match="2 definitions"):
-        wr.insert_wiring(core_text() * 2, report()["insertions"], "tt")
-
-
-def test_continued_device_line_is_read():
-    text = core_text().replace("X6 xquad_midn bn vss vss npn13g2 nx=1", "X6 xquad_midn bn\n+ vss vss npn13g2 nx=1")
-    out, summary = wr.insert_wiring(text, report()["insertions"], "tt")
-    assert summary[1]["devices"] == ["X4", "X5", "X6"]
-    assert "X6 xquad_midn bn vss_wire2_2 vss npn13g2 nx=1" in out
-
-
-# COUPLINGS
-
-def top_folder(tmp_path):
-    folder = tmp_path / "cir"
-    shutil.copytree(TOP_FOLDER, folder)
-    return str(folder)
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+CONFIG = os.path.join(ROOT, "signoff", "viedra.toml")
+CORE_CONFIG = os.path.join(ROOT, "signoff", "viedra_core.toml")
+DECK = os.path.join(ROOT, "benches", "conv.sp")
 
 
 def read(path):
@@ -260,305 +23,456 @@ def read(path):
         return handle.read()
 
 
-def test_couplings_go_into_the_subckt_of_their_inductors(tmp_path):
-    folder = top_folder(tmp_path)
-    places = wr.place_couplings(folder, report()["couplings"])
-    assert places == [("viedra.spice", "viedra"), ("feeds.spice", "viedra_feeds")]
-
-    lines = read(os.path.join(folder, "viedra.spice")).splitlines()
-    k_line = lines.index("Kwire_llo_lrfp llo lrfp 0.001")
-    assert lines.index(".subckt viedra vcc vss lo ifp ifn rf range") < k_line == lines.index(".ends viedra") - 1
-    assert "lloe" not in "\n".join(lines)
-
-    lines = read(os.path.join(folder, "feeds.spice")).splitlines()
-    k_line = lines.index("Kwire_lloe_lrfp lloe lrfp 0.409")
-    assert k_line == lines.index(".ends viedra_feeds") - 1
-    assert "llo " not in "\n".join(lines)
-
-    # Nothing else changes
-    for name in ("viedra.spice", "feeds.spice"):
-        kept = [line for line in read(os.path.join(folder, name)).splitlines()
-                if not line.startswith("Kwire") and not line.startswith("* Couplings")]
-        assert kept == read(os.path.join(TOP_FOLDER, name)).splitlines()
-
-
-@pytest.mark.parametrize("first,second", [("llo", "lspare"), ("lloe", "lunused"), ("llo", "lnone"),
-                                          ("llo", "lloe")])
-def test_coupling_without_a_subckt_holding_both_fails(tmp_path, first, second):
-    with pytest.raises(wr.WiringError, match="0 subckts"):
-        wr.place_couplings(top_folder(tmp_path), [{"first": first, "second": second, "k": 0.01}])
-
-
-def test_coupling_held_twice_fails(tmp_path):
-    folder = top_folder(tmp_path)
-    path = os.path.join(folder, "viedra.spice")
+def write(path, text):
+    os.makedirs(os.path.dirname(str(path)), exist_ok=True)
     with open(path, "w") as handle:
-        handle.write(read(os.path.join(TOP_FOLDER, "viedra.spice")).replace("llo lo", "lloe lo"))
-    with pytest.raises(wr.WiringError, match="2 subckts"):
-        wr.place_couplings(folder, [{"first": "lloe", "second": "lrfp", "k": 0.01}])
-
-
-def test_couplings_that_are_not_positive_definite_fail(tmp_path):
-    folder = tmp_path / "cir"
-    folder.mkdir()
-    inductors = [f"l{name} {name} 0 7p" for name in ("loe", "lob", "rfp", "rfn")]
-    lines = [".subckt viedra a b c d"] + inductors + [".ends viedra"]
-    write(folder / "viedra.spice", "\n".join(lines) + "\n")
-    # The layout's four feed couplings with none between the two RF lines: least eigenvalue -0.026
-    couplings = [{"first": first, "second": second, "k": k} for first, second, k in
-                 (("lloe", "lrfp", 0.409), ("lloe", "lrfn", 0.409), ("llob", "lrfp", 0.599), ("llob", "lrfn", 0.599))]
-    with pytest.raises(wr.WiringError, match="not positive definite"):
-        wr.place_couplings(str(folder), couplings)
-    couplings[2]["k"] = couplings[3]["k"] = 0.5
-    assert wr.place_couplings(str(folder), couplings) == [("viedra.spice", "viedra")] * 4
-
-
-def test_duplicate_or_self_coupling_fails(tmp_path):
-    folder = top_folder(tmp_path)
-    with pytest.raises(wr.WiringError, match="already"):
-        wr.place_couplings(folder, [{"first": "llo", "second": "lrfp", "k": 0.01}] * 2)
-    with pytest.raises(wr.WiringError, match="itself"):
-        wr.place_couplings(folder, [{"first": "llo", "second": "llo", "k": 0.01}])
-
-
-def test_missing_included_file_fails(tmp_path):
-    folder = top_folder(tmp_path)
-    os.remove(os.path.join(folder, "feeds.spice"))
-    with pytest.raises(wr.WiringError, match="no included netlist"):
-        wr.place_couplings(folder, report()["couplings"])
-
-
-def test_append_couplings_checks_its_subckt():
-    text = read(os.path.join(TOP_FOLDER, "viedra.spice"))
-    with pytest.raises(wr.WiringError, match="no inductor lloe in subckt viedra"):
-        wr.append_couplings(text, [{"first": "lloe", "second": "lrfp", "k": 0.4}])
-    assert wr.append_couplings(text, []) == text
-
-
-# CONFIGURATIONS
-
-def test_rc_copy_of_the_configuration():
-    path = os.path.join(ROOT, "signoff", "viedra.toml")
-    with open(path) as handle:
-        text = handle.read()
-    edited = wr.edit_cell(text, path, "viedra_core", parasitics="rc")
-    assert 'parasitics = "rc"' in edited
-    assert edited.count("parasitics") == 1
-    assert 'include = "signoff/viedra.limits.toml"' in edited
-    assert len(edited.splitlines()) == len(text.splitlines())
-
-
-def test_bounded_copy_of_the_configuration():
-    path = os.path.join(ROOT, "signoff", "viedra.toml")
-    with open(path) as handle:
-        text = handle.read()
-    edited = wr.edit_cell(text, path, "viedra_core", drop=("layout", "parasitics"))
-    assert "parasitics" not in edited and "build/gds/viedra_core.gds" not in edited
-    assert 'schematic = "cir/viedra_core.spice"' in edited
-
-
-def test_patience_is_the_only_change():
-    path = os.path.join(ROOT, "signoff", "viedra.toml")
-    text = read(path)
-    edited = wr.with_patience(text, path, 3)
-    assert edited.splitlines()[0] == "patience = 3"
-    assert edited.splitlines()[1:] == text.splitlines()
-    with pytest.raises(wr.WiringError, match="already"):
-        wr.with_patience(edited, path, 2)
-
-
-def test_configuration_without_the_key_fails():
-    text = '[[cell]]\nname = "viedra_core"\nschematic = "cir/viedra_core.spice"\n'
-    with pytest.raises(wr.WiringError, match="no parasitics"):
-        wr.edit_cell(text, "case", "viedra_core", parasitics="rc")
-    with pytest.raises(wr.WiringError, match="0 \\[\\[cell\\]\\] tables"):
-        wr.edit_cell(text, "case", "viedra_top", parasitics="rc")
-
-
-def test_project_copy(tmp_path):
-    root = tmp_path / "root"
-    for name in wr.COPIED:
-        (root / name).mkdir(parents=True)
-    shutil.rmtree(root / "cir")
-    shutil.copytree(TOP_FOLDER, root / "cir")
-    write(root / "cir" / "viedra_core.spice", ".subckt viedra_core vcc vss\n.ends viedra_core\n")
-    write(root / "signoff" / "viedra.toml", '[[cell]]\nname = "viedra_core"\nschematic = "cir/viedra_core.spice"\n'
-          'layout = "build/gds/viedra_core.gds"\nparasitics = "c"\nbench = "conv"\n')
-    folder = tmp_path / "copy"
-    summary, places = wr.project_copy(str(folder), core_text(), report(), "slow_hot", root=str(root), patience=3)
-
-    assert [item["unit"] for item in summary] == [(2.2, 40.0), (0.9, 6.0)]
-    assert places == [("viedra.spice", "viedra"), ("feeds.spice", "viedra_feeds")]
-    assert "Rwire1_0 loe_wire1_0 loe_wire1_0_mid 2.2" in read(folder / "cir" / "viedra_core.spice")
-    assert "Kwire_llo_lrfp llo lrfp 0.001" in read(folder / "cir" / "viedra.spice")
-    assert "Kwire_lloe_lrfp lloe lrfp 0.409" in read(folder / "cir" / "feeds.spice")
-    config = read(folder / "signoff" / "viedra.toml")
-    assert "layout" not in config and "parasitics" not in config and 'bench = "conv"' in config
-    assert "\npatience = 3\n" in config
-    assert read(root / "cir" / "viedra_core.spice") == ".subckt viedra_core vcc vss\n.ends viedra_core\n"
-
-
-# COMPARISON OF VALUES
-
-CONFIG = """include = "limits.toml"
-[[spec]]
-name = "fixed_leak"
-figure = "fixed_leak.fixed_leak_iso_db"
-min = 40
-"""
-LIMITS = """[[spec]]
-name = "cg_high_tt"
-figure = "conv.cg_high_db"
-min = -6
-[[spec]]
-name = "cg_high"
-figure = "conv.cg_high_db"
-min = -6
-[[spec]]
-name = "vce_max"
-figure = "conv.vce_max_v"
-max = 1.4
-"""
-FIGURES = ("conv.cg_high_db", "conv.vce_max_v", "conv.lo_leak_high_dbm", "fixed_leak.fixed_leak_iso_db")
-
-
-def run_folder(path, rows, leak=None):
-    os.makedirs(path / "spec", exist_ok=True)
-    write(path / "spec" / "values.csv",
-          "row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},dB,configured\n"
-                                                     for row, where, value in rows))
-    if leak is not None:
-        os.makedirs(path / "spec" / "conv" / "tt", exist_ok=True)
-        write(path / "spec" / "conv" / "tt" / "post.log", f"cg_high_db = 1\nlo_leak_high_dbm = {leak}\n")
+        handle.write(text)
     return str(path)
 
 
-def rows_of(tmp_path):
-    write(tmp_path / "viedra.toml", CONFIG)
-    write(tmp_path / "limits.toml", LIMITS)
-    return wr.row_figures("viedra.toml", str(tmp_path))
+def benches_of(data):
+    return {entry["name"]: entry for entry in data.get("bench", [])}
 
 
-def plain_rows(cg=1.5):
-    return [("cg_high_tt", "tt", cg), ("cg_high", "tt", cg), ("vce_max", "tt", 1.20), ("vce_max", "tt", 1.17),
-            ("fixed_leak", "tt", 46.2), ("fixed_leak", "tt", 48.0)]
+def without_benches(data):
+    return {key: value for key, value in data.items() if key != "bench"}
 
 
-def test_rows_map_to_figures(tmp_path):
-    rows = rows_of(tmp_path)
-    assert rows["cg_high_tt"] == rows["cg_high"] == "conv.cg_high_db"
-    assert rows["fixed_leak"] == "fixed_leak.fixed_leak_iso_db"
+# CONFIGURATION COPIES
+
+def test_wired_and_bare_copies_change_only_the_commands():
+    text = read(CONFIG)
+    original = tomllib.loads(text)
+    before = benches_of(original)
+    for bare in (True, False):
+        commands = {bench: wr.edit_command(wr.bench_command(text, CONFIG, bench), bare=bare) for bench in wr.COMPARED}
+        edited = tomllib.loads(wr.copy_config(text, CONFIG, commands=commands))
+        assert without_benches(edited) == without_benches(original)
+        after = benches_of(edited)
+        assert list(before) == list(after)
+        for name in before:
+            if name in wr.COMPARED:
+                old = [token for token in shlex.split(before[name]["command"]) if token != "--bare"]
+                new = shlex.split(after[name]["command"])
+                assert new == (old[:3] + ["--bare"] + old[3:] if bare else old)
+                assert {key: value for key, value in after[name].items() if key != "command"} == \
+                    {key: value for key, value in before[name].items() if key != "command"}
+            else:
+                assert after[name] == before[name]
+        phase = ["python3", "model/characterise.py", "phase"] + (["--bare"] if bare else [])
+        assert shlex.split(after["lo_phase"]["command"]) == phase
 
 
-def test_known_shift_and_ranges(tmp_path):
-    rows = rows_of(tmp_path)
-    plain = wr.run_figures(run_folder(tmp_path / "plain", plain_rows(1.5), leak=-40.0), rows, FIGURES, ["tt"])
-    bounded = wr.run_figures(run_folder(tmp_path / "bounded", plain_rows(1.25), leak=-37.5), rows, FIGURES, ["tt"])
-    assert plain[("conv.vce_max_v", "tt", "high")] == 1.20
-    assert plain[("conv.vce_max_v", "tt", "low")] == 1.17
-    assert plain[("conv.cg_high_db", "tt", "high")] == 1.5
-    assert plain[("fixed_leak.fixed_leak_iso_db", "tt", "low")] == 48.0
-    assert plain[("conv.lo_leak_high_dbm", "tt", "high")] == -40.0
-
-    table, missing = wr.compare(plain, bounded, FIGURES, ["tt"])
-    assert missing == []
-    shifts = {(figure, label): shift for figure, _, label, _, _, shift in table}
-    assert shifts[("conv.cg_high_db", "high")] == pytest.approx(-0.25)
-    assert shifts[("conv.lo_leak_high_dbm", "high")] == pytest.approx(2.5)
-    text = wr.render(table, "plain", "bounded")
-    assert any(line.split()[:6] == ["conv.cg_high_db", "tt", "high", "1.5", "1.25", "-0.25"]
-               for line in text.splitlines())
-
-    table, _ = wr.compare(bounded, plain, FIGURES, ["tt"])
-    text = wr.render(table, "plain", "bounded")
-    assert any(line.split()[:6] == ["conv.cg_high_db", "tt", "high", "1.25", "1.5", "+0.25"]
-               for line in text.splitlines())
-    assert any(line.split()[:6] == ["conv.lo_leak_high_dbm", "tt", "high", "-37.5", "-40", "-2.5"]
-               for line in text.splitlines())
-
-
-def test_missing_figure_fails(tmp_path):
-    rows = rows_of(tmp_path)
-    plain = wr.run_figures(run_folder(tmp_path / "plain", plain_rows(), leak=-40.0), rows, FIGURES, ["tt"])
-    short = [row for row in plain_rows() if row[0] != "fixed_leak"]
-    bounded = wr.run_figures(run_folder(tmp_path / "bounded", short, leak=-39.0), rows, FIGURES, ["tt"])
-    table, missing = wr.compare(plain, bounded, FIGURES, ["tt"])
-    assert missing == [("fixed_leak.fixed_leak_iso_db", "tt", "high"), ("fixed_leak.fixed_leak_iso_db", "tt", "low")]
-    assert "missing" in wr.render(table, "plain", "bounded")
-    assert wr.finish("case", [], table, missing, "plain", "bounded", str(tmp_path / "record.txt")) == 1
-
-    table, missing = wr.compare(bounded, plain, FIGURES, ["tt"])
-    assert len(missing) == 2
-    assert wr.finish("case", [], table, missing, "plain", "bounded", None) == 1
+def test_rc_copy_with_added_benches():
+    text = read(CONFIG)
+    command = wr.bench_command(text, CONFIG, "conv")
+    added = {"name": "conv_short_lo", "command": wr.edit_command(command, script="benches/wired_rc.py",
+                                                                 options=["--short", "lo"], minutes_factor=3,
+                                                                 bare=False),
+             "cell": "viedra_core", "minutes": 45}
+    edited = wr.copy_config(text, CONFIG, parasitics="rc", patience=3,
+                            commands={"conv": wr.edit_command(command, script="benches/wired_rc.py", bare=True,
+                                                              minutes_factor=3)},
+                            benches=[added])
+    original, copied = tomllib.loads(text), tomllib.loads(edited)
+    assert copied["patience"] == 3 and "patience" not in original
+    assert copied["cell"][0]["parasitics"] == "rc" and original["cell"][0]["parasitics"] == "c"
+    assert {key: value for key, value in copied["cell"][0].items() if key != "parasitics"} == \
+        {key: value for key, value in original["cell"][0].items() if key != "parasitics"}
+    assert benches_of(copied)["conv_short_lo"] == added
+    assert shlex.split(benches_of(copied)["conv"]["command"])[1:6] == ["benches/wired_rc.py", "benches/conv.sp",
+                                                                       "--bare", "--minutes", "132"]
+    assert shlex.split(added["command"])[:6] == ["python3", "benches/wired_rc.py", "benches/conv.sp", "--short", "lo",
+                                                 "--minutes"]
+    assert "--bare" not in shlex.split(added["command"])
+    rest = {key: value for key, value in copied.items() if key not in ("patience", "cell", "bench")}
+    assert rest == {key: value for key, value in original.items() if key not in ("cell", "bench")}
+    assert [name for name in benches_of(copied)] == [name for name in benches_of(original)] + ["conv_short_lo"]
 
 
-def test_figure_missing_from_both_sides_fails(tmp_path):
-    rows = rows_of(tmp_path)
-    plain = wr.run_figures(run_folder(tmp_path / "plain", plain_rows()), rows, FIGURES, ["tt"])
-    bounded = wr.run_figures(run_folder(tmp_path / "bounded", plain_rows()), rows, FIGURES, ["tt"])
-    _, missing = wr.compare(plain, bounded, FIGURES, ["tt"])
-    assert missing == [("conv.lo_leak_high_dbm", "tt", "-")]
+def test_core_copy_changes_the_parasitics_alone():
+    text = read(CORE_CONFIG)
+    edited = wr.copy_config(text, CORE_CONFIG, parasitics="rc")
+    assert [line for line in edited.splitlines() if line != 'parasitics = "rc"'] == \
+        [line for line in text.splitlines() if line != 'parasitics = "c"']
 
 
-def test_failed_call_fails(tmp_path):
-    rows = rows_of(tmp_path)
-    plain = wr.run_figures(run_folder(tmp_path / "plain", plain_rows(), leak=-40.0), rows, FIGURES, ["tt"])
-    table, missing = wr.compare(plain, plain, FIGURES, ["tt"])
-    record = tmp_path / "runs" / "record.txt"
-    for sim, status, result in ((True, 0, 0), (True, 1, 0), (True, 2, 1), (True, None, 1), (False, 1, 1)):
-        call = wr.Call(["signoff", "sim"], ".", "sim.log", sim=sim)
-        call.status = status
-        assert wr.finish("case", [call], table, missing, "plain", "bounded", str(record)) == result
-    with open(record) as handle:
-        assert handle.readline().strip() == "case"
-        assert handle.readline().strip() == "Written by benches/wiring_runs.py."
+@pytest.mark.parametrize("change,match", [
+    (dict(commands={"nobench": "python3 benches/wired.py x"}), "no bench nobench"),
+    (dict(commands={"settle": "python3 benches/wired.py x"}), "settle has no command"),
+    (dict(benches=[{"name": "conv", "command": "x"}]), "there already"),
+])
+def test_copy_of_what_is_not_there_fails(change, match):
+    with pytest.raises(wr.RecordError, match=match):
+        wr.copy_config(read(CONFIG), CONFIG, **change)
 
 
-def test_exit_one_with_a_figure_missing_fails(tmp_path):
-    rows = rows_of(tmp_path)
-    plain = wr.run_figures(run_folder(tmp_path / "plain", plain_rows(), leak=-40.0), rows, FIGURES, ["tt"])
-    short = [row for row in plain_rows() if row[0] != "vce_max"]
-    bounded = wr.run_figures(run_folder(tmp_path / "bounded", short, leak=-40.0), rows, FIGURES, ["tt"])
-    table, missing = wr.compare(plain, bounded, FIGURES, ["tt"])
-    call = wr.Call(["signoff", "sim"], ".", "sim.log", sim=True)
-    call.status = 1
-    assert wr.finish("case", [call], table, missing, "plain", "bounded", None) == 1
+def test_copy_without_the_key_fails():
+    text = '[[cell]]\nname = "viedra_core"\nschematic = "cir/viedra_core.spice"\n'
+    with pytest.raises(wr.RecordError, match="no parasitics"):
+        wr.copy_config(text, "case", parasitics="rc")
+    with pytest.raises(wr.RecordError, match="patience already"):
+        wr.copy_config("patience = 2\n" + text, "case", patience=3)
+
+
+def test_edit_command():
+    command = "python3 benches/wired.py benches/conv.sp --minutes 44 --post 'python3 benches/measure.py conv'"
+    assert shlex.split(wr.edit_command(command, deck="build/records/lo-up/conv_lo_up.sp")) == \
+        ["python3", "benches/wired.py", "build/records/lo-up/conv_lo_up.sp", "--minutes", "44", "--post",
+         "python3 benches/measure.py conv"]
+    assert shlex.split(wr.edit_command(command, minutes_factor=3))[4] == "132"
+    assert shlex.split(wr.edit_command(command, bare=True))[3] == "--bare"
+    twice = wr.edit_command(wr.edit_command(command, bare=True), bare=True)
+    assert shlex.split(twice).count("--bare") == 1
+    assert "--bare" not in shlex.split(wr.edit_command(twice, bare=False))
+    with pytest.raises(wr.RecordError, match="no --minutes"):
+        wr.edit_command("python3 model/characterise.py phase", minutes_factor=3)
+    with pytest.raises(wr.RecordError, match="no command of"):
+        wr.edit_command("python3 layout/wiring.py build/gds/viedra_core_wiring.json", options=["--bare"])
+
+
+def test_deck_copy_changes_one_parameter():
+    text = read(DECK)
+    copied = wr.deck_with_parameter(text, "benches/conv.sp", "lo_open", 1.415)
+    old, new = text.splitlines(), copied.splitlines()
+    assert new[0] == old[0]
+    assert new[1] == "* Written by benches/wiring_runs.py from benches/conv.sp: lo_open = 1.415 in place of 1.002"
+    changed = [(a, b) for a, b in zip(old[1:], new[2:]) if a != b]
+    assert len(new) == len(old) + 1
+    assert changed == [(".param lo_open=1.002 if_open=28.284m", ".param lo_open=1.415 if_open=28.284m")]
 
 
 @pytest.mark.parametrize("text", [
-    "",
-    "row,value\nfixed_leak,46\n",
-    "row,where,value,unit,netlist\nfixed_leak,tt,46.2x,dB,configured\n",
-    "row,where,value,unit,netlist\nfixed_leak,tt,nan,dB,configured\n",
-    "row,where,value,unit,netlist\nfixed_leak,tt,46.2\n",
+    "title\n.param if_open=1\n",
+    "title\n.param lo_open=1\n.param lo_open=2\n",
+    "* no title\n.param lo_open=1\n",
 ])
-def test_garbled_values_fail(tmp_path, text):
-    with pytest.raises(wr.WiringError):
-        wr.read_values(write(tmp_path / "values.csv", text))
+def test_deck_without_exactly_one_parameter_fails(text):
+    with pytest.raises(wr.RecordError):
+        wr.deck_with_parameter(text, "case", "lo_open", 1.415)
 
 
-def test_missing_values_fail(tmp_path):
-    with pytest.raises(wr.WiringError, match="no values"):
-        wr.run_figures(str(tmp_path), rows_of(tmp_path), FIGURES, ["tt"])
+def test_report_with_resistance_alone():
+    raw = json.loads(read(os.path.join(CASES, "wired_report.json")))
+    copied = wr.resistance_report(raw, ["LOE", "xquad_cb", "vcc"], "case")
+    assert [ladder["net"] for ladder in copied["ladders"]] == ["loe", "xquad_cb"]
+    assert copied["columns"] == raw["columns"]
+    original = {ladder["net"]: ladder for ladder in raw["ladders"]}
+    for ladder in copied["ladders"]:
+        assert all(segment["l_ph"] == 0.0 for segment in ladder["segments"])
+        stripped = [{key: value for key, value in segment.items() if key != "l_ph"} for segment in ladder["segments"]]
+        assert stripped == [{key: value for key, value in segment.items() if key != "l_ph"}
+                            for segment in original[ladder["net"]]["segments"]]
+        assert ladder["taps"] == original[ladder["net"]]["taps"]
+    assert any(segment["l_ph"] for segment in original["loe"]["segments"])
+    assert wired.check_report(copied, "copy")["ladders"][0]["net"] == "loe"
+    with pytest.raises(wr.RecordError, match="no ladder"):
+        wr.resistance_report(raw, ["rfp"], "case")
 
 
-def test_unknown_row_fails(tmp_path):
-    rows = rows_of(tmp_path)
-    folder = run_folder(tmp_path / "plain", plain_rows() + [("iso_high", "tt", 40.0)])
-    with pytest.raises(wr.WiringError, match="iso_high"):
-        wr.run_figures(folder, rows, FIGURES, ["tt"])
+def test_network_values_of_the_project():
+    values = wr.network_values(ROOT)
+    for name in ("xcsh ", "xle l=", "xlb l=", "xtr lp=", "xcp ", "xct "):
+        assert name in values
+    assert " ls=" in values
 
 
-def test_three_values_at_a_corner_fail(tmp_path):
-    rows = rows_of(tmp_path)
-    folder = run_folder(tmp_path / "plain", plain_rows() + [("vce_max", "tt", 1.3)])
-    with pytest.raises(wr.WiringError, match="3 values"):
-        wr.run_figures(folder, rows, FIGURES, ["tt"])
+def test_network_without_an_element_fails(tmp_path):
+    write(tmp_path / "cir" / "lo_match.spice", ".subckt lo_match lo loe lob vss\nxle lo loe ind_q15 l=15p\n"
+          ".ends lo_match\n")
+    write(tmp_path / "cir" / "rf_balun.spice", read(os.path.join(ROOT, "cir", "rf_balun.spice")))
+    with pytest.raises(wr.RecordError, match="xcsh, xlb"):
+        wr.network_values(str(tmp_path))
 
 
-# TODAY'S REPORT
+# RUNS
 
-def test_report_for_the_committed_layout_reads():
-    loaded = wr.load_report(os.path.join(CASES, "wiring_report_today.json"))
-    assert [item["units"] for item in loaded["insertions"]] == [16, 1, 16]
-    assert [(item["first"], item["second"]) for item in loaded["couplings"]] == [("lloe", "lrfp"), ("llob", "lrfn")]
+SIM_LOG = """conv tt: cg_high_db=1.66, cg_low_db=0.83, vce_max_v=1.174..1.207
+conv slow_hot: the command of bench conv exited with 1: wired: ngspice failed; see build/x/command.log
+fixed_leak tt: fixed_leak_iso_db=48.9..51.5
+row vce_max, met: 1.30431 V (at most 1.4) at tt; 2 values from 1.2774 to 1.3043
+Not a sign-off. Configured netlists; runs in build/x/spec
+"""
+
+
+def test_failed_and_unreported_runs():
+    failures = wr.run_failures(SIM_LOG, ["conv", "fixed_leak"], ["tt", "slow_hot"])
+    assert failures[0].startswith("conv slow_hot: the command of bench conv exited with 1")
+    assert failures[1:] == ["fixed_leak slow_hot: not reported"]
+    assert wr.run_failures(SIM_LOG, ["conv", "fixed_leak"], ["tt"]) == []
+
+
+def test_call_status():
+    for status, failures, failed in ((0, [], False), (1, [], False), (1, ["conv tt: x"], True), (2, [], True),
+                                     (None, [], True)):
+        call = wr.Call(["signoff", "sim"], "sim.log", ["conv"], ["tt"])
+        call.status, call.failures = status, failures
+        assert call.failed() == failed
+    call = wr.Call(["signoff", "validate"], "validate.log")
+    call.status = 1
+    assert call.failed()
+
+
+# FIGURES
+
+def run_folder(out, bench, corner, text):
+    return write(os.path.join(str(out), "spec", bench, corner, "command.log"), text)
+
+
+CONV_LOG = """quad_high_ma = 13.3
+power_high_mw = 35.9
+quad_low_ma = 9.0
+cg_high_db = 1.66
+vce_max_v = 1.207
+high range: highest npn13G2 V_CE at vce_t3
+cg_low_db = 0.83
+vce_max_v = 1.174
+"""
+
+
+def test_printed_figures_take_their_ranges(tmp_path):
+    run_folder(tmp_path, "conv", "tt", CONV_LOG)
+    figures = wr.run_figures(str(tmp_path), ["conv"], ["tt"])
+    assert figures[("conv.vce_max_v", "tt", "high")] == 1.207
+    assert figures[("conv.vce_max_v", "tt", "low")] == 1.174
+    assert figures[("conv.cg_low_db", "tt", "low")] == 0.83
+    assert figures[("conv.power_high_mw", "tt", "high")] == 35.9
+
+
+def test_figure_that_is_no_number_is_missing(tmp_path):
+    run_folder(tmp_path, "conv", "tt", CONV_LOG.replace("cg_high_db = 1.66", "cg_high_db = nan"))
+    assert ("conv.cg_high_db", "tt", "high") not in wr.run_figures(str(tmp_path), ["conv"], ["tt"])
+
+
+def test_shift_signs_in_both_orders(tmp_path):
+    run_folder(tmp_path / "bare", "conv", "tt", CONV_LOG)
+    run_folder(tmp_path / "wired", "conv", "tt", CONV_LOG.replace("1.66", "7.53").replace("1.174", "1.2"))
+    bare = wr.run_figures(str(tmp_path / "bare"), ["conv"], ["tt"])
+    wired_side = wr.run_figures(str(tmp_path / "wired"), ["conv"], ["tt"])
+    rows, missing = wr.compare(bare, wired_side)
+    assert missing == []
+    shifts = {(figure, label): shift for figure, _, label, _, _, shift in rows}
+    assert shifts[("conv.cg_high_db", "high")] == pytest.approx(5.87)
+    assert shifts[("conv.vce_max_v", "low")] == pytest.approx(0.026)
+    assert shifts[("conv.cg_low_db", "low")] == 0
+    text = wr.shift_table(rows, "bare", "wired")
+    assert any(line.split() == ["conv.cg_high_db", "tt", "high", "1.66", "7.53", "+5.87"] for line in text.splitlines())
+
+    rows, _ = wr.compare(wired_side, bare)
+    text = wr.shift_table(rows, "wired", "bare")
+    assert any(line.split() == ["conv.cg_high_db", "tt", "high", "7.53", "1.66", "-5.87"] for line in text.splitlines())
+
+
+def test_missing_figure_or_failed_run_fails(tmp_path):
+    run_folder(tmp_path / "bare", "conv", "tt", CONV_LOG)
+    run_folder(tmp_path / "wired", "conv", "tt", CONV_LOG.replace("cg_low_db = 0.83\n", ""))
+    bare = wr.run_figures(str(tmp_path / "bare"), ["conv"], ["tt"])
+    wired_side = wr.run_figures(str(tmp_path / "wired"), ["conv"], ["tt"])
+    for first, second in ((bare, wired_side), (wired_side, bare)):
+        rows, missing = wr.compare(first, second)
+        assert missing == [("conv.cg_low_db", "tt", "low")]
+        assert "missing" in wr.shift_table(rows, "one", "two")
+        assert wr.finish("case", [], [], missing, None, root=ROOT) == 1
+
+    rows, missing = wr.compare(bare, bare)
+    record = tmp_path / "runs" / "case.txt"
+    call = wr.Call(["signoff", "sim"], "sim.log", ["conv"], ["tt"])
+    for status, failures, result in ((0, [], 0), (1, [], 0), (1, ["conv tt: not reported"], 1), (2, [], 1)):
+        call.status, call.failures = status, failures
+        assert wr.finish("case", [call], [wr.shift_table(rows, "a", "b")], missing, str(record), root=ROOT) == result
+    lines = read(record).splitlines()
+    assert lines[0] == "case"
+    assert lines[1].startswith("Written by benches/wiring_runs.py on ") and "work tree at commit " in lines[1]
+    assert lines[2].startswith("LO match and balun: xcsh ")
+
+
+def test_networks_changed_during_the_runs_fail(tmp_path):
+    before = wr.network_values(ROOT)
+    assert wr.finish("case", [], [], [], None, root=ROOT, networks=before) == 0
+    assert wr.finish("case", [], [], [], None, root=ROOT, networks=before.replace("xle l=", "xle l=1")) == 1
+
+
+def test_run_folder_without_a_log_leaves_its_figures_missing(tmp_path):
+    run_folder(tmp_path, "conv", "tt", CONV_LOG)
+    figures = wr.run_figures(str(tmp_path), ["conv", "fixed_leak"], ["tt", "slow_hot"])
+    assert {key[0].split(".")[0] for key in figures} == {"conv"}
+
+
+# ALIKE TEST
+
+@pytest.mark.parametrize("figure,bare,close,far", [
+    ("cg_high_db", 1.66, (4.81, 4.0), (4.81, 3.5)),
+    ("quad_low_ma", 9.0, (8.2, 8.6), (8.2, 8.7)),
+    ("vce_max_v", 1.207, (1.339, 1.320), (1.339, 1.310)),
+])
+def test_alike_in_both_orders(figure, bare, close, far):
+    for magic, report in (close, close[::-1]):
+        difference, _, same = wr.alike(figure, bare, magic, report)
+        assert same and difference == pytest.approx(report - magic)
+    for magic, report in (far, far[::-1]):
+        assert not wr.alike(figure, bare, magic, report)[2]
+
+
+def test_quad_tolerance_is_five_percent_of_the_bare_current():
+    assert wr.alike("quad_high_ma", 10.0, 9.0, 9.49)[1] == pytest.approx(0.5)
+    assert wr.alike("quad_high_ma", 10.0, 9.0, 9.49)[2]
+    assert not wr.alike("quad_high_ma", 10.0, 9.0, 9.51)[2]
+    with pytest.raises(wr.RecordError):
+        wr.alike("power_high_mw", 35.9, 32.9, 33.0)
+
+
+def test_alike_table_reports_a_missing_figure():
+    figures = {}
+    for side, shift in (("conv", 0.0), ("rc", 0.1), ("conv_resistance", 0.11)):
+        for name, label in wr.conv_labels():
+            figures[(side, name, label)] = 1.0 + shift
+    table, missing, verdicts = wr.alike_table(figures, "tt")
+    assert missing == [] and len(verdicts) == 6 and all(verdicts)
+    del figures[("rc", "vce_max_v", "low")]
+    table, missing, verdicts = wr.alike_table(figures, "tt")
+    assert missing == [("rc.vce_max_v", "tt", "low")] and len(verdicts) == 5
+    assert "missing" in table.splitlines()[-1]
+
+
+# MIDDLE NODE IMPEDANCE
+
+def sweep(real):
+    frequency = [1e9 + 0.25e9 * k for k in range(1197)]
+    return frequency, [real(f) for f in frequency]
+
+
+def dip(f, centre, depth):
+    return depth * math.exp(-((f - centre) / 10e9) ** 2)
+
+
+def test_least_real_part_in_both_orders():
+    frequency, real = sweep(lambda f: 20 - dip(f, 69e9, 30) - dip(f, 250e9, 10))
+    least, where = wr.least_real(frequency, real)
+    assert least == pytest.approx(-10.0) and where == pytest.approx(69e9)
+    frequency, real = sweep(lambda f: 20 - dip(f, 69e9, 10) - dip(f, 250e9, 30))
+    least, where = wr.least_real(frequency, real)
+    assert least == pytest.approx(-10.0) and where == pytest.approx(250e9)
+    assert wr.least_real([1.0, 2.0, 3.0], [5.0, 4.0, 4.0]) == (4.0, 2.0)
+
+
+def zmid_file(folder, mode, label, rows, header="frequency z_re z_im"):
+    return write(os.path.join(str(folder), f"zmid_{mode}_{label}.txt"),
+                 header + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_zmid_figures_of_a_known_sweep(tmp_path):
+    frequency, real = sweep(lambda f: 5 - dip(f, 138e9, 8))
+    rows = [(f, r, f / 1e10) for f, r in zip(frequency, real)]
+    zmid_file(tmp_path, "dm", "high", rows)
+    least, where, spots = wr.zmid_figures(str(tmp_path), "dm", "high")
+    assert least == pytest.approx(-3.0) and where == pytest.approx(138e9)
+    assert spots[0][1] == pytest.approx(6.9) and spots[1][0] == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("rows,header", [
+    ([(1e9, 1.0, 0.0), (150e9, 2.0, 0.0)], "frequency z_re z_im"),
+    ([(1e9, 1.0, 0.0), (300e9, 2.0)], "frequency z_re z_im"),
+    ([(1e9, 1.0, 0.0), (300e9, 2.0, 0.0)], "frequency z_im z_x"),
+    ([], "frequency z_re z_im"),
+])
+def test_garbled_or_short_sweep_fails(tmp_path, rows, header):
+    zmid_file(tmp_path, "cm", "low", rows, header)
+    with pytest.raises(wr.RecordError):
+        wr.zmid_figures(str(tmp_path), "cm", "low")
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(wr.RecordError, match="no wrdata file"):
+        wr.zmid_figures(str(tmp_path), "cm", "low")
+
+
+def test_zmid_deck_drives_both_middle_nodes():
+    text = read(os.path.join(ROOT, "benches", "zmid.sp"))
+    assert "imid_p 0 xdut.xcore.xquad_midp dc 0 ac 0.5" in text
+    assert "imid_n 0 xdut.xcore.xquad_midn dc 0 ac {0.5*sign_n}" in text
+    assert ".param lo_open=0 if_open=0" in text
+    assert "ac lin 1197 1e9 300e9" in text
+
+
+def middle_report(via_typ=9.0):
+    """Two columns of xquad_midp: a joining line from the root, and at each unit a via riser that
+    splits into the CE collector's branch and the CB emitter's."""
+    segments, taps = [], []
+    for column, start in ((0, "root"), (1, "c0")):
+        segments += [
+            {"from": start, "to": f"c{column}", "r_typ_ohm": 2.0, "r_high_ohm": 2.0, "l_ph": 6.0, "length_um": 7.0},
+            {"from": f"c{column}", "to": f"riser{column}", "r_typ_ohm": via_typ, "r_high_ohm": 20.0,
+             "l_ph": 0.0, "length_um": 0.0},
+            {"from": f"riser{column}", "to": f"ce{column}", "r_typ_ohm": 0.8, "r_high_ohm": 1.7, "l_ph": 0.2,
+             "length_um": 0.4},
+            {"from": f"riser{column}", "to": f"cb{column}", "r_typ_ohm": 0.25, "r_high_ohm": 0.25, "l_ph": 2.0,
+             "length_um": 4.2}]
+        taps += [{"node": f"ce{column}", "device": "ce", "column": column, "terminal": 0},
+                 {"node": f"cb{column}", "device": "cb", "column": column, "terminal": 2}]
+    raw = {"columns": [{"half": "p", "x_um": -5.0}, {"half": "p", "x_um": 5.0}],
+           "ladders": [{"net": "xquad_midp", "segments": segments, "taps": taps}]}
+    return wired.check_report(raw, "case")
+
+
+def test_unit_nodes_where_collector_meets_emitter():
+    assert wr.unit_junctions(middle_report(), "xquad_midp") == ["xquad_midp_w_riser0", "xquad_midp_w_riser1"]
+    with pytest.raises(wr.RecordError, match="differ between typical and high-end"):
+        wr.unit_junctions(middle_report(via_typ=0.0), "xquad_midp")
+    with pytest.raises(wr.RecordError, match="0 ladders of xquad_midn"):
+        wr.unit_junctions(middle_report(), "xquad_midn")
+
+
+def test_units_deck_spreads_the_drive():
+    text = read(os.path.join(ROOT, "benches", "zmid.sp"))
+    nodes = {"p": ["xquad_midp_w_riser0", "xquad_midp_w_riser1"], "n": ["xquad_midn_w_riser2", "xquad_midn_w_riser3"]}
+    copied = wr.units_deck(text, "benches/zmid.sp", nodes).splitlines()
+    assert copied[0] == text.splitlines()[0] and copied[1].startswith("* Written by benches/wiring_runs.py")
+    assert "imid_p1 0 xdut.xcore.xquad_midp_w_riser1 dc 0 ac {0.5/2}" in copied
+    assert "imid_n0 0 xdut.xcore.xquad_midn_w_riser2 dc 0 ac {0.5*sign_n/2}" in copied
+    assert not any(line.startswith(("imid_p ", "imid_n ")) for line in copied)
+    mean_p = "(v(xdut.xcore.xquad_midp_w_riser0) + v(xdut.xcore.xquad_midp_w_riser1)) / 2"
+    mean_n = "(v(xdut.xcore.xquad_midn_w_riser2) + v(xdut.xcore.xquad_midn_w_riser3)) / 2"
+    assert f"      let z = 2 * ({mean_p} - {mean_n})" in copied
+    assert f"      let z = ({mean_p} + {mean_n}) / 2" in copied
+    kept = [line for line in copied[2:] if not line.startswith("imid_") and "let z =" not in line]
+    assert kept == [line for line in text.splitlines()[1:] if not line.startswith("imid_") and "let z =" not in line]
+    with pytest.raises(wr.RecordError, match="middle node drives"):
+        wr.units_deck(text.replace("ac 0.5\n", "ac 1\n"), "case", nodes)
+
+
+# STEP COST
+
+STEP_LOG = """timepoints = 7142
+Transient analysis time = 15.6
+
+Transient timepoints = 7142
+
+Transient iterations = 15000
+"""
+
+
+def test_step_cost_of_a_log(tmp_path):
+    seconds, points, cost = wr.step_cost(write(tmp_path / "run.log", STEP_LOG))
+    assert (seconds, points) == (15.6, 7142)
+    assert cost == pytest.approx(15.6 / 7142 * 1000)
+
+
+@pytest.mark.parametrize("text", [
+    STEP_LOG.replace("Transient analysis time = 15.6\n", ""),
+    STEP_LOG + "Transient timepoints = 7000\n",
+    STEP_LOG.replace("= 15.6", "= fast"),
+    STEP_LOG.replace("= 7142\n\n", "= 0\n\n"),
+])
+def test_garbled_step_log_fails(tmp_path, text):
+    with pytest.raises(wr.RecordError):
+        wr.step_cost(write(tmp_path / "run.log", text))
+
+
+def test_missing_step_log_fails(tmp_path):
+    with pytest.raises(wr.RecordError, match="no ngspice log"):
+        wr.step_cost(str(tmp_path / "run.log"))
+
+
+def test_unknown_configuration_fails(tmp_path, capsys):
+    assert wr.main(["zmid", "--config", str(tmp_path / "none.toml"), "--out", str(tmp_path / "out")]) == 1
+    assert "no configuration" in capsys.readouterr().err
