@@ -418,7 +418,8 @@ answered by the checks of the RF floor plan listed above. The rest of P2, P4 and
      - the LO match stands 87 um from the balun; wiring report: 1.87 pH from LOE and 3.07 pH
        from LOB to each of RFP and RFN, equal on both, so common mode only. fixed_leak in
        ``make bounding`` falls to 36.8 dB at tt (project row: 40 dB) with these couplings and the
-       other estimates, open (pending row wiring_bounds).
+       other estimates. The bounding run is gone; the couplings now come with the wired sign-off, open
+       (pending row wired_networks).
    * - P4
      - No element gives faster LO-on settling for free (a smaller IF coupling MIM costs about
        2 dB, a smaller R_B halves the mismatch suppression). Settled block runs for the model
@@ -438,3 +439,144 @@ answered by the checks of the RF floor plan listed above. The rest of P2, P4 and
        on a shared secondary.
      - open (pending row iq_pair); the join-line estimate of the I/Q layout and iso_iq over
        mismatch.
+
+Review of the RF floor plan
+---------------------------
+
+The core redrawn for RF was read with its netlists, the layout script and its pictures, the
+wiring report, the rc comparison and the bounding run, the pending list and the whole CI on a
+clean clone, and the reviewers ran conv on the extracted core at tt and slow_hot just outside the
+test condition. X7 and X8 come from runs made after the review of the fourth version of the plan
+(next table). Cases marked open belong to later work or stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With the report's inductance and via resistance inserted at the units, the gain at tt
+       moves by 5.9 dB, the nominal LO leak by 11.8 dB and the CB drive phase out of its band.
+       The networks were tuned on a core whose wiring has no inductance.
+     - every RF row judged on the wrong netlist
+     - The RF benches run through benches/wired.py, which inserts the report's ladders into
+       signoff's own extraction, and the networks are retuned on the wired core.
+     - conv, iso, stab, fixed_leak and the model's block runs go through wired.py, still with
+       ``--bare``: the retune attempts missed the gain at slow_hot or the peak V_CE at
+       fast_cold (Design failures, Networks on the wired core). ``make wired-compare`` records
+       the shifts. Open (pending row wired_networks).
+   * - X2
+     - Magic's rc raises the gain by 2.9 to 3.3 dB and the peak V_CE by 0.13 V for reasons not
+       traced.
+     - risks vce_max
+     - Trace the shift to its nets, compare the report's resistance with Magic's on the same
+       nets, and run the wired core on the rc extraction at the fast corners.
+     - ``make rc-check`` and ``make rc-wired`` (Wiring of the drawn core); not yet run in full.
+       Open.
+   * - X3
+     - The isolation rows fell from 30.8 / 34.0 dB to 21.8 / 22.9 dB on the symmetric core,
+       whose random leak runs on one line.
+     - a binding row met once is missed
+     - Attack the random leak on the rows' own statistic; no fixed leak is added.
+     - ``make leak-budget`` on the schematic and the wired core side by side, in dB and dBc, with
+       the rows' 16-sample statistic, the population's mean minus 3 sigma and its 0.135%
+       quantile (Leak budget). Open (pending rows isolation_high and isolation_low).
+   * - X4
+     - The RF buses crossed with rfn under rfp through 4 and 4 more TopVia2, so rfn carried
+       4.99 against 4.38 ohm, which turns trapped common mode into differential leak.
+     - risks isolation
+     - The low buses move to TopMetal1, and each net changes layer once on the axis through two
+       TopVia2 with 8 um of TopMetal2 and 15 um of TopMetal1.
+     - wiring report: rfp and rfn 4.54 ohm and 49.2 pH each, and their ladders equal segment
+       for segment; the layout script stops when the crossing's lengths or via counts differ;
+       fixed_leak in the CI run.
+   * - X5
+     - The half-LO oscillation is stopped by a damper in the LOB branch, shown only with the LO
+       3 dB up at three cases, and stab runs with the LO off.
+     - risks vce_max and every RF row
+     - stab also kicks the middle node and the RFP pin; the half-LO row at every corner; the
+       LO 3 dB up and the middle node's impedance recorded.
+     - stab prints 20 ring-downs a corner (LO, LOE, LOB, RF common mode and the middle nodes)
+       and half_lo holds the 69 GHz common mode, both in the CI run; ``make zmid`` on the wired
+       core (Wiring of the drawn core); ``make lo-up`` not yet run on the wired core. Open.
+   * - X6
+     - The whole CI took 149 CPU minutes against 150, and conv and iso take about 85%.
+     - cost
+     - Measure the wired netlist's step cost before it is budgeted, and time every bench.
+     - ``make step-cost`` and Design failures, Wired netlist three times slower than the
+       extraction: the wired core costs about 1.7 times the bare step; the CI time of each
+       bench in the README.
+   * - X7
+     - The schematic meets the isolation rows at -5.58 dB of gain and the extraction misses
+       them at 1.66 dB, because leak and wanted tone share the output network; the layout
+       costs 3.7 dB of leak relative to the wanted tone.
+     - blocks both isolation rows
+     - Judge the leak in dBc against the wanted tone of the same netlist.
+     - ``make leak-budget``: random leak -9.0 dBc rms on the schematic and +0.5 dBc on the wired
+       core in the high range (Leak budget, run with the networks as built and the feed
+       couplings in the top level). Open.
+   * - X8
+     - An ideal RF ground at the CB base improves T3/T4 by 10 dB and worsens T1/T2 by 7.5 dB.
+     - risks isolation
+     - Choose the CB drive by a recorded sweep on the wired core.
+     - Open (later work on isolation and the CB drive).
+
+Review of the fourth version of the plan
+----------------------------------------
+
+One reviewer had the specification, the fourth version of the plan, the earlier reviews and the
+project's circuits and records, and worked cases by hand and with short numpy draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A single device kind leaks on one line, so T1/T2 alone at 42.4 dB gives 19.0 dB on the
+       rows' statistic; the rows need T1/T2 near 48 to 52 dB.
+     - blocks both isolation rows
+     - Budget each kind on the rows' 16-sample statistic and measure every lever by a one-unit
+       perturbation on the wired core before it is drawn.
+     - ``make leak-budget`` prints each kind on the 16-sample statistic and the population's
+       0.135% quantile, on both netlists. The levers are later work. Open.
+   * - Q2
+     - A star of one element a unit puts 204 pH behind each LOE unit, right in common mode but
+       25.5 pH a side in the half-to-half mode, where the tree has about 2 pH.
+     - isolation, the model's leak and the balun's tuning judged on an artefact
+     - The report's ladder, as drawn, with each net's capacitance spread along it.
+     - tests/test_wired.py holds a small tree to hand values (14 pH common mode, 4 pH half to
+       half); tests/test_layout_script.py holds the drawn tree to 15.35 pH common mode and
+       2.00 pH a side.
+   * - Q3
+     - Magic's rc and the report's resistance overlap only on loe, so agreement on gain proves
+       nothing, and rc raised the peak V_CE by 0.13 V.
+     - risks vce_max
+     - The report gives the supply, ground and bias lines too; the two must move gain, quad
+       current and peak V_CE alike on the nets where Magic gives resistance.
+     - the report's ladders of vcc, vbias and vb3; ``make rc-check`` and ``make rc-wired``, not
+       yet run in full. Open.
+   * - Q4
+     - The trap returns 10 to 13 mA of common mode a collector to an ideal ground; 7 pH of
+       return removes it.
+     - risks vce_max, half_lo and the balun's leak
+     - A short wide return to the quad's plane, modelled at the top level, and the common-mode
+       impedance judged at the collectors.
+     - the return is drawn (7.8 pH, no shorter path fits between the RF pins) and benches/zcm.sp
+       reads the impedance at the collectors; with it the trap MIM must shrink to 7 um (Design
+       failures, Trap return of 7.8 pH). Open (pending row wired_networks).
+   * - Q5
+     - The plan's changes summed to 260 to 420 CPU minutes against a ceiling of 200.
+     - blocks the CPU ceiling
+     - Probe the wired netlist's step cost before budgeting it, and time every bench.
+     - ``make step-cost``; the wired core costs about 1.7 times the bare step after the ladder
+       was made cheaper (Design failures); the CI time of each bench in the README.
+

@@ -152,9 +152,10 @@ is signed off. SIGNOFF OPEN means that everything that failed stands on the pend
 | layout/viedra_core.py | klayout script that draws the core and writes its wiring report (`make gds`) |
 | layout/wiring.py | the kit's wiring figures, inductance formulas, current-density check, and the `wiring` bench's command |
 | layout/plot.py | pictures of the drawn core and of the quad's RF paths (`make layout-plot`) |
-| benches/ | ngspice decks, the shared port block (ports.inc), the measurement module (measure.py), the leak budget (leak_budget.py), the crossed conditions (crossed.toml) and the wiring records (wiring_runs.py) |
+| benches/wired.py | back-annotation of the RF benches: inserts the layout report's wiring ladders into signoff's extraction and runs a plain deck on the result |
+| benches/ | ngspice decks, the shared port block (ports.inc), the measurement module (measure.py), the leak budget (leak_budget.py), the crossed conditions (crossed.toml), the wiring records (wiring_runs.py, wired_rc.py) and the step-cost probe (step_probe.sp) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | unit tests of the measurements, the model, the layout script, the wiring figures and records and the leak budget, planted faults (tests/faults) |
+| tests/ | unit tests of the measurements, the model, the layout script, the wiring script, the wiring figures and records and the leak budget, planted faults (tests/faults) |
 | doc/ | datasheet, wiring of the drawn core, design review table, design failures, leak budget, crossed corners, plots and their script |
 
 ## Benches
@@ -212,9 +213,14 @@ copies and reruns their rows at every corner, took 169 s of wall time (154 s on 
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make leak-budget` | one LO-only perturbation run per device kind at tt, both ranges, schematic, and the numpy prediction of the isolation rows | doc/leak_budget.rst |
+| `make leak-budget` | one LO-only perturbation run per device kind at tt, both ranges, on the schematic and on the wired core (T1 and T3 units), with the wanted tone of each netlist, in dB and dBc, and the numpy prediction of the isolation rows | doc/leak_budget.rst |
 | `make crossed` | loop, settle, balun, fixed_leak and conv at the crossed conditions of benches/crossed.toml, extracted core | doc/crossed_corners.rst |
 | `make iso200` | iso over 200 mismatch samples at tt, extracted core | doc/datasheet.rst (LO leakage and isolation) |
 | `make plots` | the datasheet's plots from a finished sign-off run and the iso200 run | doc/plots |
 | `make rc-compare` | conv at tt and slow_hot on the core extracted with Magic's resistance as well, against capacitance only | doc/wiring.rst |
-| `make bounding` | conv, fixed_leak and lo_phase at tt and slow_hot on the extracted core with the wiring report's series R and L and feed couplings inserted, against the plain core | doc/wiring.rst |
+| `make wired-compare` | conv, fixed_leak and lo_phase at tt and slow_hot on the wired core against the bare extraction | doc/wiring.rst |
+| `make rc-check` | conv at tt on the bare, the rc and the report's resistance alone, and the rc shift traced to its nets | doc/wiring.rst |
+| `make rc-wired` | conv on the wired core on the rc extraction at tt, fast_cold and fast_hot | doc/wiring.rst |
+| `make zmid` | the middle node's impedance from 1 to 300 GHz on the wired core at fast_cold and slow_hot | doc/wiring.rst |
+| `make lo-up` | conv at fast_cold with the LO 3 dB up on the wired core | doc/wiring.rst |
+| `make step-cost` | 1.5 ns of the whole IP with the LO on, wired against bare, in ms a timepoint | doc/wiring.rst |
