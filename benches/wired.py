@@ -179,15 +179,10 @@ def check_ladder(entry, where, columns):
             raise WiredError(f"{place}: node {item['to']} is fed twice, so the ladder is no tree from root")
         children.add(item["to"])
         checked.append(item)
-    reached = {"root"}
-    pending = list(checked)
-    while pending:
-        ahead = [segment for segment in pending if segment["from"] in reached]
-        if not ahead:
-            raise WiredError(f"{where}: node {pending[0]['from']} is not reached from root")
-        for segment in ahead:
-            reached.add(segment["to"])
-            pending.remove(segment)
+    try:
+        reached = {"root"} | {segment["to"] for segment in in_order(checked)}
+    except WiredError as error:
+        raise WiredError(f"{where}: {error}")
 
     tapped = []
     for index, tap in enumerate(taps):
@@ -361,11 +356,8 @@ def collector_probe(units):
 def column_nodes(ladder, alias):
     """For each column with a unit on the ladder, its tap node that lies fewest segments from root."""
     depth = {"root": 0}
-    pending = list(ladder["segments"])
-    while pending:
-        for segment in [segment for segment in pending if segment["from"] in depth]:
-            depth[segment["to"]] = depth[segment["from"]] + 1
-            pending.remove(segment)
+    for segment in in_order(ladder["segments"]):
+        depth[segment["to"]] = depth[segment["from"]] + 1
     found = {}
     for tap in ladder["taps"]:
         column = tap["key"][1]
@@ -588,6 +580,27 @@ def run_ngspice(folder, deck_text, minutes):
     return messages
 
 
+def simulate(root, folder, deck, netlist, minutes, post=None):
+    """Run the deck on netlist in folder, print its figures, then run the measurement step."""
+    log = run_ngspice(folder, compose(os.path.join(root, deck), root, os.environ["SIGNOFF_HEADER"], netlist), minutes)
+    for line in figures(log):
+        print(line)
+    if post:
+        result = subprocess.run(shlex.split(post), cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        sys.stderr.write(result.stderr)
+        if result.returncode != 0:
+            raise WiredError(f"{post}: exit {result.returncode}")
+        sys.stdout.write(result.stdout)
+
+
+def signoff_environment():
+    """Fails unless signoff has set what a command bench needs."""
+    missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+               if not os.environ.get(name)]
+    if missing:
+        raise WiredError("not set: " + ", ".join(missing))
+
+
 def figures(text):
     return [f"{match.group(1)} = {match.group(2)}" for match in map(FIGURE.match, text.splitlines()) if match]
 
@@ -605,10 +618,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     root = os.getcwd()
     try:
-        missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-                   if not os.environ.get(name)]
-        if missing:
-            raise WiredError("not set: " + ", ".join(missing))
+        signoff_environment()
         folder = os.environ["SIGNOFF_DIR"]
         wired = os.path.join(folder, f"{CELL}_wired.spice")
         report = load_report(args.report)
@@ -618,17 +628,7 @@ def main(argv=None):
                     args.collector_probe)
         with open(wired, "w") as handle:
             handle.write(text)
-        log = run_ngspice(folder, compose(os.path.join(root, args.deck), root, os.environ["SIGNOFF_HEADER"], wired),
-                          args.minutes)
-        for line in figures(log):
-            print(line)
-        if args.post:
-            result = subprocess.run(shlex.split(args.post), cwd=root, capture_output=True, text=True,
-                                    stdin=subprocess.DEVNULL)
-            sys.stderr.write(result.stderr)
-            if result.returncode != 0:
-                raise WiredError(f"{args.post}: exit {result.returncode}")
-            sys.stdout.write(result.stdout)
+        simulate(root, folder, args.deck, wired, args.minutes, args.post)
     except (WiredError, OSError) as error:
         print(f"wired: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,6 @@
 import argparse
 import os
 import re
-import shlex
-import subprocess
 import sys
 
 import numpy as np
@@ -339,10 +337,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     root = os.getcwd()
     try:
-        missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-                   if not os.environ.get(name)]
-        if missing:
-            raise WiredRcError("not set: " + ", ".join(missing))
+        wired.signoff_environment()
         folder = os.environ["SIGNOFF_DIR"]
         text = wired.read_text(os.environ["SIGNOFF_NETLIST"], "extracted netlist")
         report, corner = wired.load_report(args.report), os.environ["SIGNOFF_CORNER"]
@@ -357,17 +352,7 @@ def main(argv=None):
             path = os.path.join(folder, f"{CELL}_rc_wired.spice")
         with open(path, "w") as handle:
             handle.write(text)
-        log = wired.run_ngspice(folder, wired.compose(os.path.join(root, args.deck), root,
-                                                      os.environ["SIGNOFF_HEADER"], path), args.minutes)
-        for line in wired.figures(log):
-            print(line)
-        if args.post:
-            result = subprocess.run(shlex.split(args.post), cwd=root, capture_output=True, text=True,
-                                    stdin=subprocess.DEVNULL)
-            sys.stderr.write(result.stderr)
-            if result.returncode != 0:
-                raise WiredRcError(f"{args.post}: exit {result.returncode}")
-            sys.stdout.write(result.stdout)
+        wired.simulate(root, folder, args.deck, path, args.minutes, args.post)
     except (wired.WiredError, OSError) as error:
         print(f"wired_rc: {error}", file=sys.stderr)
         return 1

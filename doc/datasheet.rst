@@ -69,7 +69,7 @@ RANGE high selects the high-linearity range and RANGE low the low-power range. B
 the quad from the same replica loop and differ only in the reference current. The reference
 comes from the loop bench's operating point (schematic blocks), the rest from the conv bench
 with the LO and IF on (extracted, 36 to 38 ns), both in the whole CI run that the README names
-(commit 1c8faa2).
+(commit 4ae195d).
 
 .. list-table::
    :header-rows: 1
@@ -108,10 +108,10 @@ Performance
 
 The conditions are those of the specification: LO 4 dBm at 138 GHz, IF -30 dBm at 2 GHz, all
 ports 50 ohm, VCC 1.9 to 2.1 V, -40 to 85 C. Every figure comes from the whole CI run that the
-README names (``make test`` on commit 1c8faa2, which runs ``signoff run signoff/viedra.toml``).
+README names (``make test`` on commit 4ae195d, which runs ``signoff run signoff/viedra.toml``).
 The source column names the netlist behind each figure and the bench that printed it.
-"Extracted" means the drawn core with capacitance-only parasitics and the lumped LO match, feed
-lines and balun around it, and "schematic blocks" the schematic netlists of the core's blocks.
+"Extracted" means the drawn core with capacitance-only parasitics, without the wiring that
+benches/wired.py can insert (``--bare``), and the lumped LO match, feed lines and balun around it, and "schematic blocks" the schematic netlists of the core's blocks.
 "Lumped balun" is the balun's own netlist on its bench, "model" the Python model built from
 block runs on the extracted core, and "layout estimate" the layout script's wiring report at the
 kit's high-end via resistance.
@@ -130,23 +130,23 @@ and every other row is met.
      - Source
    * - Conversion gain, high range
      - at least -6 dB
-     - 1.66 dB
-     - -3.93 dB (slow_hot)
+     - 1.43 dB
+     - -4.34 dB (slow_hot)
      - extracted, conv
    * - Conversion gain, low range
      - at least -12 dB
-     - 0.83 dB
-     - -5.67 dB (slow_hot)
+     - 0.58 dB
+     - -6.06 dB (slow_hot)
      - extracted, conv
    * - Supply power, high / low range
      - at most 42 / 29 mW at tt
      - 35.9 / 24.4 mW
-     - 51.6 / 36.1 mW (fast_cold, not judged)
+     - 51.7 / 36.0 mW (fast_cold, not judged)
      - extracted, conv
-   * - Peak V_CE of any npn13G2, LO on, whole run
+   * - Peak V_CE of any npn13G2, LO on, whole run, at the units' terminals
      - at most 1.4 V
      - 1.207 V
-     - 1.246 V (fast_cold)
+     - 1.235 V (fast_cold)
      - extracted, conv
    * - Peak V_CE of the npn13G2v devices
      - model limit 2.2 V
@@ -155,7 +155,7 @@ and every other row is met.
      - extracted, conv
    * - LO-to-RF isolation, mean minus 3 sigma, 16 samples, high / low
      - at least 30 dB
-     - 21.8 / 22.9 dB
+     - 17.5 / 18.1 dB
      - missed (judged at tt only), pending
      - extracted, iso
    * - Range-switch settling to 2% of the supply current, high to low / low to high
@@ -170,28 +170,28 @@ and every other row is met.
      - schematic blocks, loop
    * - Ring-down, late over early window
      - at most -40 dB
-     - -111.3 dB or below
-     - -110.6 dB (slow_hot)
+     - -123.0 dB or below
+     - -116.8 dB (slow_hot)
      - extracted, stab
    * - Model against transistors on conversion gain, high / low
      - at most 1 dB
-     - 0.08 / 0.10 dB
+     - 0.07 / 0.10 dB
      - 0.32 dB (fast_cold)
      - model against extracted, model
    * - Output 1 dB compression point, high range
      - stretch, at least -12 dBm
-     - -3.4 dBm
-     - -10.4 dBm (slow_hot)
+     - -3.7 dBm
+     - -10.8 dBm (slow_hot)
      - model, model
    * - Gain drift between windows 10 ns apart, high / low
      - at most 0.05 dB
-     - 0.002 / 0.008 dB
-     - 0.038 dB (slow_cold)
+     - 0.002 / 0.007 dB
+     - 0.037 dB (slow_cold)
      - extracted, conv
    * - Common mode at the collectors at 69 GHz, LO on, high / low
      - at most 1 mV
-     - 0.0018 / 0.0015 mV
-     - 0.0044 mV (fast_cold)
+     - 0.0002 / 0.0001 mV
+     - 0.0022 mV (fast_hot)
      - extracted, conv
    * - Balun common-mode impedance at 138 GHz
      - at most 10 ohm
@@ -205,13 +205,13 @@ and every other row is met.
      - lumped balun, balun
    * - Fixed LO leak of the core alone, no mismatch, high / low
      - at least 40 dB
-     - 48.9 / 51.5 dB
-     - 46.7 dB (fast_cold)
+     - 55.4 / 57.3 dB
+     - 51.9 dB (fast_cold)
      - extracted, fixed_leak
    * - Lead of the CB stage's LO drive over the CE stage's, high / low
      - -60 to -15 deg
-     - -51.9 / -50.7 deg
-     - -55.3 (slow_cold) to -43.5 deg (fast_cold)
+     - -52.8 / -51.9 deg
+     - -56.3 (slow_cold) to -43.7 deg
      - extracted, lo_phase
    * - Largest LO-path resistance, pin or LO MIM to the farthest device
      - at most 12 ohm
@@ -220,7 +220,7 @@ and every other row is met.
      - layout estimate, wiring
    * - Largest RF-path resistance, farthest device to its pin
      - at most 14 ohm
-     - 10.20 ohm
+     - 9.21 ohm
      - same at every corner
      - layout estimate, wiring
 
@@ -236,22 +236,25 @@ isolation). The gain and peak V_CE of each corner:
      - Gain high / low (dB)
      - Peak V_CE high / low (V)
    * - tt
-     - 1.66 / 0.83
+     - 1.43 / 0.58
      - 1.207 / 1.174
    * - slow_cold
-     - 0.64 / -0.24
-     - 1.187 / 1.158
+     - 0.23 / -0.65
+     - 1.185 / 1.156
    * - slow_hot
-     - -3.93 / -5.67
-     - 1.224 / 1.167
+     - -4.34 / -6.06
+     - 1.222 / 1.165
    * - fast_cold
-     - 5.29 / 5.49
-     - 1.246 / 1.209
+     - 5.56 / 5.72
+     - 1.235 / 1.200
    * - fast_hot
-     - 2.50 / 1.87
-     - 1.238 / 1.192
+     - 2.59 / 1.93
+     - 1.229 / 1.187
 
-The V_CE margin to the 1.4 V row is 0.15 V at worst (fast_cold, high range). With resistance
+The V_CE margin to the 1.4 V row is 0.16 V at worst (fast_cold, high range). On the wired core
+with the networks as they stand, conv at tt reads 1.524 V and -6.86 dB in the high range
+(``make wired-compare``, Wiring of the drawn core), which is why the sign-off still judges the bare
+extraction (pending row wired_networks). With resistance
 extraction the gain and the peak V_CE are higher (Limitations).
 
 .. image:: plots/gain_per_corner.png
@@ -260,13 +263,13 @@ Spectrum at the RF port
 -----------------------
 
 The IP has no image filter, so the lower sideband at 136 GHz leaves the RF port within 0.1 dB of
-the upper one at tt. The LO leak at 138 GHz lies 13.9 dB (high range) and 16.1 dB (low range)
-below the wanted tone, and the second LO harmonic at 276 GHz lies 23.2 and 22.8 dB below it.
+the upper one at tt. The LO leak at 138 GHz lies 18.8 dB (high range) and 19.3 dB (low range)
+below the wanted tone, and the second LO harmonic at 276 GHz lies 22.3 and 22.0 dB below it.
 
 The table gives each tone's power into 50 ohm over the two periods that the gain is read from
 (37 to 38 ns), printed by conv as ``tone_<GHz>_<range>_dbm``. It comes from conv at tt in the
-whole CI run that the README names (commit 1c8faa2), on the extracted core (capacitance only,
-with the lumped LO match, feed lines and balun).
+whole CI run that the README names (commit 4ae195d), on the extracted core (capacitance only,
+without its wiring, with the lumped LO match, feed lines and balun).
 
 .. list-table::
    :header-rows: 1
@@ -277,20 +280,20 @@ with the lumped LO match, feed lines and balun).
      - Low range (dBm)
    * - lower sideband
      - 136
-     - -28.4
-     - -29.1
+     - -28.2
+     - -29.0
    * - LO leak
      - 138
-     - -42.3
-     - -45.3
+     - -47.3
+     - -48.7
    * - upper sideband
      - 140
-     - -28.3
-     - -29.2
+     - -28.6
+     - -29.4
    * - second LO harmonic
      - 276
-     - -51.6
-     - -52.0
+     - -50.9
+     - -51.4
 
 The lumped balun and LO match are modelled for 138 to 140 GHz only, with the inductor Q fixed at
 15 for 140 GHz, so the 276 GHz figure is an estimate of the model and not of a drawn balun.
@@ -514,14 +517,15 @@ LO leakage and isolation
 ------------------------
 
 The iso bench runs 16 fixed-seed mismatch samples of the extracted core at tt with the LO alone.
-In the whole CI run on commit 1c8faa2 the samples spread from 32.0 to 51.9 dB in the high range
-(mean 41.2 dB, sample sigma 6.5 dB) and from 33.9 to 58.8 dB in the low range (mean 43.8 dB,
-sigma 7.0 dB). The mean minus 3 sigma is 21.8 and 22.9 dB, so both isolation rows are missed
+In the whole CI run on commit 4ae195d the samples spread from 33.4 to 59.0 dB in the high range
+(mean 42.1 dB, sample sigma 8.2 dB) and from 35.5 to 68.2 dB in the low range (mean 44.4 dB,
+sigma 8.8 dB). The mean minus 3 sigma is 17.5 and 18.1 dB, so both isolation rows are missed
 against the specification's 30 dB and stand on the pending list. No sample fell below 30 dB, and
-the rows fail on the spread of the samples. On the earlier core the same 16 seeds gave 30.8 and
-34.0 dB (whole CI run on commit 700ffec).
+the rows fail on the spread of the samples. Before the RF crossing was made symmetric the same 16
+seeds gave 21.8 and 22.9 dB (commit 1c8faa2), and on the earlier core 30.8 and 34.0 dB (commit
+700ffec).
 
-The redrawn core is symmetric (fixed_leak 46.7 to 55.1 dB over the corners and ranges) and the
+The redrawn core is symmetric (fixed_leak 51.9 to 57.6 dB over the corners and ranges) and the
 single-turn balun leaks 49.7 to 57.8 dB, so the statistic follows the random leak of the units
 alone. That leak runs nearly along one line, which widens its spread in dB, and the higher gain
 of the redrawn core raises it as well (Design failures, Isolation rows missed on the RF floor
@@ -557,7 +561,7 @@ no figure for what the slip does to the gain or to the model on the redrawn core
 CPU time of the benches
 -----------------------
 
-The table gives the wall span of each run folder in the whole CI run on commit 1c8faa2 that the
+The table gives the wall span of each run folder in the whole CI run on commit 4ae195d that the
 README names, on an 8-core machine with at most four simulations at once. Every run is a single
 ngspice thread, so its wall span is close to its CPU time.
 
@@ -570,42 +574,41 @@ ngspice thread, so its wall span is close to its CPU time.
      - All runs
    * - conv
      - 5 corners
-     - 14.1 min / 15.3 min (fast_cold)
-     - 70.3 min
+     - 10.6 min / 11.3 min (fast_cold)
+     - 53.1 min
    * - iso
      - 16 samples at tt
-     - 2.7 to 4.0 min
-     - 53.5 min
+     - 2.4 to 2.8 min
+     - 40.9 min
    * - model
      - 5 corners
-     - 151 s / 160 s (slow_cold)
-     - 12.1 min
+     - 129 s / 146 s (fast_cold)
+     - 10.8 min
    * - stab
      - 5 corners
-     - 120 s (tt is the slowest)
-     - 9.8 min
+     - 97 s / 101 s (fast_cold)
+     - 8.1 min
    * - lo_phase
      - 5 corners
-     - 42 s / 42 s (fast_cold)
-     - 3.3 min
+     - 34 s / 41 s (slow_hot)
+     - 3.2 min
    * - settle, loop, balun, fixed_leak, wiring
      - 5 corners each
      - 8 s or less
-     - 1.1 min
+     - 0.8 min
 
-The faults check (four patched copies, each built and its row rerun at every corner) took 154 s
-of wall time. The whole CI took 149.3 CPU minutes (8869.6 s user and 86.8 s system) and
-41.9 minutes of wall time, against 109.3 CPU minutes for the earlier core on commit 700ffec. A
-later whole runs on commits 213568f and 39a2ba0 wrote the same figures in 145.1 and 149.3 CPU
-minutes (README, CI time).
+The faults check (four patched copies, each built and its row rerun at every corner) took 172 s
+of wall time. The whole CI took 123.4 CPU minutes (7327.8 s user and 73.7 s system) and
+33.8 minutes of wall time (README, CI time). The RF benches ran through benches/wired.py with
+``--bare``; on the wired core the same benches would cost 1.7 to 2 times as much a time step.
 
 Limitations
 -----------
 
 What is missed, not checked or not built stands on the pending list with its reason. In short:
 
-- Both isolation rows are missed. The 16 samples of the whole CI run give 21.8 dB (high) and
-  22.9 dB (low) mean minus 3 sigma against 30 dB (isolation_high, isolation_low), and the
+- Both isolation rows are missed. The 16 samples of the whole CI run give 17.5 dB (high) and
+  18.1 dB (low) mean minus 3 sigma against 30 dB (isolation_high, isolation_low), and the
   200-sample run has not been repeated on the redrawn core.
 - The sign-off extracts the core with capacitance only. With Magic's resistance as well
   (``make rc-compare`` at tt and slow_hot) the gain is 2.9 to 3.3 dB higher and the peak V_CE up

@@ -719,3 +719,14 @@ Until then the sign-off judges the bare extraction through benches/wired.py with
 the top level keeps the networks, feed lines and trap as they were signed off (pending row
 wired_networks).
 
+
+Isolation rows after the symmetric crossing
+-------------------------------------------
+
+With the RF crossing made symmetric the isolation rows fell from 21.8 and 22.9 dB to 17.5 and
+18.1 dB (whole CI run on commit 4ae195d, bare extraction), while fixed_leak rose from 46.7 to
+51.9 dB at worst. The crossing removed the last fixed difference between rfp and rfn, so the
+random leak of the units, which runs nearly along one line, is all that sets the statistic, and
+its 16 samples spread by 8.2 and 8.8 dB. No sample fell below 30 dB (33.4 dB at least). The
+crossing stays, because a fixed leak added to narrow the spread makes every part leak more. The
+rows remain on the pending list for the work on isolation.

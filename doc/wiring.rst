@@ -5,7 +5,8 @@ The sign-off extracts the drawn core with capacitance only, and Magic's resistan
 gives no net that touches an npn13G2 terminal any resistance. This note gives what we know of
 the rest of the wiring: the floor plan that keeps the RF paths short, the current density of every
 DC path, the resistance and inductance of every RF path from the layout script's own report, the
-lines to the lumped networks, and the two recorded runs that bound their effect.
+lines to the lumped networks, the wiring ladders that the RF benches insert into the extraction,
+and the records made on them.
 
 Floor plan
 ----------
@@ -21,11 +22,17 @@ The layout script stops when the order breaks that mirror.
   top plate through a four-level binary tree whose branch points sit midway between the two
   units they feed, so every unit has the same path. The bottom plate climbs to its base through
   16 vias a level. LOB climbs the axis on TopMetal2 to the CB base MIM in the gap.
-- RF. Each CB collector climbs through 12 vias a level and four TopVia1 to a TopMetal1 stub and
-  joins its own TopMetal2 bus with two TopVia2. Each net has one bus in each half (rfp on the high
-  bus on the left, on the low bus on the right), and the buses cross once on the axis, where rfn
-  passes under rfp on TopMetal1. RFP and RFN leave at the top edge, 5 um either side of the axis,
-  where the balun sits.
+- RF. Each CB collector climbs through 12 vias a level and four TopVia1 to a TopMetal1 stub.
+  Each net has a high bus on TopMetal2 and a low bus on TopMetal1 in each half (rfp high on the
+  left and low on the right). A low-bus unit joins its bus from the stub, a high-bus unit climbs
+  through two TopVia2 and crosses the low bus on TopMetal2. The buses cross once on the axis, where
+  each net changes layer once through two TopVia2, with 8 um of TopMetal2 and 15.05 um of
+  TopMetal1 each, so rfp and rfn carry equal wiring (4.54 ohm and 49.2 pH to the farthest unit,
+  against 4.38 and 4.99 ohm before). The layout script stops when the two crossings' lengths or
+  via counts differ. RFP and RFN leave at the top edge, 5 um either side of the axis, where the
+  balun sits, and a vss pin between them, with a via wall and a Metal1/Metal2 strip down the axis
+  into the plane, is the return of the balun's centre-tap trap (7.8 pH and 0.52 ohm with the
+  10 um to the balun, of which 4.35 pH lie outside the core).
 - Ground. The CE emitters join a Metal1 and Metal2 bar through the row, which drops between the
   columns into a Metal1 and Metal2 plane under the MIMs and the LO tree. The plane has two 1 um
   slits between the tree's bars (no plate may be 30 um wide), and the VSS pin sits on it beside
@@ -194,8 +201,67 @@ their share of the current) and each RF path (pin line and half of the balun's p
 one octagon of the turns' mean diameter carrying the current twice), by Neumann's formula on
 filaments in the plane of the layout, is 1.87 pH from LOE and 3.07 pH from LOB to each of RFP and
 RFN. It is the same to both to the last digit, because the LO paths lie on the axis and the RF
-paths are mirror images, so it drives the collectors in common mode only. The bounding run
-couples the feed lines by these figures.
+paths are mirror images, so it drives the collectors in common mode only. The retune attempts on
+the wired core coupled the feed lines by these figures (Design failures, Networks on the wired
+core); the top level as signed off does not carry them yet.
+
+Wired sign-off
+--------------
+
+Magic extracts capacitance only, and its resistance extraction leaves every npn13G2 terminal net
+without resistance, while at 138 GHz one picohenry is 0.87 ohm. The RF benches of the sign-off
+therefore run through benches/wired.py, the project's back-annotation step. It reads signoff's
+own extraction of the core ($SIGNOFF_NETLIST), inserts the wiring ladders of the layout script's
+report, writes the wired netlist into the run folder, runs the bench's plain deck on it with
+$SIGNOFF_HEADER, and then the bench's measurement step. It exits non-zero when the report or the
+netlist cannot be read, a net or a unit count differs from the report, ngspice reports an error,
+or the measurement fails. conv, iso, stab and fixed_leak are command benches on it, and the
+model's block runs and lo_phase call it from model/characterise.py. settle, loop and balun see no
+RF through the core and stay as they were. A project's own extraction may hold only resistors and
+capacitors beside the kit's devices, so the wiring cannot enter through signoff's ``extracted``
+key (pending row wired_core, a tool row).
+
+The ladders follow the drawing, a tree a net rooted at the net's pin or at a point the report
+names:
+
+- loe: the trunk, every bar and riser of the binary tree with its branch points, and a leaf to
+  each LO MIM's top plate,
+- lob: the TopMetal2 line to the CB base MIM,
+- bp and bn: the track from R_B through the side block, the joining line along the row and each
+  column's pad stack, with the MIM's bottom plate and the base at their own nodes,
+- xquad_cb: the tabs of the CB base MIM, the cb line with a node at each column and each base's
+  via stacks, and xrb3 at the line's end,
+- xquad_midp and xquad_midn: each column's CE collector to its CB emitter, and the joining lines,
+- rfp and rfn: each collector stack to its bus tap, the buses, the crossing and the pin line,
+- vss: each CE emitter through the bar, its strap and the plane to the pin,
+- vcc, vbias and vb3: the side block's supply and bias lines, resistance only.
+
+Each segment carries its resistance, typical at tt and the fast corners and the kit's high end at
+the slow corners, and its inductance, both from the same formulas as the path report. Magic
+numbers the devices without their place, so the units of one kind and half take the columns of
+that half in netlist order. Their mismatch draws are independent, so the statistics do not move.
+Four nodes, vce_t1 to vce_t4, hold the largest collector-emitter voltage of each stage and half
+at every instant, read at the units' own terminals, and conv takes its peak V_CE from them.
+
+Each net's extracted capacitance follows its ladder. Capacitance to a supply is spread over the
+ladder's nodes by length (half of each adjacent segment) and lumped a node to VSS. Capacitance
+between two wired nets goes to the columns where both have units, or else from each net's
+columns to the other's nearest column, half from each side. The rest stays at the roots, and
+chains through untapped nodes become one segment. Spreading every capacitor by length on both
+ends made the step three times as costly as the bare extraction's (Design failures, Wired
+netlist three times slower than the extraction).
+
+tests/test_wired.py holds a small tree to hand values: 14 pH in common mode (trunk 10 pH, two
+bars of 6 pH, four leaves of 4 pH) and 4 pH between the p and n leaves, where a star of one
+element a unit would give 20 pH. On the drawn tree the layout tests give 15.35 pH for all sixteen
+leaves with the root and 2.00 pH a side between the halves. The tests also plant a missing net, a
+wrong unit count, a tap off the ladder, a garbled report and an unknown corner, which must fail.
+
+The LO match and the balun are not yet retuned on the wired core (Design failures, Networks on
+the wired core), so the benches still run with ``--bare``, the same plain decks on the
+extraction without its wiring, and the top level keeps the networks, the feed lines and the
+centre-tap trap as they were signed off. Taking ``--bare`` out of signoff/viedra.toml puts the
+wired core under the sign-off (pending row wired_networks).
 
 Resistance extraction
 ---------------------
@@ -256,11 +322,9 @@ LO match with xcsh 6.5 um square, xle 15 pH and xlb 100 pH, and the balun with l
 which each of these benches' commands gets ``--bare``). runs/wired_compare.txt lists every figure
 the benches print, on both netlists, with its shift (wired less bare).
 
-The run of ``make wired-compare COMPARE_CORNERS=tt`` on 2026-12-21 (work tree at commit 5cb9e2c
-with uncommitted changes, signoff's capacitance-only extraction with and without the report's
-ladders) ran at tt only. The record fails, because lo_phase on the wired core stopped at its
-operating point (``Transient op failed, timestep too small`` at a CB unit, x64), so the CB drive
-phase is missing on the wired side. The other figures:
+The run of ``make wired-compare COMPARE_CORNERS=tt`` on 2026-12-21 (work tree at commit 4ae195d
+with uncommitted changes, signoff's capacitance-only extraction through wired.py with and without
+``--bare``) ran at tt only and gave:
 
 .. list-table::
    :header-rows: 1
@@ -270,50 +334,52 @@ phase is missing on the wired side. The other figures:
      - Wired
      - Shift
    * - Conversion gain (dB)
-     - -5.37 / -6.22
-     - -3.78 / -4.37
-     - +1.59 / +1.85
-   * - Peak V_CE (V)
-     - 1.236 / 1.206
-     - 1.304 / 1.277
-     - +0.068 / +0.071
+     - 1.43 / 0.58
+     - -6.86 / -8.19
+     - -8.29 / -8.77
+   * - Peak V_CE at the units (V)
+     - 1.207 / 1.174
+     - 1.524 / 1.477
+     - +0.317 / +0.303
    * - Quad current (mA)
-     - 13.20 / 8.95
-     - 13.32 / 9.08
-     - +0.12 / +0.13
+     - 13.28 / 8.99
+     - 13.19 / 9.56
+     - -0.09 / +0.57
    * - Supply power (mW)
-     - 35.68 / 24.29
-     - 35.91 / 24.52
-     - +0.23 / +0.24
+     - 35.85 / 24.37
+     - 35.65 / 25.49
+     - -0.20 / +1.12
    * - Nominal LO leak at RF (dBm)
-     - -35.0 / -36.2
-     - -42.9 / -44.5
-     - -7.9 / -8.3
+     - -47.3 / -48.7
+     - -49.3 / -50.3
+     - -2.0 / -1.5
    * - 138 GHz common mode at RFP and RFN (mV)
-     - 38.7 / 35.3
-     - 176.4 / 162.3
-     - +137.8 / +127.0
-   * - 276 GHz tone at RF (dBm)
-     - -45.8 / -46.8
-     - -60.8 / -59.4
-     - -15.0 / -12.6
+     - 46.2 / 35.6
+     - 114.3 / 91.5
+     - +68.1 / +55.8
+   * - Gain drift over 10 ns (dB)
+     - 0.002 / 0.007
+     - 0.004 / 0.047
+     - +0.002 / +0.040
    * - fixed_leak (dB)
-     - 60.1 / 61.8
-     - 49.2 / 50.0
-     - -10.9 / -11.8
-   * - total_leak_iso_db (dB)
-     - 42.0 / 43.2
-     - 48.9 / 49.6
-     - +6.9 / +6.3
+     - 55.4 / 57.3
+     - 57.9 / 57.0
+     - +2.4 / -0.3
    * - CB drive phase (deg)
-     - -52.6 / -53.0
-     - missing
-     - missing
+     - -52.8 / -51.9
+     - -20.9 / -24.4
+     - +31.9 / +27.5
 
-The wiring moves the gain by less than 2 dB but raises the 138 GHz common mode at the collectors
-4.6 times. The fixed leak falls by 11 dB while the total leak with no mismatch rises by 6 to 7 dB.
-The half-LO figure stays below 0.002 mV on both netlists. runs/wired_compare.txt holds every
-figure, with the RF tones and drifts.
+On the wired core at tt the high-range gain misses the specification's -6 dB and the peak V_CE
+its 1.4 V, the low range's drift comes to 0.047 dB against the project's 0.05 dB, and the CB
+drive phase moves 28 to 32 deg towards the top of its band. These are the networks that were
+tuned on the bare extraction, which the configuration still simulates (``--bare``) until they
+are retuned on the wired core. The half-LO figure stays below 0.001 mV on both netlists.
+runs/wired_compare.txt holds every figure, with the RF tones.
+
+An earlier run the same day, on wired.py and conv.sp before the wired netlist joined untapped
+chains and conv read the peak V_CE at the units, failed, because lo_phase stopped at its wired
+operating point (``Transient op failed, timestep too small`` at a CB unit).
 
 Resistance of the report against Magic's
 ----------------------------------------

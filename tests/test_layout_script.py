@@ -15,6 +15,9 @@ sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 import wiring  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from wired import UNITS  # noqa: E402
+
 
 def draw(script, gds):
     # the kit's PCells write fixed-name files in the temporary folder, so each drawing gets its own
@@ -273,15 +276,6 @@ def test_lo_tree_inductance_as_worked_by_hand(report):
     assert wiring.between(loe["segments"], leaves["p"], leaves["n"]) / 2 == pytest.approx(SIDE_PH, rel=0.05)
 
 
-# Quad units and the nets they take in the extraction, per half
-UNITS = {
-    ("ce", "p"): ("npn13g2", ["xquad_midp", "bp", "vss", "vss"]),
-    ("ce", "n"): ("npn13g2", ["xquad_midn", "bn", "vss", "vss"]),
-    ("cb", "p"): ("npn13g2", ["rfp", "xquad_cb", "xquad_midp", "vss"]),
-    ("cb", "n"): ("npn13g2", ["rfn", "xquad_cb", "xquad_midn", "vss"]),
-    ("lo_mim", "p"): ("cap_cmim", ["loe", "bp"]),
-    ("lo_mim", "n"): ("cap_cmim", ["loe", "bn"]),
-}
 
 
 def test_every_tap_names_a_device_of_the_extraction(layout_files, report, tmp_path):

@@ -25,59 +25,61 @@ RANGE->[bias_mirror]------+---+ CB base bias          |
 
 Every figure below comes from the extracted core (capacitance only, with the lumped LO match,
 feed lines and balun around it), made by one whole sign-off run, `signoff run
-signoff/viedra.toml` under `make test` on a clean clone of commit 1c8faa2 on an 8-core machine.
-The table is the one that run writes (build/signoff/viedra/spec/table.md), and "met" and
-"missed" are its words. The run ends in SIGNOFF OPEN: both isolation rows are missed and stand
-on the pending list. The model rows compare the Python model with the extracted core
-(Datasheet, Model), and the last eight rows are the project's own.
+signoff/viedra.toml` under `make test` on a clean clone of commit 4ae195d on an 8-core machine.
+The RF benches ran through `benches/wired.py --bare`, so on the extraction without its wiring
+(Drawn core, below). The table is the one that run writes (build/signoff/viedra/spec/table.md),
+and "met" and "missed" are its words. The run ends in SIGNOFF OPEN: both isolation rows are
+missed and stand on the pending list. The model rows compare the Python model with the extracted
+core (Datasheet, Model), and the last eight rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, high range, typical corner | at least -6 | 1.6602 | dB | tt | 1.6602 | 1.6602 | met |
-| Conversion gain, high range | at least -6 | -3.9265 | dB | slow_hot | -3.9265 | 5.289 | met |
-| Conversion gain, low range | at least -12 | -5.6664 | dB | slow_hot | -5.6664 | 5.494 | met |
-| Highest collector-emitter voltage of any npn13G2 under full LO drive, both ranges | at most 1.4 | 1.2458 | V | fast_cold | 1.1577 | 1.2458 | met |
-| LO-to-RF isolation, high range, IF off, mean minus 3 sigma over mismatch | at least 30 | 21.805 | dB | tt, 3sigma of 16 samples | 21.805 | 60.62 | missed |
-| LO-to-RF isolation, low range, IF off, mean minus 3 sigma over mismatch | at least 30 | 22.89 | dB | tt, 3sigma of 16 samples | 22.89 | 64.779 | missed |
-| Supply power, high range, LO and IF on | at most 42 | 35.901 | mW | tt | 35.901 | 35.901 | met |
-| Supply power, low range, LO and IF on | at most 29 | 24.43 | mW | tt | 24.43 | 24.43 | met |
-| Range switch to core bias current within 2% of final, LO and IF off, both directions | at most 200 | 101.58 | ns | slow_hot | 24.635 | 101.58 | met |
+| Conversion gain, high range, typical corner | at least -6 | 1.4323 | dB | tt | 1.4323 | 1.4323 | met |
+| Conversion gain, high range | at least -6 | -4.3363 | dB | slow_hot | -4.3363 | 5.558 | met |
+| Conversion gain, low range | at least -12 | -6.0559 | dB | slow_hot | -6.0559 | 5.7164 | met |
+| Highest collector-emitter voltage of any npn13G2 under full LO drive, both ranges | at most 1.4 | 1.2353 | V | fast_cold | 1.156 | 1.2353 | met |
+| LO-to-RF isolation, high range, IF off, mean minus 3 sigma over mismatch | at least 30 | 17.519 | dB | tt, 3sigma of 16 samples | 17.519 | 66.722 | missed |
+| LO-to-RF isolation, low range, IF off, mean minus 3 sigma over mismatch | at least 30 | 18.057 | dB | tt, 3sigma of 16 samples | 18.057 | 70.831 | missed |
+| Supply power, high range, LO and IF on | at most 42 | 35.853 | mW | tt | 35.853 | 35.853 | met |
+| Supply power, low range, LO and IF on | at most 29 | 24.373 | mW | tt | 24.373 | 24.373 | met |
+| Range switch to core bias current within 2% of final, LO and IF off, both directions | at most 200 | 101.59 | ns | slow_hot | 24.651 | 101.59 | met |
 | Phase margin of the bias replica loop, both ranges | at least 45 | 72.54 | deg | fast_cold | 72.54 | 112.97 | met |
-| RF port ring-down after a kick, late window over early window, LO and IF off, both ranges | at most -40 | -110.63 | dB | slow_hot | -234.64 | -110.63 | met |
-| Model against transistors on conversion gain, both ranges | at most 1 | 0.31545 | dB | fast_cold | 0.031053 | 0.31545 | met |
-| Output 1 dB compression point, high range (model) | at least -12 | -10.357 | dBm | slow_hot | -10.357 | 0.37993 | met (stretch) |
-| Conversion gain settled: windows 10 ns apart agree, both ranges | at most 0.05 | 0.037595 | dB | slow_cold | 3.0816e-05 | 0.037595 | met |
-| Common mode at the collectors at half the LO frequency, 69 GHz, under full LO drive, both ranges | at most 1 | 0.0044251 | mV | fast_cold | 3.0333e-05 | 0.0044251 | met |
+| RF port ring-down after a kick, late window over early window, LO and IF off, both ranges | at most -40 | -116.78 | dB | slow_hot | -240.99 | -116.78 | met |
+| Model against transistors on conversion gain, both ranges | at most 1 | 0.32114 | dB | fast_cold | 0.027714 | 0.32114 | met |
+| Output 1 dB compression point, high range (model) | at least -12 | -10.772 | dBm | slow_hot | -10.772 | 0.65419 | met (stretch) |
+| Conversion gain settled: windows 10 ns apart agree, both ranges | at most 0.05 | 0.036845 | dB | slow_cold | 0.00040839 | 0.036845 | met |
+| Common mode at the collectors at half the LO frequency, 69 GHz, under full LO drive, both ranges | at most 1 | 0.002172 | mV | fast_hot | 2.9307e-05 | 0.002172 | met |
 | Common-mode impedance of the balun at each collector, 138 GHz | at most 10 | 2.3624 | ohm | slow_hot | 1.2599 | 2.3624 | met |
 | Isolation ceiling set by the balun's own common-mode leak, 12 mA a collector, perfect matching | at least 30 | 49.74 | dB | fast_cold | 49.74 | 57.775 | met |
-| Fixed LO leak of the core alone at 138 GHz, no mismatch, half the difference of runs with RFP and RFN swapped at the balun, both ranges | at least 40 | 46.736 | dB | fast_cold | 46.736 | 55.14 | met |
-| Lead of the CB stage's base-emitter LO drive over the CE stage's at 138 GHz, both ranges | at least -60, at most -15 | -55.27 | deg | slow_cold | -55.27 | -43.539 | met |
+| Fixed LO leak of the core alone at 138 GHz, no mismatch, half the difference of runs with RFP and RFN swapped at the balun, both ranges | at least 40 | 51.93 | dB | fast_cold | 51.93 | 57.601 | met |
+| Lead of the CB stage's base-emitter LO drive over the CE stage's at 138 GHz, both ranges | at least -60, at most -15 | -56.295 | deg | slow_cold | -56.295 | -43.696 | met |
 | Largest LO-path resistance of the drawn core, LO pin or LO MIM to its farthest device, high-end vias (layout estimate) | at most 12 | 7.0254 | ohm | tt | 7.0254 | 7.0254 | met |
-| Largest RF-path resistance of the drawn core, farthest device to its pin, high-end vias (layout estimate) | at most 14 | 10.204 | ohm | tt | 10.204 | 10.204 | met |
+| Largest RF-path resistance of the drawn core, farthest device to its pin, high-end vias (layout estimate) | at most 14 | 9.2084 | ohm | tt | 9.2084 | 9.2084 | met |
 
 Supply power, quad current and peak V_CE with the LO and IF on, from the same run (conv, 36 to
-38 ns, peak V_CE over each whole run), and the reference current from the loop bench's
-operating point (schematic blocks):
+38 ns, peak V_CE over each whole run at the units' own terminals), and the reference current
+from the loop bench's operating point (schematic blocks):
 
 | Corner | Power high / low (mW) | Quad current high / low (mA) | Peak V_CE high / low (V) | Reference high / low (uA) |
 |---|---|---|---|---|
 | tt | 35.9 / 24.4 | 13.3 / 9.0 | 1.207 / 1.174 | 83.8 / 52.9 |
-| slow_cold | 28.5 / 19.4 | 11.5 / 7.9 | 1.187 / 1.158 | 67.8 / 42.6 |
-| slow_hot | 25.9 / 17.8 | 9.9 / 6.7 | 1.224 / 1.167 | 66.1 / 42.7 |
-| fast_cold | 51.6 / 36.1 | 18.8 / 13.4 | 1.246 / 1.209 | 106.4 / 65.8 |
-| fast_hot | 46.4 / 31.6 | 16.1 / 10.9 | 1.238 / 1.192 | 102.0 / 64.9 |
+| slow_cold | 28.5 / 19.4 | 11.5 / 7.9 | 1.185 / 1.156 | 67.8 / 42.6 |
+| slow_hot | 25.9 / 17.7 | 9.9 / 6.7 | 1.222 / 1.165 | 66.1 / 42.7 |
+| fast_cold | 51.7 / 36.0 | 18.9 / 13.3 | 1.235 / 1.200 | 106.4 / 65.8 |
+| fast_hot | 46.4 / 31.6 | 16.1 / 10.9 | 1.229 / 1.187 | 102.0 / 64.9 |
 
-Power is judged at tt only. The 16 isolation samples (iso, fixed seeds, tt) spread from 32.0 to
-51.9 dB in the high range (median 40.1 dB, sigma 6.5 dB) and from 33.9 to 58.8 dB in the low
-range (median 43.1 dB, sigma 7.0 dB), so the mean minus 3 sigma is 21.8 and 22.9 dB against the
-specification's 30 dB. The redrawn core is symmetric and its random leak runs nearly along one
-line, which widens the spread (Design failures, Isolation rows missed on the RF floor plan).
-`make iso200` has not been run on the redrawn core.
+Power is judged at tt only. The 16 isolation samples (iso, fixed seeds, tt) spread from 33.4 to
+59.0 dB in the high range (median 39.8 dB, sigma 8.2 dB) and from 35.5 to 68.2 dB in the low
+range (median 42.1 dB, sigma 8.8 dB), so the mean minus 3 sigma is 17.5 and 18.1 dB against the
+specification's 30 dB. Before the RF crossing was made symmetric they read 21.8 and 22.9 dB. The
+symmetric core's random leak runs nearly along one line, which widens the spread (Design
+failures, Isolation rows missed on the RF floor plan). `make iso200` has not been run on the
+redrawn core.
 
 The Python model (`model/`, Datasheet, Model) builds each stage's switched gm as a rectangle
 from block runs on the extracted core at every corner and combines the two stages by equation
 3.5 of the thesis on D-band up-conversion mixers. It agrees with the transistors of the same run
-within 0.32 dB. The CB stage's own product is 0.22 to 0.28 of the output current, so double
+within 0.32 dB. The CB stage's own product is 0.22 to 0.29 of the output current, so double
 mixing is only partly realised, and the model's compression comes 1.7 to 3.6 dB late. Missed
 rows, caveats and parts not built yet stand in `signoff/pending` with their reasons.
 
@@ -97,16 +99,24 @@ The quad is one row of sixteen cascode columns at the core's top edge (second pi
 in orange, TopMetal1 in red, the Metal1 and Metal2 ground plane in grey). T2 and T4 stand where T1
 and T3 stand mirrored about the axis, so both halves have exactly mirrored wiring. Each CE base
 has its own LO MIM under it, fed from the LOE pin on the axis by a TopMetal1 binary tree that gives
-every unit the same path. The CB collectors climb to two TopMetal2 buses that cross once on the
-axis, and RFP and RFN leave at the top edge where the balun sits. The CE emitters drop into a
+every unit the same path. The CB collectors climb to a TopMetal2 high bus and a TopMetal1 low bus a
+net in each half. The buses cross once on the axis, where each net changes layer once through two
+TopVia2, so rfp and rfn carry equal wiring (4.54 ohm and 49.2 pH each to the farthest unit). RFP
+and RFN leave at the top edge where the balun sits, with a vss pin between them for the return of
+the balun's centre-tap trap. The CE emitters drop into a
 ground plane under the MIMs and the tree, with the VSS pin beside the LO pins. The IF buffer, the
 bias mirror and the decoupling MIMs stand left of the quad and reach it by DC and IF lines only.
 doc/wiring.rst gives the floor plan, the current density of every DC path, the resistance and
-inductance of every RF path and the two records that bound their effect. With Magic's
-resistance the gain rises by 2.9 to 3.3 dB (`make rc-compare`). With the report's inductance
-and via resistance inserted a unit at a time (`make bounding`), the gain at tt rises by 5.9 dB,
-the LO leak by 11.8 dB, fixed_leak falls to 36.8 dB and the CB drive phase leaves its band, so
-the aim of 1 dB of gain and 2 dB of leak is missed (pending row wiring_bounds).
+inductance of every RF path, the wiring ladders that the report gives for every net of the quad
+and for the side block's supply and bias lines, and the records made on them.
+
+The RF benches run through `benches/wired.py`, which inserts those ladders into signoff's own
+extraction and runs the bench's plain deck on the result, because no extraction that signoff
+accepts can carry inductance (pending row wired_core). The LO match and the balun are not yet
+retuned on the wired core: scratch runs of the retune missed either the gain at slow_hot or the
+peak V_CE at fast_cold (Design failures, Networks on the wired core). Until they meet both, the
+benches run with `--bare`, on the extraction without its wiring, and every figure below is the
+bare extraction's (pending row wired_networks).
 
 `signoff/viedra_core.toml` (kind analog) holds DRC, LVS, the extraction and one row on the core
 alone, the quad's DC current in each range (`benches/core_dc.sp`).
@@ -160,54 +170,60 @@ is signed off. SIGNOFF OPEN means that everything that failed stands on the pend
 
 ## Benches
 
+conv, iso, stab and fixed_leak are command benches that run their plain decks through
+`benches/wired.py`, with `--bare` until the networks are retuned on the wired core. The model and
+lo_phase call the same step from model/characterise.py. The CPU column gives the wall span of each
+single-thread run folder in the CI run below, four run at a time.
+
 | Bench | Deck | Drive | Prints | CPU, tt / slow_cold |
 |---|---|---|---|---|
-| conv | benches/conv.sp | LO 4 dBm, IF -30 dBm, each range from its own operating point, 42 ns, RANGE switched at 38.5 ns | cg_high_db, cg_low_db, power_high_mw, power_low_mw, vce_max_v (once a range), cg_drift_db, quad current, LO leak, 138 GHz and 69 GHz common mode at RFP/RFN, npn13G2v peak, RF tones at 136, 138, 140 and 276 GHz | 14.1 / 14.5 min |
-| iso | benches/iso.sp | LO only, IF sources off, each range from its own operating point, 10 ns | isolation_high_db, isolation_low_db, drift | 2.7 to 4.0 min a sample |
-| settle | benches/settle.sp | LO and IF off, RANGE toggled both ways through 1 kohm with 100 ps edges, 1.1 us after each | settle_ns (once a direction) | 7 / 7 s |
-| stab | benches/stab.sp | LO and IF off, a 10 mA, 2 ps kick at the LO port and at the RF port in separate runs, both ranges | ringdown_db at RF, LOE, LOB and the mean of RFP/RFN (16 values) | 120 / 119 s |
+| conv | benches/conv.sp | LO 4 dBm, IF -30 dBm, each range from its own operating point, 42 ns, RANGE switched at 38.5 ns | cg_high_db, cg_low_db, power_high_mw, power_low_mw, vce_max_v (once a range, at the units' terminals), cg_drift_db, quad current, LO leak, 138 GHz and 69 GHz common mode at RFP/RFN, npn13G2v peak, RF tones at 136, 138, 140 and 276 GHz | 10.6 / 10.5 min |
+| iso | benches/iso.sp | LO only, IF sources off, each range from its own operating point, 10 ns | isolation_high_db, isolation_low_db, drift | 2.4 to 2.8 min a sample |
+| settle | benches/settle.sp | LO and IF off, RANGE toggled both ways through 1 kohm with 100 ps edges, 1.1 us after each | settle_ns (once a direction) | 5 / 5 s |
+| stab | benches/stab.sp | LO and IF off, a 10 mA, 2 ps kick at the LO port and the middle node midp in one run and at the RF port and the RFP pin in the other, both ranges | ringdown_db at RF, LOE, LOB, the mean of RFP/RFN and the middle nodes midp against midn (20 values) | 97 / 95 s |
 | loop | benches/loop.sp | AC loop gain of the replica loop, broken at vsense by double injection, both ranges (schematic blocks) | pm_deg, iref_ua (once a range) | 3 / 2 s |
 | balun | benches/balun.sp | AC at 138 and 140 GHz on the balun with a stand-in CB stage | zcm_ohm, cm_rejection_db, cm_leak_iso_db, gain and load | below 1 s |
 | fixed_leak | benches/fixed_leak.sp | AC at 138 GHz into the LO port of the whole IP, no mismatch, run with RFP and RFN swapped at the balun | fixed_leak_iso_db (the core alone), total_leak_iso_db | 2 / 3 s |
-| model | `python3 model/characterise.py model` | each range from its own operating point: LO 4 dBm, IF -30 dBm for 4 ns with small probe currents into the middle nodes, then in the high range IF steps up to -1 dBm; an AC run of the balun | cg_error_db (once a range), op1db_dbm, op1db_transistor_dbm, each stage's alpha and g_max, the CB share, carry and gm lead, the model's gain and isolation | 151 / 160 s |
-| lo_phase | `python3 model/characterise.py phase` | LO only, 2 ns a range | cb_drive_deg (once a range) | 42 / 36 s |
+| model | `python3 model/characterise.py model --bare` | each range from its own operating point: LO 4 dBm, IF -30 dBm for 4 ns with small probe currents into the middle nodes, then in the high range IF steps up to -1 dBm; an AC run of the balun | cg_error_db (once a range), op1db_dbm, op1db_transistor_dbm, each stage's alpha and g_max, the CB share, carry and gm lead, the model's gain and isolation | 129 / 134 s |
+| lo_phase | `python3 model/characterise.py phase --bare` | LO only, 2 ns a range | cb_drive_deg (once a range) | 34 / 39 s |
 | wiring | `python3 layout/wiring.py build/gds/viedra_core_wiring.json` | none: reads the layout script's wiring report | lo_path_ohm, rf_path_ohm | below 1 s |
 
-The RF figures come from measure.py, which takes a single-bin DFT of the RF port over whole
-0.5 ns periods (conv at 37 to 38 ns against 27 to 28 ns for the drift row, iso at 9 to 10 ns against 8 to 9 ns).
+benches/zcm.sp, the common-mode impedance at the CB collectors through wired.py's collector probe,
+is not a sign-off bench yet: it judges the wired core, whose trap is not retuned. The RF figures
+come from measure.py, which takes a single-bin DFT of the RF port over whole 0.5 ns periods
+(conv at 37 to 38 ns against 27 to 28 ns for the drift row, iso at 9 to 10 ns against 8 to 9 ns).
 
 ## Planted faults
 
 Each fault is a patch that `signoff run` applies to a copy of the project, rebuilds with
 `make gds` and runs its row on at every corner. Its first lines say that it is a deliberate
-test bug.
+test bug. The layout patches were moved to the script's present lines with the same slips.
 
 | Fault | Slip | Row that catches it | Caught in the run above |
 |---|---|---|---|
 | settle_mim_10x | the bias loop's compensation MIM drawn ten times too large, schematic and layout | settle | yes: 567 ns at slow_hot, 8 of 10 values over 200 ns |
-| layout_rfp_beside_loe | the far end of the RFP bus run round the quad to a spare pad beside the LO pins | fixed_leak | yes: 28.3 to 32.4 dB at every corner |
-| lob_inductor_slip | the LOB inductor of the LO match entered as 10 pH for 100 pH | cb_drive_phase | yes: a lead of +87 to +133 deg at every corner |
+| layout_rfp_beside_loe | the far end of the RFP bus run round the quad to a spare pad beside the LO pins | fixed_leak | yes: 28.2 to 32.3 dB at every corner |
+| lob_inductor_slip | the LOB inductor of the LO match entered as 10 pH for 100 pH | cb_drive_phase | yes: a lead of +85 to +127 deg at every corner |
 | wiring_base_via | the Via1 array at every CE base drawn as a single via | lo_path_r | yes: 24.0 ohm against 12 ohm |
 
 ## CI time
 
-The whole CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 39a2ba0 with a copy of
-shared/ beside it and an empty HOME, on this 8-core machine, with nothing else running) took
-40.6 minutes of wall time and 149.3 CPU minutes (8874.7 s user, 83.4 s system), inside the
-budget of 150 and below the ceiling of 200. It ran 173 unit tests, which passed, and ended in
-SIGNOFF OPEN for viedra (the two isolation rows, on the pending list) and SIGNOFF PASS for
-viedra_core. The runs before it on commits 213568f (39.7 minutes, 145.1 CPU minutes) and
-1c8faa2 (41.9 minutes, 149.3 CPU minutes) wrote the same figures (values.csv identical), so the
-CPU time of one whole run varies by about 3% and its margin to the budget is small. Every
-figure in this README comes from these runs, apart from the wiring records (doc/wiring.rst).
-conv (five corners, about 14 minutes each) and iso (16 samples, 2.7 to 4.0 minutes each) take about 85% of the CPU time. The redrawn core costs more
-per time step than the earlier one: its four dummy transistors add about 7%, and the four feed
-lines to the networks about 14% (1.5 ns scratch runs at tt). The KLU solver took 10% off with the
-same figures. `make test` runs at most four simulations at once, because a run on shared cores
-takes more CPU time the more runs share them, so on a 2-core machine the same CI should take
-about 80 minutes. The CPU times in the Benches table are the wall spans of the single-thread run
-folders in the run on 1c8faa2, four at a time. The faults check, which builds the four patched
-copies and reruns their rows at every corner, took 169 s of wall time (154 s on 1c8faa2).
+The whole CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 4ae195d with a copy of
+shared/ beside it and an empty HOME, on this 8-core machine) took 33.8 minutes of wall time and
+123.4 CPU minutes (7327.8 s user, 73.7 s system), inside the budget of 170 and below the ceiling
+of 200. Another job ran two single-thread simulations beside it for its first minutes. It ran
+251 unit tests, which passed, and ended in SIGNOFF OPEN for viedra (the two isolation rows, on the
+pending list) and SIGNOFF PASS for viedra_core. Every figure in this README comes from that run,
+apart from the wiring records (doc/wiring.rst). By bench, summing the wall spans of the
+single-thread run folders: conv 53.1 CPU minutes (10.0 to 11.3 a corner), iso 40.9 (2.4 to 2.8
+a sample), model 10.8, stab 8.1, lo_phase 3.2, settle 0.4, loop 0.2, fixed_leak 0.2, and balun
+and wiring below 0.1; the unit tests took 62 s and the faults check, which builds the four
+patched copies and reruns their rows at every corner, 172 s of wall time. `make test` runs at
+most four simulations at once, because a run on shared cores takes more CPU time the more runs
+share them, so on a 2-core machine the same CI should take about 65 minutes. The wired netlist
+costs 1.7 to 2 times the bare step (`make step-cost`, Wiring of the drawn core), so signing off
+the wired core as the benches stand would take the whole CI to about 200 CPU minutes or more;
+the budget needs shorter runs or a cheaper ladder first (pending row wired_networks).
 
 ## Longer runs
 
