@@ -22,7 +22,7 @@ is kept weak because the LO swing at the tied CB base drives the collector-base 
 every T3/T4 unit, whose mismatch is the largest LO leak, and because it keeps every V_CE well
 inside 1.4 V. The resistor damps an oscillation at half the LO frequency (Design failures,
 Oscillation at half the LO frequency at fast_cold). With that weak drive the CB stage's own
-product is 0.22 to 0.28 of the 140 GHz current over the corners and ranges (model bench, block
+product is 0.22 to 0.29 of the 140 GHz current over the corners and ranges (model bench, block
 runs on the extracted core), and its middle node carries the CE product with a current gain of
 2.1 to 4.1. The equal share of the two stages that doubles the current, as the thesis on D-band
 up-conversion mixers describes double mixing, is not reached (Limitations).
@@ -615,12 +615,12 @@ What is missed, not checked or not built stands on the pending list with its rea
   to 0.13 V higher, which leaves 0.06 V to the 1.4 V row at tt. Magic gives the npn13G2 terminal
   nets no resistance, so the via stacks at the units are not in that run (Wiring of the drawn
   core, Resistance extraction).
-- The bounding run, with the wiring report's series R and L and the feed couplings inserted into
-  the extracted netlist, misses its aim of 1 dB of gain and 2 dB of LO leak. At tt the gain rises
-  by 5.9 dB (high) and 4.9 dB (low), the nominal LO leak by 11.8 dB, fixed_leak falls to 36.8 dB
-  against the project's 40 dB, and the CB drive phase leaves its band at tt and slow_hot
-  (wiring_bounds, Wiring of the drawn core, Bounding run).
-- The CB stage's own product is only 0.22 to 0.28 of the output current (double_mixing).
+- Every figure above is the bare extraction's. With the layout's wiring inserted as drawn
+  (benches/wired.py) and the networks as they stand, conv at tt reads -6.86 dB of gain in the
+  high range and 1.524 V of peak V_CE, both past the specification's limits, and the retune tried
+  so far missed either the gain at slow_hot or the V_CE at fast_cold (wired_networks, Wiring of
+  the drawn core, Design failures).
+- The CB stage's own product is only 0.22 to 0.29 of the output current (double_mixing).
 - The model describes the moment 2 to 4 ns after the LO starts (model_settling), and its
   compression comes 1.7 to 3.6 dB too late because the CB transfer is held at its small-signal
   value (model_compression). Its random LO leak is the schematic budget's constant, not the

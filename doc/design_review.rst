@@ -292,7 +292,8 @@ W8 belong to later work and are open.
        14 ohm); the planted fault wiring_base_via reads 24.0 ohm and fails lo_path_r. With rc
        extraction the gain rises by 2.9 to 3.3 dB at tt and slow_hot instead of falling, and the
        peak V_CE by up to 0.13 V (``make rc-compare``). The bounding run misses its aim (gain
-       +5.9 dB, LO leak +11.8 dB at tt), which is open (pending row wiring_bounds).
+       +5.9 dB, LO leak +11.8 dB at tt); the ladder of the wired sign-off replaced it (pending row
+       wired_networks).
    * - W2
      - The unit stacks carry 0.8 to 1.2 mA through one via a level, where the kit allows 0.4 mA
        a via at Via1 to Via4. The 0.4 um collector buses carry 6.6 to 9.4 mA and a 2 um VSS
@@ -315,7 +316,8 @@ W8 belong to later work and are open.
      - wiring report: LOE 41.2 pH, LOB 22.0 pH, RFP and RFN 55.4 and 53.7 pH from the farthest
        unit, the emitters' own return 1.4 pH, the lines to the networks 6.2 to 8.6 pH in the top
        level. ``make bounding``: with these inside the core the gain moves by +5.9 dB at tt and
-       +0.2 dB at slow_hot, so the aim of 1 dB is missed (pending row wiring_bounds).
+       +0.2 dB at slow_hot, so the aim of 1 dB is missed; the ladder of the wired sign-off replaced the
+       bounding run (pending row wired_networks).
    * - W4
      - Driving the CB base costs gain. With the CB base AC grounded (LOB on a dummy of its LO-on
        impedance) the gain rose to 1.78 / 1.18 dB at tt and -2.47 / -3.55 dB at slow_hot (high
@@ -392,7 +394,7 @@ answered by the checks of the RF floor plan listed above. The rest of P2, P4 and
        bounding run inserts them.
      - wiring report: bp and bn 2.46 ohm a unit typical (5.21 ohm high-end) through 16 vias a
        level, cb 3.97 ohm (7.03 ohm); row lo_path_r. ``make bounding`` inserts them a unit at a
-       time; its shifts are open (pending row wiring_bounds).
+       time; the wired sign-off now inserts them as ladders (pending row wired_networks).
    * - P2
      - Inductance shared by the 16 CE emitters shows at LOE as about 1.9 ohm of real part a pH
        (LOE is 3 ohm). Inductance in the grounded CB base reflects into the CB emitters as
@@ -502,7 +504,8 @@ test condition. X7 and X8 come from runs made after the review of the fourth ver
        LO 3 dB up and the middle node's impedance recorded.
      - stab prints 20 ring-downs a corner (LO, LOE, LOB, RF common mode and the middle nodes)
        and half_lo holds the 69 GHz common mode, both in the CI run; ``make zmid`` on the wired
-       core (Wiring of the drawn core); ``make lo-up`` not yet run on the wired core. Open.
+       core (Wiring of the drawn core); ``make lo-up`` ran out of time in the low range on the
+       wired core, and its high range shows no 69 GHz growth but 1.90 V of peak V_CE. Open.
    * - X6
      - The whole CI took 149 CPU minutes against 150, and conv and iso take about 85%.
      - cost

@@ -377,6 +377,48 @@ tuned on the bare extraction, which the configuration still simulates (``--bare`
 are retuned on the wired core. The half-LO figure stays below 0.001 mV on both netlists.
 runs/wired_compare.txt holds every figure, with the RF tones.
 
+The same record at slow_hot (``python3 benches/wiring_runs.py wired-compare --corners slow_hot``,
+2026-12-21, runs/wired_compare_slow_hot.txt, same networks; it started on the work tree of commit
+4ae195d and finished on b83be39, whose change to the wiring script shares two loops without
+changing what it writes) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, high / low range
+     - Bare
+     - Wired
+     - Shift
+   * - Conversion gain (dB)
+     - -4.34 / -6.06
+     - -13.18 / -15.11
+     - -8.84 / -9.05
+   * - Peak V_CE at the units (V)
+     - 1.222 / 1.165
+     - 1.415 / 1.362
+     - +0.193 / +0.197
+   * - Quad current (mA)
+     - 9.88 / 6.68
+     - 9.78 / 6.72
+     - -0.10 / +0.03
+   * - 138 GHz common mode at RFP and RFN (mV)
+     - 43.3 / 35.0
+     - 97.5 / 80.3
+     - +54.2 / +45.3
+   * - fixed_leak (dB)
+     - 56.7 / 57.3
+     - 63.2 / 62.7
+     - +6.4 / +5.4
+   * - CB drive phase (deg)
+     - -55.8 / -52.8
+     - -37.9 / -47.7
+     - +17.9 / +5.2
+
+At slow_hot the wired core loses about 9 dB in both ranges, so the high range reads 7 dB below
+the specification's -6 dB, and the peak V_CE passes 1.4 V by 15 mV. With the tt record this is
+the case for retuning the networks before the wired core can be signed off (Design failures,
+Networks on the wired core).
+
 An earlier run the same day, on wired.py and conv.sp before the wired netlist joined untapped
 chains and conv read the peak V_CE at the units, failed, because lo_phase stopped at its wired
 operating point (``Transient op failed, timestep too small`` at a CB unit).
@@ -533,7 +575,15 @@ LO drive 3 dB up
 benches/conv.sp with lo_open 1.415 V in place of 1.002 V and nothing else changed) and prints the
 gain, the peak V_CE and the 69 GHz common mode at the collectors (half_lo_cm_mv) in both ranges.
 
-``make lo-up`` has not been run.
+The run of ``make lo-up JOBS=2`` on 2026-12-21 (work tree at commit 4ae195d, finished on b83be39,
+networks as built, runs/lo_up.txt) failed: the wired conv at fast_cold outlasted wired.py's
+44 minutes in the low range, so the record prints no figure. The high range had finished, and its
+run folder (build/records/lo-up/lo_up/spec/conv/fast_cold) gives, read by hand with
+benches/measure.py over 37 to 38 ns: a gain of -2.4 dB, a peak V_CE of 1.90 V at a T3 unit and
+1.41 V at a T1 unit, and 0.006 mV of 69 GHz common mode at the collectors, with 22.6 mA of quad
+current. The 69 GHz mode does not grow there, but the peak V_CE is far past 1.4 V, as it is at tt
+with the LO at its own level. The record needs a longer time-out on the wired core (the copy keeps
+the bench's own 44 minutes) and networks retuned on the wired core before it means much.
 
 Step cost
 ---------

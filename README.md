@@ -25,7 +25,8 @@ RANGE->[bias_mirror]------+---+ CB base bias          |
 
 Every figure below comes from the extracted core (capacitance only, with the lumped LO match,
 feed lines and balun around it), made by one whole sign-off run, `signoff run
-signoff/viedra.toml` under `make test` on a clean clone of commit 4ae195d on an 8-core machine.
+signoff/viedra.toml` under `make test` on a clean clone of commit b83be39 on an 8-core machine
+(the run on commit 4ae195d wrote the same values.csv).
 The RF benches ran through `benches/wired.py --bare`, so on the extraction without its wiring
 (Drawn core, below). The table is the one that run writes (build/signoff/viedra/spec/table.md),
 and "met" and "missed" are its words. The run ends in SIGNOFF OPEN: both isolation rows are
@@ -173,7 +174,7 @@ is signed off. SIGNOFF OPEN means that everything that failed stands on the pend
 conv, iso, stab and fixed_leak are command benches that run their plain decks through
 `benches/wired.py`, with `--bare` until the networks are retuned on the wired core. The model and
 lo_phase call the same step from model/characterise.py. The CPU column gives the wall span of each
-single-thread run folder in the CI run below, four run at a time.
+single-thread run folder in the CI run on commit 4ae195d, four run at a time.
 
 | Bench | Deck | Drive | Prints | CPU, tt / slow_cold |
 |---|---|---|---|---|
@@ -208,22 +209,28 @@ test bug. The layout patches were moved to the script's present lines with the s
 
 ## CI time
 
-The whole CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 4ae195d with a copy of
-shared/ beside it and an empty HOME, on this 8-core machine) took 33.8 minutes of wall time and
-123.4 CPU minutes (7327.8 s user, 73.7 s system), inside the budget of 170 and below the ceiling
-of 200. Another job ran two single-thread simulations beside it for its first minutes. It ran
-251 unit tests, which passed, and ended in SIGNOFF OPEN for viedra (the two isolation rows, on the
-pending list) and SIGNOFF PASS for viedra_core. Every figure in this README comes from that run,
-apart from the wiring records (doc/wiring.rst). By bench, summing the wall spans of the
-single-thread run folders: conv 53.1 CPU minutes (10.0 to 11.3 a corner), iso 40.9 (2.4 to 2.8
-a sample), model 10.8, stab 8.1, lo_phase 3.2, settle 0.4, loop 0.2, fixed_leak 0.2, and balun
-and wiring below 0.1; the unit tests took 62 s and the faults check, which builds the four
-patched copies and reruns their rows at every corner, 172 s of wall time. `make test` runs at
-most four simulations at once, because a run on shared cores takes more CPU time the more runs
-share them, so on a 2-core machine the same CI should take about 65 minutes. The wired netlist
-costs 1.7 to 2 times the bare step (`make step-cost`, Wiring of the drawn core), so signing off
-the wired core as the benches stand would take the whole CI to about 200 CPU minutes or more;
-the budget needs shorter runs or a cheaper ladder first (pending row wired_networks).
+The whole CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit b83be39 with a copy of
+shared/ beside it and an empty HOME, on this 8-core machine) took 40.1 minutes of wall time and
+142.6 CPU minutes (8465.0 s user, 90.6 s system), inside the budget of 170 and below the ceiling
+of 200. Two wiring records ran four single-thread simulations beside it the whole time, and a run
+on shared cores takes more CPU time the more runs share them: the run before it, on commit
+4ae195d, with two such simulations beside it for its first minutes only, took 33.8 minutes and
+123.4 CPU minutes (7327.8 s user, 73.7 s system) and wrote the same values.csv. Both ran 251 unit
+tests, which passed, and ended in SIGNOFF OPEN for viedra (the two isolation rows, on the pending
+list) and SIGNOFF PASS for viedra_core. Every figure in this README comes from these runs, apart
+from the wiring records (doc/wiring.rst).
+
+By bench, summing the wall spans of the single-thread run folders of the run on 4ae195d: conv
+53.1 CPU minutes (10.0 to 11.3 a corner), iso 40.9 (2.4 to 2.8 a sample), model 10.8, stab 8.1,
+lo_phase 3.2, settle 0.4, loop 0.2, fixed_leak 0.2, and balun and wiring below 0.1; the unit
+tests took 62 s and the faults check, which builds the four patched copies and reruns their rows
+at every corner, 172 s of wall time. On b83be39, with the records beside it, the same sums were
+conv 60.1, iso 50.5, model 13.0, stab 8.2, lo_phase 4.8 and the rest 1.0 CPU minutes, the unit
+tests 70 s and the faults check 224 s. `make test` runs at most four simulations at once, so on a
+2-core machine the same CI should take about 65 to 75 minutes. The wired netlist costs 1.7 to 2
+times the bare step (`make step-cost`, Wiring of the drawn core), so signing off the wired core
+as the benches stand would take the whole CI to about 200 CPU minutes or more; the budget needs
+shorter runs or a cheaper ladder first (pending row wired_networks).
 
 ## Longer runs
 
