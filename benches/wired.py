@@ -455,7 +455,7 @@ def wire(text, report, corner, probe=False):
     # one net takes its share to the nearest column of the other, half from each side, so
     # mirrored nets stay mirrored. The rest stays at the nets' roots. Spreading every capacitor
     # by length on both ends cost three times the step time of the bare extraction.
-    places = report.get("places") or [float(index) for index in range(len(report["columns"]))]
+    places = report["places"]
 
     def nearest(column, others):
         return min(others, key=lambda other: (abs(places[other] - places[column]), other))

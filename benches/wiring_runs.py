@@ -682,6 +682,17 @@ def rc_check(args):
 
 # WIRED CORE ON THE RC EXTRACTION
 
+def conv_values(figures, corners, patterns, missing):
+    """(corner, range, values) of conv's figures named by patterns ({} takes the range), with
+    every figure not found added to missing."""
+    for corner in corners:
+        for label in RANGES:
+            names = [pattern.format(label) for pattern in patterns]
+            values = [figures.get((f"conv.{name}", corner, label)) for name in names]
+            missing += [(f"conv.{name}", corner, label) for name, value in zip(names, values) if value is None]
+            yield corner, label, values
+
+
 def rc_wired(args):
     corners = args.corners.split(",")
     text = read_text(args.config, "configuration")
@@ -697,15 +708,10 @@ def rc_wired(args):
     run_call(call)
     figures = run_figures(os.path.join(args.out, "rc_wired"), ["conv"], corners)
     rows, missing = [], []
-    for corner in corners:
-        for label in RANGES:
-            values = [figures.get((f"conv.{name}", corner, label))
-                      for name in (f"cg_{label}_db", f"quad_{label}_ma", "vce_max_v")]
-            missing += [(f"conv.{name}", corner, label) for name, value in
-                        zip((f"cg_{label}_db", f"quad_{label}_ma", "vce_max_v"), values) if value is None]
-            vce = values[2]
-            rows.append((corner, label, *(cell(value, digits=5) for value in values),
-                         "missing" if vce is None else ("met" if vce <= VCE_TARGET else "over")))
+    for corner, label, values in conv_values(figures, corners, ("cg_{}_db", "quad_{}_ma", "vce_max_v"), missing):
+        vce = values[2]
+        rows.append((corner, label, *(cell(value, digits=5) for value in values),
+                     "missing" if vce is None else ("met" if vce <= VCE_TARGET else "over")))
     table = render(("corner", "range", "gain (dB)", "quad current (mA)", "peak V_CE (V)", f"target {VCE_TARGET} V"),
                    rows)
     title = f"conv on the wired core extracted with Magic's resistance, corners {args.corners}"
@@ -887,23 +893,21 @@ def lo_up(args):
     deck = "benches/conv.sp"
     deck_copy = write_text(os.path.join(args.out, "conv_lo_up.sp"),
                            deck_with_parameter(read_text(deck, "deck"), deck, "lo_open", LO_OPEN_UP))
-    command = edit_command(bench_command(text, args.config, "conv"), deck=deck_copy, bare=False)
+    command = edit_command(bench_command(text, args.config, "conv"), deck=deck_copy, bare=False,
+                           minutes_factor=args.patience)
     if shlex.split(bench_command(text, args.config, "conv"))[2] != deck:
         raise RecordError(f"{args.config}: conv does not run {deck}")
     config = written_config(os.path.join(args.out, "lo_up.toml"),
-                            copy_config(text, args.config, commands={"conv": command}), args.config,
-                            f"conv runs {deck_copy}, the LO {LO_OPEN_UP:g} V open circuit")
+                            copy_config(text, args.config, patience=args.patience, commands={"conv": command}),
+                            args.config, f"conv runs {deck_copy}, the LO {LO_OPEN_UP:g} V open circuit, every "
+                            f"time-out {args.patience} times longer, since the wired core outlasts conv's own")
     validate(config, os.path.join(args.out, "validate.log"))
     call = sim(config, ["conv"], corners, args, "lo_up")
     run_call(call)
     figures = run_figures(os.path.join(args.out, "lo_up"), ["conv"], corners)
     rows, missing = [], []
-    for corner in corners:
-        for label in RANGES:
-            names = (f"cg_{label}_db", "vce_max_v", "half_lo_cm_mv")
-            values = [figures.get((f"conv.{name}", corner, label)) for name in names]
-            missing += [(f"conv.{name}", corner, label) for name, value in zip(names, values) if value is None]
-            rows.append((corner, label, *(cell(value, digits=5) for value in values)))
+    for corner, label, values in conv_values(figures, corners, ("cg_{}_db", "vce_max_v", "half_lo_cm_mv"), missing):
+        rows.append((corner, label, *(cell(value, digits=5) for value in values)))
     table = render(("corner", "range", "gain (dB)", "peak V_CE (V)", "69 GHz common mode (mV)"), rows)
     title = f"conv on the wired core with the LO 3 dB up, corners {args.corners}"
     return finish(title, [call], [table], missing, args.record, [f"configuration {config}"],
@@ -989,9 +993,9 @@ def main(argv=None):
         command.add_argument("-j", "--jobs", type=int, default=2)
         command.add_argument("--out", default=os.path.join("build", "records", name))
         command.add_argument("--record", default=record)
-        if name in ("rc-compare", "rc-check", "rc-wired"):
+        if name in ("rc-compare", "rc-check", "rc-wired", "lo-up"):
             command.add_argument("--patience", type=int, default=3,
-                                 help="time-out multiplier of the rc configurations")
+                                 help="time-out multiplier of the copied configurations")
         if name == "rc-check":
             command.add_argument("--core-config", default=CORE_CONFIG)
         if name in ("rc-check", "zmid"):

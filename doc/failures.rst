@@ -730,3 +730,23 @@ random leak of the units, which runs nearly along one line, is all that sets the
 its 16 samples spread by 8.2 and 8.8 dB. No sample fell below 30 dB (33.4 dB at least). The
 crossing stays, because a fixed leak added to narrow the spread makes every part leak more. The
 rows remain on the pending list for the work on isolation.
+
+lo_phase stopped at the wired operating point
+---------------------------------------------
+
+The first record of the wired core against the bare extraction (``make wired-compare`` at tt, on
+the wiring script before it joined untapped chains) failed because lo_phase stopped at its
+operating point on the wired core ("Transient op failed, timestep too small" at a CB unit). The
+ladders then held every via level and every chain node as its own node, with spread capacitance
+at each. With the chains joined and the capacitance placed as the Wired netlist entry describes,
+lo_phase, conv and fixed_leak ran on the wired core at tt and slow_hot (Wiring of the drawn core,
+Wired against bare extraction).
+
+LO-up record out of time
+------------------------
+
+``make lo-up`` at fast_cold failed because the wired conv outlasted the 44 minutes that its copy
+of the configuration kept from the sign-off bench: the wired core costs about twice the bare step,
+and with the LO 3 dB up more. The record now lengthens the bench's and signoff's time-outs three
+times, as the rc records do. It has not been run again.
+

@@ -476,3 +476,12 @@ def test_missing_step_log_fails(tmp_path):
 def test_unknown_configuration_fails(tmp_path, capsys):
     assert wr.main(["zmid", "--config", str(tmp_path / "none.toml"), "--out", str(tmp_path / "out")]) == 1
     assert "no configuration" in capsys.readouterr().err
+
+
+def test_conv_values_per_corner_and_range_with_missing_figures():
+    figures = {("conv.cg_high_db", "tt", "high"): -1.5, ("conv.vce_max_v", "tt", "high"): 1.2,
+               ("conv.vce_max_v", "tt", "low"): 1.1}
+    missing = []
+    found = list(wr.conv_values(figures, ["tt"], ("cg_{}_db", "vce_max_v"), missing))
+    assert found == [("tt", "high", [-1.5, 1.2]), ("tt", "low", [None, 1.1])]
+    assert missing == [("conv.cg_low_db", "tt", "low")]

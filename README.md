@@ -102,7 +102,8 @@ and T3 stand mirrored about the axis, so both halves have exactly mirrored wirin
 has its own LO MIM under it, fed from the LOE pin on the axis by a TopMetal1 binary tree that gives
 every unit the same path. The CB collectors climb to a TopMetal2 high bus and a TopMetal1 low bus a
 net in each half. The buses cross once on the axis, where each net changes layer once through two
-TopVia2, so rfp and rfn carry equal wiring (4.54 ohm and 49.2 pH each to the farthest unit). RFP
+TopVia2, so rfp and rfn carry equal wiring (4.54 ohm and 49.2 pH each to the farthest unit, layout estimate
+of the wiring report). RFP
 and RFN leave at the top edge where the balun sits, with a vss pin between them for the return of
 the balun's centre-tap trap. The CE emitters drop into a
 ground plane under the MIMs and the tree, with the VSS pin beside the LO pins. The IF buffer, the
