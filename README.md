@@ -25,8 +25,8 @@ RANGE->[bias_mirror]------+---+ CB base bias          |
 
 Every figure below comes from the extracted core (capacitance only, with the lumped LO match,
 feed lines and balun around it), made by one whole sign-off run, `signoff run
-signoff/viedra.toml` under `make test` on a clean clone of commit b83be39 on an 8-core machine
-(the run on commit 4ae195d wrote the same values.csv).
+signoff/viedra.toml` under `make test` on a clean clone of commit 2e5f20b on an 8-core machine
+(the runs on commits 4ae195d and b83be39 wrote the same values.csv).
 The RF benches ran through `benches/wired.py --bare`, so on the extraction without its wiring
 (Drawn core, below). The table is the one that run writes (build/signoff/viedra/spec/table.md),
 and "met" and "missed" are its words. The run ends in SIGNOFF OPEN: both isolation rows are
@@ -210,16 +210,19 @@ test bug. The layout patches were moved to the script's present lines with the s
 
 ## CI time
 
-The whole CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit b83be39 with a copy of
-shared/ beside it and an empty HOME, on this 8-core machine) took 40.1 minutes of wall time and
-142.6 CPU minutes (8465.0 s user, 90.6 s system), inside the budget of 170 and below the ceiling
-of 200. Two wiring records ran four single-thread simulations beside it the whole time, and a run
-on shared cores takes more CPU time the more runs share them: the run before it, on commit
-4ae195d, with two such simulations beside it for its first minutes only, took 33.8 minutes and
-123.4 CPU minutes (7327.8 s user, 73.7 s system) and wrote the same values.csv. Both ran 251 unit
-tests, which passed, and ended in SIGNOFF OPEN for viedra (the two isolation rows, on the pending
-list) and SIGNOFF PASS for viedra_core. Every figure in this README comes from these runs, apart
-from the wiring records (doc/wiring.rst).
+The whole CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 2e5f20b with a copy of
+shared/ beside it and an empty HOME, on this 8-core machine, with nothing else running) took
+42.9 minutes of wall time and 155.6 CPU minutes (9239.1 s user, 94.8 s system), inside the budget
+of 170 and below the ceiling of 200. By bench, summing the wall spans of its single-thread run
+folders: conv 71.0 CPU minutes, iso 54.3, model 11.4, stab 8.1, lo_phase 3.4, settle 0.5, loop
+0.2, fixed_leak 0.2, and balun and wiring below 0.1; the unit tests took 81 s and the faults
+check 194 s of wall time. It ran 252 unit tests, which passed, and ended in SIGNOFF OPEN for
+viedra (the two isolation rows, on the pending list) and SIGNOFF PASS for viedra_core. The runs
+before it on commits 4ae195d (33.8 minutes, 123.4 CPU minutes, 7327.8 s user and 73.7 s system)
+and b83be39 (40.1 minutes, 142.6 CPU minutes, with four record simulations beside it) wrote the
+same values.csv, so one whole run's CPU time varies by about 25% on this machine and the margin
+to the budget is small. Every figure in this README comes from these runs, apart from the wiring
+records (doc/wiring.rst).
 
 By bench, summing the wall spans of the single-thread run folders of the run on 4ae195d: conv
 53.1 CPU minutes (10.0 to 11.3 a corner), iso 40.9 (2.4 to 2.8 a sample), model 10.8, stab 8.1,
