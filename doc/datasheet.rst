@@ -108,7 +108,8 @@ Performance
 
 The conditions are those of the specification: LO 4 dBm at 138 GHz, IF -30 dBm at 2 GHz, all
 ports 50 ohm, VCC 1.9 to 2.1 V, -40 to 85 C. Every figure comes from the whole CI run that the
-README names (``make test`` on commit 4ae195d, which runs ``signoff run signoff/viedra.toml``).
+README names (``make test`` on commit 4ae195d, which runs ``signoff run signoff/viedra.toml``),
+except where a row names another run.
 The source column names the netlist behind each figure and the bench that printed it.
 "Extracted" means the drawn core with capacitance-only parasitics, without the wiring that
 benches/wired.py can insert (``--bare``), and the lumped LO match, feed lines and balun around it, and "schematic blocks" the schematic netlists of the core's blocks.
@@ -117,7 +118,7 @@ block runs on the extracted core, and "layout estimate" the layout script's wiri
 kit's high-end via resistance.
 
 The run ends in SIGNOFF OPEN. Both isolation rows are missed and stand on the pending list,
-and every other row is met.
+model_agreement is missed against the settled gain (model_settling), and every other row is met.
 
 .. list-table::
    :header-rows: 1
@@ -175,9 +176,10 @@ and every other row is met.
      - extracted, stab
    * - Model against transistors on conversion gain, high / low
      - at most 1 dB
-     - 0.07 / 0.10 dB
-     - 0.32 dB (fast_cold)
-     - model against extracted, model
+     - 0.07 / 0.10 dB against the block runs at 2 to 4 ns
+     - 0.32 dB (fast_cold) against the block runs at 2 to 4 ns; missed against the settled gain:
+       1.04 dB (slow_hot, low range, whole CI run on commit 1c8faa2), pending model_settling
+     - model against extracted, model; settled gain from conv
    * - Output 1 dB compression point, high range
      - stretch, at least -12 dBm
      - -3.7 dBm
@@ -340,8 +342,9 @@ plus the random leak of the half-to-half mismatch, whose rms comes from the LO l
 device kind's rms but not its phase, so the model takes the random leak as circular.
 
 Each stage's fitted rectangle and the model's terms come from the model bench of the whole CI
-run (high range, block runs on the extracted core read at 2 to 4 ns). The conv column is the
-transistors' settled gain of the same run at 37 to 38 ns.
+run on commit 1c8faa2, made before the RF crossing was made symmetric (high range, block runs on
+the extracted core read at 2 to 4 ns). The conv column is the transistors' settled gain of the
+same run at 37 to 38 ns.
 
 .. list-table::
    :header-rows: 1
@@ -431,26 +434,29 @@ Low range, same run:
      - 0.07
      - 1.87
 
-The model meets model_agreement with 0.32 dB at worst (fast_cold, low range). Its block runs are
-read 2 to 4 ns after the LO starts, before the bias has settled, and the transistor gain that it
-is judged against comes from the same moment. At tt the transistors' low-range gain reads
-1.45 dB in the block run and 0.83 dB in conv. Against conv's settled gain the model differs by
-0.08 to 0.44 dB in the high range and 0.18 to 1.04 dB in the low range. The 1.04 dB at slow_hot
-is more than the 1 dB that model_agreement allows, but no row compares the model with the settled
-gain (pending row model_settling).
+The model is within 0.32 dB of its block runs, but misses model_agreement against the settled
+gain. The 0.32 dB at worst (fast_cold) holds in the run on commit 1c8faa2 (low range) and in the
+run that the README names. The block runs are read 2 to 4 ns after the LO starts, before the bias
+has settled, and the transistor gain that the model bench judges the model against comes from the
+same moment. At tt the transistors' low-range gain reads 1.45 dB in the block run and 0.83 dB in
+conv. Against conv's settled gain the model differs by 0.08 to 0.44 dB in the high range and 0.18
+to 1.04 dB in the low range (run on commit 1c8faa2). The 1.04 dB at slow_hot is more than the
+1 dB that model_agreement allows; the sign-off's row compares the model with the block runs only
+(pending row model_settling).
 
 .. image:: plots/gm_waveforms_high_tt.png
 
-The gm waveforms of the two stages at tt (high range, block run) with their rectangles. The CE
-waveform is the short-circuit transconductance of the CE pair. The CB waveform is the CB stage's
-current gain at each LO phase from the 1 and 3 GHz probes, scaled by its mean conductance.
+The gm waveforms of the two stages at tt (high range, block run on commit 1c8faa2) with their
+rectangles. The CE waveform is the short-circuit transconductance of the CE pair. The CB waveform
+is the CB stage's current gain at each LO phase from the 1 and 3 GHz probes, scaled by its mean
+conductance.
 
 Linearity
 ---------
 
 The model's compression curve is the record of linearity. The transistors are compared with it
-at every IF level of the same block run (model bench of the CI run, extracted core, tt, high
-range):
+at every IF level of the same block run (model bench of the whole CI run on commit 1c8faa2,
+extracted core, tt, high range):
 
 .. list-table::
    :header-rows: 1
@@ -621,7 +627,8 @@ What is missed, not checked or not built stands on the pending list with its rea
   so far missed either the gain at slow_hot or the V_CE at fast_cold (wired_networks, Wiring of
   the drawn core, Design failures).
 - The CB stage's own product is only 0.22 to 0.29 of the output current (double_mixing).
-- The model describes the moment 2 to 4 ns after the LO starts (model_settling), and its
+- The model describes the moment 2 to 4 ns after the LO starts, so it misses model_agreement
+  against the settled gain by up to 1.04 dB (model_settling), and its
   compression comes 1.7 to 3.6 dB too late because the CB transfer is held at its small-signal
   value (model_compression). Its random LO leak is the schematic budget's constant, not the
   extracted core's mismatch (model_random_leak).

@@ -338,8 +338,9 @@ W8 belong to later work and are open.
      - open (pending row model_compression).
    * - W6
      - model_agreement compares the model with its own block runs, read 2 to 4 ns after the LO
-       starts. Against conv's settled gain the model is up to 0.9 dB off.
-     - risks model_agreement
+       starts. Against conv's settled gain the model is up to 1.04 dB off (slow_hot, low range,
+       whole CI run on commit 1c8faa2).
+     - misses model_agreement against the settled gain
      - Block runs at the settled operating point.
      - open (pending row model_settling).
    * - W7

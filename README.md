@@ -29,9 +29,11 @@ signoff/viedra.toml` under `make test` on a clean clone of commit 2e5f20b on an 
 (the runs on commits 4ae195d and b83be39 wrote the same values.csv).
 The RF benches ran through `benches/wired.py --bare`, so on the extraction without its wiring
 (Drawn core, below). The table is the one that run writes (build/signoff/viedra/spec/table.md),
-and "met" and "missed" are its words. The run ends in SIGNOFF OPEN: both isolation rows are
-missed and stand on the pending list. The model rows compare the Python model with the extracted
-core (Datasheet, Model), and the last eight rows are the project's own.
+and "met" and "missed" are its words, but for a note added to the model row's status: the run
+judges the model against block runs read 2 to 4 ns after the LO starts, and against the settled
+gain that the specification defines the row is missed. The run ends in SIGNOFF OPEN: both
+isolation rows are missed and stand on the pending list. The model rows compare the Python model
+with the extracted core (Datasheet, Model), and the last eight rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +48,7 @@ core (Datasheet, Model), and the last eight rows are the project's own.
 | Range switch to core bias current within 2% of final, LO and IF off, both directions | at most 200 | 101.59 | ns | slow_hot | 24.651 | 101.59 | met |
 | Phase margin of the bias replica loop, both ranges | at least 45 | 72.54 | deg | fast_cold | 72.54 | 112.97 | met |
 | RF port ring-down after a kick, late window over early window, LO and IF off, both ranges | at most -40 | -116.78 | dB | slow_hot | -240.99 | -116.78 | met |
-| Model against transistors on conversion gain, both ranges | at most 1 | 0.32114 | dB | fast_cold | 0.027714 | 0.32114 | met |
+| Model against transistors on conversion gain, both ranges | at most 1 | 0.32114 | dB | fast_cold | 0.027714 | 0.32114 | met against the block runs at 2 to 4 ns; missed against the settled gain: 1.04 dB at slow_hot, low range (whole CI run on commit 1c8faa2), pending model_settling |
 | Output 1 dB compression point, high range (model) | at least -12 | -10.772 | dBm | slow_hot | -10.772 | 0.65419 | met (stretch) |
 | Conversion gain settled: windows 10 ns apart agree, both ranges | at most 0.05 | 0.036845 | dB | slow_cold | 0.00040839 | 0.036845 | met |
 | Common mode at the collectors at half the LO frequency, 69 GHz, under full LO drive, both ranges | at most 1 | 0.002172 | mV | fast_hot | 2.9307e-05 | 0.002172 | met |
@@ -80,9 +82,11 @@ redrawn core.
 The Python model (`model/`, Datasheet, Model) builds each stage's switched gm as a rectangle
 from block runs on the extracted core at every corner and combines the two stages by equation
 3.5 of the thesis on D-band up-conversion mixers. It agrees with the transistors of the same run
-within 0.32 dB. The CB stage's own product is 0.22 to 0.29 of the output current, so double
-mixing is only partly realised, and the model's compression comes 1.7 to 3.6 dB late. Missed
-rows, caveats and parts not built yet stand in `signoff/pending` with their reasons.
+within 0.32 dB, read 2 to 4 ns after the LO starts; against the settled gain it differs by up to
+1.04 dB (slow_hot, low range, whole CI run on commit 1c8faa2), past the specification's 1 dB
+(pending row model_settling). The CB stage's own product is 0.22 to 0.29 of the output current,
+so double mixing is only partly realised, and the model's compression comes 1.7 to 3.6 dB late.
+Missed rows, caveats and parts not built yet stand in `signoff/pending` with their reasons.
 
 ## Drawn core
 
@@ -222,7 +226,7 @@ before it on commits 4ae195d (33.8 minutes, 123.4 CPU minutes, 7327.8 s user and
 and b83be39 (40.1 minutes, 142.6 CPU minutes, with four record simulations beside it) wrote the
 same values.csv, so one whole run's CPU time varies by about 25% on this machine and the margin
 to the budget is small. Every figure in this README comes from these runs, apart from the wiring
-records (doc/wiring.rst).
+records (doc/wiring.rst) and the model's figure against the settled gain, which names its run.
 
 By bench, summing the wall spans of the single-thread run folders of the run on 4ae195d: conv
 53.1 CPU minutes (10.0 to 11.3 a corner), iso 40.9 (2.4 to 2.8 a sample), model 10.8, stab 8.1,
