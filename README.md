@@ -216,17 +216,22 @@ test bug. The layout patches were moved to the script's present lines with the s
 
 The whole CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 2e5f20b with a copy of
 shared/ beside it and an empty HOME, on this 8-core machine, with nothing else running) took
-42.9 minutes of wall time and 155.6 CPU minutes (9239.1 s user, 94.8 s system), inside the budget
-of 170 and below the ceiling of 200. By bench, summing the wall spans of its single-thread run
-folders: conv 71.0 CPU minutes, iso 54.3, model 11.4, stab 8.1, lo_phase 3.4, settle 0.5, loop
-0.2, fixed_leak 0.2, and balun and wiring below 0.1; the unit tests took 81 s and the faults
-check 194 s of wall time. It ran 252 unit tests, which passed, and ended in SIGNOFF OPEN for
-viedra (the two isolation rows, on the pending list) and SIGNOFF PASS for viedra_core. The runs
-before it on commits 4ae195d (33.8 minutes, 123.4 CPU minutes, 7327.8 s user and 73.7 s system)
-and b83be39 (40.1 minutes, 142.6 CPU minutes, with four record simulations beside it) wrote the
-same values.csv, so one whole run's CPU time varies by about 25% on this machine and the margin
-to the budget is small. Every figure in this README comes from these runs, apart from the wiring
-records (doc/wiring.rst) and the model's figure against the settled gain, which names its run.
+42.9 minutes of wall time and 155.6 CPU minutes (9239.1 s user, 94.8 s system), inside the
+budget of 170 and below the ceiling of 200. By bench, summing the wall spans of its
+single-thread run folders: conv 71.0 CPU minutes, iso 54.3, model 11.4, stab 8.1, lo_phase 3.4,
+settle 0.5, loop 0.2, fixed_leak 0.2, and balun and wiring below 0.1; the unit tests took 81 s
+and the faults check 194 s of wall time. It ran 252 unit tests, which passed, and ended in
+SIGNOFF OPEN for viedra (the two isolation rows, on the pending list) and SIGNOFF PASS for
+viedra_core. The runs before it on commits 4ae195d (33.8 minutes, 123.4 CPU minutes, 7327.8 s
+user and 73.7 s system) and b83be39 (40.1 minutes, 142.6 CPU minutes, with four record
+simulations beside it) wrote the same values.csv. The run after it on commit d2dcff5, which
+changed documents only, wrote the same results table in 39.7 minutes of wall time and 144.4 CPU
+minutes (8574.7 s user, 89.9 s system; conv 63.8, iso 49.0, model 11.4, stab 8.7, lo_phase 3.2,
+settle 0.5, loop 0.2, fixed_leak 0.2, balun and wiring below 0.1; unit tests 71 s, faults check
+207 s) with the same verdicts. One whole run's CPU time varies by about 25% on this machine, and
+the margin to the budget is small. Every figure in this README comes from these runs, apart from
+the wiring records (doc/wiring.rst) and the model's figure against the settled gain, which names
+its run.
 
 By bench, summing the wall spans of the single-thread run folders of the run on 4ae195d: conv
 53.1 CPU minutes (10.0 to 11.3 a corner), iso 40.9 (2.4 to 2.8 a sample), model 10.8, stab 8.1,
