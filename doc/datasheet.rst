@@ -434,15 +434,14 @@ Low range, same run:
      - 0.07
      - 1.87
 
-The model is within 0.32 dB of its block runs, but misses model_agreement against the settled
-gain. The 0.32 dB at worst (fast_cold) holds in the run on commit 1c8faa2 (low range) and in the
-run that the README names. The block runs are read 2 to 4 ns after the LO starts, before the bias
-has settled, and the transistor gain that the model bench judges the model against comes from the
-same moment. At tt the transistors' low-range gain reads 1.45 dB in the block run and 0.83 dB in
-conv. Against conv's settled gain the model differs by 0.08 to 0.44 dB in the high range and 0.18
-to 1.04 dB in the low range (run on commit 1c8faa2). The 1.04 dB at slow_hot is more than the
-1 dB that model_agreement allows; the sign-off's row compares the model with the block runs only
-(pending row model_settling).
+The model is within 0.32 dB of its block runs (fast_cold at worst, in this run and in the run
+that the README names), but misses model_agreement against the settled gain. The block runs are
+read 2 to 4 ns after the LO starts, before the bias has settled, and the transistor gain that
+the model bench judges the model against comes from the same moment. At tt the transistors'
+low-range gain reads 1.45 dB in the block run and 0.83 dB in conv. Against conv's settled gain
+the model differs by 0.08 to 0.44 dB in the high range and 0.18 to 1.04 dB in the low range. The
+1.04 dB at slow_hot is more than the 1 dB that model_agreement allows; the sign-off's row
+compares the model with the block runs only (pending row model_settling).
 
 .. image:: plots/gm_waveforms_high_tt.png
 

@@ -29,11 +29,10 @@ signoff/viedra.toml` under `make test` on a clean clone of commit 2e5f20b on an 
 (the runs on commits 4ae195d and b83be39 wrote the same values.csv).
 The RF benches ran through `benches/wired.py --bare`, so on the extraction without its wiring
 (Drawn core, below). The table is the one that run writes (build/signoff/viedra/spec/table.md),
-and "met" and "missed" are its words, but for a note added to the model row's status: the run
-judges the model against block runs read 2 to 4 ns after the LO starts, and against the settled
-gain that the specification defines the row is missed. The run ends in SIGNOFF OPEN: both
-isolation rows are missed and stand on the pending list. The model rows compare the Python model
-with the extracted core (Datasheet, Model), and the last eight rows are the project's own.
+and "met" and "missed" are its words, but for the note added to the model row's status. The run
+ends in SIGNOFF OPEN: both isolation rows are missed and stand on the pending list. The model
+rows compare the Python model with the extracted core (Datasheet, Model), and the last eight rows
+are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
