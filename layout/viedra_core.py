@@ -90,6 +90,7 @@ DUMMIES = {"dummy_ce": "xt1", "dummy_cb": "xt3"}  # each takes its row's unit si
 # SMALL_MA. Each entry: current, vias a level in its stack, width of its stub in um.
 UNIT_MA = 1.18  # each quad unit; the LO-on mean is 1.17
 SMALL_MA = 0.11  # the largest of the rest is the reference diode's 0.106 mA
+LATCHUP_UM = 20.0  # the kit's largest distance from any part of N+ Activ outside NWell to a substrate tie
 TERMINALS = {
     ("xqfp", 0): (1.77, 6, 1.2), ("xqfp", 2): (1.85, 6, 1.2),
     ("xqfn", 0): (1.77, 6, 1.2), ("xqfn", 2): (1.85, 6, 1.2),
@@ -548,11 +549,12 @@ def mim(name, x, y):
     return plate.width()
 
 
-def ptap(x, y):
-    cell, trans = place("ptap1", {"w": "1u", "l": "1u"}, x, y)
+def ptap(x, y, length=1.0):
+    """A 1 um substrate tie with its top edge at y + 1.06, or a column of that width down to length."""
+    cell, trans = place("ptap1", {"w": "1u", "l": "%gu" % snap(length)}, x, y + 1.06, "top")
     pin = pins(cell, trans, 8)[0]
-    stack(pin.center().x, pin.center().y, "m1", "m5")
-    tap("vss", pin.center().x, pin.center().y, "lower")
+    stack(pin.center().x, pin.top - 0.5, "m1", "m5")
+    tap("vss", pin.center().x, pin.top - 0.5, "lower")
     return 2.0
 
 
@@ -591,9 +593,12 @@ if [MIRROR[name] for name in reversed(CE_ORDER)] != CE_ORDER:
 # LOWER ROW
 # Hangs below y = 0.
 x = 0.0
-for item in LOWER:
+ties = []  # (index in LOWER, x) of each substrate tie, drawn once its neighbours' depths are known
+areas = {}  # index in LOWER of each MOS, its drawn area
+for index, item in enumerate(LOWER):
     if item == "ptap":
-        x += ptap(x, -2.0) + 1.0
+        ties.append((index, x))
+        x += 3.0
     elif item == "rb":
         x = max(x, sum(SIZES[name][1]["w"] + 1.2 + 3.0 for name in IF_MIMS) + 1.0)
         x += base_resistors(x + 1.0) + 2.0
@@ -619,8 +624,18 @@ for item in LOWER:
     elif SIZES[item][0].startswith("npn"):
         x += npn(item, x, 0.0, "lower", "top").width() + 0.5
     else:
-        x = mos(item, x).right + 2.0
+        areas[index] = mos(item, x)
+        x = areas[index].right + 2.0
 lower_right = x
+# Every part of an NMOS finger stays within the latch-up distance of a substrate tie: a tie beside
+# fingers longer than that runs down their whole length, a column on each side of the device.
+for index, x in ties:
+    depth = min([areas[i].bottom for i in (index - 1, index + 1) if i in areas] + [-2.0])
+    ptap(x, -2.0, 1.0 if depth > -LATCHUP_UM else -0.94 - depth - 0.06)
+tie_places = {index for index, _ in ties}
+for index, area in areas.items():
+    if area.bottom < -LATCHUP_UM and not {index - 1, index + 1} <= tie_places:
+        fail("%s reaches %.1f um down without a substrate tie on each side" % (LOWER[index], -area.bottom))
 
 # UPPER ROW
 # Sits above the channel, whose height follows from the track list.
