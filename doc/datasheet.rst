@@ -24,7 +24,7 @@ inside 1.4 V. The resistor damps an oscillation at half the LO frequency (Design
 Oscillation at half the LO frequency at fast_cold). With that weak drive the CB stage's own
 product is 0.22 to 0.29 of the 140 GHz current over the corners and ranges (model bench, block
 runs on the extracted core), and its middle node carries the CE product with a current gain of
-2.1 to 4.1. The equal share of the two stages that doubles the current, as the thesis on D-band
+2.0 to 4.2. The equal share of the two stages that doubles the current, as the thesis on D-band
 up-conversion mixers describes double mixing, is not reached (Limitations).
 
 Ports
@@ -69,7 +69,7 @@ RANGE high selects the high-linearity range and RANGE low the low-power range. B
 the quad from the same replica loop and differ only in the reference current. The reference
 comes from the loop bench's operating point (schematic blocks), the rest from the conv bench
 with the LO and IF on (extracted, 36 to 38 ns), both in the whole CI run that the README names
-(commit 4ae195d).
+(commit b25cf61).
 
 .. list-table::
    :header-rows: 1
@@ -89,11 +89,11 @@ with the LO and IF on (extracted, 36 to 38 ns), both in the whole CI run that th
    * - slow_hot
      - 66.1 / 42.7
      - 9.9 / 6.7
-     - 25.9 / 17.8
+     - 25.9 / 17.7
    * - fast_cold
      - 106.4 / 65.8
-     - 18.8 / 13.4
-     - 51.6 / 36.1
+     - 18.9 / 13.3
+     - 51.7 / 36.0
    * - fast_hot
      - 102.0 / 64.9
      - 16.1 / 10.9
@@ -108,7 +108,7 @@ Performance
 
 The conditions are those of the specification: LO 4 dBm at 138 GHz, IF -30 dBm at 2 GHz, all
 ports 50 ohm, VCC 1.9 to 2.1 V, -40 to 85 C. Every figure comes from the whole CI run that the
-README names (``make test`` on commit 4ae195d, which runs ``signoff run signoff/viedra.toml``),
+README names (``make test`` on commit b25cf61, which runs ``signoff run signoff/viedra.toml``),
 except where a row names another run.
 The source column names the netlist behind each figure and the bench that printed it.
 "Extracted" means the drawn core with capacitance-only parasitics, without the wiring that
@@ -156,7 +156,7 @@ model_agreement is missed against the settled gain (model_settling), and every o
      - extracted, conv
    * - LO-to-RF isolation, mean minus 3 sigma, 16 samples, high / low
      - at least 30 dB
-     - 17.5 / 18.1 dB
+     - 17.5 / 18.0 dB
      - missed (judged at tt only), pending
      - extracted, iso
    * - Range-switch settling to 2% of the supply current, high to low / low to high
@@ -187,13 +187,13 @@ model_agreement is missed against the settled gain (model_settling), and every o
      - model, model
    * - Gain drift between windows 10 ns apart, high / low
      - at most 0.05 dB
-     - 0.002 / 0.007 dB
+     - 0.004 / 0.007 dB
      - 0.037 dB (slow_cold)
      - extracted, conv
    * - Common mode at the collectors at 69 GHz, LO on, high / low
      - at most 1 mV
-     - 0.0002 / 0.0001 mV
-     - 0.0022 mV (fast_hot)
+     - 0.0001 / 0.0006 mV
+     - 0.0024 mV (fast_cold)
      - extracted, conv
    * - Balun common-mode impedance at 138 GHz
      - at most 10 ohm
@@ -264,13 +264,14 @@ extraction the gain and the peak V_CE are higher (Limitations).
 Spectrum at the RF port
 -----------------------
 
-The IP has no image filter, so the lower sideband at 136 GHz leaves the RF port within 0.1 dB of
-the upper one at tt. The LO leak at 138 GHz lies 18.8 dB (high range) and 19.3 dB (low range)
+The IP has no image filter, so the lower sideband at 136 GHz leaves the RF port 0.4 dB (high range)
+and 0.5 dB (low range) above the upper one at tt. The LO leak at 138 GHz lies 18.7 dB (high range)
+and 19.3 dB (low range)
 below the wanted tone, and the second LO harmonic at 276 GHz lies 22.3 and 22.0 dB below it.
 
 The table gives each tone's power into 50 ohm over the two periods that the gain is read from
 (37 to 38 ns), printed by conv as ``tone_<GHz>_<range>_dbm``. It comes from conv at tt in the
-whole CI run that the README names (commit 4ae195d), on the extracted core (capacitance only,
+whole CI run that the README names (commit b25cf61), on the extracted core (capacitance only,
 without its wiring, with the lumped LO match, feed lines and balun).
 
 .. list-table::
@@ -522,9 +523,9 @@ LO leakage and isolation
 ------------------------
 
 The iso bench runs 16 fixed-seed mismatch samples of the extracted core at tt with the LO alone.
-In the whole CI run on commit 4ae195d the samples spread from 33.4 to 59.0 dB in the high range
+In the whole CI run on commit b25cf61 the samples spread from 33.4 to 59.0 dB in the high range
 (mean 42.1 dB, sample sigma 8.2 dB) and from 35.5 to 68.2 dB in the low range (mean 44.4 dB,
-sigma 8.8 dB). The mean minus 3 sigma is 17.5 and 18.1 dB, so both isolation rows are missed
+sigma 8.8 dB). The mean minus 3 sigma is 17.5 and 18.0 dB, so both isolation rows are missed
 against the specification's 30 dB and stand on the pending list. No sample fell below 30 dB, and
 the rows fail on the spread of the samples. Before the RF crossing was made symmetric the same 16
 seeds gave 21.8 and 22.9 dB (commit 1c8faa2), and on the earlier core 30.8 and 34.0 dB (commit
@@ -542,9 +543,9 @@ The histogram shows the 16 sign-off samples only. ``make iso200`` (200 samples, 
 has not been run on the redrawn core. On the earlier core it gave 30.0 dB (high) and 33.6 dB
 (low) mean minus 3 sigma (run recorded with commit 7eefc93), which no longer describes the IP.
 
-The model's LO leakage puts the mean minus 3 sigma at 28.5 dB (high) and 30.4 dB (low) at tt,
-from a fixed leak of 44.9 and 47.3 dB in its block run and the budget's random leak. It reads
-6.7 and 7.5 dB above the transistor samples. Its random leak is the schematic budget's constant,
+The model's LO leakage puts the mean minus 3 sigma at 29.6 dB (high) and 31.3 dB (low) at tt,
+from a fixed leak of 50.6 and 51.9 dB in its block run (model bench, same run) and the budget's
+random leak. It reads 12.1 and 13.3 dB above the transistor samples. Its random leak is the schematic budget's constant,
 taken as circular, while the redrawn core's random leak is larger and runs nearly along one line
 (pending row model_random_leak).
 
@@ -552,21 +553,21 @@ LO drive phase
 --------------
 
 The lo_phase bench runs the IP with the LO alone for 2 ns in each range and takes the 138 GHz
-fundamental of each stage's base-emitter voltage over 1.5 to 2 ns. In the whole CI run the CB
-drive lags the CE drive by 43.5 to 55.3 deg over the corners and ranges. The project row holds it
-between -60 and -15 deg, which leaves 4.7 deg to the lower edge at slow_cold and 28.5 deg to the
-upper edge at fast_cold. With the wiring estimates inserted into the extracted netlist the phase
+fundamental of each stage's base-emitter voltage over 1.5 to 2 ns. In the whole CI run that the
+README names the CB drive lags the CE drive by 43.7 to 56.3 deg over the corners and ranges. The
+project row holds it between -60 and -15 deg, which leaves 3.7 deg to the lower edge at slow_cold
+and 28.7 deg to the upper edge at fast_cold. With the wiring estimates inserted into the extracted netlist the phase
 leaves the band at tt and at slow_hot (Wiring of the drawn core, Bounding run).
 
 The planted fault lob_inductor_slip enters the LOB inductor as 10 pH in place of 100 pH. In the
-faults check of the same run it turns the CB drive to a lead of +87 to +133 deg at every corner
+faults check of the same run it turns the CB drive to a lead of +85 to +127 deg at every corner
 in both ranges, and cb_drive_phase fails. The faults check reruns only that row, so the run gives
 no figure for what the slip does to the gain or to the model on the redrawn core.
 
 CPU time of the benches
 -----------------------
 
-The table gives the wall span of each run folder in the whole CI run on commit 4ae195d that the
+The table gives the wall span of each run folder in the whole CI run on commit b25cf61 that the
 README names, on an 8-core machine with at most four simulations at once. Every run is a single
 ngspice thread, so its wall span is close to its CPU time.
 
@@ -579,32 +580,33 @@ ngspice thread, so its wall span is close to its CPU time.
      - All runs
    * - conv
      - 5 corners
-     - 10.6 min / 11.3 min (fast_cold)
-     - 53.1 min
+     - 5.4 min / 6.0 min (fast_cold)
+     - 26.8 min
    * - iso
      - 16 samples at tt
-     - 2.4 to 2.8 min
-     - 40.9 min
+     - 65 to 119 s
+     - 21.3 min
    * - model
      - 5 corners
-     - 129 s / 146 s (fast_cold)
-     - 10.8 min
+     - 74 s / 81 s (fast_cold)
+     - 6.0 min
    * - stab
      - 5 corners
-     - 97 s / 101 s (fast_cold)
-     - 8.1 min
+     - 45 s / 61 s (fast_hot)
+     - 4.4 min
    * - lo_phase
      - 5 corners
-     - 34 s / 41 s (slow_hot)
-     - 3.2 min
+     - 23 s / 23 s (tt, slow_cold, slow_hot)
+     - 1.8 min
    * - settle, loop, balun, fixed_leak, wiring
      - 5 corners each
-     - 8 s or less
-     - 0.8 min
+     - 4 s or less
+     - 0.5 min
 
-The faults check (four patched copies, each built and its row rerun at every corner) took 172 s
-of wall time. The whole CI took 123.4 CPU minutes (7327.8 s user and 73.7 s system) and
-33.8 minutes of wall time (README, CI time). The RF benches ran through benches/wired.py with
+The faults check (four patched copies, each built and its row rerun at every corner) took 86 s
+of wall time. The whole CI took 64.6 CPU minutes (3829.9 s user and 43.3 s system) and
+17.7 minutes of wall time. Earlier whole runs of the same benches on this kind of machine took
+up to 155.6 CPU minutes (README, CI time). The RF benches ran through benches/wired.py with
 ``--bare``; on the wired core the same benches would cost 1.7 to 2 times as much a time step.
 
 Limitations
@@ -613,7 +615,7 @@ Limitations
 What is missed, not checked or not built stands on the pending list with its reason. In short:
 
 - Both isolation rows are missed. The 16 samples of the whole CI run give 17.5 dB (high) and
-  18.1 dB (low) mean minus 3 sigma against 30 dB (isolation_high, isolation_low), and the
+  18.0 dB (low) mean minus 3 sigma against 30 dB (isolation_high, isolation_low), and the
   200-sample run has not been repeated on the redrawn core.
 - The sign-off extracts the core with capacitance only. With Magic's resistance as well
   (``make rc-compare`` at tt and slow_hot) the gain is 2.9 to 3.3 dB higher and the peak V_CE up

@@ -25,8 +25,7 @@ RANGE->[bias_mirror]------+---+ CB base bias          |
 
 Every figure below comes from the extracted core (capacitance only, with the lumped LO match,
 feed lines and balun around it), made by one whole sign-off run, `signoff run
-signoff/viedra.toml` under `make test` on a clean clone of commit 2e5f20b on an 8-core machine
-(the runs on commits 4ae195d and b83be39 wrote the same values.csv).
+signoff/viedra.toml` under `make test` on a clean clone of commit b25cf61 on an 8-core machine.
 The RF benches ran through `benches/wired.py --bare`, so on the extraction without its wiring
 (Drawn core, below). The table is the one that run writes (build/signoff/viedra/spec/table.md),
 and "met" and "missed" are its words, but for the note added to the model row's status. The run
@@ -37,24 +36,24 @@ are the project's own.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Conversion gain, high range, typical corner | at least -6 | 1.4323 | dB | tt | 1.4323 | 1.4323 | met |
-| Conversion gain, high range | at least -6 | -4.3363 | dB | slow_hot | -4.3363 | 5.558 | met |
-| Conversion gain, low range | at least -12 | -6.0559 | dB | slow_hot | -6.0559 | 5.7164 | met |
+| Conversion gain, high range | at least -6 | -4.337 | dB | slow_hot | -4.337 | 5.5561 | met |
+| Conversion gain, low range | at least -12 | -6.0573 | dB | slow_hot | -6.0573 | 5.7164 | met |
 | Highest collector-emitter voltage of any npn13G2 under full LO drive, both ranges | at most 1.4 | 1.2353 | V | fast_cold | 1.156 | 1.2353 | met |
-| LO-to-RF isolation, high range, IF off, mean minus 3 sigma over mismatch | at least 30 | 17.519 | dB | tt, 3sigma of 16 samples | 17.519 | 66.722 | missed |
-| LO-to-RF isolation, low range, IF off, mean minus 3 sigma over mismatch | at least 30 | 18.057 | dB | tt, 3sigma of 16 samples | 18.057 | 70.831 | missed |
-| Supply power, high range, LO and IF on | at most 42 | 35.853 | mW | tt | 35.853 | 35.853 | met |
+| LO-to-RF isolation, high range, IF off, mean minus 3 sigma over mismatch | at least 30 | 17.512 | dB | tt, 3sigma of 16 samples | 17.512 | 66.732 | missed |
+| LO-to-RF isolation, low range, IF off, mean minus 3 sigma over mismatch | at least 30 | 18.042 | dB | tt, 3sigma of 16 samples | 18.042 | 70.852 | missed |
+| Supply power, high range, LO and IF on | at most 42 | 35.855 | mW | tt | 35.855 | 35.855 | met |
 | Supply power, low range, LO and IF on | at most 29 | 24.373 | mW | tt | 24.373 | 24.373 | met |
 | Range switch to core bias current within 2% of final, LO and IF off, both directions | at most 200 | 101.59 | ns | slow_hot | 24.651 | 101.59 | met |
 | Phase margin of the bias replica loop, both ranges | at least 45 | 72.54 | deg | fast_cold | 72.54 | 112.97 | met |
-| RF port ring-down after a kick, late window over early window, LO and IF off, both ranges | at most -40 | -116.78 | dB | slow_hot | -240.99 | -116.78 | met |
-| Model against transistors on conversion gain, both ranges | at most 1 | 0.32114 | dB | fast_cold | 0.027714 | 0.32114 | met against the block runs at 2 to 4 ns; missed against the settled gain: 1.04 dB at slow_hot, low range (whole CI run on commit 1c8faa2), pending model_settling |
-| Output 1 dB compression point, high range (model) | at least -12 | -10.772 | dBm | slow_hot | -10.772 | 0.65419 | met (stretch) |
-| Conversion gain settled: windows 10 ns apart agree, both ranges | at most 0.05 | 0.036845 | dB | slow_cold | 0.00040839 | 0.036845 | met |
-| Common mode at the collectors at half the LO frequency, 69 GHz, under full LO drive, both ranges | at most 1 | 0.002172 | mV | fast_hot | 2.9307e-05 | 0.002172 | met |
+| RF port ring-down after a kick, late window over early window, LO and IF off, both ranges | at most -40 | -116.78 | dB | slow_hot | -239.96 | -116.78 | met |
+| Model against transistors on conversion gain, both ranges | at most 1 | 0.32198 | dB | fast_cold | 0.026472 | 0.32198 | met against the block runs at 2 to 4 ns; missed against the settled gain: 1.04 dB at slow_hot, low range (whole CI run on commit 1c8faa2), pending model_settling |
+| Output 1 dB compression point, high range (model) | at least -12 | -10.773 | dBm | slow_hot | -10.773 | 0.65335 | met (stretch) |
+| Conversion gain settled: windows 10 ns apart agree, both ranges | at most 0.05 | 0.036556 | dB | slow_cold | 0.00085722 | 0.036556 | met |
+| Common mode at the collectors at half the LO frequency, 69 GHz, under full LO drive, both ranges | at most 1 | 0.0024482 | mV | fast_cold | 3.54e-05 | 0.0024482 | met |
 | Common-mode impedance of the balun at each collector, 138 GHz | at most 10 | 2.3624 | ohm | slow_hot | 1.2599 | 2.3624 | met |
 | Isolation ceiling set by the balun's own common-mode leak, 12 mA a collector, perfect matching | at least 30 | 49.74 | dB | fast_cold | 49.74 | 57.775 | met |
-| Fixed LO leak of the core alone at 138 GHz, no mismatch, half the difference of runs with RFP and RFN swapped at the balun, both ranges | at least 40 | 51.93 | dB | fast_cold | 51.93 | 57.601 | met |
-| Lead of the CB stage's base-emitter LO drive over the CE stage's at 138 GHz, both ranges | at least -60, at most -15 | -56.295 | deg | slow_cold | -56.295 | -43.696 | met |
+| Fixed LO leak of the core alone at 138 GHz, no mismatch, half the difference of runs with RFP and RFN swapped at the balun, both ranges | at least 40 | 51.924 | dB | fast_cold | 51.924 | 57.597 | met |
+| Lead of the CB stage's base-emitter LO drive over the CE stage's at 138 GHz, both ranges | at least -60, at most -15 | -56.29 | deg | slow_cold | -56.29 | -43.694 | met |
 | Largest LO-path resistance of the drawn core, LO pin or LO MIM to its farthest device, high-end vias (layout estimate) | at most 12 | 7.0254 | ohm | tt | 7.0254 | 7.0254 | met |
 | Largest RF-path resistance of the drawn core, farthest device to its pin, high-end vias (layout estimate) | at most 14 | 9.2084 | ohm | tt | 9.2084 | 9.2084 | met |
 
@@ -72,7 +71,7 @@ from the loop bench's operating point (schematic blocks):
 
 Power is judged at tt only. The 16 isolation samples (iso, fixed seeds, tt) spread from 33.4 to
 59.0 dB in the high range (median 39.8 dB, sigma 8.2 dB) and from 35.5 to 68.2 dB in the low
-range (median 42.1 dB, sigma 8.8 dB), so the mean minus 3 sigma is 17.5 and 18.1 dB against the
+range (median 42.1 dB, sigma 8.8 dB), so the mean minus 3 sigma is 17.5 and 18.0 dB against the
 specification's 30 dB. Before the RF crossing was made symmetric they read 21.8 and 22.9 dB. The
 symmetric core's random leak runs nearly along one line, which widens the spread (Design
 failures, Isolation rows missed on the RF floor plan). `make iso200` has not been run on the
@@ -84,7 +83,8 @@ from block runs on the extracted core at every corner and combines the two stage
 within 0.32 dB, read 2 to 4 ns after the LO starts; against the settled gain it differs by up to
 1.04 dB (slow_hot, low range, whole CI run on commit 1c8faa2), past the specification's 1 dB
 (pending row model_settling). The CB stage's own product is 0.22 to 0.29 of the output current,
-so double mixing is only partly realised, and the model's compression comes 1.7 to 3.6 dB late.
+so double mixing is only partly realised, and the model's compression comes 1.7 to 3.6 dB late
+(whole CI run on commit 1c8faa2).
 Missed rows, caveats and parts not built yet stand in `signoff/pending` with their reasons.
 
 ## Drawn core
@@ -221,36 +221,29 @@ test bug. The layout patches were moved to the script's present lines with the s
 
 ## CI time
 
-The whole CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit 2e5f20b with a copy of
-shared/ beside it and an empty HOME, on this 8-core machine, with nothing else running) took
-42.9 minutes of wall time and 155.6 CPU minutes (9239.1 s user, 94.8 s system), inside the
-budget of 170 and below the ceiling of 200. By bench, summing the wall spans of its
-single-thread run folders: conv 71.0 CPU minutes, iso 54.3, model 11.4, stab 8.1, lo_phase 3.4,
-settle 0.5, loop 0.2, fixed_leak 0.2, and balun and wiring below 0.1; the unit tests took 81 s
-and the faults check 194 s of wall time. It ran 252 unit tests, which passed, and ended in
-SIGNOFF OPEN for viedra (the two isolation rows, on the pending list) and SIGNOFF PASS for
-viedra_core. The runs before it on commits 4ae195d (33.8 minutes, 123.4 CPU minutes, 7327.8 s
-user and 73.7 s system) and b83be39 (40.1 minutes, 142.6 CPU minutes, with four record
-simulations beside it) wrote the same values.csv. The run after it on commit d2dcff5, which
-changed documents only, wrote the same results table in 39.7 minutes of wall time and 144.4 CPU
-minutes (8574.7 s user, 89.9 s system; conv 63.8, iso 49.0, model 11.4, stab 8.7, lo_phase 3.2,
-settle 0.5, loop 0.2, fixed_leak 0.2, balun and wiring below 0.1; unit tests 71 s, faults check
-207 s) with the same verdicts. One whole run's CPU time varies by about 25% on this machine, and
-the margin to the budget is small. Every figure in this README comes from these runs, apart from
-the wiring records (doc/wiring.rst) and the model's figure against the settled gain, which names
-its run.
+The whole CI (`/usr/bin/time -v bash .ci/run` on a clean clone of commit b25cf61 with a copy of
+shared/ beside it and an empty HOME, on an 8-core machine, with nothing else running) took
+17.7 minutes of wall time and 64.6 CPU minutes (3829.9 s user, 43.3 s system), inside the budget
+of 170 and below the ceiling of 200. By bench, summing the wall spans of its single-thread run
+folders: conv 26.8 CPU minutes (4.8 to 6.0 a corner), iso 21.3 (1.1 to 2.0 a sample), model 6.0,
+stab 4.4, lo_phase 1.8, settle 0.3, loop 0.1, fixed_leak 0.1, and balun and wiring below 0.1; the
+unit tests took 35 s and the faults check, which builds the four patched copies and reruns their
+rows at every corner, 86 s of wall time. It ran 252 unit tests, which passed, and ended in SIGNOFF
+OPEN for viedra (the two isolation rows, on the pending list) and SIGNOFF PASS for viedra_core.
 
-By bench, summing the wall spans of the single-thread run folders of the run on 4ae195d: conv
-53.1 CPU minutes (10.0 to 11.3 a corner), iso 40.9 (2.4 to 2.8 a sample), model 10.8, stab 8.1,
-lo_phase 3.2, settle 0.4, loop 0.2, fixed_leak 0.2, and balun and wiring below 0.1; the unit
-tests took 62 s and the faults check, which builds the four patched copies and reruns their rows
-at every corner, 172 s of wall time. On b83be39, with the records beside it, the same sums were
-conv 60.1, iso 50.5, model 13.0, stab 8.2, lo_phase 4.8 and the rest 1.0 CPU minutes, the unit
-tests 70 s and the faults check 224 s. `make test` runs at most four simulations at once, so on a
-2-core machine the same CI should take about 65 to 75 minutes. The wired netlist costs 1.7 to 2
-times the bare step (`make step-cost`, Wiring of the drawn core), so signing off the wired core
-as the benches stand would take the whole CI to about 200 CPU minutes or more; the budget needs
-shorter runs or a cheaper ladder first (pending row wired_networks).
+The same benches took more than twice as long in the whole runs on commits 4ae195d to d2dcff5,
+made on this kind of machine on earlier days: 123.4 to 155.6 CPU minutes and 33.8 to 42.9 minutes
+of wall time, with conv 53.1 to 71.0 and iso 40.9 to 54.3 CPU minutes. Those runs wrote the same
+values.csv on the same decks and settings, and this run differs from them only by the side
+block's substrate ties, so the CPU time of one whole run varies by more than a factor of two from
+machine to machine; the margin to the budget is taken from the slowest of these runs (155.6
+CPU minutes, commit 2e5f20b). `make test` runs at most four simulations at once, so on a 2-core
+machine the same CI should take about 35 to 80 minutes of wall time. The wired netlist costs 1.7
+to 2 times the bare step (`make step-cost`, Wiring of the drawn core), so signing off the wired
+core as the benches stand would take the slowest of these runs to about 200 CPU minutes or more;
+the budget needs shorter runs or a cheaper ladder first (pending row wired_networks). Every
+figure in this README comes from the run on commit b25cf61, apart from the layout estimates of the
+wiring report, the wiring records (doc/wiring.rst) and the figures that name another run.
 
 ## Longer runs
 
