@@ -543,21 +543,22 @@ The histogram shows the 16 sign-off samples only. ``make iso200`` (200 samples, 
 has not been run on the redrawn core. On the earlier core it gave 30.0 dB (high) and 33.6 dB
 (low) mean minus 3 sigma (run recorded with commit 7eefc93), which no longer describes the IP.
 
-The model's LO leakage puts the mean minus 3 sigma at 29.6 dB (high) and 31.3 dB (low) at tt,
-from a fixed leak of 50.6 and 51.9 dB in its block run (model bench, same run) and the budget's
-random leak. It reads 12.1 and 13.3 dB above the transistor samples. Its random leak is the schematic budget's constant,
-taken as circular, while the redrawn core's random leak is larger and runs nearly along one line
-(pending row model_random_leak).
+The model's LO leakage puts the mean minus 3 sigma at 29.6 dB (high) and 31.3 dB (low) at tt, from a
+fixed leak of 50.6 and 51.9 dB in its block run (model bench on the extracted core, same run) and
+the budget's random leak. It reads 12.1 and 13.3 dB above the transistor samples. Its random leak is
+the schematic budget's constant, taken as circular, while the redrawn core's random leak is larger
+and runs nearly along one line (pending row model_random_leak).
 
 LO drive phase
 --------------
 
 The lo_phase bench runs the IP with the LO alone for 2 ns in each range and takes the 138 GHz
 fundamental of each stage's base-emitter voltage over 1.5 to 2 ns. In the whole CI run that the
-README names the CB drive lags the CE drive by 43.7 to 56.3 deg over the corners and ranges. The
-project row holds it between -60 and -15 deg, which leaves 3.7 deg to the lower edge at slow_cold
-and 28.7 deg to the upper edge at fast_cold. With the wiring estimates inserted into the extracted netlist the phase
-leaves the band at tt and at slow_hot (Wiring of the drawn core, Bounding run).
+README names (extracted core) the CB drive lags the CE drive by 43.7 to 56.3 deg over the corners
+and ranges. The project row holds it between -60 and -15 deg, which leaves 3.7 deg to the lower edge
+at slow_cold and 28.7 deg to the upper edge at fast_cold. With the wiring estimates inserted into
+the extracted netlist the phase leaves the band at tt and at slow_hot (Wiring of the drawn core,
+Bounding run).
 
 The planted fault lob_inductor_slip enters the LOB inductor as 10 pH in place of 100 pH. In the
 faults check of the same run it turns the CB drive to a lead of +85 to +127 deg at every corner

@@ -156,9 +156,10 @@ Latch-up distance of the long NMOS fingers
 ------------------------------------------
 
 The IF tail NMOS xntp and xntn hang about 80 um below the side block's top edge, with a 1 um
-ptap1 on each side at that edge only. An outside check of LU.b, which reads the rule for each part
-of N+ Activ outside the NWell, found two places more than 20 um from a tie: the lower 52 um of
-each device's Activ. ``signoff run signoff/viedra_core.toml`` passed DRC, because the kit's deck
+ptap1 on each side at that edge only. An outside check of LU.b on the layout of commit d06683a,
+which reads the rule for each part of N+ Activ outside the NWell, found two places more than 20 um
+from a tie; a KLayout script run here by hand on that layout put them at the lower 52 um of each
+device's Activ. ``signoff run signoff/viedra_core.toml`` passed DRC, because the kit's deck
 passes a whole Activ shape once any part of it is within 20 um of a tie. A tie column now runs
 down each side of both devices, for their whole length, and the layout script stops with an error
 when an NMOS deeper than 20 um lacks one.

@@ -549,20 +549,12 @@ def mim(name, x, y):
     return plate.width()
 
 
-def ptap(x, y, length=1.0):
-    """A 1 um substrate tie with its top edge at y + 1.06, or a column of that width down to length."""
-    cell, trans = place("ptap1", {"w": "1u", "l": "%gu" % snap(length)}, x, y + 1.06, "top")
+def tie_column(device, net, x, top_y, length):
+    """A 1 um wide tie (ptap1 or ntap1) of the given length, top edge at top_y, stacked up near its top."""
+    cell, trans = place(device, {"w": "1u", "l": "%gu" % snap(length)}, x, top_y, "top")
     pin = pins(cell, trans, 8)[0]
     stack(pin.center().x, pin.top - 0.5, "m1", "m5")
-    tap("vss", pin.center().x, pin.top - 0.5, "lower")
-    return 2.0
-
-
-def ntap_column(x, top_y, length):
-    cell, trans = place("ntap1", {"w": "1u", "l": "%gu" % snap(length)}, x, top_y, "top")
-    pin = pins(cell, trans, 8)[0]
-    stack(pin.center().x, pin.top - 0.5, "m1", "m5")
-    tap("vcc", pin.center().x, pin.top - 0.5, "lower")
+    tap(net, pin.center().x, pin.top - 0.5, "lower")
     return cell.dbbox().transformed(trans)
 
 
@@ -612,7 +604,7 @@ for index, item in enumerate(LOWER):
             # Long fingers reach past the latch-up distance of the strip below, so a tie column
             # runs beside them.
             if area.height() > 30.0:
-                x = ntap_column(x + 1.0, area.top - 1.0, area.height() - 2.0).right
+                x = tie_column("ntap1", "vcc", x + 1.0, area.top - 1.0, area.height() - 2.0).right
         # One tie strip under the whole group keeps every P+ finger within the latch-up distance.
         ntap(group_left, lowest - 2.5, x - group_left)
         box("nwell", group_left - 1.0, lowest - 4.0, x + 1.0, -0.5)
@@ -629,9 +621,11 @@ for index, item in enumerate(LOWER):
 lower_right = x
 # Every part of an NMOS finger stays within the latch-up distance of a substrate tie: a tie beside
 # fingers longer than that runs down their whole length, a column on each side of the device.
-for index, x in ties:
-    depth = min([areas[i].bottom for i in (index - 1, index + 1) if i in areas] + [-2.0])
-    ptap(x, -2.0, 1.0 if depth > -LATCHUP_UM else -0.94 - depth - 0.06)
+TIE_TOP = -0.94
+for index, tie_x in ties:
+    depth = min([areas[i].bottom for i in (index - 1, index + 1) if i in areas] + [TIE_TOP])
+    # A PCell tie's frame is 0.06 um longer than its Activ.
+    tie_column("ptap1", "vss", tie_x, TIE_TOP, 1.0 if depth > -LATCHUP_UM else TIE_TOP - depth - 0.06)
 tie_places = {index for index, _ in ties}
 for index, area in areas.items():
     if area.bottom < -LATCHUP_UM and not {index - 1, index + 1} <= tie_places:

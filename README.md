@@ -104,8 +104,9 @@ substrate tie. The kit's deck, as the sign-off runs it, passes a whole Activ sha
 it is that close, so it does not see a long finger whose far end is too far. A tie column
 therefore runs down each side of the IF tail NMOS (xntp and xntn, two fingers of 77.5 um each),
 and the script stops with an error when an NMOS that reaches deeper than 20 um lacks a tie on
-either side. A script run here by hand, outside CI, on build/gds/viedra_core.gds (N+ Activ outside
-the NWell, less the ties grown by 20 um) finds no part of N+ Activ farther than that.
+either side. A KLayout script run here by hand, outside CI and not committed, on the layout of
+commit b25cf61 (N+ Activ outside the NWell, less the ties grown by 20 um) found no part of N+ Activ
+farther than that.
 
 The quad is one row of sixteen cascode columns at the core's top edge (second picture: TopMetal2
 in orange, TopMetal1 in red, the Metal1 and Metal2 ground plane in grey). T2 and T4 stand where T1
