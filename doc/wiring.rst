@@ -308,23 +308,26 @@ common element at the net. The wired sign-off replaced it by the ladder that the
 Wired against bare extraction
 -----------------------------
 
-The records from here on run outside CI (``benches/wiring_runs.py``, one Makefile target each).
-Each runs on the drawn core as it stands in build/gds, at most two simulations at once, keeps its
-runs under build/records and writes its table to runs/. A record fails when a run fails or a
-figure is missing. Its header names the date, the commit the work tree is based on, and the
-values of the LO match and the balun that the runs used, because both networks are still being
-retuned. A record whose networks change during its runs fails. Every run quoted below used the
-LO match with xcsh 6.5 um square, xle 15 pH and xlb 100 pH, and the balun with lp 27 pH, ls
-38 pH, xcp 1.2 um square and xct 11.5 um square.
+The records from here on run outside CI (``benches/wiring_runs.py``, one Makefile target each). Each
+runs on the drawn core as it stands in build/gds, two simulations at once unless JOBS is set, keeps
+its runs under build/records and writes its table to runs/. A record fails when a run fails or a
+figure is missing. Its header names the date, the commit the work tree is based on, and the values
+of the LO match and the balun that the runs used, because both networks are still being retuned. A
+record whose networks change during its runs fails. Every run quoted below used the LO match with
+xcsh 6.5 um square, xle 15 pH and xlb 100 pH, and the balun with lp 27 pH, ls 38 pH, xcp 1.2 um
+square and xct 11.5 um square. The final layout differs from the layouts of commits 4ae195d to
+d06683a only by the substrate tie columns beside the IF tails, and its wiring report is the same
+byte for byte. Of the records below, only wired-compare was run again on the final layout; the
+others name the earlier work trees they ran on.
 
 ``make wired-compare`` runs conv, fixed_leak and lo_phase at tt and slow_hot on the wired core
 (the configuration as it is) and on the bare extraction (a generated copy of the configuration in
 which each of these benches' commands gets ``--bare``). runs/wired_compare.txt lists every figure
 the benches print, on both netlists, with its shift (wired less bare).
 
-The run of ``make wired-compare COMPARE_CORNERS=tt`` on 2026-12-21 (work tree at commit 4ae195d
-with uncommitted changes, signoff's capacitance-only extraction through wired.py with and without
-``--bare``) ran at tt only and gave:
+The run of ``make wired-compare COMPARE_CORNERS=tt,slow_hot JOBS=4`` on 2026-12-24 (work tree at
+commit 86803b2, the final layout, signoff's capacitance-only extraction through wired.py with and
+without ``--bare``, runs/wired_compare.txt) gave at tt:
 
 .. list-table::
    :header-rows: 1
@@ -358,9 +361,9 @@ with uncommitted changes, signoff's capacitance-only extraction through wired.py
      - 114.3 / 91.5
      - +68.1 / +55.8
    * - Gain drift over 10 ns (dB)
-     - 0.002 / 0.007
-     - 0.004 / 0.047
-     - +0.002 / +0.040
+     - 0.004 / 0.007
+     - 0.003 / 0.046
+     - -0.000 / +0.039
    * - fixed_leak (dB)
      - 55.4 / 57.3
      - 57.9 / 57.0
@@ -371,16 +374,13 @@ with uncommitted changes, signoff's capacitance-only extraction through wired.py
      - +31.9 / +27.5
 
 On the wired core at tt the high-range gain misses the specification's -6 dB and the peak V_CE
-its 1.4 V, the low range's drift comes to 0.047 dB against the project's 0.05 dB, and the CB
+its 1.4 V, the low range's drift comes to 0.046 dB against the project's 0.05 dB, and the CB
 drive phase moves 28 to 32 deg towards the top of its band. These are the networks that were
 tuned on the bare extraction, which the configuration still simulates (``--bare``) until they
-are retuned on the wired core. The half-LO figure stays below 0.001 mV on both netlists.
+are retuned on the wired core. The half-LO figure stays at or below 0.005 mV on both netlists.
 runs/wired_compare.txt holds every figure, with the RF tones.
 
-The same record at slow_hot (``python3 benches/wiring_runs.py wired-compare --corners slow_hot``,
-2026-12-21, runs/wired_compare_slow_hot.txt, same networks; it started on the work tree of commit
-4ae195d and finished on b83be39, whose change to the wiring script shares two loops without
-changing what it writes) gave:
+At slow_hot the same run gave:
 
 .. list-table::
    :header-rows: 1
@@ -408,7 +408,7 @@ changing what it writes) gave:
    * - fixed_leak (dB)
      - 56.7 / 57.3
      - 63.2 / 62.7
-     - +6.4 / +5.4
+     - +6.5 / +5.4
    * - CB drive phase (deg)
      - -55.8 / -52.8
      - -37.9 / -47.7
