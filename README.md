@@ -231,9 +231,12 @@ stab 4.4, lo_phase 1.8, settle 0.3, loop 0.1, fixed_leak 0.1, and balun and wiri
 unit tests took 35 s and the faults check, which builds the four patched copies and reruns their
 rows at every corner, 86 s of wall time. It ran 252 unit tests, which passed, and ended in SIGNOFF
 OPEN for viedra (the two isolation rows, on the pending list) and SIGNOFF PASS for viedra_core.
-The run after it on commit cd2b629, which changed documents and pending reasons only, wrote the
-same results table in 18.6 minutes of wall time and 66.9 CPU minutes (3965.6 s user, 46.2 s
-system) with the same verdicts.
+The runs after it on commit cd2b629, which changed documents and pending reasons only, and on
+commit 6ff0674, whose layout script draws the same layout through one tie helper, wrote the same
+results table with the same verdicts: 18.6 minutes of wall time and 66.9 CPU minutes (3965.6 s
+user, 46.2 s system), and 18.9 minutes and 68.5 CPU minutes (4063.8 s user, 45.5 s system; conv
+30.3, iso 22.5, model 5.2, stab 4.0, lo_phase 1.7, settle 0.3, loop 0.1, fixed_leak 0.1, balun
+and wiring below 0.1; unit tests 53 s, faults check 101 s).
 
 The same benches took more than twice as long in the whole runs on commits 4ae195d to d2dcff5,
 made on this kind of machine on earlier days: 123.4 to 155.6 CPU minutes and 33.8 to 42.9 minutes
