@@ -236,7 +236,7 @@ commit 6ff0674, whose layout script draws the same layout through one tie helper
 results table with the same verdicts: 18.6 minutes of wall time and 66.9 CPU minutes (3965.6 s
 user, 46.2 s system), and 18.9 minutes and 68.5 CPU minutes (4063.8 s user, 45.5 s system; conv
 30.3, iso 22.5, model 5.2, stab 4.0, lo_phase 1.7, settle 0.3, loop 0.1, fixed_leak 0.1, balun
-and wiring below 0.1; unit tests 53 s, faults check 101 s).
+and wiring below 0.1; unit tests 53 s, faults check 95 s).
 
 The same benches took more than twice as long in the whole runs on commits 4ae195d to d2dcff5,
 made on this kind of machine on earlier days: 123.4 to 155.6 CPU minutes and 33.8 to 42.9 minutes
